@@ -1,0 +1,37 @@
+BLOCKS := ota bootstrap sampler bias clkgen
+CONFIG := signoff/furlock.toml
+SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
+NETLISTS := $(BLOCKS:%=build/%.spice)
+CORNER ?= typical
+
+.PHONY: all hold schematics netlist bench unit test clean
+.DELETE_ON_ERROR:
+
+all: hold
+
+hold: netlist
+	signoff sim $(CONFIG) hold --corner $(CORNER)
+
+schematics: $(SCHEMATICS)
+
+xschem/%.sch: design/%.cir tools/spice2sch.py
+	python3 tools/spice2sch.py $< xschem
+
+build/%.spice: xschem/%.sch
+	tools/netlist.sh $<
+
+netlist: $(NETLISTS)
+
+bench: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit: netlist
+	python3 -m pytest -q tests
+
+test: unit
+	signoff run $(CONFIG)
+	@echo "open rows (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
