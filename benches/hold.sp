@@ -1,0 +1,63 @@
+furlock hold settling, full-scale steps of both polarities with tenfold holds
+
+.include $ROOT/spice/sha.spice
+.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 maxord=2
+
+* supplies and references
+vavdd avsource 0 {vdd}
+ravdd avsource avdd 0.5
+vdvdd dvsource 0 {dvdd}
+rdvdd dvsource dvdd 0.5
+iref avdd iref 20u
+rref avdd iref 10meg
+vvcm vcmsource 0 0.6
+rvcm vcmsource vcm 1k
+vrun run 0 {dvdd}
+
+* clock, high for track; the hold of the cycles starting at 150 ns and 425 ns lasts 250 ns
+vclock clocksource 0 pwl(0 {dvdd} 25n {dvdd} 25.1n 0 50n 0 50.1n {dvdd} 75n {dvdd} 75.1n 0
++ 100n 0 100.1n {dvdd} 125n {dvdd} 125.1n 0 150n 0 150.1n {dvdd} 175n {dvdd} 175.1n 0
++ 425n 0 425.1n {dvdd} 450n {dvdd} 450.1n 0)
+rclock clocksource clk 50
+
+* input: -fs, +fs sampled at 175 ns, -fs sampled at 450 ns
+vinp inpsource 0 pwl(0 0.4 130n 0.4 130.1n 0.8 300n 0.8 300.1n 0.4)
+vinn innsource 0 pwl(0 0.8 130n 0.8 130.1n 0.4 300n 0.4 300.1n 0.8)
+rinp inpsource vinp 50
+rinn innsource vinn 50
+
+xdut vinp vinn voutp voutn clk run iref vcm avdd dvdd 0 sha
+xloadp voutp 0 cap_cmim w=25.8u l=25.8u
+xloadn voutn 0 cap_cmim w=25.8u l=25.8u
+
+.ic v(xdut.cmc)=0.36
+
+.control
+save v(voutp) v(voutn) i(vavdd) i(vdvdd) v(avsource) v(dvsource) v(xdut.cmc)
+tran 50p 700n
+
+let vout = v(voutp) - v(voutn)
+meas tran rise_normal find vout at=200n
+meas tran rise_long find vout at=425n
+meas tran fall_normal find vout at=475n
+meas tran fall_long find vout at=700n
+let supply_power = -(i(vavdd)*v(avsource) + i(vdvdd)*v(dvsource))
+meas tran average_power avg supply_power from=50n to=150n
+
+let settle_rise = 1000*abs(rise_normal - rise_long)
+let settle_fall = 1000*abs(fall_normal - fall_long)
+let settle_error_mv = max(settle_rise, settle_fall)
+let sample_rise = 1000*abs(rise_long - 0.4)
+let sample_fall = 1000*abs(fall_long + 0.4)
+let sample_error_mv = max(sample_rise, sample_fall)
+let power_mw = 1000*average_power
+
+echo "held_rise_normal_v = $&rise_normal"
+echo "held_rise_long_v = $&rise_long"
+echo "held_fall_normal_v = $&fall_normal"
+echo "held_fall_long_v = $&fall_long"
+echo "settle_error_mv = $&settle_error_mv"
+echo "sample_error_mv = $&sample_error_mv"
+echo "power_mw = $&power_mw"
+.endc
+.end

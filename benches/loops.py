@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+"""Phase margins of the hold, common-mode and booster loops, by Tian's method."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loopgain  # noqa: E402
+
+# loop name: (probe elements, differential), the p side first
+LOOPS = {
+    "hold": (["hold_p", "hold_n"], True),
+    "cm": (["cm"], False),
+    "boost_n": (["boost_n_p", "boost_n_n"], True),
+    "boost_p": (["boost_p_p", "boost_p_n"], True),
+    "boost_n_cm": (["boost_n_cm"], False),
+    "boost_p_cm": (["boost_p_cm"], False),
+}
+
+# breaks inside the amplifier: (probe, gate net, device filter) where the filter names
+# the terminal that singles out the driven devices; their gate moves to a new net
+INNER_BREAKS = [
+    ("cm", "cmc", ("source", "vss")),
+    ("boost_n_p", "gnp", ("source", "fp")),
+    ("boost_n_n", "gnn", ("source", "fn")),
+    ("boost_p_p", "gpp", ("source", "up")),
+    ("boost_p_n", "gpn", ("source", "un")),
+    ("boost_n_cm", "bncm", ("drain", ("gnp", "gnn"))),
+    ("boost_p_cm", "bpcm", ("drain", ("gpp", "gpn"))),
+]
+
+AMPLIFIER_PORTS = "xp xn outp outn p1 p1b p2 p2b vcm cmc vbp vbn vcp vcn avdd vss".split()
+
+TERMINALS = {"drain": 1, "gate": 2, "source": 3}
+
+BENCH = """\
+* hold configuration
+vavdd avdd 0 {{vdd}}
+vdvdd dvdd 0 {{dvdd}}
+iref avdd iref 20u
+rref avdd iref 10meg
+vvcm vcmsource 0 0.6
+rvcm vcmsource vcm 1k
+vp1 p1 0 0
+vp1b p1b 0 {{dvdd}}
+vp2 p2 0 {{dvdd}}
+vp2b p2b 0 0
+vp1e p1e 0 0
+vp1eb p1eb 0 {{dvdd}}
+vinp inpsource 0 0.6
+vinn innsource 0 0.6
+rinp inpsource vinp 50
+rinn innsource vinn 50
+
+xbias iref vcmi vbp vbn vcp vcn avdd 0 bias
+xinp vinp bp p1 p1b avdd 0 bootstrap
+xinn vinn bn p1 p1b avdd 0 bootstrap
+xsampler bp bn topp topn outp outn vcmi vcm p1e p1eb avdd 0 sampler
+xota xp xn outp outn p1 p1b p2 p2b vcm cmc vbp vbn vcp vcn avdd 0 ota_probe
+xflipp outp bp p2 p2b avdd 0 bootstrap
+xflipn outn bn p2 p2b avdd 0 bootstrap
+xloadp outp 0 cap_cmim w=25.8u l=25.8u
+xloadn outn 0 cap_cmim w=25.8u l=25.8u
+
+* hold-loop break between the sampling capacitors and the amplifier inputs
+vprobe_hold_p topp xp dc 0 ac 0
+iprobe_hold_p 0 topp dc 0 ac 0
+vprobe_hold_n topn xn dc 0 ac 0
+iprobe_hold_n 0 topn dc 0 ac 0
+
+* dc servos: inputs at vcmi, output cm at vcm, boosted flip gates at their hold level
+lservo_xp vcmi xp 1e12
+lservo_xn vcmi xn 1e12
+bservo servo 0 v = v(vbn) + 0.4*tanh(300*(0.5*(v(outp)+v(outn)) - v(vcm)))
+lservo_cmc servo cmc 1e12
+
+* the boost and doubler capacitors hold no dc level, so their plates are servoed to
+* the levels each switch holds in this phase; the inductors leave the ac path free
+vfliptop fliptop 0 {{0.6 + {boost}*vdd}}
+vflipn1 flipn1 0 {{2*{boost}*vdd}}
+vflipn2 flipn2 0 {{vdd}}
+vinputtop inputtop 0 {{vdd}}
+vinputn1 inputn1 0 {{vdd}}
+vinputn2 inputn2 0 {{2*{boost}*vdd}}
+lservo_fliptop_p fliptop xflipp.top 1e12
+lservo_fliptop_n fliptop xflipn.top 1e12
+lservo_flipn1_p flipn1 xflipp.n1 1e12
+lservo_flipn1_n flipn1 xflipn.n1 1e12
+lservo_flipn2_p flipn2 xflipp.n2 1e12
+lservo_flipn2_n flipn2 xflipn.n2 1e12
+lservo_inputtop_p inputtop xinp.top 1e12
+lservo_inputtop_n inputtop xinn.top 1e12
+lservo_inputn1_p inputn1 xinp.n1 1e12
+lservo_inputn1_n inputn1 xinn.n1 1e12
+lservo_inputn2_p inputn2 xinp.n2 1e12
+lservo_inputn2_n inputn2 xinn.n2 1e12
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def subckt_lines(netlist, name):
+    lines = netlist.splitlines()
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            start = index
+        elif start is not None and words and words[0].lower() == ".ends":
+            return lines[start:index + 1]
+    raise BenchError(f"no subcircuit {name} in the netlist")
+
+
+def probe_copy(lines):
+    """The amplifier with every inner break opened and its probe sources placed."""
+    out = list(lines)
+    out[0] = re.sub(r"^(\.subckt\s+)\S+", r"\1ota_probe", out[0], flags=re.I)
+    probes = []
+    for probe, net, (terminal, wanted) in INNER_BREAKS:
+        wanted = wanted if isinstance(wanted, tuple) else (wanted,)
+        moved = 0
+        for index, line in enumerate(out[1:-1], 1):
+            words = line.split()
+            if len(words) < 6 or not words[0].lower().startswith(("xm", "m")):
+                continue
+            if "nmos" not in line and "pmos" not in line:
+                continue
+            if words[TERMINALS["gate"]] == net and words[TERMINALS[terminal]] in wanted:
+                words[TERMINALS["gate"]] = f"{net}_gate"
+                out[index] = " ".join(words)
+                moved += 1
+        if moved == 0:
+            raise BenchError(f"no device driven by {net} to break for {probe}")
+        probes.append(f"vprobe_{probe} {net} {net}_gate dc 0 ac 0")
+        probes.append(f"iprobe_{probe} 0 {net} dc 0 ac 0")
+    return out[:-1] + probes + [out[-1]]
+
+
+def element(probe, kind):
+    inner = probe not in ("hold_p", "hold_n")
+    return f"@{kind}.xota.{kind}probe_{probe}" if inner else f"@{kind}probe_{probe}"
+
+
+def control(loops):
+    out = [".control", "op", "print v(outp) v(outn) v(xp) v(vcmi) v(cmc)"]
+    for name, (probes, differential) in loops.items():
+        for run, kind in enumerate(("v", "i"), 1):
+            for side, probe in enumerate(probes):
+                sign = -1 if (differential and side == 1) else 1
+                out.append(f"alter {element(probe, kind)}[acmag] = {sign}")
+            out.append("ac dec 40 1k 100g")
+            out.append(f"let {name}_v{run} = v({node(probes[0])})")
+            out.append(f"let {name}_i{run} = i({source(probes[0])})")
+            out.append(f"wrdata {name}_{run}.txt {name}_v{run} {name}_i{run}")
+            for probe in probes:
+                out.append(f"alter {element(probe, kind)}[acmag] = 0")
+    out += [".endc", ".end"]
+    return out
+
+
+def node(probe):
+    net = {"hold_p": "topp", "hold_n": "topn"}.get(probe)
+    if net:
+        return net
+    inner = dict((p, n) for p, n, _ in INNER_BREAKS)[probe]
+    # the bench wires every amplifier port to a net of the same name
+    return inner if inner in AMPLIFIER_PORTS else f"xota.{inner}"
+
+
+def source(probe):
+    if probe in ("hold_p", "hold_n"):
+        return f"vprobe_{probe}"
+    return f"v.xota.vprobe_{probe}"
+
+
+def read_columns(path):
+    """wrdata of two complex vectors: freq re im freq re im."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if not words:
+                    continue
+                if len(words) != 6:
+                    raise BenchError(f"{path}: unexpected line {line.strip()!r}")
+                values = [float(w) for w in words]
+                rows.append((values[0], complex(values[1], values[2]), complex(values[4], values[5])))
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}")
+    if not rows:
+        raise BenchError(f"{path}: no data")
+    return rows
+
+
+def margin(folder, name):
+    first = read_columns(os.path.join(folder, f"{name}_1.txt"))
+    second = read_columns(os.path.join(folder, f"{name}_2.txt"))
+    if len(first) != len(second):
+        raise BenchError(f"{name}: the two runs differ in length")
+    freqs = [row[0] for row in first]
+    gains = [loopgain.tian(a[1], a[2], b[1], b[2]) for a, b in zip(first, second)]
+    value, crossing = loopgain.phase_margin(freqs, gains)
+    return value, crossing, abs(gains[0])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist_path):
+        sys.exit("loops: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    try:
+        with open(netlist_path) as handle:
+            netlist = handle.read()
+        probe = probe_copy(subckt_lines(netlist, "ota"))
+        deck = ["loop gains of the hold configuration", f".include {header}",
+                f".include {netlist_path}"] + probe + \
+            [BENCH.format(boost="0.9")] + control(LOOPS)
+        with open(os.path.join(folder, "loops.sp"), "w") as handle:
+            handle.write("\n".join(deck) + "\n")
+        kit_init = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+        shutil.copy(kit_init, os.path.join(folder, ".spiceinit"))
+        with open(os.path.join(folder, ".spiceinit"), "a") as handle:
+            handle.write("set num_threads=1\n")
+        environment = dict(os.environ, PDK="ihp-sg13g2")
+        result = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=1200)
+        with open(os.path.join(folder, "loops.log"), "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+            raise BenchError("ngspice failed, see loops.log")
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"loops: {error}")
+
+    # a loop whose margin is undefined prints no figure, so its row is not measured
+    failed = []
+    for name in LOOPS:
+        try:
+            value, crossing, low = margin(folder, name)
+        except (BenchError, loopgain.LoopError) as error:
+            print(f"loops: {name}: {error}", file=sys.stderr)
+            failed.append(name)
+            continue
+        print(f"{name}_pm_deg = {value:.3f}")
+        print(f"{name}_crossing_hz = {crossing:.4g}")
+        print(f"{name}_low_gain = {low:.4g}")
+    if failed:
+        sys.exit(f"loops: no margin for {', '.join(failed)}")
+
+
+if __name__ == "__main__":
+    main()
