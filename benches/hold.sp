@@ -1,7 +1,8 @@
 furlock hold settling, full-scale steps of both polarities with tenfold holds
 
 .include $ROOT/spice/sha.spice
-.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 maxord=2
+* the operating point does not converge at reltol=1e-5, so the step limit carries the accuracy
+.options method=gear reltol=1e-4 maxord=2
 
 * supplies and references
 vavdd avsource 0 {vdd}
@@ -30,11 +31,16 @@ xdut vinp vinn voutp voutn clk run iref vcm avdd dvdd 0 sha
 xloadp voutp 0 cap_cmim w=25.8u l=25.8u
 xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 
-.ic v(xdut.cmc)=0.36
+* floating plates start at their track-phase charge, because no dc path defines them
+.ic v(xdut.cmc)=0.37
+.ic v(xdut.xinp.top)={0.4+0.9*vdd} v(xdut.xinp.n1)={1.8*vdd} v(xdut.xinp.n2)={vdd}
+.ic v(xdut.xinn.top)={0.8+0.9*vdd} v(xdut.xinn.n1)={1.8*vdd} v(xdut.xinn.n2)={vdd}
+.ic v(xdut.xflipp.top)={vdd} v(xdut.xflipp.n1)={vdd} v(xdut.xflipp.n2)={1.8*vdd}
+.ic v(xdut.xflipn.top)={vdd} v(xdut.xflipn.n1)={vdd} v(xdut.xflipn.n2)={1.8*vdd}
 
 .control
 save v(voutp) v(voutn) i(vavdd) i(vdvdd) v(avsource) v(dvsource) v(xdut.cmc)
-tran 50p 700n
+tran 50p 700n 0 50p
 
 let vout = v(voutp) - v(voutn)
 meas tran rise_normal find vout at=200n

@@ -208,6 +208,25 @@ def margin(folder, name):
     return value, crossing, abs(gains[0])
 
 
+def run_ngspice(folder, name, deck):
+    """Run one deck in the run folder with the kit's models; the output on success."""
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(deck + "\n")
+    kit_init = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    shutil.copy(kit_init, os.path.join(folder, ".spiceinit"))
+    with open(os.path.join(folder, ".spiceinit"), "a") as handle:
+        handle.write("set num_threads=1\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=1200)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
+        raise BenchError(f"ngspice failed, see {name}.log")
+    return output
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -221,19 +240,7 @@ def main():
         deck = ["loop gains of the hold configuration", f".include {header}",
                 f".include {netlist_path}"] + probe + \
             [BENCH.format(boost="0.9")] + control(LOOPS)
-        with open(os.path.join(folder, "loops.sp"), "w") as handle:
-            handle.write("\n".join(deck) + "\n")
-        kit_init = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-        shutil.copy(kit_init, os.path.join(folder, ".spiceinit"))
-        with open(os.path.join(folder, ".spiceinit"), "a") as handle:
-            handle.write("set num_threads=1\n")
-        environment = dict(os.environ, PDK="ihp-sg13g2")
-        result = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=1200)
-        with open(os.path.join(folder, "loops.log"), "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
-            raise BenchError("ngspice failed, see loops.log")
+        run_ngspice(folder, "loops", "\n".join(deck))
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"loops: {error}")
 

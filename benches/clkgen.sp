@@ -1,0 +1,47 @@
+clock generator phases, gaps and run changes
+
+* supply and inputs
+vdvdd dvdd 0 {dvdd}
+vclk clksource 0 pulse(0 {dvdd} 1n 100p 100p 24.9n 50n)
+rclk clksource clk 50
+
+* run edges
+* Two edges must land inside the p1 to p2 gap, which moves with the corner, so
+* their offset from the falling clock edge is keyed to dvdd. clkgen_gaps.py
+* counts the edges that did land there.
+.param gapedge = {dvdd > 1.3 ? 0.63n : dvdd < 1.1 ? 1.37n : 0.87n}
+.param tmidrise = 88.5n
+.param tmidfall = 188.5n
+.param tgaprise = {226.05n + gapedge}
+.param tgapfall = {326.05n + gapedge}
+.param tsyncrise = 401.15n
+vrun runsource 0 pwl(0 0 {tmidrise} 0 {tmidrise + 100p} {dvdd}
++ {tmidfall} {dvdd} {tmidfall + 100p} 0
++ {tgaprise} 0 {tgaprise + 100p} {dvdd}
++ {tgapfall} {dvdd} {tgapfall + 100p} 0
++ {tsyncrise} 0 {tsyncrise + 100p} {dvdd})
+rrun runsource run 50
+
+xclkgen clk run p1e p1eb p1 p1b p2 p2b dvdd 0 clkgen
+
+* The p1 and p2 loop is a latch while both nor gates are enabled, and gmin
+* stepping stalls there, so the operating point starts from the clk-low state.
+.nodeset v(xclkgen.runl)=0 v(xclkgen.track)=0 v(xclkgen.hold)={dvdd} v(p1)=0 v(p2)={dvdd}
+
+* next-stage loads
+xlp1e p1e 0 cap_cmim w=16.33u l=16.33u
+xlp1eb p1eb 0 cap_cmim w=16.33u l=16.33u
+xlp1 p1 0 cap_cmim w=14.2u l=14.2u
+xlp1b p1b 0 cap_cmim w=14.2u l=14.2u
+xlp2 p2 0 cap_cmim w=14.2u l=14.2u
+xlp2b p2b 0 cap_cmim w=14.2u l=14.2u
+
+.save v(dvdd) v(clk) v(run) v(p1e) v(p1eb) v(p1) v(p1b) v(p2) v(p2b) i(vdvdd)
+
+.control
+tran 5p 555n 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(dvdd) v(clk) v(run) v(p1e) v(p1eb) v(p1) v(p1b) v(p2) v(p2b) i(vdvdd)
+.endc
+.end

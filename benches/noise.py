@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Output noise of the held sample: the charge sampled in track plus the hold noise.
+
+The hold term is integrated from .noise of the hold configuration.  ngspice has
+no periodic noise analysis, so the sampled term is the kT/C estimate 2kT/(beta Cs)
+with beta measured in the same configuration; the total is an estimate.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loops  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+SAMPLING_CAPACITANCE = 2e-12
+
+
+class NoiseError(Exception):
+    pass
+
+
+def sampled_noise_uv(capacitance, parasitic, temperature):
+    """Differential charge noise trapped on the two top plates, referred to the output."""
+    if capacitance <= 0 or parasitic < 0 or temperature <= 0:
+        raise NoiseError("capacitance and temperature must be positive")
+    beta = capacitance / (capacitance + parasitic)
+    return 1e6 * math.sqrt(2 * BOLTZMANN * temperature / (beta * capacitance))
+
+
+def parse_values(text, prefix):
+    values = {}
+    for match in re.finditer(rf"^\s*({prefix}\S*)\s*=\s*(\S+)", text, re.M):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise NoiseError(f"unparsed value for {match.group(1)}")
+    return values
+
+
+def shares(contributions, total_v2, count=8):
+    """The largest per-device contributions, in percent of the total power."""
+    if total_v2 <= 0:
+        raise NoiseError("total noise is not positive")
+    ranked = sorted(contributions.items(), key=lambda item: item[1], reverse=True)
+    return [(name, 100 * value / total_v2) for name, value in ranked[:count]]
+
+
+CONTROL = """\
+ibeta_p 0 outp dc 0 ac 0
+ibeta_n 0 outn dc 0 ac 0
+.control
+op
+print v(outp) v(outn) v(xp) v(vcmi)
+alter @ibeta_p[acmag] = 1e-6
+alter @ibeta_n[acmag] = -1e-6
+ac lin 1 1meg 1meg
+let beta = real((v(xp)-v(xn))/(v(outp)-v(outn)))
+print beta
+alter @ibeta_p[acmag] = 0
+alter @ibeta_n[acmag] = 0
+noise v(outp,outn) vinp dec 20 1k 100g
+setplot noise2
+print onoise_total
+print all
+.endc
+.end
+"""
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if not (folder and header and netlist_path and temperature):
+        sys.exit("noise: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set")
+    try:
+        with open(netlist_path) as handle:
+            netlist = handle.read()
+        probe = loops.probe_copy(loops.subckt_lines(netlist, "ota"))
+        deck = ["noise of the hold configuration", f".include {header}", f".include {netlist_path}"] + \
+            probe + [loops.BENCH.format(boost="0.9"), CONTROL]
+        output = loops.run_ngspice(folder, "noise", "\n".join(deck))
+        beta = parse_values(output, "beta").get("beta")
+        total = parse_values(output, "onoise_total").get("onoise_total")
+        if beta is None or total is None:
+            raise NoiseError("beta or onoise_total missing from the ngspice output")
+        if not 0.3 < beta < 1.0:
+            raise NoiseError(f"feedback factor {beta:.3f} is out of range")
+        devices = {name: value ** 2 for name, value in parse_values(output, "onoise_").items()
+                   if name != "onoise_total" and "spectrum" not in name}
+    except (NoiseError, loops.BenchError, OSError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"noise: {error}")
+
+    kelvin = float(temperature) + 273.15
+    parasitic = SAMPLING_CAPACITANCE * (1 / beta - 1)
+    sampled = sampled_noise_uv(SAMPLING_CAPACITANCE, parasitic, kelvin)
+    hold = 1e6 * total
+    print(f"beta = {beta:.4f}")
+    print(f"sampled_noise_uv = {sampled:.2f}")
+    print(f"hold_noise_uv = {hold:.2f}")
+    print(f"output_noise_uv = {math.hypot(sampled, hold):.2f}")
+    try:
+        ranked = shares(devices, total ** 2)
+    except NoiseError as error:
+        sys.exit(f"noise: {error}")
+    with open(os.path.join(folder, "shares.txt"), "w") as handle:
+        for name, share in ranked:
+            handle.write(f"{name} {share:.2f}\n")
+    for rank, (name, share) in enumerate(ranked, 1):
+        print(f"share_{rank}_pct = {share:.2f}", file=sys.stderr)
+        print(f"noise share {rank}: {name} {share:.1f} %", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+* bootstrapped nmos switch after Abo and Gray
+.subckt bootstrap a b clk clkb avdd vss
+*@ in clk clkb
+
+* clock doubler
+Mdouble1 avdd n2 n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ restores n1 to avdd
+Mdouble2 avdd n1 n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ restores n2 to avdd
+Cdouble1 n1 clk cap_cmim w=4.5u l=4.5u $ 30 fF
+Cdouble2 n2 clkb cap_cmim w=4.5u l=4.5u $ 30 fF, n2 near 1.8 avdd while open
+
+* boost capacitor
+Mcharge avdd n2 top vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gate near 1.8 avdd charges top fully
+Cboost top bottom cap_cmim w=25.8u l=25.8u $ 1 pF, k near 0.9 against the gate load
+Mground bottom clkb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ bottom plate falls with the gate, keeping the transfer drain below its well
+Cbottom bottom vss cap_cmim w=14u l=14u $ 300 fF, limits the bottom-plate dip as the gate charges
+Mtrack bottom gate a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ weak, the gate rises over about 1 ns at fast, past three bottom-plate time constants
+
+* gate transfer
+Mtransfer gate control top top sg13_lv_pmos w=6u l=0.13u ng=3 $ keeps the gate on the top plate
+Mrelease avdd n2 control vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clamps control to avdd while open
+Ccouple control bottom cap_cmim w=3.2u l=3.2u $ 15 fF, control follows the bottom plate while closed
+
+* turn-on pulse
+Rdelay delayed clkb vss rppd w=0.5u l=75u $ 40 kohm
+Cdelay delayed vss cap_cmim w=5.5u l=5.5u $ 45 fF, pulse near 1.5 ns
+Mpulse_clock control clk pulse vss sg13_lv_nmos w=1u l=0.13u ng=1
+Mpulse_delay pulse delayed bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 $ control on the bottom plate until the delayed clkb falls
+
+* main switch
+Mswitch a gate b vss sg13_lv_nmos w=24u l=0.13u ng=12 $ Ron below 100 ohm at ss, 0.8 V
+
+* gate discharge
+Mprotect gate avdd middle vss sg13_lv_nmos w=6u l=0.13u ng=3 $ keeps the boosted gate off the discharge device
+Mdischarge middle clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gate falls no faster than the bottom plate
+Cmiddle middle vss cap_cmim w=3.65u l=3.65u $ 20 fF, holds middle above vss as clkb falls
+.ends

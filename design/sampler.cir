@@ -1,0 +1,26 @@
+* sampling capacitors, top-plate and output reset switches
+.subckt sampler bp bn xp xn outp outn vcmi vcm p1e p1eb avdd vss
+*@ in p1e p1eb
+
+* sampling capacitors
+Csample_p xp bp cap_cmim w=36.5u l=36.5u $ 2 pF, kT/C at fast with bcs
+Csample_n xn bn cap_cmim w=36.5u l=36.5u $ 2 pF, kT/C at fast with bcs
+
+* top-plate switches
+Mtop_p xp p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=5 $ below 300 ohm at vcmi, ss
+Mtop_n xn p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=5 $ below 300 ohm at vcmi, ss
+
+* output reset
+Mreset_n outp p1e outn vss sg13_lv_nmos w=4u l=0.13u ng=2 $ below 10 kohm at 0.6 V, ss
+Mreset_p outp p1eb outn avdd sg13_lv_pmos w=12u l=0.13u ng=6 $ carries most of the current at ss
+
+* reference decoupling
+Cdecouple_cm vcm vss cap_cmim w=44.7u l=44.7u $ 3 pF
+Cdecouple_cmi vcmi vss cap_cmim w=44.7u l=44.7u $ 3 pF
+
+* wire loads
+Cwire_xp xp vss cparasitic C=20f
+Cwire_xn xn vss cparasitic C=20f
+Cwire_bp bp vss cparasitic C=20f
+Cwire_bn bn vss cparasitic C=20f
+.ends

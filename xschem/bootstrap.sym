@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 80 {}
+T {@symname} -40 85 0 0 0.3 0.3 {}
+T {@name} -40 -40 0 0 0.3 0.3 {}
+B 5 117.5 -2.5 122.5 2.5 {name=a dir=inout}
+L 4 120 0 100 0 {}
+T {a} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=b dir=inout}
+L 4 120 20 100 20 {}
+T {b} 95 14 0 1 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=clk dir=in}
+L 4 -120 0 -100 0 {}
+T {clk} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=clkb dir=in}
+L 4 -120 20 -100 20 {}
+T {clkb} -95 14 0 0 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=avdd dir=inout}
+L 4 120 40 100 40 {}
+T {avdd} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=vss dir=inout}
+L 4 120 60 100 60 {}
+T {vss} 95 54 0 1 0.2 0.2 {}
