@@ -81,6 +81,9 @@ lservo_cmc servo cmc 1e12
 vfliptop fliptop 0 {{0.6 + {boost}*vdd}}
 vflipn1 flipn1 0 {{2*{boost}*vdd}}
 vflipn2 flipn2 0 {{vdd}}
+vflipcontrol flipcontrol 0 0.6
+lservo_flipcontrol_p flipcontrol xflipp.control 1e12
+lservo_flipcontrol_n flipcontrol xflipn.control 1e12
 vinputtop inputtop 0 {{vdd}}
 vinputn1 inputn1 0 {{vdd}}
 vinputn2 inputn2 0 {{2*{boost}*vdd}}
@@ -97,6 +100,15 @@ lservo_inputn1_n inputn1 xinn.n1 1e12
 lservo_inputn2_p inputn2 xinp.n2 1e12
 lservo_inputn2_n inputn2 xinn.n2 1e12
 """
+
+
+# input and output common mode against their levels, in mV
+OPERATING_POINT = [
+    "let input_error = 1000*abs(0.5*(v(xp)+v(xn)) - v(vcmi))",
+    "let output_error = 1000*abs(0.5*(v(outp)+v(outn)) - v(vcm))",
+    "let op_error_mv = max(input_error, output_error)",
+    'echo "op_error_mv = $&op_error_mv"',
+]
 
 
 class BenchError(Exception):
@@ -146,7 +158,7 @@ def element(probe, kind):
 
 
 def control(loops):
-    out = [".control", "op", "print v(outp) v(outn) v(xp) v(vcmi) v(cmc)"]
+    out = [".control", "op"] + OPERATING_POINT
     for name, (probes, differential) in loops.items():
         for run, kind in enumerate(("v", "i"), 1):
             for side, probe in enumerate(probes):
@@ -208,6 +220,13 @@ def margin(folder, name):
     return value, crossing, abs(gains[0])
 
 
+def operating_point(output):
+    found = re.findall(r"^op_error_mv = (\S+)$", output, re.M)
+    if len(found) != 1:
+        raise BenchError("no operating point figure in the ngspice output")
+    return f"op_error_mv = {float(found[0]):.4g}"
+
+
 def run_ngspice(folder, name, deck):
     """Run one deck in the run folder with the kit's models; the output on success."""
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
@@ -240,7 +259,8 @@ def main():
         deck = ["loop gains of the hold configuration", f".include {header}",
                 f".include {netlist_path}"] + probe + \
             [BENCH.format(boost="0.9")] + control(LOOPS)
-        run_ngspice(folder, "loops", "\n".join(deck))
+        output = run_ngspice(folder, "loops", "\n".join(deck))
+        print(operating_point(output))
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"loops: {error}")
 

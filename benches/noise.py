@@ -40,12 +40,37 @@ def parse_values(text, prefix):
     return values
 
 
-def shares(contributions, total_v2, count=8):
-    """The largest per-device contributions, in percent of the total power."""
-    if total_v2 <= 0:
-        raise NoiseError("total noise is not positive")
+def shares(contributions, count=8):
+    """The largest per-device contributions, in percent of their sum."""
+    total = sum(contributions.values())
+    if not contributions or total <= 0 or any(v < 0 for v in contributions.values()):
+        raise NoiseError("per-device noise is missing or not positive")
     ranked = sorted(contributions.items(), key=lambda item: item[1], reverse=True)
-    return [(name, 100 * value / total_v2) for name, value in ranked[:count]]
+    return [(name, 100 * value / total) for name, value in ranked[:count]]
+
+
+def device_powers(text):
+    """Integrated output noise power of each device, from its generators' lines.
+
+    ngspice prints each generator (onoise_total_n.xota.xm1.nsg13_lv_pmos_idid) as
+    an rms voltage; the line without a generator suffix is left out, because for
+    the kit's compiled models it does not hold the device's total.
+    """
+    powers = {}
+    for name, value in re.findall(r"^onoise_total_n\.(.+?) = (\S+)$", text, re.M):
+        head, _, rest = name.partition(" ")
+        parts = head.split(".")
+        element = parts[-1]
+        base = element[:13] if element.startswith("nsg13_lv_") else element.split("_")[0]
+        if element == base and not rest:
+            continue
+        try:
+            power = float(value) ** 2
+        except ValueError:
+            raise NoiseError(f"unparsed noise value for {name}")
+        device = ".".join(parts[:-1])
+        powers[device] = powers.get(device, 0.0) + power
+    return powers
 
 
 CONTROL = """\
@@ -53,7 +78,7 @@ ibeta_p 0 outp dc 0 ac 0
 ibeta_n 0 outn dc 0 ac 0
 .control
 op
-print v(outp) v(outn) v(xp) v(vcmi)
+{operating_point}
 alter @ibeta_p[acmag] = 1e-6
 alter @ibeta_n[acmag] = -1e-6
 ac lin 1 1meg 1meg
@@ -61,7 +86,8 @@ let beta = real((v(xp)-v(xn))/(v(outp)-v(outn)))
 print beta
 alter @ibeta_p[acmag] = 0
 alter @ibeta_n[acmag] = 0
-noise v(outp,outn) vinp dec 20 1k 100g
+alter @vinp[acmag] = 1
+noise v(outp,outn) vinp dec 20 1k 100g 1
 setplot noise2
 print onoise_total
 print all
@@ -82,16 +108,19 @@ def main():
             netlist = handle.read()
         probe = loops.probe_copy(loops.subckt_lines(netlist, "ota"))
         deck = ["noise of the hold configuration", f".include {header}", f".include {netlist_path}"] + \
-            probe + [loops.BENCH.format(boost="0.9"), CONTROL]
+            probe + [loops.BENCH.format(boost="0.9"),
+                     CONTROL.replace("{operating_point}", "\n".join(loops.OPERATING_POINT))]
         output = loops.run_ngspice(folder, "noise", "\n".join(deck))
+        print(loops.operating_point(output))
         beta = parse_values(output, "beta").get("beta")
         total = parse_values(output, "onoise_total").get("onoise_total")
         if beta is None or total is None:
             raise NoiseError("beta or onoise_total missing from the ngspice output")
         if not 0.3 < beta < 1.0:
             raise NoiseError(f"feedback factor {beta:.3f} is out of range")
-        devices = {name: value ** 2 for name, value in parse_values(output, "onoise_").items()
-                   if name != "onoise_total" and "spectrum" not in name}
+        devices = device_powers(output)
+        if abs(math.sqrt(sum(devices.values())) / total - 1) > 0.05:
+            raise NoiseError("the device shares do not add up to the total noise")
     except (NoiseError, loops.BenchError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"noise: {error}")
 
@@ -104,15 +133,11 @@ def main():
     print(f"hold_noise_uv = {hold:.2f}")
     print(f"output_noise_uv = {math.hypot(sampled, hold):.2f}")
     try:
-        ranked = shares(devices, total ** 2)
+        ranked = shares(devices)
     except NoiseError as error:
         sys.exit(f"noise: {error}")
-    with open(os.path.join(folder, "shares.txt"), "w") as handle:
-        for name, share in ranked:
-            handle.write(f"{name} {share:.2f}\n")
-    for rank, (name, share) in enumerate(ranked, 1):
-        print(f"share_{rank}_pct = {share:.2f}", file=sys.stderr)
-        print(f"noise share {rank}: {name} {share:.1f} %", file=sys.stderr)
+    for name, share in ranked:
+        print(f"share_{name.replace('.', '_')}_pct = {share:.2f}")
 
 
 if __name__ == "__main__":
