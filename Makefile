@@ -29,9 +29,10 @@ unit: netlist
 	python3 -m pytest -q tests
 
 test: unit
-	signoff run $(CONFIG)
-	@echo "open rows (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 furlock hold settling, full-scale steps of both polarities with tenfold holds
 
 .include $ROOT/spice/sha.spice
-* the operating point does not converge at reltol=1e-5, so the step limit carries the accuracy
-.options method=gear reltol=1e-4 maxord=2
+* The operating point does not converge at reltol=1e-5, so the 50 ps step limit carries the
+* accuracy. rshunt gives the bootstrap nodes, which leak only femtoamperes at -40 C, a dc level.
+.options method=gear reltol=1e-4 maxord=2 rshunt=1e12
 
 * supplies and references
 vavdd avsource 0 {vdd}
@@ -32,11 +33,17 @@ xloadp voutp 0 cap_cmim w=25.8u l=25.8u
 xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 
 * floating plates start at their track-phase charge, because no dc path defines them
-.ic v(xdut.cmc)=0.37
+* The switched-capacitor cmfb holds no dc level. Its control node starts at vbn and the
+* outputs at vcm, which is the charge it converges to, so the first samples are settled.
+.param cmc_start = {vdd > 1.3 ? 0.284 : vdd < 1.1 ? 0.430 : 0.354}
+.ic v(xdut.cmc)={cmc_start} v(voutp)={0.6} v(voutn)={0.6}
 .ic v(xdut.xinp.top)={0.4+0.9*vdd} v(xdut.xinp.n1)={1.8*vdd} v(xdut.xinp.n2)={vdd}
 .ic v(xdut.xinn.top)={0.8+0.9*vdd} v(xdut.xinn.n1)={1.8*vdd} v(xdut.xinn.n2)={vdd}
 .ic v(xdut.xflipp.top)={vdd} v(xdut.xflipp.n1)={vdd} v(xdut.xflipp.n2)={1.8*vdd}
 .ic v(xdut.xflipn.top)={vdd} v(xdut.xflipn.n1)={vdd} v(xdut.xflipn.n2)={1.8*vdd}
+
+* the phase generator's p1-p2 loop latches, so its operating point starts from the track state
+.nodeset v(xdut.xclock.track)={dvdd} v(xdut.xclock.hold)=0 v(xdut.xclock.runl)={dvdd} v(xdut.p1)={dvdd} v(xdut.p2)=0
 
 .control
 save v(voutp) v(voutn) i(vavdd) i(vdvdd) v(avsource) v(dvsource) v(xdut.cmc)

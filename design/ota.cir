@@ -3,13 +3,13 @@
 *@ out outp outn
 
 * main folded cascode
-Mtail ts vbp avdd avdd sg13_lv_pmos w=200u l=0.5u ng=20 $ 200 uA at 1 uA/um, weak inversion for 0.15 V headroom
+Mtail ts vbp avdd avdd sg13_lv_pmos w=260u l=0.5u ng=26 $ 260 uA at 1 uA/um, more input gm against the sink and top noise
 M1 fp xp ts avdd sg13_lv_pmos w=60u l=0.2u ng=6 $ gm above 1.04 mS at slow, short l keeps Cin small
 M2 fn xn ts avdd sg13_lv_pmos w=60u l=0.2u ng=6 $ matched to M1
-Msink1 fp vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=3 $ fixed part of the 220 uA sink, 4 uA/um as the vbn diode
-Msink2 fn vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=3 $ matched to Msink1
-Mcmfb1 fp cmc vss vss sg13_lv_nmos w=25u l=0.5u ng=3 $ sink part steered by the CMFB, large so cmc moves little
-Mcmfb2 fn cmc vss vss sg13_lv_nmos w=25u l=0.5u ng=3 $ matched to Mcmfb1
+Msink1 fp vbn vss vss sg13_lv_nmos w=35u l=0.5u ng=5 $ fixed part of the 250 uA sink, 4 uA/um as the vbn diode
+Msink2 fn vbn vss vss sg13_lv_nmos w=35u l=0.5u ng=5 $ matched to Msink1
+Mcmfb1 fp cmc vss vss sg13_lv_nmos w=28u l=0.5u ng=4 $ sink part steered by the CMFB, large so cmc moves little
+Mcmfb2 fn cmc vss vss sg13_lv_nmos w=28u l=0.5u ng=4 $ matched to Mcmfb1
 Mcasn1 outp gnp fp vss sg13_lv_nmos w=30u l=0.3u ng=3 $ 120 uA at 4 uA/um, boosted gate
 Mcasn2 outn gnn fn vss sg13_lv_nmos w=30u l=0.3u ng=3 $ matched to Mcasn1
 Mcasp1 outp gpp up avdd sg13_lv_pmos w=80u l=0.3u ng=8 $ 1.5 uA/um keeps vsd near 0.13 V at slow
@@ -74,6 +74,10 @@ Msb1n crb1 p2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ share with cmc
 Msa2n cra2 p2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as Msa1n
 Msa2p cra2 p2b outn avdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as Msa1p
 Msb2n crb2 p2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as Msb1n
+
+* noise bandwidth
+Cbandp outp vss cap_cmim w=25.8u l=25.8u $ 1 pF narrows the hold noise bandwidth, settling keeps margin
+Cbandn outn vss cap_cmim w=25.8u l=25.8u $ matched
 
 * wire loads
 Cwfp fp vss cparasitic C=20f $ folding node wiring

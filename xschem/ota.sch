@@ -21,12 +21,12 @@ C {ipin.sym} -200 360 0 0 {name=p12 lab=vcp}
 C {ipin.sym} -200 390 0 0 {name=p13 lab=vcn}
 C {iopin.sym} -200 420 0 0 {name=p14 lab=avdd}
 C {iopin.sym} -200 450 0 0 {name=p15 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mtail model=sg13_lv_pmos w=200u l=0.5u ng=20 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mtail model=sg13_lv_pmos w=260u l=0.5u ng=26 spiceprefix=X m=1}
 C {lab_pin.sym} 220 30 0 1 {name=lMtail_0 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 180 0 0 0 {name=lMtail_1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 -30 0 1 {name=lMtail_2 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 220 0 0 1 {name=lMtail_3 sig_type=std_logic lab=avdd}
-T {200 uA at 1 uA/um, weak inversion for 0.15 V headroom} 140 50 0 0 0.2 0.2 {}
+T {260 uA at 1 uA/um, more input gm against the sink and top noise} 140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M1 model=sg13_lv_pmos w=60u l=0.2u ng=6 spiceprefix=X m=1}
 C {lab_pin.sym} 620 30 0 1 {name=lM1_0 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 580 0 0 0 {name=lM1_1 sig_type=std_logic lab=xp}
@@ -39,25 +39,25 @@ C {lab_pin.sym} 980 0 0 0 {name=lM2_1 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1020 -30 0 1 {name=lM2_2 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 1020 0 0 1 {name=lM2_3 sig_type=std_logic lab=avdd}
 T {matched to M1} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=Msink1 model=sg13_lv_nmos w=30u l=0.5u ng=3 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=Msink1 model=sg13_lv_nmos w=35u l=0.5u ng=5 spiceprefix=X m=1}
 C {lab_pin.sym} 1420 -30 0 1 {name=lMsink1_0 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1380 0 0 0 {name=lMsink1_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 30 0 1 {name=lMsink1_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=lMsink1_3 sig_type=std_logic lab=vss}
-T {fixed part of the 220 uA sink, 4 uA/um as the vbn diode} 1340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Msink2 model=sg13_lv_nmos w=30u l=0.5u ng=3 spiceprefix=X m=1}
+T {fixed part of the 250 uA sink, 4 uA/um as the vbn diode} 1340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Msink2 model=sg13_lv_nmos w=35u l=0.5u ng=5 spiceprefix=X m=1}
 C {lab_pin.sym} 1820 -30 0 1 {name=lMsink2_0 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1780 0 0 0 {name=lMsink2_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1820 30 0 1 {name=lMsink2_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=lMsink2_3 sig_type=std_logic lab=vss}
 T {matched to Msink1} 1740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Mcmfb1 model=sg13_lv_nmos w=25u l=0.5u ng=3 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Mcmfb1 model=sg13_lv_nmos w=28u l=0.5u ng=4 spiceprefix=X m=1}
 C {lab_pin.sym} 2220 -30 0 1 {name=lMcmfb1_0 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2180 0 0 0 {name=lMcmfb1_1 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2220 30 0 1 {name=lMcmfb1_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 0 0 1 {name=lMcmfb1_3 sig_type=std_logic lab=vss}
 T {sink part steered by the CMFB, large so cmc moves little} 2140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=Mcmfb2 model=sg13_lv_nmos w=25u l=0.5u ng=3 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=Mcmfb2 model=sg13_lv_nmos w=28u l=0.5u ng=4 spiceprefix=X m=1}
 C {lab_pin.sym} 220 220 0 1 {name=lMcmfb2_0 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 180 250 0 0 {name=lMcmfb2_1 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 220 280 0 1 {name=lMcmfb2_2 sig_type=std_logic lab=vss}
@@ -379,35 +379,43 @@ C {lab_pin.sym} 180 2500 0 0 {name=lMsb2n_1 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 220 2530 0 1 {name=lMsb2n_2 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 220 2500 0 1 {name=lMsb2n_3 sig_type=std_logic lab=vss}
 T {as Msb1n} 140 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2500 0 0 {name=Cwfp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 2470 0 0 {name=lCwfp_0 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 600 2530 0 0 {name=lCwfp_1 sig_type=std_logic lab=vss}
-T {folding node wiring} 540 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2500 0 0 {name=Cwfn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 2470 0 0 {name=lCwfn_0 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1000 2530 0 0 {name=lCwfn_1 sig_type=std_logic lab=vss}
-T {folding node wiring} 940 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 2500 0 0 {name=Cwup model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 2470 0 0 {name=lCwup_0 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1400 2530 0 0 {name=lCwup_1 sig_type=std_logic lab=vss}
-T {folded node wiring} 1340 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 2500 0 0 {name=Cwun model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 2470 0 0 {name=lCwun_0 sig_type=std_logic lab=un}
-C {lab_pin.sym} 1800 2530 0 0 {name=lCwun_1 sig_type=std_logic lab=vss}
-T {folded node wiring} 1740 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 2500 0 0 {name=Cwoutp model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2200 2470 0 0 {name=lCwoutp_0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2200 2530 0 0 {name=lCwoutp_1 sig_type=std_logic lab=vss}
-T {output wiring} 2140 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 2750 0 0 {name=Cwoutn model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 2720 0 0 {name=lCwoutn_0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 200 2780 0 0 {name=lCwoutn_1 sig_type=std_logic lab=vss}
-T {output wiring} 140 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2750 0 0 {name=Cwxp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 2720 0 0 {name=lCwxp_0 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 600 2780 0 0 {name=lCwxp_1 sig_type=std_logic lab=vss}
-T {input wiring} 540 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2750 0 0 {name=Cwxn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 2720 0 0 {name=lCwxn_0 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1000 2780 0 0 {name=lCwxn_1 sig_type=std_logic lab=vss}
-T {input wiring} 940 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2500 0 0 {name=Cbandp model=cap_cmim w=25.8u l=25.8u spiceprefix=X m=1}
+C {lab_pin.sym} 600 2470 0 0 {name=lCbandp_0 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 600 2530 0 0 {name=lCbandp_1 sig_type=std_logic lab=vss}
+T {1 pF narrows the hold noise bandwidth, settling keeps margin} 540 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 2500 0 0 {name=Cbandn model=cap_cmim w=25.8u l=25.8u spiceprefix=X m=1}
+C {lab_pin.sym} 1000 2470 0 0 {name=lCbandn_0 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1000 2530 0 0 {name=lCbandn_1 sig_type=std_logic lab=vss}
+T {matched} 940 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 2500 0 0 {name=Cwfp model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1400 2470 0 0 {name=lCwfp_0 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1400 2530 0 0 {name=lCwfp_1 sig_type=std_logic lab=vss}
+T {folding node wiring} 1340 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 2500 0 0 {name=Cwfn model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 2470 0 0 {name=lCwfn_0 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1800 2530 0 0 {name=lCwfn_1 sig_type=std_logic lab=vss}
+T {folding node wiring} 1740 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 2500 0 0 {name=Cwup model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2200 2470 0 0 {name=lCwup_0 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2200 2530 0 0 {name=lCwup_1 sig_type=std_logic lab=vss}
+T {folded node wiring} 2140 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 2750 0 0 {name=Cwun model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 2720 0 0 {name=lCwun_0 sig_type=std_logic lab=un}
+C {lab_pin.sym} 200 2780 0 0 {name=lCwun_1 sig_type=std_logic lab=vss}
+T {folded node wiring} 140 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 2750 0 0 {name=Cwoutp model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 600 2720 0 0 {name=lCwoutp_0 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 600 2780 0 0 {name=lCwoutp_1 sig_type=std_logic lab=vss}
+T {output wiring} 540 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 2750 0 0 {name=Cwoutn model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1000 2720 0 0 {name=lCwoutn_0 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1000 2780 0 0 {name=lCwoutn_1 sig_type=std_logic lab=vss}
+T {output wiring} 940 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 2750 0 0 {name=Cwxp model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1400 2720 0 0 {name=lCwxp_0 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1400 2780 0 0 {name=lCwxp_1 sig_type=std_logic lab=vss}
+T {input wiring} 1340 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 2750 0 0 {name=Cwxn model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1800 2720 0 0 {name=lCwxn_0 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1800 2780 0 0 {name=lCwxn_1 sig_type=std_logic lab=vss}
+T {input wiring} 1740 2800 0 0 0.2 0.2 {}
