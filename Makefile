@@ -4,7 +4,7 @@ SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
 NETLISTS := $(BLOCKS:%=build/%.spice)
 CORNER ?= typical
 
-.PHONY: all hold schematics netlist bench unit test clean
+.PHONY: all hold schematics netlist bench unit test plots clean
 .DELETE_ON_ERROR:
 
 all: hold
@@ -33,6 +33,13 @@ test: unit
 	    signoff run $$config || status=1; \
 	done; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
+
+plots: netlist
+	signoff sim $(CONFIG) hold --corner typical --out build/plots/hold
+	for corner in typical slow fast; do \
+	    signoff sim $(CONFIG) ota_ac --corner $$corner --out build/plots/ota_ac_$$corner || exit 1; \
+	done
+	python3 tools/plots.py doc/plots
 
 clean:
 	rm -rf build

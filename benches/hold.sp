@@ -50,6 +50,7 @@ save v(voutp) v(voutn) i(vavdd) i(vdvdd) v(avsource) v(dvsource) v(xdut.cmc)
 tran 50p 700n 0 50p
 
 let vout = v(voutp) - v(voutn)
+wrdata hold_wave.txt vout
 meas tran rise_normal find vout at=200n
 meas tran rise_long find vout at=425n
 meas tran fall_normal find vout at=475n

@@ -43,10 +43,12 @@ print v(xota.fp) v(xota.up) v(xota.ts) v(xota.gnp) v(xota.gpp) v(xota.bncm) v(xo
 print @n.xota.xm1.nsg13_lv_pmos[gm] @n.xota.xm1.nsg13_lv_pmos[ids]
 ac dec 20 1 10g
 let gain = (v(outp)-v(outn))/(v(xp)-v(xn))
+let gain_db = vdb(gain)
+let gain_phase = 180/pi*cph(gain)
+wrdata gain.txt gain_db gain_phase
 meas ac dc_gain_db find vdb(gain) at=10
 meas ac ugf_hz when vdb(gain)=0
-let ph = 180/pi*cph(gain)
-meas ac phase_ugf find ph when vdb(gain)=0
+meas ac phase_ugf find gain_phase when gain_db=0
 echo "dc_gain_db = $&dc_gain_db"
 .endc
 .end

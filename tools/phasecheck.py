@@ -113,7 +113,7 @@ def read_cells():
 
 def flatten(subckts, cells, name, path="", ports=None, leaves=None, stack=()):
     leaves = [] if leaves is None else leaves
-    formal, body, _ = subckts[name]
+    body = subckts[name][1]
     ports = ports or {}
 
     def resolve(net):
@@ -123,25 +123,23 @@ def flatten(subckts, cells, name, path="", ports=None, leaves=None, stack=()):
 
     for instance, pins, model, where in body:
         nets = [resolve(pin) for pin in pins]
+        terminals = subckts[model][0] if model in subckts else KIT_DEVICES.get(model) or cells.get(model)
+        if terminals is None:
+            raise NetlistError(f"{where}: unknown subcircuit {model}")
+        if len(pins) != len(terminals):
+            raise NetlistError(f"{where}: {instance} has {len(pins)} nets, {model} takes {len(terminals)}")
         if model in subckts:
             if model in stack + (name,):
                 raise NetlistError(f"{where}: {model} instantiates itself")
-            if len(pins) != len(subckts[model][0]):
-                raise NetlistError(f"{where}: {instance} has {len(pins)} nets, {model} has {len(subckts[model][0])} ports")
             inner = f"{path}.{instance}" if path else instance
-            flatten(subckts, cells, model, inner, dict(zip(subckts[model][0], nets)), leaves, stack + (name,))
+            flatten(subckts, cells, model, inner, dict(zip(terminals, nets)), leaves, stack + (name,))
             continue
-        kinds = KIT_DEVICES.get(model) or cells.get(model)
-        if kinds is None:
-            raise NetlistError(f"{where}: unknown subcircuit {model}")
-        if len(pins) != len(kinds):
-            raise NetlistError(f"{where}: {instance} has {len(pins)} nets, {model} has {len(kinds)} terminals")
 
         # xschem prefixes kit devices with x, the table names them as drawn
         device = instance
         if model in KIT_DEVICES and device[:1] in "xX" and device[1:2].lower() in ("m", "c", "r"):
             device = device[1:]
-        leaves.append(Leaf(f"{path}.{device}" if path else device, path, device, model, nets, kinds))
+        leaves.append(Leaf(f"{path}.{device}" if path else device, path, device, model, nets, terminals))
     return leaves
 
 

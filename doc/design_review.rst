@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the
+specification and its locked rows, and a second review of the plan added the
+cases C1 to C4. Each finding below has its failing case, its severity, the fix
+and the test or run that covers it. A row whose part is not built yet says so;
+its item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - An inductor from output to input biases the OTA input at 0.6 V, not
+       vcmi, and the switched-capacitor CMFB leaves the output CM at a rail in
+       any operating point, so gain, margins and noise would be read at a false
+       point.
+     - serious
+     - Bench-only servos hold the inputs at vcmi and drive the CMFB control
+       node (a port of ``ota``, ``cmc``) for an output CM of vcm, through large
+       inductors, while the ac path runs through the real capacitors.
+     - ``ota_ac``, ``loops`` and ``noise`` print ``op_error_mv``, held below
+       10 mV by the rows ``ota_ac_op``, ``loops_op`` and ``noise_op`` at every
+       corner. The check that the ``ota_ac`` gain agrees with the static error of
+       the long hold (0.4/(beta A0)) is not automated yet.
+   * - R2
+     - Transmission gates at 0.6 V are nearly off at slow, so a flip gate sized
+       for 300 ohm would load the hold by about 0.6 pF.
+     - serious
+     - Input and flip switches are bootstrapped, top-plate switches work at
+       vcmi, and the 0.6 V switches carry kohm duties only.
+     - ``switches`` bench: on-resistance of the bootstrapped switch over 0.4 to
+       0.8 V, of the top-plate switch and of the reset gate, at slow at -40 C
+       and 85 C, against the rows ``ron_bootstrap``, ``ron_top`` and
+       ``ron_reset``. The CMFB switches (50 kohm budget) are not swept yet.
+   * - R3
+     - The sampled term is 2kT/(beta Cs), not 2kT/Cs, and the current split
+       raises the hold noise, which put the total near 200 uV at fast.
+     - serious
+     - Cs is 2 pF per side. The OTA has 1 pF noise-bandwidth capacitors per side
+       and a 260 uA tail.
+     - ``noise`` bench prints each device's share and the sampled and hold
+       terms. ``tests/test_noise.py`` expects 90.2 uV for 1.5 pF with 0.35 pF at
+       358 K and fails at 81 uV.
+   * - R4
+     - A sample at 0.8 V after one at 0.4 V leaves 0.4 V across the switch as
+       its gate boosts, for a gate-drain stress near 1.5 V.
+     - serious
+     - The boosted gate rises over more than three bottom-plate time constants
+       (1.03 ns at fast).
+     - ``bootstrap`` bench: samples alternate between opposite full scales
+       through 50 ohm, ``max_stress_v`` over every device of both switches.
+   * - R5
+     - A PMOS charging device with its well on the capacitor top forward-biases
+       the avdd junction by 0.13 to 0.2 V.
+     - serious
+     - The capacitor is charged by an NMOS with a clock-doubled gate and the
+       only PMOS is the gate-transfer device, whose well is on the top plate.
+     - ``well_forward_v`` of the ``bootstrap`` bench, and
+       ``ramp_well_forward_v`` of the ``startup`` bench over the supply ramp.
+       The planted fault ``tests/faults/bootstrap_well_avdd.patch`` ties that
+       well to avdd and must fail ``spec:switch_wells``.
+   * - R6
+     - Holding p1 high in init never recharges the bootstraps, and an
+       asynchronous run at the phase outputs can overlap p1 and p2.
+     - moderate
+     - run gates p1e alone, through a latch that is open in track, ahead of the
+       non-overlap logic.
+     - ``clkgen`` bench at every corner toggles run mid-hold and in the gap and
+       reports every p1 to p2 gap (rows ``clk_*``). ``startup`` prints the input
+       switch's gate drive in init (``init_vgs_ratio``, at least 0.9). The
+       reset behaviour of the sequencer is not built yet.
+   * - R7
+     - Separate ripple runs, a long start-up and fault reruns put CI near 300
+       CPU minutes.
+     - serious
+     - One transient each for hold and ripple, cost per simulated microsecond
+       measured first.
+     - The cost per microsecond and the CI wall time are recorded in the
+       README. A whole run on 2 cores has not been timed yet.
+   * - R8
+     - The phase table and the ports disagreed, so the top level could not be
+       written from both.
+     - moderate
+     - CMFB refresh on p1 and share on p2, ports aligned.
+     - ``tools/phasecheck.py`` reads the flattened ``sha`` netlist and checks
+       every gate on each phase net against the phase table
+       (``tests/test_phasecheck.py``, with failing cases in
+       ``tests/cases/phasecheck``).
+   * - C1
+     - No row compares the held output with the input, so an under-charged
+       input switch holding a wrong value steadily passes every row.
+     - serious
+     - The hold bench samples full-scale steps of both polarities and the
+       project row ``sample_error`` holds the output after the tenfold hold
+       within 0.39 mV of the input at every corner. The switch on-resistance
+       budgets have rows of their own.
+     - ``hold`` bench, row ``sample_error``.
+   * - C2
+     - Settling, gain and hold-loop margin are required on extracted
+       transistors, but a configuration of kind models judges the schematic, and
+       the CMFB control node that the servos drive was internal to ``ota``.
+     - serious
+     - ``cmc`` is a port of ``ota``. A configuration of kind analog that runs
+       hold, ota_ac and the hold-loop margin on the extracted ``ota`` comes with
+       its layout.
+     - Not built yet: the ``ota`` layout and its configuration stand in
+       ``signoff/pending``.
+   * - C3
+     - The start-up figure compared two readings of the same run, so a circuit
+       that never starts gives 0 mV, and samples flagged ready before it
+       settles were not judged.
+     - serious
+     - The start-up bench applies 0.35 V, reads every held output from the
+       cycle where ready would rise to 40 cycles after the supplies are in
+       range, and compares each with a second run started with its supplies up.
+     - ``startup`` bench, ``start_error_mv``. Until the sequencer exists, run
+       is a bench source and ready is taken as 16 cycles later.
+   * - C4
+     - Half a ripple period started at its mean sees only the upper half of the
+       supply, so the low supply at slow is never seen.
+     - moderate
+     - The ripple runs for one full period after the settled reference, whose
+       supply is the ripple's mean, and every held output in that period is
+       compared with the reference.
+     - ``ripple`` bench, ``deviation_mv`` and ``reference_spread_uv``.

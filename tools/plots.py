@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's curves from the run folders of signoff sim.
+
+make plots runs the benches first; each curve names the run folder it was read from.
+"""
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+RUNS = "build/plots"
+CORNERS = ("typical", "slow", "fast")
+
+
+def columns(path, count):
+    """wrdata rows: x y [x y ...]; the first x and every second column after it."""
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 * count:
+                raise ValueError(f"{path}: expected {2 * count} columns, got {len(words)}")
+            values = [float(w) for w in words]
+            rows.append([values[0]] + values[1::2])
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    return list(zip(*rows))
+
+
+def held_output(out):
+    time, vout = columns(os.path.join(RUNS, "hold", "spec", "hold", "typical", "hold_wave.txt"), 1)
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot([t * 1e9 for t in time], vout, linewidth=0.8)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("voutp - voutn (V)")
+    axis.set_title("Held output, full-scale steps, typical (hold bench, schematic)", fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def open_loop(out):
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    for corner in CORNERS:
+        freq, gain, phase = columns(os.path.join(RUNS, f"ota_ac_{corner}", "spec", "ota_ac", corner, "gain.txt"), 2)
+        gain_axis.semilogx(freq, gain, label=corner, linewidth=0.9)
+        phase_axis.semilogx(freq, phase, label=corner, linewidth=0.9)
+    gain_axis.set_ylabel("gain (dB)")
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    gain_axis.set_title("OTA open-loop gain with 1 pF loads (ota_ac bench, schematic)", fontsize=9)
+    gain_axis.legend(fontsize=8)
+    for axis in (gain_axis, phase_axis):
+        axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "doc/plots"
+    try:
+        held_output(os.path.join(out, "held_output.png"))
+        open_loop(os.path.join(out, "ota_open_loop.png"))
+    except (OSError, ValueError) as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()
