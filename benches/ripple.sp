@@ -5,8 +5,9 @@ furlock supply ripple, 30 mVpp at 1 MHz on avdd against the settled output befor
 * accuracy. rshunt gives the bootstrap nodes, which leak only femtoamperes at -40 C, a dc level.
 .options method=gear reltol=1e-4 maxord=2 rshunt=1e12
 
-* the ripple stays inside 1.08 to 1.32 V, so its mean sits 15 mV inside a corner at the range's end
-.param mean = {min(max(vdd, 1.095), 1.305)}
+* the ripple stays inside 1.08 to 1.32 V at the pins, so its mean sits 16 mV inside a corner at
+* the range's end, which leaves room for the drop across the supply resistance
+.param mean = {min(max(vdd, 1.096), 1.304)}
 vavdd avsource 0 dc {mean} sin({mean} 0.015 1meg 400n)
 ravdd avsource avdd 0.5
 vdvdd dvsource 0 {dvdd}

@@ -17,7 +17,7 @@ vvcm vcmsource 0 pwl(0 {started*0.6} {ramp} 0.6)
 rvcm vcmsource vcm 1k
 
 * clock from the dvdd domain, high for track
-vclockunit clockunit 0 pulse(0 1 0 100p 100p 24.9n 50n)
+vclockunit clockunit 0 pulse(1 0 25n 100p 100p 24.9n 50n)
 bclock clocksource 0 v = v(clockunit)*v(dvsource)
 rclock clocksource clk 50
 

@@ -38,7 +38,9 @@ its item stands in ``signoff/pending``.
      - ``switches`` bench: on-resistance of the bootstrapped switch over 0.4 to
        0.8 V, of the top-plate switch and of the reset gate, at slow at -40 C
        and 85 C, against the rows ``ron_bootstrap``, ``ron_top`` and
-       ``ron_reset``. The CMFB switches (50 kohm budget) are not swept yet.
+       ``ron_reset``. The ``cmfb_switches`` bench reads the CMFB refresh and
+       share switches in place from their channel conductance, against
+       ``ron_cmfb_refresh`` and ``ron_cmfb_share``.
    * - R3
      - The sampled term is 2kT/(beta Cs), not 2kT/Cs, and the current split
        raises the hold noise, which put the total near 200 uV at fast.
