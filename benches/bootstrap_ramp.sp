@@ -1,8 +1,5 @@
 bootstrapped switch junctions and stress while the supplies ramp from zero
 
-* the operating point at zero supply is trivial, and the boost capacitors start empty
-.options method=gear reltol=1e-4 maxord=2
-
 * supplies from zero over 200 ns
 Vavdd avdd_src 0 pwl(0 0 200n {vdd})
 Ravdd avdd_src avdd 0.5

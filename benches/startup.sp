@@ -56,7 +56,7 @@ save v(voutp) v(voutn) v(avdd) v(xdut.p1) v(vinp) v(vinn)
 tran 50p 2300n 0 50p
 
 * supplies in range and the input switch's drive in the init cycles
-meas tran in_range when v(avdd)=1.08 rise=1
+meas tran in_range when v(avsource)=1.0799 rise=1
 let vout = v(voutp) - v(voutn)
 let drive = v(xdut.xinp.gate) - v(vinp)
 meas tran init_drive min drive from=310n to=320n
