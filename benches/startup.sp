@@ -50,7 +50,7 @@ xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 .nodeset v(xdut.xclock.track)={started*dvdd} v(xdut.xclock.hold)=0 v(xdut.xclock.runl)={started*dvdd} v(xdut.p1)={started*dvdd} v(xdut.p2)=0
 
 .control
-save v(voutp) v(voutn) v(avdd) v(xdut.p1) v(vinp) v(vinn)
+save v(voutp) v(voutn) v(avdd) v(avsource) v(xdut.p1) v(vinp) v(vinn)
 + v(xdut.xinp.gate) v(xdut.xinp.top) v(xdut.xinn.gate) v(xdut.xinn.top)
 + v(xdut.xflipp.gate) v(xdut.xflipp.top) v(xdut.xflipn.gate) v(xdut.xflipn.top)
 tran 50p 2300n 0 50p

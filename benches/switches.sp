@@ -1,16 +1,20 @@
 on-resistance of the sampling switches against their budgets
 
+* the bootstrap plates leak only femtoamperes at -40 C, so rshunt gives them a dc level
+.options rshunt=1e12
+
 * supplies
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
-* bootstrap on a running clock, one input level a cycle
+* bootstrap on a running clock, one input level a cycle after three cycles for the
+* clock doubler to pump up from the operating point
 Vclk clk 0 pulse(0 {dvdd} 1n 100p 100p 24.4n 50n)
 Vclkb clkb 0 pulse({dvdd} 0 1n 100p 100p 24.4n 50n)
-Vlevel level 0 pwl(0 0.4 80n 0.4 81n 0.5 130n 0.5 131n 0.6 180n 0.6 181n 0.7
-+ 230n 0.7 231n 0.8)
-Vreturn return 0 pwl(0 0.2 80n 0.2 81n 0.3 130n 0.3 131n 0.4 180n 0.4 181n 0.5
-+ 230n 0.5 231n 0.6)
+Vlevel level 0 pwl(0 0.4 180n 0.4 181n 0.5 230n 0.5 231n 0.6 280n 0.6 281n 0.7
++ 330n 0.7 331n 0.8)
+Vreturn return 0 pwl(0 0.2 180n 0.2 181n 0.3 230n 0.3 231n 0.4 280n 0.4 281n 0.5
++ 330n 0.5 331n 0.6)
 Rsource level a 50
 xswitch a b clk clkb avdd 0 bootstrap
 Xsample b 0 cap_cmim w=36.5u l=36.5u
@@ -41,11 +45,11 @@ let ron_reset = (v(outp) - 0.6) / 1u
 echo "ron_top_ohm = $&ron_top"
 echo "ron_reset_ohm = $&ron_reset"
 
-tran 20p 276n
+tran 20p 376n
 let ron = (v(a) - v(b)) * 20k / (v(b) - v(return))
 let ron_worst = 0
 let found = 0
-foreach sample 75n 125n 175n 225n 275n
+foreach sample 175n 225n 275n 325n 375n
   let ron_at = -1
   meas tran ron_at find ron at=$sample
   if ron_at > 0

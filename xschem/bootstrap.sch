@@ -37,32 +37,32 @@ C {lab_pin.sym} 1780 0 0 0 {name=lMcharge_1 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1820 30 0 1 {name=lMcharge_2 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1820 0 0 1 {name=lMcharge_3 sig_type=std_logic lab=vss}
 T {gate near 1.8 avdd charges top fully} 1740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=Cboost model=cap_cmim w=25.8u l=25.8u spiceprefix=X m=1}
-C {lab_pin.sym} 2200 -30 0 0 {name=lCboost_0 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2200 30 0 0 {name=lCboost_1 sig_type=std_logic lab=bottom}
-T {1 pF, k near 0.9 against the gate load} 2140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=Mground model=sg13_lv_nmos w=3u l=0.13u ng=2 spiceprefix=X m=1}
-C {lab_pin.sym} 220 220 0 1 {name=lMground_0 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 180 250 0 0 {name=lMground_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 220 280 0 1 {name=lMground_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 250 0 1 {name=lMground_3 sig_type=std_logic lab=vss}
-T {bottom plate falls with the gate, keeping the transfer drain below its well} 140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=Cbottom model=cap_cmim w=14u l=14u spiceprefix=X m=1}
-C {lab_pin.sym} 600 220 0 0 {name=lCbottom_0 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 600 280 0 0 {name=lCbottom_1 sig_type=std_logic lab=avdd}
-T {300 fF, limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp} 540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=Mtrack model=sg13_lv_nmos w=0.6u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1020 220 0 1 {name=lMtrack_0 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 980 250 0 0 {name=lMtrack_1 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1020 280 0 1 {name=lMtrack_2 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1020 250 0 1 {name=lMtrack_3 sig_type=std_logic lab=vss}
-T {weak, the gate rises over about 1 ns at fast, past three bottom-plate time constants} 940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=Mfloor model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 220 0 1 {name=lMfloor_0 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1380 250 0 0 {name=lMfloor_1 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1420 280 0 1 {name=lMfloor_2 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1420 250 0 1 {name=lMfloor_3 sig_type=std_logic lab=vss}
-T {holds top near the input while the supply is down, off once top is charged} 1340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Mfloor model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2220 -30 0 1 {name=lMfloor_0 sig_type=std_logic lab=a}
+C {lab_pin.sym} 2180 0 0 0 {name=lMfloor_1 sig_type=std_logic lab=a}
+C {lab_pin.sym} 2220 30 0 1 {name=lMfloor_2 sig_type=std_logic lab=top}
+C {lab_pin.sym} 2220 0 0 1 {name=lMfloor_3 sig_type=std_logic lab=vss}
+T {holds top near the input while the supply is down, off once top is charged} 2140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 250 0 0 {name=Cboost model=cap_cmim w=25.8u l=25.8u spiceprefix=X m=1}
+C {lab_pin.sym} 200 220 0 0 {name=lCboost_0 sig_type=std_logic lab=top}
+C {lab_pin.sym} 200 280 0 0 {name=lCboost_1 sig_type=std_logic lab=bottom}
+T {1 pF, k near 0.9 against the gate load} 140 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mground model=sg13_lv_nmos w=3u l=0.13u ng=2 spiceprefix=X m=1}
+C {lab_pin.sym} 620 220 0 1 {name=lMground_0 sig_type=std_logic lab=bottom}
+C {lab_pin.sym} 580 250 0 0 {name=lMground_1 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 620 280 0 1 {name=lMground_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 250 0 1 {name=lMground_3 sig_type=std_logic lab=vss}
+T {bottom plate falls with the gate, keeping the transfer drain below its well} 540 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 250 0 0 {name=Cbottom model=cap_cmim w=14u l=14u spiceprefix=X m=1}
+C {lab_pin.sym} 1000 220 0 0 {name=lCbottom_0 sig_type=std_logic lab=bottom}
+C {lab_pin.sym} 1000 280 0 0 {name=lCbottom_1 sig_type=std_logic lab=avdd}
+T {300 fF, limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp} 940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=Mtrack model=sg13_lv_nmos w=0.6u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 220 0 1 {name=lMtrack_0 sig_type=std_logic lab=bottom}
+C {lab_pin.sym} 1380 250 0 0 {name=lMtrack_1 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1420 280 0 1 {name=lMtrack_2 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1420 250 0 1 {name=lMtrack_3 sig_type=std_logic lab=vss}
+T {weak, the gate rises over about 1 ns at fast, past three bottom-plate time constants} 1340 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=Mtransfer model=sg13_lv_pmos w=6u l=0.13u ng=3 spiceprefix=X m=1}
 C {lab_pin.sym} 1820 280 0 1 {name=lMtransfer_0 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1780 250 0 0 {name=lMtransfer_1 sig_type=std_logic lab=control}
