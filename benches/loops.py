@@ -37,6 +37,8 @@ TERMINALS = {"drain": 1, "gate": 2, "source": 3}
 
 BENCH = """\
 * hold configuration
+* the bootstrap plates leak only femtoamperes at -40 C, so rshunt gives them a dc level
+.options rshunt=1e12
 vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
 iref avdd iref 20u

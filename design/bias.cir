@@ -25,4 +25,11 @@ Cdvcp vcp avdd cap_cmim w=14u l=14u $ 0.3 pF to avdd
 Mncmi vcmi vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 20 uA
 Mcmi vcmi vcmi vcmt avdd sg13_lv_pmos w=12u l=0.2u ng=2 $ input-pair density, so vcmi + vsg tracks the tail node
 Rhead avdd vcmt vss rppd w=0.5u l=19u $ about 10 kohm, 0.2 V of tail headroom at 20 uA
+
+* wire loads
+Cwvbp vbp vss cparasitic C=20f $ bias lines run the length of the amplifier
+Cwvbn vbn vss cparasitic C=20f
+Cwvcp vcp vss cparasitic C=20f
+Cwvcn vcn vss cparasitic C=20f
+Cwvcmi vcmi vss cparasitic C=20f
 .ends

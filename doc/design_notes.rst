@@ -38,6 +38,82 @@ Output common mode at 0.75 V at slow in the hold bench
    the outputs at vcm, which is the charge the loop converges to, and the slow
    settling error fell to 1 uV.
 
+Bootstrapped switch
+-------------------
+
+Pull-up of the transfer gate overstressed at turn-off
+   The first cut pulled the transfer PMOS gate to the bottom plate through NMOS
+   devices and up from the doubler. At turn-off the gate followed the bottom
+   plate to 0 V while the doubler node jumped to 2 avdd, 2.2 V across the
+   pull-up. The gate now has no dc path to the bottom plate. It is coupled to it
+   by 15 fF and clamped to avdd while the switch is open.
+
+Bottom plate at -0.38 V at turn-on
+   The charge for the switch gate came from the floating boost capacitor alone.
+   300 fF on the bottom plate (``Cbottom``) limits the dip.
+
+Charge device at 1.41 V
+   150 fF doubler capacitors drove its gate to nearly 2 avdd over a sagged top
+   plate. They are 30 fF now, for about 1.8 avdd.
+
+Kick capacitor overshoot and slow turn-on at -40 C
+   A capacitor from clkb to the transfer gate overshot it to 1.77 V at
+   turn-off, and at slow left only 0.55 V of drive, so the boosted gate took
+   20 ns to rise. A turn-on pulse through two series NMOS, timed by a 40 kohm
+   rppd and 45 fF, replaced it. The bottom plate settles within 3 ns at slow.
+
+Turn-off order of gate and bottom plate
+   With the gate falling first the transfer PMOS saw 1.65 V drain-source, and
+   with the bottom plate first its drain sat 0.15 V above the well. The bottom
+   plate discharge device (3 um) is balanced against the gate discharge device
+   (1 um) with 20 fF on their middle node, and the protection device is 6 um so
+   that it stays under 1.35 V.
+
+Transfer PMOS forward-biased on the supply ramp
+   In the start-up bench the transfer drain rose 0.137 V above its well at
+   typical, 88 ns into the ramp. Below about 0.54 V the phases do not switch,
+   the inputs and avdd couple the switch gate up, and the boost capacitor held
+   the top plate near 0 V through a bottom plate returned to vss. At slow, with
+   the input applied before the supply, gate leakage of the main switch held
+   its gate at 0.25 V over a top plate at 0.01 V (0.27 V in the ramp bench).
+   ``Cbottom`` now returns to avdd, so both plates rise with the supply, and
+   ``Mfloor``, a diode from the input to the top plate, holds the top plate
+   within a threshold of the input while the supply is down. It is reverse
+   biased in operation. The ramp bench now gives 0.038 to 0.051 V.
+
+Switch off for two cycles after an operating point at -40 C
+   The ``switches`` bench measured 3.5 Mohm at its first level once the
+   operating point converged at -40 C, because the doubler needs more than one
+   off phase to pump up from a dc state. The bench now measures after three
+   cycles. The whole circuit sees this only on power-up, where run waits four
+   cycles.
+
+Clock generator
+---------------
+
+p1e lead of 137 ps at fast
+   A ``dlygate4sd2_1`` alone gave less than the 150 ps needed. Three ``inv_1``
+   after it give 210 ps.
+
+p1 to p2 delay at 1.0 ns at slow
+   A ``dlygate4sd3_1`` in the non-overlap feedback gave 0.99 to 1.005 ns with
+   a real input edge. A ``dlygate4sd2_1`` with two inverters gives 0.80 ns at
+   slow and 0.375 ns at fast.
+
+Complement skew of 40 to 85 ps
+   The complement rail had one more stage. A smaller direct pre-driver and
+   cross-coupled ``inv_4`` align the pairs within 10 ps.
+
+Phase edges of 0.21 ns at slow
+   Two ``inv_16`` a phase give 0.146 ns into the estimated load.
+
+p1 rising 3 ps before p1e at fast
+   p1e has the heavier load. p1 now rises through a weak ``inv_1``.
+
+Operating point stalls in the p1-p2 loop
+   The loop latches while both NOR gates are enabled, and gmin stepping stalls
+   there. The benches give it a ``.nodeset`` for the state they start in.
+
 Simulation
 ----------
 

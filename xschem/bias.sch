@@ -99,3 +99,19 @@ C {sg13g2_pr/rppd.sym} 1400 500 0 0 {name=Rhead model=rppd w=0.5u l=19u spicepre
 C {lab_pin.sym} 1400 470 0 0 {name=lRhead_0 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1400 530 0 0 {name=lRhead_1 sig_type=std_logic lab=vcmt}
 T {about 10 kohm, 0.2 V of tail headroom at 20 uA} 1340 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=Cwvbp model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 470 0 0 {name=lCwvbp_0 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1800 530 0 0 {name=lCwvbp_1 sig_type=std_logic lab=vss}
+T {bias lines run the length of the amplifier} 1740 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 500 0 0 {name=Cwvbn model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2200 470 0 0 {name=lCwvbn_0 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2200 530 0 0 {name=lCwvbn_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 750 0 0 {name=Cwvcp model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 720 0 0 {name=lCwvcp_0 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 200 780 0 0 {name=lCwvcp_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 750 0 0 {name=Cwvcn model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 720 0 0 {name=lCwvcn_0 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 600 780 0 0 {name=lCwvcn_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 750 0 0 {name=Cwvcmi model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 720 0 0 {name=lCwvcmi_0 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1000 780 0 0 {name=lCwvcmi_1 sig_type=std_logic lab=vss}
