@@ -3,6 +3,9 @@
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+
 COLUMNS = ["time", "v(dvdd)", "v(clk)", "v(run)", "v(p1e)", "v(p1eb)", "v(p1)", "v(p1b)",
            "v(p2)", "v(p2b)", "i(vdvdd)"]
 PAIRS = [("p1e", "p1eb"), ("p1", "p1b"), ("p2", "p2b")]
@@ -15,31 +18,13 @@ class WaveError(Exception):
 
 def read_waves(path):
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}")
-    if not lines or lines[0].split() != COLUMNS:
-        raise WaveError(f"{path}: header is not {' '.join(COLUMNS)}")
-    columns = [[] for _ in COLUMNS]
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(COLUMNS):
-            raise WaveError(f"{path}:{number}: {len(words)} values, expected {len(COLUMNS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise WaveError(f"{path}:{number}: not a number in {line.strip()!r}")
-        for column, value in zip(columns, values):
-            column.append(value)
-    time = columns[0]
+        columns = wrdata.read(path, COLUMNS)
+    except wrdata.WrdataError as error:
+        raise WaveError(str(error))
+    time = columns["time"]
     if len(time) < 100:
         raise WaveError(f"{path}: only {len(time)} points")
-    if any(b <= a for a, b in zip(time, time[1:])):
-        raise WaveError(f"{path}: time does not increase")
-    waves = {name[2:-1]: column for name, column in zip(COLUMNS[1:], columns[1:])}
+    waves = {name[2:-1]: columns[name] for name in COLUMNS[1:]}
     waves["time"] = time
     return waves
 

@@ -10,6 +10,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+
 MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 GROUNDS = {"0", "gnd", "vss!", "gnd!"}
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -141,30 +144,13 @@ def switch_instances(top, cells, cell):
 
 
 def read_waves(path):
-    """Columns of a wrdata file written with one scale and vector names."""
+    """Node voltages of the run by node name, with ground as "0"."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            if not header or header[0] != "time":
-                raise InputError(f"{path}: no header starting with time")
-            names = [re.sub(r"^v\((.*)\)$", r"\1", h.lower()) for h in header]
-            columns = [[] for _ in names]
-            for number, line in enumerate(handle, 2):
-                words = line.split()
-                if len(words) != len(names):
-                    raise InputError(f"{path}:{number}: {len(words)} values, {len(names)} names")
-                try:
-                    values = [float(w) for w in words]
-                except ValueError:
-                    raise InputError(f"{path}:{number}: not a number")
-                for column, value in zip(columns, values):
-                    column.append(value)
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error}")
-    if len(columns[0]) < 2:
-        raise InputError(f"{path}: fewer than two time points")
-    waves = dict(zip(names, columns))
-    waves["0"] = [0.0] * len(columns[0])
+        columns = wrdata.read(path)
+    except wrdata.WrdataError as error:
+        raise InputError(str(error))
+    waves = {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): column for name, column in columns.items()}
+    waves["0"] = [0.0] * len(columns["time"])
     return waves
 
 
