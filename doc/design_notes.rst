@@ -88,6 +88,14 @@ Switch off for two cycles after an operating point at -40 C
    cycles. The whole circuit sees this only on power-up, where run waits four
    cycles.
 
+Gate drive below 0.9 avdd at fast after the wire loads went in
+   The estimated wire loads on the switch gate and the boost plates (20 fF in
+   all) lowered the boost ratio, and the input switch's gate drive in the init
+   cycles of the start-up bench fell to 0.894 avdd at fast against 0.9 (run of
+   ``.ci/run``, 2026-12-25). The boost capacitor went from 1.0 to 1.2 pF, which
+   gives 0.909 avdd at fast and 0.995 V at slow, while the stress at fast stays
+   at 1.343 V.
+
 Clock generator
 ---------------
 

@@ -30,11 +30,57 @@ of Operational Transconductance Amplifier Design for a 16-bit Pipelined ADC
 
 ## Results
 
-Figures from `signoff run signoff/furlock.toml` on the schematic with
-estimated wire loads (kind models), on the corners of the specification.
+Figures on the schematic with estimated wire loads (configuration of kind
+models), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow
+(ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 No figure comes from an extracted layout or from the model yet.
 
-RESULTS_TABLE
+| row of the specification | limit | worst | where | status |
+|---|---|---|---|---|
+| settling, full-scale step against a tenfold hold, typical | at most 0.39 mV | 0.020 mV | typical | met |
+| settling, every corner | at most 0.39 mV | 0.025 mV | fast | met |
+| held output against the sampled input, both polarities (own row) | at most 0.39 mV | 0.066 mV | slow | met |
+| power at 20 MS/s | at most 2.5 mW | 0.874 mW | typical | met |
+| OTA DC gain at mid-swing | at least 74 dB | 76.6 dB | slow | met |
+| hold-loop phase margin | at least 60 deg | 85.3 deg | fast | met |
+| OTA common-mode loop margin | at least 45 deg | 92.3 deg | slow | met |
+| NMOS-cascode booster, differential / common mode | at least 45 deg | 61.4 / 49.3 deg | fast | met |
+| PMOS-cascode booster, differential / common mode | at least 45 deg | 69.0 / 85.6 deg | slow / fast | met |
+| held output 40 cycles after the supplies are in range | at most 0.39 mV | 0.0003 mV | typical | met |
+| ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.066 mV | slow, sample 5 | met |
+| offset, untrimmed, 5 mismatch samples (stretch) | none | -5.6 to 2.5 mV | typical, slow, fast | measured |
+| output noise, .noise plus kT/C estimate | at most 200 uV | 179 uV | fast | met |
+| bootstrapped-switch device stress | at most 1.4 V | 1.343 V | fast | met |
+| PMOS well forward bias, sampling | at most 0.1 V | 0.068 V | fast | met |
+| PMOS well forward bias, supply ramp (own rows) | at most 0.1 V | 0.067 V | fast | met |
+| model against the transistors | at most 0.1 mV | | | model not built |
+| model SNDR at 9.7 MHz (stretch) | at least 59 dB | | | model not built |
+| sequencer bench, reset test, slack and routing | | | | sequencer not built |
+
+Every figure comes from the `.ci/run` of 2026-12-25 in a fresh clone (its
+`signoff run signoff/furlock.toml`, verdict SIGNOFF OPEN) and is a schematic
+figure. The noise figure is an estimate, because ngspice has no periodic noise
+analysis: the hold term is integrated from `.noise` and the sampled term is
+2kT/(beta Cs). The full table with every own row (switch on-resistances, phase
+gaps, operating points) is written by each run to
+`build/signoff/furlock/spec/table.md`.
+
+![Held output](doc/plots/held_output.png)
+
+![OTA open-loop gain](doc/plots/ota_open_loop.png)
+
+The curves are drawn by `make plots` (`tools/plots.py`) from the hold bench at
+typical and the open-loop bench at the three corners, on the schematic.
+
+## Open items
+
+`signoff/pending` lists what is not built yet: the behavioural model and its
+agreement row, the start-up sequencer with its logic bench, reset test and
+flow, the drawn `ota` with the configuration of kind analog that reruns hold,
+open-loop gain and the hold-loop margin on the extracted netlist, and the three
+planted faults that wait for those parts. Until the sequencer exists, the
+start-up bench drives `run` from a bench source four cycles after the supplies
+are up and takes `ready` as 16 cycles later.
 
 ## Commands
 
@@ -70,9 +116,24 @@ item stands in `signoff/pending` with its reason.
 
 ## Simulation cost
 
-COST_TEXT
+One simulated microsecond of the whole circuit at typical costs 65 s on one
+core: the hold bench (700 ns, one transient) took 46 s in `signoff sim` at
+typical. The start-up bench is stiffer, 142 s a microsecond (355 s for its
+2.3 us ramp run and its 0.2 us reference run, `signoff sim` at typical). A whole
+`signoff run` simulates about 33 us of the whole circuit (hold 3 x 0.7 us,
+start-up 3 x 2.5 us, ripple 15 x 1.55 us).
 
-## Layout
+`.ci/run` in a fresh clone took 8 min 19 s of wall time on 8 cores and 58 CPU
+minutes, most of it in the ripple samples and the start-up runs. That is inside
+the architecture's budget of 110 CPU minutes. The model, the sequencer and its
+flow, the drawn `ota` with its extracted reruns and three more planted faults
+are still to come. An estimate of 30 to 40 CPU minutes for them puts the
+finished project near 90 to 100 CPU minutes, close to the budget. On a 2-core
+machine the present run would take about 30 minutes, the time that CI aims at,
+and the finished one about an hour, inside the 120-minute limit. A whole run on
+2 cores has not been timed.
+
+## Repository
 
 | path | contents |
 |---|---|
