@@ -31,6 +31,9 @@ INNER_BREAKS = [
     ("boost_p_cm", "bpcm", ("drain", ("gpp", "gpn"))),
 ]
 
+# the hold-loop probes sit in the bench between the sampling capacitors and the amplifier
+OUTER_PROBES = {"hold_p": "topp", "hold_n": "topn"}
+
 AMPLIFIER_PORTS = "xp xn outp outn p1 p1b p2 p2b vcm cmc vbp vbn vcp vcn avdd vss".split()
 
 TERMINALS = {"drain": 1, "gate": 2, "source": 3}
@@ -155,8 +158,7 @@ def probe_copy(lines):
 
 
 def element(probe, kind):
-    inner = probe not in ("hold_p", "hold_n")
-    return f"@{kind}.xota.{kind}probe_{probe}" if inner else f"@{kind}probe_{probe}"
+    return f"@{kind}probe_{probe}" if probe in OUTER_PROBES else f"@{kind}.xota.{kind}probe_{probe}"
 
 
 def control(loops):
@@ -177,18 +179,15 @@ def control(loops):
 
 
 def node(probe):
-    net = {"hold_p": "topp", "hold_n": "topn"}.get(probe)
-    if net:
-        return net
+    if probe in OUTER_PROBES:
+        return OUTER_PROBES[probe]
     inner = dict((p, n) for p, n, _ in INNER_BREAKS)[probe]
     # the bench wires every amplifier port to a net of the same name
     return inner if inner in AMPLIFIER_PORTS else f"xota.{inner}"
 
 
 def source(probe):
-    if probe in ("hold_p", "hold_n"):
-        return f"vprobe_{probe}"
-    return f"v.xota.vprobe_{probe}"
+    return f"vprobe_{probe}" if probe in OUTER_PROBES else f"v.xota.vprobe_{probe}"
 
 
 def read_columns(path):
@@ -229,6 +228,16 @@ def operating_point(output):
     return f"op_error_mv = {float(found[0]):.4g}"
 
 
+def hold_deck(title, header, netlist_path, control_lines):
+    """The hold configuration around the probed amplifier, with the given control block."""
+    with open(netlist_path) as handle:
+        netlist = handle.read()
+    probe = probe_copy(subckt_lines(netlist, "ota"))
+    lines = [title, f".include {header}", f".include {netlist_path}"] + probe + \
+        [BENCH.format(boost="0.9")] + control_lines
+    return "\n".join(lines)
+
+
 def run_ngspice(folder, name, deck):
     """Run one deck in the run folder with the kit's models; the output on success."""
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
@@ -255,13 +264,8 @@ def main():
     if not (folder and header and netlist_path):
         sys.exit("loops: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     try:
-        with open(netlist_path) as handle:
-            netlist = handle.read()
-        probe = probe_copy(subckt_lines(netlist, "ota"))
-        deck = ["loop gains of the hold configuration", f".include {header}",
-                f".include {netlist_path}"] + probe + \
-            [BENCH.format(boost="0.9")] + control(LOOPS)
-        output = run_ngspice(folder, "loops", "\n".join(deck))
+        deck = hold_deck("loop gains of the hold configuration", header, netlist_path, control(LOOPS))
+        output = run_ngspice(folder, "loops", deck)
         print(operating_point(output))
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"loops: {error}")

@@ -104,13 +104,9 @@ def main():
     if not (folder and header and netlist_path and temperature):
         sys.exit("noise: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set")
     try:
-        with open(netlist_path) as handle:
-            netlist = handle.read()
-        probe = loops.probe_copy(loops.subckt_lines(netlist, "ota"))
-        deck = ["noise of the hold configuration", f".include {header}", f".include {netlist_path}"] + \
-            probe + [loops.BENCH.format(boost="0.9"),
-                     CONTROL.replace("{operating_point}", "\n".join(loops.OPERATING_POINT))]
-        output = loops.run_ngspice(folder, "noise", "\n".join(deck))
+        control = CONTROL.replace("{operating_point}", "\n".join(loops.OPERATING_POINT))
+        deck = loops.hold_deck("noise of the hold configuration", header, netlist_path, [control])
+        output = loops.run_ngspice(folder, "noise", deck)
         print(loops.operating_point(output))
         beta = parse_values(output, "beta").get("beta")
         total = parse_values(output, "onoise_total").get("onoise_total")
