@@ -28,7 +28,9 @@ vinn bn 0 dc 0.6 ac -0.5
 bservo servo 0 v = v(vbn) + 0.4*tanh(300*(0.5*(v(outp)+v(outn)) - v(vcm)))
 lservo servo cmc 1e9
 
-* loads
+* loads: the sampler's noise-bandwidth capacitors and the 1 pF output load
+xcbp outp 0 cap_cmim w=25.8u l=25.8u
+xcbn outn 0 cap_cmim w=25.8u l=25.8u
 xclp outp 0 cap_cmim w=25.8u l=25.8u
 xcln outn 0 cap_cmim w=25.8u l=25.8u
 

@@ -75,10 +75,6 @@ Msa2n cra2 p2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as Msa1n
 Msa2p cra2 p2b outn avdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as Msa1p
 Msb2n crb2 p2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as Msb1n
 
-* noise bandwidth
-Cbandp outp vss cap_cmim w=25.8u l=25.8u $ 1 pF narrows the hold noise bandwidth, settling keeps margin
-Cbandn outn vss cap_cmim w=25.8u l=25.8u $ matched
-
 * wire loads
 Cwfp fp vss cparasitic C=20f $ folding node wiring
 Cwfn fn vss cparasitic C=20f $ folding node wiring

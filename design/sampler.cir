@@ -14,6 +14,10 @@ Mtop_n xn p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=5 $ below 300 ohm at vcmi, 
 Mreset_n outp p1e outn vss sg13_lv_nmos w=4u l=0.13u ng=2 $ below 10 kohm at 0.6 V, ss
 Mreset_p outp p1eb outn avdd sg13_lv_pmos w=12u l=0.13u ng=6 $ carries most of the current at ss
 
+* noise bandwidth, outside the drawn amplifier
+Cband_p outp vss cap_cmim w=25.8u l=25.8u $ 1 pF narrows the hold noise bandwidth, settling keeps margin
+Cband_n outn vss cap_cmim w=25.8u l=25.8u $ matched
+
 * reference decoupling
 Cdecouple_cm vcm vss cap_cmim w=44.7u l=44.7u $ 3 pF
 Cdecouple_cmi vcmi vss cap_cmim w=44.7u l=44.7u $ 3 pF

@@ -49,23 +49,31 @@ C {lab_pin.sym} 2180 0 0 0 {name=lMreset_p_1 sig_type=std_logic lab=p1eb}
 C {lab_pin.sym} 2220 -30 0 1 {name=lMreset_p_2 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2220 0 0 1 {name=lMreset_p_3 sig_type=std_logic lab=avdd}
 T {carries most of the current at ss} 2140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 250 0 0 {name=Cdecouple_cm model=cap_cmim w=44.7u l=44.7u spiceprefix=X m=1}
-C {lab_pin.sym} 200 220 0 0 {name=lCdecouple_cm_0 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 200 280 0 0 {name=lCdecouple_cm_1 sig_type=std_logic lab=vss}
-T {3 pF} 140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=Cdecouple_cmi model=cap_cmim w=44.7u l=44.7u spiceprefix=X m=1}
-C {lab_pin.sym} 600 220 0 0 {name=lCdecouple_cmi_0 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 600 280 0 0 {name=lCdecouple_cmi_1 sig_type=std_logic lab=vss}
-T {3 pF} 540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 250 0 0 {name=Cwire_xp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 220 0 0 {name=lCwire_xp_0 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1000 280 0 0 {name=lCwire_xp_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 250 0 0 {name=Cwire_xn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 220 0 0 {name=lCwire_xn_0 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1400 280 0 0 {name=lCwire_xn_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=Cwire_bp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 220 0 0 {name=lCwire_bp_0 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1800 280 0 0 {name=lCwire_bp_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 250 0 0 {name=Cwire_bn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2200 220 0 0 {name=lCwire_bn_0 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 2200 280 0 0 {name=lCwire_bn_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 250 0 0 {name=Cband_p model=cap_cmim w=25.8u l=25.8u spiceprefix=X m=1}
+C {lab_pin.sym} 200 220 0 0 {name=lCband_p_0 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 200 280 0 0 {name=lCband_p_1 sig_type=std_logic lab=vss}
+T {1 pF narrows the hold noise bandwidth, settling keeps margin} 140 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=Cband_n model=cap_cmim w=25.8u l=25.8u spiceprefix=X m=1}
+C {lab_pin.sym} 600 220 0 0 {name=lCband_n_0 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 600 280 0 0 {name=lCband_n_1 sig_type=std_logic lab=vss}
+T {matched} 540 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 250 0 0 {name=Cdecouple_cm model=cap_cmim w=44.7u l=44.7u spiceprefix=X m=1}
+C {lab_pin.sym} 1000 220 0 0 {name=lCdecouple_cm_0 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1000 280 0 0 {name=lCdecouple_cm_1 sig_type=std_logic lab=vss}
+T {3 pF} 940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=Cdecouple_cmi model=cap_cmim w=44.7u l=44.7u spiceprefix=X m=1}
+C {lab_pin.sym} 1400 220 0 0 {name=lCdecouple_cmi_0 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1400 280 0 0 {name=lCdecouple_cmi_1 sig_type=std_logic lab=vss}
+T {3 pF} 1340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=Cwire_xp model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 220 0 0 {name=lCwire_xp_0 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1800 280 0 0 {name=lCwire_xp_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2200 250 0 0 {name=Cwire_xn model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2200 220 0 0 {name=lCwire_xn_0 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 2200 280 0 0 {name=lCwire_xn_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=Cwire_bp model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 470 0 0 {name=lCwire_bp_0 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 200 530 0 0 {name=lCwire_bp_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=Cwire_bn model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 470 0 0 {name=lCwire_bn_0 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 600 530 0 0 {name=lCwire_bn_1 sig_type=std_logic lab=vss}
