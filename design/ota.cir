@@ -74,14 +74,4 @@ Msb1n crb1 p2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ share with cmc
 Msa2n cra2 p2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as Msa1n
 Msa2p cra2 p2b outn avdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as Msa1p
 Msb2n crb2 p2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as Msb1n
-
-* wire loads
-Cwfp fp vss cparasitic C=20f $ folding node wiring
-Cwfn fn vss cparasitic C=20f $ folding node wiring
-Cwup up vss cparasitic C=20f $ folded node wiring
-Cwun un vss cparasitic C=20f $ folded node wiring
-Cwoutp outp vss cparasitic C=30f $ output wiring
-Cwoutn outn vss cparasitic C=30f $ output wiring
-Cwxp xp vss cparasitic C=10f $ input wiring
-Cwxn xn vss cparasitic C=10f $ input wiring
 .ends

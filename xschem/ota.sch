@@ -379,35 +379,3 @@ C {lab_pin.sym} 180 2500 0 0 {name=lMsb2n_1 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 220 2530 0 1 {name=lMsb2n_2 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 220 2500 0 1 {name=lMsb2n_3 sig_type=std_logic lab=vss}
 T {as Msb1n} 140 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2500 0 0 {name=Cwfp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 2470 0 0 {name=lCwfp_0 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 600 2530 0 0 {name=lCwfp_1 sig_type=std_logic lab=vss}
-T {folding node wiring} 540 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2500 0 0 {name=Cwfn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 2470 0 0 {name=lCwfn_0 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1000 2530 0 0 {name=lCwfn_1 sig_type=std_logic lab=vss}
-T {folding node wiring} 940 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 2500 0 0 {name=Cwup model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 2470 0 0 {name=lCwup_0 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1400 2530 0 0 {name=lCwup_1 sig_type=std_logic lab=vss}
-T {folded node wiring} 1340 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 2500 0 0 {name=Cwun model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 2470 0 0 {name=lCwun_0 sig_type=std_logic lab=un}
-C {lab_pin.sym} 1800 2530 0 0 {name=lCwun_1 sig_type=std_logic lab=vss}
-T {folded node wiring} 1740 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 2500 0 0 {name=Cwoutp model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2200 2470 0 0 {name=lCwoutp_0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2200 2530 0 0 {name=lCwoutp_1 sig_type=std_logic lab=vss}
-T {output wiring} 2140 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 2750 0 0 {name=Cwoutn model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 2720 0 0 {name=lCwoutn_0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 200 2780 0 0 {name=lCwoutn_1 sig_type=std_logic lab=vss}
-T {output wiring} 140 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2750 0 0 {name=Cwxp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 2720 0 0 {name=lCwxp_0 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 600 2780 0 0 {name=lCwxp_1 sig_type=std_logic lab=vss}
-T {input wiring} 540 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2750 0 0 {name=Cwxn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 2720 0 0 {name=lCwxn_0 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1000 2780 0 0 {name=lCwxn_1 sig_type=std_logic lab=vss}
-T {input wiring} 940 2800 0 0 0.2 0.2 {}

@@ -1,0 +1,421 @@
+import math
+import os
+import pya
+
+SOURCE = "design/ota.cir"
+OUTPUT = "build/layout/ota.gds"
+CELL = "ota"
+
+# rows from bottom to top, each centred on x = 0; a part whose centre lies right
+# of the centre line is mirrored. cc:0 and cc:1 are the two rows of the
+# common-centroid array of the input pair, tap is a substrate or well tie
+ROWS = [
+    "tap Mcasn1 Msink1 Mcmfb1 Mcmfb2 Msink2 Mcasn2 tap",
+    "tap Mbpload1 Mbncas1 Mbnsink1 Mbpin1 Mbptail Mbpin2 Mbnsink2 Mbncas2 Mbpload2 tap",
+    "tap Mrb1n Msb1n Mra1n Msa1n Mbncmt1 Mbncm1 Mbncm2 Mbpcmd Mbncm4 Mbncm3 Mbncmt2 Msa2n Mra2n Msb2n Mrb2n tap",
+    "tap Mra1p Msa1p Mbpcmt1 Mbpcm1 Mbpcm2 Mbncmd Mbpcm4 Mbpcm3 Mbpcmt2 Msa2p Mra2p tap",
+    "tap Mbnload1 Mbpcas1 Mbpsrc1 Mbnin1 Mbntail Mbnin2 Mbpsrc2 Mbpcas2 Mbnload2 tap",
+    "tap cc:0 tap",
+    "tap cc:1 tap",
+    "tap Mtail tap",
+    "tap Mtop1 Mcasp1 Mcasp2 Mtop2 tap",
+    "Crefresh1 Csense1 Csense2 Crefresh2",
+]
+CENTROID = ("M1", "M2")
+
+GRID = 0.005
+GAP = 0.6
+TAP_GAP = 1.0
+CAP_GAP = 2.0
+PITCH = 0.5
+WIRE = 0.2
+CHANNEL_MARGIN = 0.6
+GATE_DROP = 0.66
+
+LABEL_LAYERS = {"Metal3": (30, 25), "Metal4": (50, 25)}
+
+
+class LayoutError(Exception):
+    pass
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    text = text.lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
+def read_source(path):
+    ports, devices, inside = None, {}, False
+    for line in open(path):
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == CELL:
+            ports, inside = words[2:], True
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        name = words[0]
+        if name[0] in "Mm" and nodes[4] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            devices[name] = {
+                "kind": nodes[4][-4:], "d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3],
+                "w": microns(params["w"]), "l": microns(params["l"]), "ng": int(params.get("ng", 1)),
+            }
+        elif name[0] in "Cc" and nodes[2] == "cap_cmim":
+            devices[name] = {"kind": "cmim", "top": nodes[0], "bottom": nodes[1],
+                             "w": microns(params["w"]), "l": microns(params["l"])}
+        else:
+            raise LayoutError(f"{name} in {path} is no device that this script draws")
+    if ports is None:
+        raise LayoutError(f"no subcircuit {CELL} in {path}")
+    return ports, devices
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(CELL)
+        self.cells = {}
+        self.layers = {}
+
+    def layer(self, name):
+        numbers = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+                   "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+                   "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0)}
+        if name not in self.layers:
+            self.layers[name] = self.layout.layer(*numbers[name])
+        return self.layers[name]
+
+    def box(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(self.layer(layer)).insert(box)
+
+    def pcell(self, name, x, y, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise LayoutError(f"the kit has no PCell {name}")
+            self.cells[key] = cell.cell_index()
+        self.top.insert(pya.DCellInstArray(self.cells[key], pya.DTrans(snap(x), snap(y))))
+
+    def via(self, bottom, top, x, y, rows=1):
+        self.pcell("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=rows)
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*LABEL_LAYERS[layer])
+        self.top.shapes(index).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+
+class Mos:
+    """one device of the source, or one finger of it, with its gate contacts"""
+
+    def __init__(self, name, device, w=None, ng=None, nets=None):
+        self.name = name
+        self.kind = device["kind"]
+        self.l = device["l"]
+        self.ng = ng or device["ng"]
+        self.w = w or device["w"]
+        self.finger = snap(self.w / self.ng)
+        self.d, self.g, self.s = nets or (device["d"], device["g"], device["s"])
+        self.pitch = self.l + 0.38
+        self.width = snap(0.3 + self.ng * self.pitch)
+        self.height = self.finger
+
+    def draw(self, drawing, x0, y0, mirrored):
+        drawing.pcell(self.kind, x0, y0, model=f"sg13_lv_{self.kind}", w=f"{self.w:g}u",
+                      l=f"{self.l:g}u", ng=str(self.ng))
+        terminals = []
+
+        # source and drain stripes
+        rows = max(1, int((self.finger - 0.1 + 0.22) / 0.41 + 1e-9))
+        for stripe in range(self.ng + 1):
+            index = self.ng - stripe if mirrored else stripe
+            net = self.s if index % 2 == 0 else self.d
+            x = x0 + 0.15 + stripe * self.pitch
+            drawing.via("Metal1", "Metal2", x, y0 + self.finger / 2, rows)
+            terminals.append((x, y0 + self.finger / 2, net, "up"))
+
+        # gate bar below the fingers
+        centres = [x0 + 0.34 + finger * self.pitch + self.l / 2 for finger in range(self.ng)]
+        bottom, top = y0 - GATE_DROP, y0 - GATE_DROP + 0.3
+        for centre in centres:
+            drawing.box("GatPoly", centre - self.l / 2, bottom, centre + self.l / 2, y0)
+            drawing.box("Cont", centre - 0.08, bottom + 0.07, centre + 0.08, bottom + 0.23)
+        drawing.box("GatPoly", min(centres[0] - 0.15, x0 + 0.34), bottom,
+                    max(centres[-1] + 0.15, centres[-1] + self.l / 2), top)
+        drawing.box("Metal1", centres[0] - 0.16, bottom, centres[-1] + 0.16, top)
+        gate = min(centres, key=lambda centre: abs(centre - (x0 + self.width / 2)))
+        drawing.via("Metal1", "Metal2", gate, bottom + 0.15)
+        terminals.append((gate, bottom + 0.15, self.g, "down"))
+        return terminals
+
+
+class Tap:
+    def __init__(self, kind, height, net):
+        self.name = "tap"
+        self.kind = kind
+        self.net = net
+        self.width = 1.0 if kind == "pmos" else 0.5
+        self.height = max(height, 1.0)
+
+    def draw(self, drawing, x0, y0, mirrored):
+        cell = "ntap1" if self.kind == "pmos" else "ptap1"
+        drawing.pcell(cell, x0, y0, w=f"{self.width:g}u", l=f"{self.height:g}u")
+        rows = max(1, int((self.height - 0.4 + 0.22) / 0.41 + 1e-9))
+        x = x0 + self.width / 2
+        drawing.via("Metal1", "Metal2", x, y0 + self.height / 2, rows)
+        return [(x, y0 + self.height / 2, self.net, "up")]
+
+
+class Cap:
+    def __init__(self, name, device):
+        self.name = name
+        self.kind = "cmim"
+        self.w, self.l = device["w"], device["l"]
+        self.top_net, self.bottom_net = device["top"], device["bottom"]
+        self.width = snap(self.w + 1.2)
+        self.height = snap(self.l + 1.2)
+
+    def draw(self, drawing, x0, y0, mirrored):
+        drawing.pcell("cmim", x0 + 0.6, y0 + 0.6, w=f"{self.w:g}u", l=f"{self.l:g}u")
+        tab, strap = snap(0.6 + 0.2 * self.w), snap(0.6 + 0.7 * self.w)
+        if mirrored:
+            tab, strap = self.width - tab, self.width - strap
+        tab, strap = x0 + tab, x0 + strap
+
+        # bottom plate tab
+        drawing.box("Metal5", tab - 0.15, y0 - 0.6, tab + 0.15, y0 + 0.3)
+        drawing.via("Metal2", "Metal5", tab, y0 - 0.5)
+        for layer in ("Metal3", "Metal4"):
+            drawing.box(layer, tab - 0.15, y0 - 0.8, tab + 0.15, y0 - 0.2)
+
+        # top plate strap
+        drawing.via("Metal2", "TopMetal1", strap, y0 - 1.3)
+        drawing.box("TopMetal1", strap - 0.82, y0 - 2.12, strap + 0.82, y0 + 1.6)
+        for layer in ("Metal3", "Metal4"):
+            drawing.box(layer, strap - 0.15, y0 - 1.6, strap + 0.15, y0 - 1.0)
+        return [(tab, y0 - 0.5, self.bottom_net, "down"), (strap, y0 - 1.3, self.top_net, "down")]
+
+
+def centroid_pattern(count):
+    half = ["AB"[(index + 1) // 2 % 2] for index in range(count // 2)]
+    swap = {"A": "B", "B": "A"}
+    first = half + [swap[letter] for letter in reversed(half)]
+    return first, [swap[letter] for letter in first]
+
+
+def centroid_parts(devices, row):
+    first, second = (devices[name] for name in CENTROID)
+    if (first["w"], first["l"], first["ng"], first["s"]) != (second["w"], second["l"], second["ng"], second["s"]):
+        raise LayoutError(f"{CENTROID[0]} and {CENTROID[1]} differ, so they make no common-centroid pair")
+    count = first["ng"] if first["ng"] % 2 == 0 else 2 * first["ng"]
+    finger = first["w"] / count
+    pattern = centroid_pattern(count)[row]
+    parts = [Mos("dummy", first, finger, 1, ("avdd", "avdd", "avdd"))]
+    for letter in pattern:
+        name = CENTROID["AB".index(letter)]
+        parts.append(Mos(name, devices[name], finger, 1))
+    parts.append(Mos("dummy", first, finger, 1, ("avdd", "avdd", "avdd")))
+    return parts
+
+
+def row_parts(text, devices, placed):
+    names = text.split()
+    parts = []
+    for name in names:
+        if name == "tap":
+            parts.append(None)
+        elif name.startswith("cc:"):
+            parts.extend(centroid_parts(devices, int(name[3:])))
+            placed.update(CENTROID)
+        elif name in devices:
+            if name in placed:
+                raise LayoutError(f"{name} is placed twice")
+            placed.add(name)
+            device = devices[name]
+            parts.append(Cap(name, device) if device["kind"] == "cmim" else Mos(name, device))
+        else:
+            raise LayoutError(f"{name} is placed but is no device of {SOURCE}")
+    kinds = {part.kind for part in parts if part is not None}
+    if len(kinds) != 1:
+        raise LayoutError(f"row '{text}' mixes {sorted(kinds)}")
+    kind = kinds.pop()
+    height = max(part.height for part in parts if part is not None)
+    parts = [part or Tap(kind, height, "avdd" if kind == "pmos" else "vss") for part in parts]
+    return kind, height, parts
+
+
+def place_row(parts):
+    spans, x = [], 0.0
+    for index, part in enumerate(parts):
+        if index:
+            gap = CAP_GAP if part.kind == "cmim" else GAP
+            if isinstance(part, Tap) or isinstance(parts[index - 1], Tap):
+                gap = TAP_GAP
+            x += gap
+        spans.append(x)
+        x += part.width
+    shift = snap(-x / 2)
+    return [(part, snap(start + shift)) for part, start in zip(parts, spans)], snap(x)
+
+
+def spine_slots(nets, bands_of, desired, limit):
+    taken, slots = set(), {}
+    order = sorted(nets, key=lambda net: (-len(bands_of[net]), net))
+
+    def free(slot):
+        return slot not in taken and abs(slot) * PITCH <= limit
+
+    for net in order:
+        if net in slots:
+            continue
+        target = round(desired[net] / PITCH)
+        partner = next((other for other in order if other not in slots and other != net
+                        and bands_of[other] == bands_of[net] and target != 0
+                        and abs(desired[other] + desired[net]) < 0.05), None)
+        for step in range(0, 4 * int(limit / PITCH) + 2):
+            for slot in (target + step, target - step):
+                if partner and slot != 0 and free(slot) and free(-slot):
+                    slots[net], slots[partner] = slot, -slot
+                    taken.update((slot, -slot))
+                    break
+                if not partner and free(slot):
+                    slots[net] = slot
+                    taken.add(slot)
+                    break
+            if net in slots:
+                break
+        else:
+            raise LayoutError(f"no room for a vertical wire of {net}")
+    return {net: slot * PITCH for net, slot in slots.items()}
+
+
+def draw(ports, devices):
+    placed = set()
+    rows = []
+    for text in ROWS:
+        kind, height, parts = row_parts(text, devices, placed)
+        placement, width = place_row(parts)
+        rows.append((kind, height, placement, width))
+    missing = sorted(set(devices) - placed)
+    if missing:
+        raise LayoutError(f"no place for {' '.join(missing)}")
+
+    # nets of the channel below (gates, cap plates) and above (sources, drains) each row
+    below, above = [], []
+    for kind, height, placement, width in rows:
+        nets_down, nets_up = set(), set()
+        for part, x in placement:
+            for terminal in terminals_of(part):
+                (nets_down if terminal[1] == "down" else nets_up).add(terminal[0])
+        below.append(sorted(nets_down))
+        above.append(sorted(nets_up))
+
+    # stack channels and rows
+    drawing = Drawing()
+    tracks = {}
+    y = 0.0
+    origins = []
+    for index, (kind, height, placement, width) in enumerate(rows):
+        y += CHANNEL_MARGIN
+        for track, net in enumerate(below[index]):
+            tracks[(2 * index, net)] = snap(y + track * PITCH)
+        y += max(len(below[index]) - 1, 0) * PITCH + (2.2 if kind == "cmim" else 1.2)
+        origins.append(snap(y))
+        y += height + CHANNEL_MARGIN
+        for track, net in enumerate(above[index]):
+            tracks[(2 * index + 1, net)] = snap(y + track * PITCH)
+        y += max(len(above[index]) - 1, 0) * PITCH
+
+    # devices and risers
+    reach = {}
+    for index, (kind, height, placement, width) in enumerate(rows):
+        for part, x in placement:
+            for tx, ty, net, side in part.draw(drawing, x, origins[index], x + part.width / 2 > 1e-6):
+                band = 2 * index + (side == "up")
+                track = tracks[(band, net)]
+                drawing.box("Metal2", tx - WIRE / 2, ty, tx + WIRE / 2, track)
+                drawing.via("Metal2", "Metal3", tx, track)
+                reach.setdefault((band, net), []).append(tx)
+
+    # one rectangular well over each run of pmos rows, with one implant over each row
+    run = []
+    for index, (kind, height, placement, width) in enumerate(rows + [("end", 0, [], 0)]):
+        if kind == "pmos":
+            left = min(x for part, x in placement) - 0.31
+            right = max(x + part.width for part, x in placement) + 0.31
+            run.append((left, origins[index] - 0.31, right, origins[index] + height + 0.31))
+            inner = [(part, x) for part, x in placement if not isinstance(part, Tap)]
+            drawing.box("pSD", min(x for part, x in inner) - 0.18, origins[index] - 0.3,
+                        max(x + part.width for part, x in inner) + 0.18, origins[index] + height + 0.3)
+        elif run:
+            drawing.box("NWell", min(box[0] for box in run), run[0][1], max(box[2] for box in run), run[-1][3])
+            run = []
+
+    # vertical wires for nets in more than one channel
+    bands_of = {}
+    for band, net in reach:
+        bands_of.setdefault(net, set()).add(band)
+    multi = [net for net in bands_of if len(bands_of[net]) > 1]
+    desired = {net: sum(x for (band, other), xs in reach.items() if other == net for x in xs)
+               / sum(len(xs) for (band, other), xs in reach.items() if other == net) for net in multi}
+    limit = max(width for kind, height, placement, width in rows) / 2 - 0.5
+    spines = spine_slots(multi, {net: frozenset(bands_of[net]) for net in multi}, desired, limit)
+    for net, x in spines.items():
+        levels = [tracks[(band, net)] for band in bands_of[net]]
+        drawing.box("Metal4", x - WIRE / 2, min(levels) - WIRE / 2, x + WIRE / 2, max(levels) + WIRE / 2)
+        for level in levels:
+            drawing.via("Metal3", "Metal4", x, level)
+        for band in bands_of[net]:
+            reach[(band, net)].append(x)
+
+    # horizontal tracks, long enough for the minimum metal area
+    for (band, net), xs in reach.items():
+        left, right = min(xs) - 0.145, max(xs) + 0.145
+        if right - left < 0.8:
+            left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
+        drawing.box("Metal3", left, tracks[(band, net)] - WIRE / 2, right, tracks[(band, net)] + WIRE / 2)
+
+    # every net named, ports first
+    named = set()
+    for (band, net), xs in sorted(reach.items(), key=lambda item: item[0][0]):
+        if net not in named:
+            drawing.label("Metal3", net, min(xs), tracks[(band, net)])
+            named.add(net)
+    absent = [port for port in ports if port not in named]
+    if absent:
+        raise LayoutError(f"ports {' '.join(absent)} reach no wire")
+    return drawing
+
+
+def terminals_of(part):
+    if isinstance(part, Cap):
+        return [(part.bottom_net, "down"), (part.top_net, "down")]
+    if isinstance(part, Tap):
+        return [(part.net, "up")]
+    return [(part.s, "up"), (part.d, "up"), (part.g, "down")]
+
+
+if __name__ == "__main__":
+    ports, devices = read_source(SOURCE)
+    drawing = draw(ports, devices)
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    drawing.layout.write(OUTPUT)
+    box = drawing.top.dbbox()
+    print(f"ota.py: {OUTPUT}, {box.width():.1f} x {box.height():.1f} um")
