@@ -42,7 +42,6 @@ let op_error_mv = max(xcm_error, ocm_error)
 echo "op_error_mv = $&op_error_mv"
 print v(vcmi) v(vbp) v(vbn) v(vcp) v(vcn) v(cmc) v(outp) v(outn)
 print v(xota.fp) v(xota.up) v(xota.ts) v(xota.gnp) v(xota.gpp) v(xota.bncm) v(xota.bpcm) v(xota.bnkp) v(xota.bphp)
-print @n.xota.xm1.nsg13_lv_pmos[gm] @n.xota.xm1.nsg13_lv_pmos[ids]
 ac dec 20 1 10g
 let gain = (v(outp)-v(outn))/(v(xp)-v(xn))
 let gain_db = vdb(gain)
