@@ -10,14 +10,13 @@ CELL = "ota"
 # of the centre line is mirrored. cc:0 and cc:1 are the two rows of the
 # common-centroid array of the input pair, tap is a substrate or well tie
 ROWS = [
-    "tap Mcasn1 Msink1 Mcmfb1 Mcmfb2 Msink2 Mcasn2 tap",
-    "tap Mbpload1 Mbncas1 Mbnsink1 Mbpin1 Mbptail Mbpin2 Mbnsink2 Mbncas2 Mbpload2 tap",
-    "tap Mrb1n Msb1n Mra1n Msa1n Mbncmt1 Mbncm1 Mbncm2 Mbpcmd Mbncm4 Mbncm3 Mbncmt2 Msa2n Mra2n Msb2n Mrb2n tap",
-    "tap Mra1p Msa1p Mbpcmt1 Mbpcm1 Mbpcm2 Mbncmd Mbpcm4 Mbpcm3 Mbpcmt2 Msa2p Mra2p tap",
-    "tap Mbnload1 Mbpcas1 Mbpsrc1 Mbnin1 Mbntail Mbnin2 Mbpsrc2 Mbpcas2 Mbnload2 tap",
-    "tap cc:0 tap",
-    "tap cc:1 tap",
-    "tap Mtail tap",
+    "tap Mbnin1 Mbntail/2 cc:1 Mbntail/2 Mbnin2 tap",
+    "tap Mtail/2 cc:0 Mtail/2 tap",
+    "tap Mcasn1 Mbnsink1 Msink1 Mcmfb1 Mbpcmd Mcmfb2 Msink2 Mbnsink2 Mcasn2 tap",
+    "tap Mrb1n Msb1n Mra1n Msa1n Mbpload1 Mbpin1 Mbncas1 Mbncmt1 Mbncm1 Mbncm2 Mbptail "
+    "Mbncm4 Mbncm3 Mbncmt2 Mbncas2 Mbpin2 Mbpload2 Msa2n Mra2n Msb2n Mrb2n tap",
+    "tap Mra1p Msa1p Mbpcmt1 Mbpsrc1 Mbpcas1 Mbpcm1 Mbpcm2 Mbnload1 Mbncmd Mbnload2 Mbpcm4 Mbpcm3 Mbpcas2 Mbpsrc2 "
+    "Mbpcmt2 Msa2p Mra2p tap",
     "tap Mtop1 Mcasp1 Mcasp2 Mtop2 tap",
     "Crefresh1 Csense1 Csense2 Crefresh2",
 ]
@@ -27,9 +26,9 @@ GRID = 0.005
 GAP = 0.6
 TAP_GAP = 1.0
 CAP_GAP = 2.0
-PITCH = 0.5
+TRACK_PITCH = 0.42
+SPINE_PITCH = 0.5
 WIRE = 0.2
-CHANNEL_MARGIN = 0.6
 GATE_DROP = 0.66
 
 LABEL_LAYERS = {"Metal3": (30, 25), "Metal4": (50, 25)}
@@ -143,13 +142,15 @@ class Mos:
         terminals = []
 
         # source and drain stripes
-        rows = max(1, int((self.finger - 0.1 + 0.22) / 0.41 + 1e-9))
+        # vias at the top end only, because second metal along the whole finger adds coupling
+        rows = max(1, min(3, int((self.finger + 0.12) / 0.41 + 1e-9)))
+        centre = y0 + self.finger - (0.41 * rows - 0.12) / 2
         for stripe in range(self.ng + 1):
             index = self.ng - stripe if mirrored else stripe
             net = self.s if index % 2 == 0 else self.d
             x = x0 + 0.15 + stripe * self.pitch
-            drawing.via("Metal1", "Metal2", x, y0 + self.finger / 2, rows)
-            terminals.append((x, y0 + self.finger / 2, net, "up"))
+            drawing.via("Metal1", "Metal2", x, centre, rows)
+            terminals.append((x, centre, net, "up"))
 
         # gate bar below the fingers
         centres = [x0 + 0.34 + finger * self.pitch + self.l / 2 for finger in range(self.ng)]
@@ -236,19 +237,23 @@ def centroid_parts(devices, row):
 
 
 def row_parts(text, devices, placed):
-    names = text.split()
     parts = []
-    for name in names:
+    for name in text.split():
+        name, pieces = (name.split("/") + ["1"])[:2]
         if name == "tap":
             parts.append(None)
-        elif name.startswith("cc:"):
+        elif name == "cc:0" or name == "cc:1":
             parts.extend(centroid_parts(devices, int(name[3:])))
-            placed.update(CENTROID)
+            for device in CENTROID:
+                placed[device] = placed.get(device, 0) + 0.5
         elif name in devices:
-            if name in placed:
-                raise LayoutError(f"{name} is placed twice")
-            placed.add(name)
-            device = devices[name]
+            device = dict(devices[name])
+            pieces = int(pieces)
+            if device.get("ng", 1) % pieces:
+                raise LayoutError(f"{name} has {device['ng']} fingers, which do not split into {pieces}")
+            device["w"] /= pieces
+            device["ng"] = device.get("ng", 1) // pieces
+            placed[name] = placed.get(name, 0) + 1 / pieces
             parts.append(Cap(name, device) if device["kind"] == "cmim" else Mos(name, device))
         else:
             raise LayoutError(f"{name} is placed but is no device of {SOURCE}")
@@ -280,16 +285,16 @@ def spine_slots(nets, bands_of, desired, limit):
     order = sorted(nets, key=lambda net: (-len(bands_of[net]), net))
 
     def free(slot):
-        return slot not in taken and abs(slot) * PITCH <= limit
+        return slot not in taken and abs(slot) * SPINE_PITCH <= limit
 
     for net in order:
         if net in slots:
             continue
-        target = round(desired[net] / PITCH)
+        target = round(desired[net] / SPINE_PITCH)
         partner = next((other for other in order if other not in slots and other != net
                         and bands_of[other] == bands_of[net] and target != 0
                         and abs(desired[other] + desired[net]) < 0.05), None)
-        for step in range(0, 4 * int(limit / PITCH) + 2):
+        for step in range(0, 4 * int(limit / SPINE_PITCH) + 2):
             for slot in (target + step, target - step):
                 if partner and slot != 0 and free(slot) and free(-slot):
                     slots[net], slots[partner] = slot, -slot
@@ -303,19 +308,22 @@ def spine_slots(nets, bands_of, desired, limit):
                 break
         else:
             raise LayoutError(f"no room for a vertical wire of {net}")
-    return {net: slot * PITCH for net, slot in slots.items()}
+    return {net: slot * SPINE_PITCH for net, slot in slots.items()}
 
 
 def draw(ports, devices):
-    placed = set()
+    placed = {}
     rows = []
     for text in ROWS:
         kind, height, parts = row_parts(text, devices, placed)
         placement, width = place_row(parts)
         rows.append((kind, height, placement, width))
-    missing = sorted(set(devices) - placed)
+    missing = sorted(set(devices) - set(placed))
     if missing:
         raise LayoutError(f"no place for {' '.join(missing)}")
+    wrong = sorted(name for name, share in placed.items() if abs(share - 1) > 1e-6)
+    if wrong:
+        raise LayoutError(f"placed more or less than once: {' '.join(wrong)}")
 
     # nets of the channel below (gates, cap plates) and above (sources, drains) each row
     below, above = [], []
@@ -333,15 +341,15 @@ def draw(ports, devices):
     y = 0.0
     origins = []
     for index, (kind, height, placement, width) in enumerate(rows):
-        y += CHANNEL_MARGIN
+        y += TRACK_PITCH
         for track, net in enumerate(below[index]):
-            tracks[(2 * index, net)] = snap(y + track * PITCH)
-        y += max(len(below[index]) - 1, 0) * PITCH + (2.2 if kind == "cmim" else 1.2)
+            tracks[(2 * index, net)] = snap(y + track * TRACK_PITCH)
+        y += max(len(below[index]) - 1, 0) * TRACK_PITCH + (2.2 if kind == "cmim" else 1.0)
         origins.append(snap(y))
-        y += height + CHANNEL_MARGIN
+        y += height + 0.4
         for track, net in enumerate(above[index]):
-            tracks[(2 * index + 1, net)] = snap(y + track * PITCH)
-        y += max(len(above[index]) - 1, 0) * PITCH
+            tracks[(2 * index + 1, net)] = snap(y + track * TRACK_PITCH)
+        y += max(len(above[index]) - 1, 0) * TRACK_PITCH
 
     # devices and risers
     reach = {}
