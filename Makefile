@@ -2,12 +2,14 @@ BLOCKS := ota bootstrap sampler bias clkgen
 CONFIG := signoff/furlock.toml
 SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
 NETLISTS := $(BLOCKS:%=build/%.spice)
+LAYOUTS := build/layout/ota.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER ?= typical
 
-.PHONY: all hold schematics netlist bench unit test plots clean
+.PHONY: all hold schematics netlist layout bench unit test plots clean
 .DELETE_ON_ERROR:
 
-all: hold
+all: hold layout
 
 hold: netlist
 	signoff sim $(CONFIG) hold --corner $(CORNER)
@@ -22,24 +24,32 @@ build/%.spice: xschem/%.sch
 
 netlist: $(NETLISTS)
 
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py design/%.cir
+	$(KLAYOUT) -r $<
+
 bench: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit: netlist
 	python3 -m pytest -q tests
 
-test: unit
+test: unit layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
-plots: netlist
+plots: netlist doc/plots/ota_layout.png
 	signoff sim $(CONFIG) hold --corner typical --out build/plots/hold
 	for corner in typical slow fast; do \
 	    signoff sim $(CONFIG) ota_ac --corner $$corner --out build/plots/ota_ac_$$corner || exit 1; \
 	done
 	python3 tools/plots.py doc/plots
+
+doc/plots/ota_layout.png: build/layout/ota.gds tools/layout_png.py
+	$(KLAYOUT) -r tools/layout_png.py
 
 clean:
 	rm -rf build
