@@ -4,7 +4,7 @@ SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
 NETLISTS := $(BLOCKS:%=build/%.spice)
 CORNER ?= typical
 
-.PHONY: all hold schematics netlist bench unit test plots clean
+.PHONY: all hold schematics netlist bench unit test plots crossings clean
 .DELETE_ON_ERROR:
 
 all: hold
@@ -40,6 +40,9 @@ plots: netlist
 	    signoff sim $(CONFIG) ota_ac --corner $$corner --out build/plots/ota_ac_$$corner || exit 1; \
 	done
 	python3 tools/plots.py doc/plots
+
+crossings: netlist
+	python3 tools/crossings.py --jobs $(or $(JOBS),4)
 
 clean:
 	rm -rf build

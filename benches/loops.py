@@ -38,6 +38,9 @@ AMPLIFIER_PORTS = "xp xn outp outn p1 p1b p2 p2b vcm cmc vbp vbn vcp vcn avdd vs
 
 TERMINALS = {"drain": 1, "gate": 2, "source": 3}
 
+# devices are found by model and terminal nets, because an extracted netlist renumbers them
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
 BENCH = """\
 * hold configuration
 * the bootstrap plates leak only femtoamperes at -40 C, so rshunt gives them a dc level
@@ -75,9 +78,13 @@ iprobe_hold_p 0 topp dc 0 ac 0
 vprobe_hold_n topn xn dc 0 ac 0
 iprobe_hold_n 0 topn dc 0 ac 0
 
-* dc servos: inputs at vcmi, output cm at vcm, boosted flip gates at their hold level
-lservo_xp vcmi xp 1e12
-lservo_xn vcmi xn 1e12
+* dc servos: inputs at vcmi with the output differential at zero, output cm at vcm,
+* boosted flip gates at their hold level
+bservo_dm dmservo 0 v = 0.1*tanh(1000*(v(outp) - v(outn)))
+bservo_xp xpservo 0 v = v(vcmi) + 0.5*v(dmservo)
+bservo_xn xnservo 0 v = v(vcmi) - 0.5*v(dmservo)
+lservo_xp xpservo xp 1e12
+lservo_xn xnservo xn 1e12
 bservo servo 0 v = v(vbn) + 0.4*tanh(300*(0.5*(v(outp)+v(outn)) - v(vcm)))
 lservo_cmc servo cmc 1e12
 
@@ -111,7 +118,8 @@ lservo_inputn2_n inputn2 xinn.n2 1e12
 OPERATING_POINT = [
     "let input_error = 1000*abs(0.5*(v(xp)+v(xn)) - v(vcmi))",
     "let output_error = 1000*abs(0.5*(v(outp)+v(outn)) - v(vcm))",
-    "let op_error_mv = max(input_error, output_error)",
+    "let balance_error = 1000*abs(v(outp) - v(outn))",
+    "let op_error_mv = max(max(input_error, output_error), balance_error)",
     'echo "op_error_mv = $&op_error_mv"',
 ]
 
@@ -142,9 +150,7 @@ def probe_copy(lines):
         moved = 0
         for index, line in enumerate(out[1:-1], 1):
             words = line.split()
-            if len(words) < 6 or not words[0].lower().startswith(("xm", "m")):
-                continue
-            if "nmos" not in line and "pmos" not in line:
+            if len(words) < 6 or words[5] not in MOS_MODELS:
                 continue
             if words[TERMINALS["gate"]] == net and words[TERMINALS[terminal]] in wanted:
                 words[TERMINALS["gate"]] = f"{net}_gate"
@@ -169,8 +175,15 @@ def control(loops):
                 sign = -1 if (differential and side == 1) else 1
                 out.append(f"alter {element(probe, kind)}[acmag] = {sign}")
             out.append("ac dec 40 1k 100g")
-            out.append(f"let {name}_v{run} = v({node(probes[0])})")
-            out.append(f"let {name}_i{run} = i({source(probes[0])})")
+            # a differential loop is read from half the difference of both sides, because
+            # under mismatch one side alone carries some common mode, and at a loop gain of
+            # several hundred that is enough to flip the sign that Tian's formula reads
+            if differential:
+                out.append(f"let {name}_v{run} = (v({node(probes[0])}) - v({node(probes[1])}))/2")
+                out.append(f"let {name}_i{run} = (i({source(probes[0])}) - i({source(probes[1])}))/2")
+            else:
+                out.append(f"let {name}_v{run} = v({node(probes[0])})")
+                out.append(f"let {name}_i{run} = i({source(probes[0])})")
             out.append(f"wrdata {name}_{run}.txt {name}_v{run} {name}_i{run}")
             for probe in probes:
                 out.append(f"alter {element(probe, kind)}[acmag] = 0")

@@ -17,8 +17,13 @@ xbias iref vcmi vbp vbn vcp vcn avdd 0 bias
 xota xp xn outp outn p1 p1b p2 p2b vcm cmc vbp vbn vcp vcn avdd 0 ota
 
 * inputs held at vcmi at dc, driven through the sampling capacitors at ac
-lxp vcmi xp 1e9
-lxn vcmi xn 1e9
+* The differential servo moves the inputs apart until the outputs balance, so the gain is
+* read at each mismatch sample's own operating point and not against a rail.
+bdmservo dmservo 0 v = 0.1*tanh(1000*(v(outp) - v(outn)))
+bxp xpservo 0 v = v(vcmi) + 0.5*v(dmservo)
+bxn xnservo 0 v = v(vcmi) - 0.5*v(dmservo)
+lxp xpservo xp 1e9
+lxn xnservo xn 1e9
 xcsp xp bp cap_cmim w=36.5u l=36.5u
 xcsn xn bn cap_cmim w=36.5u l=36.5u
 vinp bp 0 dc 0.6 ac 0.5
@@ -38,11 +43,12 @@ xcln outn 0 cap_cmim w=25.8u l=25.8u
 op
 let xcm_error = 1000*abs(0.5*(v(xp)+v(xn)) - v(vcmi))
 let ocm_error = 1000*abs(0.5*(v(outp)+v(outn)) - v(vcm))
-let op_error_mv = max(xcm_error, ocm_error)
+let odm_error = 1000*abs(v(outp) - v(outn))
+let op_error_mv = max(max(xcm_error, ocm_error), odm_error)
 echo "op_error_mv = $&op_error_mv"
 print v(vcmi) v(vbp) v(vbn) v(vcp) v(vcn) v(cmc) v(outp) v(outn)
 print v(xota.fp) v(xota.up) v(xota.ts) v(xota.gnp) v(xota.gpp) v(xota.bncm) v(xota.bpcm) v(xota.bnkp) v(xota.bphp)
-print @n.xota.xm1.nsg13_lv_pmos[gm] @n.xota.xm1.nsg13_lv_pmos[ids]
+print v(dmservo)
 ac dec 20 1 10g
 let gain = (v(outp)-v(outn))/(v(xp)-v(xn))
 let gain_db = vdb(gain)
