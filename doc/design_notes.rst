@@ -157,3 +157,20 @@ Per-device noise of the compiled models
    resistor models is not the device total (values near 2e4). The bench sums
    the squares of each device's generator lines instead, and checks that they
    add up to the total output noise within 5 %.
+
+Open-loop gain of 21 to 28 dB under mismatch
+   The servos held both amplifier inputs at vcmi, so each mismatch sample's
+   input offset (a few mV) drove the outputs towards a rail and the gain was
+   read there (``ota_ac``, 5 samples at slow). A differential servo now moves
+   the inputs apart until the outputs balance, and the same samples read 70.3
+   to 78.7 dB at slow on the first-cut amplifier.
+
+Hold and booster loops read as positive feedback under mismatch
+   With the differential servo in, three of five samples at each corner gave
+   no margin for the hold loop and the NMOS-cascode booster: the loop gain
+   started at -180 degrees. The loops were read from the p side alone. Under
+   mismatch that side carries a little common mode, and with a hold-loop gain
+   near 400 the voltage at the break came out at 1.0024 instead of 0.9975, which
+   Tian's formula reads as positive feedback. Differential loops are now read
+   from half the difference of both sides, and the margins of all 15 samples
+   lie within 1.5 degrees of the nominal ones.

@@ -132,3 +132,39 @@ its item stands in ``signoff/pending``.
        supply is the ripple's mean, and every held output in that period is
        compared with the reference.
      - ``ripple`` bench, ``deviation_mv`` and ``reference_spread_uv``.
+   * - R12
+     - The small-signal benches held the amplifier inputs at zero
+       differential, so a few mV of mismatch offset saturated the open loop
+       (``ota_ac`` 9.6 to 38 dB over 10 samples at slow).
+     - serious
+     - A differential servo moves the inputs apart until the outputs balance,
+       through the same inductors, in ``ota_ac``, ``loops`` and ``noise``, and
+       ``op_error_mv`` includes the output differential. The differential
+       loops are read from half the difference of both sides.
+     - Rows ``ota_gain_mismatch``, ``hold_loop_pm_mismatch`` and the four
+       ``boost_*_mismatch`` rows, 5 fixed-seed samples at typical, slow and
+       fast.
+   * - R15
+     - ``make plots`` imported matplotlib, which nothing installed.
+     - minor
+     - matplotlib is in ``requirements.txt``, which ``.ci/run`` installs.
+     - ``make plots`` after ``.ci/run`` in a fresh clone.
+   * - R16
+     - An extracted netlist renumbers devices, so the loop and noise breaks,
+       found by instance name, and the CMFB switch resistances, read by
+       instance name, would find nothing.
+     - serious
+     - Devices are found by model and terminal nets (loop breaks by gate net
+       and source or drain net, CMFB switches by gate phase and channel nets,
+       parallel fingers added), and ``ota_ac`` prints no device parameter.
+     - ``tests/test_device_selection.py`` on a netlist with renumbered and
+       split devices; ``loops``, ``noise``, ``ota_ac`` and ``cmfb_switches``
+       rows with the ``ota`` layout key set.
+   * - R21
+     - A row kept with ``at`` on vdd leaves dvdd at the corner's value, so the
+       clock generator runs at another supply than the switches.
+     - moderate
+     - Every crossing sets both supplies. The crossing corners of
+       ``make crossings`` carry ``params = {dvdd = ...}`` equal to vdd, and
+       every kept crossing row gives ``dvdd`` beside ``vdd`` in its ``at``.
+     - ``tests/test_crossings.py`` and the decks of the kept crossing rows.
