@@ -6,7 +6,7 @@ LAYOUTS := build/layout/ota.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER ?= typical
 
-.PHONY: all hold schematics netlist layout bench unit test plots clean
+.PHONY: all hold schematics netlist layout bench unit test plots crossings clean
 .DELETE_ON_ERROR:
 
 all: hold layout
@@ -50,6 +50,9 @@ plots: netlist doc/plots/ota_layout.png
 
 doc/plots/ota_layout.png: build/layout/ota.gds tools/layout_png.py
 	$(KLAYOUT) -r tools/layout_png.py
+
+crossings: netlist
+	python3 tools/crossings.py --jobs $(or $(JOBS),4)
 
 clean:
 	rm -rf build
