@@ -161,7 +161,8 @@ class Mos:
         drawing.box("GatPoly", min(centres[0] - 0.15, x0 + 0.34), bottom,
                     max(centres[-1] + 0.15, centres[-1] + self.l / 2), top)
         drawing.box("Metal1", centres[0] - 0.16, bottom, centres[-1] + 0.16, top)
-        gate = min(centres, key=lambda centre: abs(centre - (x0 + self.width / 2)))
+        middle = x0 + self.width / 2
+        gate = min(centres, key=lambda centre: (round(abs(centre - middle), 3), -centre if mirrored else centre))
         drawing.via("Metal1", "Metal2", gate, bottom + 0.15)
         terminals.append((gate, bottom + 0.15, self.g, "down"))
         return terminals
@@ -280,7 +281,33 @@ def place_row(parts):
     return [(part, snap(start + shift)) for part, start in zip(parts, spans)], snap(x)
 
 
-def spine_slots(nets, bands_of, desired, limit):
+def mirror_partners(rows):
+    partners = {}
+    for kind, height, placement, width in rows:
+        by_right_edge = {round(x + part.width, 3): part for part, x in placement}
+        for part, x in placement:
+            other = by_right_edge.get(round(-x, 3))
+            if other is None or other is part:
+                continue
+            for (net, side), (mate, other_side) in zip(terminals_of(part), terminals_of(other)):
+                if net != mate:
+                    partners[net] = mate
+    return partners
+
+
+def track_order(nets, partners):
+    """each pair side by side between single nets, so both nets of a pair see alike neighbours"""
+    pairs = sorted({tuple(sorted((net, partners[net]))) for net in nets if partners.get(net) in nets})
+    single = sorted(net for net in nets if partners.get(net) not in nets)
+    order, taken = [], 0
+    for index, pair in enumerate(pairs + [()]):
+        share = (len(single) * (index + 1)) // (len(pairs) + 1) if pair else len(single)
+        order += single[taken:share] + list(pair)
+        taken = share
+    return order
+
+
+def spine_slots(nets, bands_of, desired, partners, limit):
     taken, slots = set(), {}
     order = sorted(nets, key=lambda net: (-len(bands_of[net]), net))
 
@@ -290,14 +317,15 @@ def spine_slots(nets, bands_of, desired, limit):
     for net in order:
         if net in slots:
             continue
-        target = round(desired[net] / SPINE_PITCH)
-        partner = next((other for other in order if other not in slots and other != net
-                        and bands_of[other] == bands_of[net] and target != 0
-                        and abs(desired[other] + desired[net]) < 0.05), None)
+        partner = partners.get(net)
+        if partner not in nets or partner in slots or bands_of[partner] != bands_of[net]:
+            partner = None
+        target = round((abs(desired[net]) if partner else desired[net]) / SPINE_PITCH)
         for step in range(0, 4 * int(limit / SPINE_PITCH) + 2):
             for slot in (target + step, target - step):
-                if partner and slot != 0 and free(slot) and free(-slot):
-                    slots[net], slots[partner] = slot, -slot
+                if partner and slot > 0 and free(slot) and free(-slot):
+                    sign = 1 if desired[net] >= desired[partner] else -1
+                    slots[net], slots[partner] = sign * slot, -sign * slot
                     taken.update((slot, -slot))
                     break
                 if not partner and free(slot):
@@ -326,14 +354,15 @@ def draw(ports, devices):
         raise LayoutError(f"placed more or less than once: {' '.join(wrong)}")
 
     # nets of the channel below (gates, cap plates) and above (sources, drains) each row
+    partners = mirror_partners(rows)
     below, above = [], []
     for kind, height, placement, width in rows:
         nets_down, nets_up = set(), set()
         for part, x in placement:
             for terminal in terminals_of(part):
                 (nets_down if terminal[1] == "down" else nets_up).add(terminal[0])
-        below.append(sorted(nets_down))
-        above.append(sorted(nets_up))
+        below.append(track_order(nets_down, partners))
+        above.append(track_order(nets_up, partners))
 
     # stack channels and rows
     drawing = Drawing()
@@ -384,7 +413,7 @@ def draw(ports, devices):
     desired = {net: sum(x for (band, other), xs in reach.items() if other == net for x in xs)
                / sum(len(xs) for (band, other), xs in reach.items() if other == net) for net in multi}
     limit = max(width for kind, height, placement, width in rows) / 2 - 0.5
-    spines = spine_slots(multi, {net: frozenset(bands_of[net]) for net in multi}, desired, limit)
+    spines = spine_slots(multi, {net: frozenset(bands_of[net]) for net in multi}, desired, partners, limit)
     for net, x in spines.items():
         levels = [tracks[(band, net)] for band in bands_of[net]]
         drawing.box("Metal4", x - WIRE / 2, min(levels) - WIRE / 2, x + WIRE / 2, max(levels) + WIRE / 2)
