@@ -1,4 +1,3 @@
-import math
 import os
 import pya
 
@@ -6,9 +5,9 @@ SOURCE = "design/ota.cir"
 OUTPUT = "build/layout/ota.gds"
 CELL = "ota"
 
-# rows from bottom to top, each centred on x = 0; a part whose centre lies right
-# of the centre line is mirrored. cc:0 and cc:1 are the two rows of the
-# common-centroid array of the input pair, tap is a substrate or well tie
+# rows from bottom to top, each centred on x = 0. A part right of the centre
+# line is mirrored, cc:0 and cc:1 are the two rows of the input pair's
+# common-centroid array, and NAME/2 is one half of a device's fingers.
 ROWS = [
     "tap Mbnin1 Mbntail/2 cc:1 Mbntail/2 Mbnin2 tap",
     "tap Mtail/2 cc:0 Mtail/2 tap",
@@ -31,7 +30,8 @@ SPINE_PITCH = 0.5
 WIRE = 0.2
 GATE_DROP = 0.66
 
-LABEL_LAYERS = {"Metal3": (30, 25), "Metal4": (50, 25)}
+LABEL_LAYER = (30, 25)
+BULK = {"nmos": "vss", "pmos": "avdd"}
 
 
 class LayoutError(Exception):
@@ -73,6 +73,8 @@ def read_source(path):
                 "kind": nodes[4][-4:], "d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3],
                 "w": microns(params["w"]), "l": microns(params["l"]), "ng": int(params.get("ng", 1)),
             }
+            if nodes[3] != BULK[nodes[4][-4:]]:
+                raise LayoutError(f"{name} has its bulk on {nodes[3]}, but every {nodes[4]} sits on {BULK[nodes[4][-4:]]}")
         elif name[0] in "Cc" and nodes[2] == "cap_cmim":
             devices[name] = {"kind": "cmim", "top": nodes[0], "bottom": nodes[1],
                              "w": microns(params["w"]), "l": microns(params["l"])}
@@ -116,8 +118,8 @@ class Drawing:
     def via(self, bottom, top, x, y, rows=1):
         self.pcell("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=rows)
 
-    def label(self, layer, text, x, y):
-        index = self.layout.layer(*LABEL_LAYERS[layer])
+    def label(self, text, x, y):
+        index = self.layout.layer(*LABEL_LAYER)
         self.top.shapes(index).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
 
 
@@ -263,7 +265,7 @@ def row_parts(text, devices, placed):
         raise LayoutError(f"row '{text}' mixes {sorted(kinds)}")
     kind = kinds.pop()
     height = max(part.height for part in parts if part is not None)
-    parts = [part or Tap(kind, height, "avdd" if kind == "pmos" else "vss") for part in parts]
+    parts = [part or Tap(kind, height, BULK[kind]) for part in parts]
     return kind, height, parts
 
 
@@ -429,11 +431,11 @@ def draw(ports, devices):
             left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
         drawing.box("Metal3", left, tracks[(band, net)] - WIRE / 2, right, tracks[(band, net)] + WIRE / 2)
 
-    # every net named, ports first
+    # every net labelled, for the ports and for probes of inner nets
     named = set()
     for (band, net), xs in sorted(reach.items(), key=lambda item: item[0][0]):
         if net not in named:
-            drawing.label("Metal3", net, min(xs), tracks[(band, net)])
+            drawing.label(net, min(xs), tracks[(band, net)])
             named.add(net)
     absent = [port for port in ports if port not in named]
     if absent:
