@@ -1,3 +1,4 @@
+import math
 import os
 import pya
 
@@ -133,6 +134,8 @@ class Mos:
         self.ng = ng or device["ng"]
         self.w = w or device["w"]
         self.finger = snap(self.w / self.ng)
+        if self.finger < 0.15 or (self.finger < 0.3 and round(self.finger * 100, 6) % 1):
+            raise LayoutError(f"{name} has fingers of {self.finger:g} um, which the kit's PCell draws broken")
         self.d, self.g, self.s = nets or (device["d"], device["g"], device["s"])
         self.pitch = self.l + 0.38
         self.width = snap(0.3 + self.ng * self.pitch)
@@ -280,7 +283,16 @@ def place_row(parts):
         spans.append(x)
         x += part.width
     shift = snap(-x / 2)
-    return [(part, snap(start + shift)) for part, start in zip(parts, spans)], snap(x)
+    placement = [(part, snap(start + shift)) for part, start in zip(parts, spans)]
+
+    # latch-up: every transistor within 20 um of a tie in its own row (LU.a, LU.b)
+    ties = [x + part.width / 2 for part, x in placement if isinstance(part, Tap)]
+    for part, x in placement:
+        if isinstance(part, Mos):
+            far = max(min((abs(edge - tie) for tie in ties), default=math.inf) for edge in (x, x + part.width))
+            if far > 20:
+                raise LayoutError(f"{part.name} lies {far:.1f} um from the nearest tie of its row")
+    return placement, snap(x)
 
 
 def mirror_partners(rows):
