@@ -122,6 +122,45 @@ Operating point stalls in the p1-p2 loop
    The loop latches while both NOR gates are enabled, and gmin stepping stalls
    there. The benches give it a ``.nodeset`` for the state they start in.
 
+Layout
+------
+
+Figures in this section come from ``signoff run signoff/ota.toml`` on the
+drawn ``ota`` after extraction.
+
+pSD space of 0.24 um between PMOS transistors
+   Every pmos PCell draws its own pSD 0.18 um around its diffusion, so two
+   transistors 0.6 um apart left 0.24 um between their implants (pSD.b wants
+   0.31 um). The script draws one pSD over all transistors of a PMOS row.
+
+nBuLay notch beside a well tie
+   The kit's deck derives buried layer from every well wider than about 3 um,
+   1 um inside its edge. Wells drawn row by row left steps, and the derived
+   layer came within 1.07 um of the 1 um ntap1's own nBuLay (NBL.b wants 1.5 um).
+   Each run of PMOS rows now has one rectangular well.
+
+Open-loop gain at slow down by 1.6 dB after a half-width split
+   ``Mbptail`` (one finger of 5 um) was drawn as two 2.5 um devices to keep its
+   row symmetric. The narrower devices moved the operating point of the
+   PMOS-cascode booster, which settled ``up`` 16 mV nearer avdd, and the top
+   sources were left 0.10 V of headroom at slow. The gain fell from 76.6 to
+   74.9 dB.
+   The script splits a device only into whole fingers and refuses other splits,
+   and ``Mbptail`` stands unsplit in the centre of its row.
+
+Folding-node wiring of 56 fF
+   Vias along the whole length of each 10 um finger put Metal2 beside the
+   Metal2 of the neighbouring diffusion on every finger. With at most three
+   vias at the top end of each finger, ``fp`` carries 38 fF of wiring instead of
+   56 fF. The largest remaining terms are to ``ts`` (13 fF) and ``vss``
+   (10 fF), the nets on the other diffusion of the input fingers and of the
+   sinks.
+
+Layout script stopping with exit code 0
+   ``klayout -zz -r`` swallows a Python ``SystemExit`` and exits 0, so a
+   placement error left no GDS and no failure. The script raises its own
+   exception, which KLayout reports with exit code 1.
+
 Simulation
 ----------
 
