@@ -112,7 +112,9 @@ its item stands in ``signoff/pending``.
      - ``cmc`` is a port of ``ota``. A configuration of kind analog that runs
        hold, ota_ac and the hold-loop margin on the extracted ``ota`` comes with
        its layout.
-     - Not built yet: the ``ota`` layout and its configuration stand in
+     - ``signoff/ota.toml`` (DRC, LVS, extraction and ``ota_ac`` on the
+       extracted ``ota``). Hold and the hold-loop margin on the extracted
+       ``ota`` wait for its layout key in ``signoff/furlock.toml`` and stand in
        ``signoff/pending``.
    * - C3
      - The start-up figure compared two readings of the same run, so a circuit
