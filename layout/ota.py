@@ -353,10 +353,10 @@ def spine_slots(nets, bands_of, desired, partners, limit):
     return {net: slot * SPINE_PITCH for net, slot in slots.items()}
 
 
-def draw(ports, devices):
+def plan(devices, texts=ROWS):
     placed = {}
     rows = []
-    for text in ROWS:
+    for text in texts:
         kind, height, parts = row_parts(text, devices, placed)
         placement, width = place_row(parts)
         rows.append((kind, height, placement, width))
@@ -366,6 +366,11 @@ def draw(ports, devices):
     wrong = sorted(name for name, share in placed.items() if abs(share - 1) > 1e-6)
     if wrong:
         raise LayoutError(f"placed more or less than once: {' '.join(wrong)}")
+    return rows
+
+
+def draw(ports, devices):
+    rows = plan(devices)
 
     # nets of the channel below (gates, cap plates) and above (sources, drains) each row
     partners = mirror_partners(rows)
