@@ -360,6 +360,9 @@ def plan(devices, texts=ROWS):
         kind, height, parts = row_parts(text, devices, placed)
         placement, width = place_row(parts)
         rows.append((kind, height, placement, width))
+    # vertical wires would run through the plate contacts of a capacitor row below another row
+    if any(kind == "cmim" for kind, height, placement, width in rows[:-1]):
+        raise LayoutError("capacitors go in the top row only")
     missing = sorted(set(devices) - set(placed))
     if missing:
         raise LayoutError(f"no place for {' '.join(missing)}")
