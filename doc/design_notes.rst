@@ -118,6 +118,14 @@ Phase edges of 0.21 ns at slow
 p1 rising 3 ps before p1e at fast
    p1e has the heavier load. p1 now rises through a weak ``inv_1``.
 
+Run changes outside the gap at the crossings
+   The bench placed its two gap-case run changes at an offset after the
+   falling clock edge chosen from dvdd alone, so at ff with 1.08 V and at ss
+   with 1.32 V no change landed in the p1 to p2 gap (``make crossings``,
+   ``run_gap_edges`` = 0). Run now changes once a cycle at 0.30 to 1.65 ns
+   after the falling edge, and three to five changes land in the gap at the
+   corners and at those crossings.
+
 Operating point stalls in the p1-p2 loop
    The loop latches while both NOR gates are enabled, and gmin stepping stalls
    there. The benches give it a ``.nodeset`` for the state they start in.
