@@ -107,14 +107,15 @@ class Drawing:
         box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.top.shapes(self.layer(layer)).insert(box)
 
-    def pcell(self, name, x, y, **params):
+    def pcell(self, name, x, y, flipped=False, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None:
                 raise LayoutError(f"the kit has no PCell {name}")
             self.cells[key] = cell.cell_index()
-        self.top.insert(pya.DCellInstArray(self.cells[key], pya.DTrans(snap(x), snap(y))))
+        turn = pya.DTrans.M0 if flipped else pya.DTrans.R0
+        self.top.insert(pya.DCellInstArray(self.cells[key], pya.DTrans(turn, snap(x), snap(y))))
 
     def via(self, bottom, top, x, y, rows=1):
         self.pcell("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=rows)
@@ -141,36 +142,39 @@ class Mos:
         self.width = snap(0.3 + self.ng * self.pitch)
         self.height = self.finger
 
-    def draw(self, drawing, x0, y0, mirrored):
-        drawing.pcell(self.kind, x0, y0, model=f"sg13_lv_{self.kind}", w=f"{self.w:g}u",
-                      l=f"{self.l:g}u", ng=str(self.ng))
-        terminals = []
+        # vias at the far end of each finger only, because second metal along the whole finger adds coupling
+        self.via_rows = max(1, min(3, int((self.finger + 0.12) / 0.41 + 1e-9)))
+        self.via_centre = self.finger - (0.41 * self.via_rows - 0.12) / 2
 
-        # source and drain stripes
-        # vias at the top end only, because second metal along the whole finger adds coupling
-        rows = max(1, min(3, int((self.finger + 0.12) / 0.41 + 1e-9)))
-        centre = y0 + self.finger - (0.41 * rows - 0.12) / 2
+    def gates(self, x0):
+        return [x0 + 0.34 + finger * self.pitch + self.l / 2 for finger in range(self.ng)]
+
+    def terminals(self, x0, mirrored):
+        ends = []
         for stripe in range(self.ng + 1):
             index = self.ng - stripe if mirrored else stripe
             net = self.s if index % 2 == 0 else self.d
-            x = x0 + 0.15 + stripe * self.pitch
-            drawing.via("Metal1", "Metal2", x, centre, rows)
-            terminals.append((x, centre, net, "up"))
+            ends.append((x0 + 0.15 + stripe * self.pitch, self.via_centre, net, "up"))
+        middle = x0 + self.width / 2
+        gate = min(self.gates(x0), key=lambda centre: (round(abs(centre - middle), 3), -centre if mirrored else centre))
+        ends.append((gate, 0.15 - GATE_DROP, self.g, "down"))
+        return ends
 
-        # gate bar below the fingers
-        centres = [x0 + 0.34 + finger * self.pitch + self.l / 2 for finger in range(self.ng)]
-        bottom, top = y0 - GATE_DROP, y0 - GATE_DROP + 0.3
+    def draw(self, drawing, x0, place, mirrored):
+        drawing.pcell(self.kind, x0, place(0), place(1) < place(0), model=f"sg13_lv_{self.kind}",
+                      w=f"{self.w:g}u", l=f"{self.l:g}u", ng=str(self.ng))
+        for x, y, net, side in self.terminals(x0, mirrored):
+            drawing.via("Metal1", "Metal2", x, place(y), self.via_rows if side == "up" else 1)
+
+        # gate bar beside the fingers
+        centres = self.gates(x0)
+        bottom, top = place(-GATE_DROP), place(0.3 - GATE_DROP)
         for centre in centres:
-            drawing.box("GatPoly", centre - self.l / 2, bottom, centre + self.l / 2, y0)
-            drawing.box("Cont", centre - 0.08, bottom + 0.07, centre + 0.08, bottom + 0.23)
+            drawing.box("GatPoly", centre - self.l / 2, bottom, centre + self.l / 2, place(0))
+            drawing.box("Cont", centre - 0.08, place(0.07 - GATE_DROP), centre + 0.08, place(0.23 - GATE_DROP))
         drawing.box("GatPoly", min(centres[0] - 0.15, x0 + 0.34), bottom,
                     max(centres[-1] + 0.15, centres[-1] + self.l / 2), top)
         drawing.box("Metal1", centres[0] - 0.16, bottom, centres[-1] + 0.16, top)
-        middle = x0 + self.width / 2
-        gate = min(centres, key=lambda centre: (round(abs(centre - middle), 3), -centre if mirrored else centre))
-        drawing.via("Metal1", "Metal2", gate, bottom + 0.15)
-        terminals.append((gate, bottom + 0.15, self.g, "down"))
-        return terminals
 
 
 class Tap:
@@ -181,13 +185,14 @@ class Tap:
         self.width = 1.0 if kind == "pmos" else 0.5
         self.height = max(height, 1.0)
 
-    def draw(self, drawing, x0, y0, mirrored):
+    def terminals(self, x0, mirrored):
+        return [(x0 + self.width / 2, self.height / 2, self.net, "up")]
+
+    def draw(self, drawing, x0, place, mirrored):
         cell = "ntap1" if self.kind == "pmos" else "ptap1"
-        drawing.pcell(cell, x0, y0, w=f"{self.width:g}u", l=f"{self.height:g}u")
+        drawing.pcell(cell, x0, min(place(0), place(self.height)), w=f"{self.width:g}u", l=f"{self.height:g}u")
         rows = max(1, int((self.height - 0.4 + 0.22) / 0.41 + 1e-9))
-        x = x0 + self.width / 2
-        drawing.via("Metal1", "Metal2", x, y0 + self.height / 2, rows)
-        return [(x, y0 + self.height / 2, self.net, "up")]
+        drawing.via("Metal1", "Metal2", x0 + self.width / 2, place(self.height / 2), rows)
 
 
 class Cap:
@@ -199,12 +204,16 @@ class Cap:
         self.width = snap(self.w + 1.2)
         self.height = snap(self.l + 1.2)
 
-    def draw(self, drawing, x0, y0, mirrored):
-        drawing.pcell("cmim", x0 + 0.6, y0 + 0.6, w=f"{self.w:g}u", l=f"{self.l:g}u")
+    def terminals(self, x0, mirrored):
         tab, strap = snap(0.6 + 0.2 * self.w), snap(0.6 + 0.7 * self.w)
         if mirrored:
             tab, strap = self.width - tab, self.width - strap
-        tab, strap = x0 + tab, x0 + strap
+        return [(x0 + tab, -0.5, self.bottom_net, "down"), (x0 + strap, -1.3, self.top_net, "down")]
+
+    def draw(self, drawing, x0, place, mirrored):
+        y0 = place(0)
+        drawing.pcell("cmim", x0 + 0.6, y0 + 0.6, w=f"{self.w:g}u", l=f"{self.l:g}u")
+        (tab, _, _, _), (strap, _, _, _) = self.terminals(x0, mirrored)
 
         # bottom plate tab
         drawing.box("Metal5", tab - 0.15, y0 - 0.6, tab + 0.15, y0 + 0.3)
@@ -217,7 +226,6 @@ class Cap:
         drawing.box("TopMetal1", strap - 0.82, y0 - 2.12, strap + 0.82, y0 + 1.6)
         for layer in ("Metal3", "Metal4"):
             drawing.box(layer, strap - 0.15, y0 - 1.6, strap + 0.15, y0 - 1.0)
-        return [(tab, y0 - 0.5, self.bottom_net, "down"), (strap, y0 - 1.3, self.top_net, "down")]
 
 
 def centroid_pattern(count):
@@ -372,46 +380,115 @@ def plan(devices, texts=ROWS):
     return rows
 
 
+def risers(row, flipped):
+    """(x, height over the row origin, net, side) of every terminal of a row"""
+    kind, height, placement, width = row
+    ends = []
+    for part, x in placement:
+        for tx, ty, net, side in part.terminals(x, x + part.width / 2 > 1e-6):
+            if flipped:
+                ty, side = part.height - ty, "down" if side == "up" else "up"
+            ends.append((tx, ty, net, side))
+    return ends
+
+
+def row_flips(rows):
+    """rows turned upside down where facing rows then share more channel tracks"""
+    nets = {}
+    for index, row in enumerate(rows):
+        for flipped in (False, True):
+            for x, y, net, side in risers(row, flipped):
+                nets.setdefault((index, flipped, side), set()).add(net)
+    turnable = [index for index, row in enumerate(rows) if row[0] != "cmim"]
+    best = None
+    for choice in range(2 ** len(turnable)):
+        flips = [False] * len(rows)
+        for bit, index in enumerate(turnable):
+            flips[index] = bool(choice >> bit & 1)
+        count = sum(len((nets.get((gap - 1, flips[gap - 1], "up"), set()) if gap else set())
+                        | (nets.get((gap, flips[gap], "down"), set()) if gap < len(rows) else set()))
+                    for gap in range(len(rows) + 1))
+        if best is None or (count, sum(flips)) < best[0]:
+            best = ((count, sum(flips)), flips)
+    return best[1]
+
+
+def channel(lower, upper, partners):
+    """tracks from the bottom up as (zone, net): nets of the row below, of both rows, of the row above"""
+    below = {net for x, net in lower}
+    above = {net for x, net in upper}
+    # a net shares its track only where its risers from either side land clear of each other
+    shared = {net for net in below & above
+              if not any(abs(x_low - x_high) < 0.5 for x_low, low in lower if low == net
+                         for x_high, high in upper if high == net)}
+    while True:
+        # both nets of a pair share, or neither does
+        shared = {net for net in shared if partners.get(net) not in below & above or partners[net] in shared}
+
+        # a riser coming up must end below every riser coming down close beside it
+        over = {net: set() for net in shared}
+        for x_low, low in lower:
+            for x_high, high in upper:
+                if low != high and low in shared and high in shared and abs(x_low - x_high) < 0.5:
+                    over[low].add(high)
+        order, left = [], set(shared)
+        while left:
+            ready = [net for net in track_order(left, partners) if not any(net in over[other] for other in left)]
+            if not ready:
+                break
+            order.append(ready[0])
+            left.remove(ready[0])
+        if not left:
+            break
+        shared.remove(max(sorted(left), key=lambda net: len(over[net] & left)))
+    return ([(0, net) for net in track_order(below - shared, partners)] + [(1, net) for net in order]
+            + [(2, net) for net in track_order(above - shared, partners)])
+
+
 def draw(ports, devices):
     rows = plan(devices)
-
-    # nets of the channel below (gates, cap plates) and above (sources, drains) each row
+    flips = row_flips(rows)
     partners = mirror_partners(rows)
-    below, above = [], []
-    for kind, height, placement, width in rows:
-        nets_down, nets_up = set(), set()
-        for part, x in placement:
-            for terminal in terminals_of(part):
-                (nets_down if terminal[1] == "down" else nets_up).add(terminal[0])
-        below.append(track_order(nets_down, partners))
-        above.append(track_order(nets_up, partners))
+    ends = [risers(row, flipped) for row, flipped in zip(rows, flips)]
 
-    # stack channels and rows
+    # one channel below each row and one above the last, shared by the rows on either side
+    channels = []
+    for gap in range(len(rows) + 1):
+        lower = [(x, net) for x, y, net, side in ends[gap - 1] if side == "up"] if gap else []
+        upper = [(x, net) for x, y, net, side in ends[gap] if side == "down"] if gap < len(rows) else []
+        channels.append(channel(lower, upper, partners))
+
+    # stack channels and rows, clear of the gate bars
     drawing = Drawing()
-    tracks = {}
-    y = 0.0
-    origins = []
-    for index, (kind, height, placement, width) in enumerate(rows):
-        y += TRACK_PITCH
-        for track, net in enumerate(below[index]):
-            tracks[(2 * index, net)] = snap(y + track * TRACK_PITCH)
-        y += max(len(below[index]) - 1, 0) * TRACK_PITCH + (2.2 if kind == "cmim" else 1.0)
-        origins.append(snap(y))
-        y += height + 0.4
-        for track, net in enumerate(above[index]):
-            tracks[(2 * index + 1, net)] = snap(y + track * TRACK_PITCH)
-        y += max(len(above[index]) - 1, 0) * TRACK_PITCH
+    tracks, origins, y = {}, [], 0.0
+    for gap, order in enumerate(channels):
+        if gap:
+            y += 1.0 if flips[gap - 1] and rows[gap - 1][0] != "cmim" else 0.4
+        else:
+            y += TRACK_PITCH
+        for index, (zone, net) in enumerate(order):
+            tracks[(gap, zone, net)] = snap(y + index * TRACK_PITCH)
+        y += max(len(order) - 1, 0) * TRACK_PITCH
+        if gap < len(rows):
+            kind = rows[gap][0]
+            y += 2.2 if kind == "cmim" else 0.4 if flips[gap] else 1.0
+            origins.append(snap(y))
+            y += rows[gap][1]
 
     # devices and risers
     reach = {}
-    for index, (kind, height, placement, width) in enumerate(rows):
+    for index, ((kind, height, placement, width), flipped) in enumerate(zip(rows, flips)):
+        origin = origins[index]
         for part, x in placement:
-            for tx, ty, net, side in part.draw(drawing, x, origins[index], x + part.width / 2 > 1e-6):
-                band = 2 * index + (side == "up")
-                track = tracks[(band, net)]
-                drawing.box("Metal2", tx - WIRE / 2, ty, tx + WIRE / 2, track)
-                drawing.via("Metal2", "Metal3", tx, track)
-                reach.setdefault((band, net), []).append(tx)
+            def place(local, part=part):
+                return origin + (part.height - local if flipped else local)
+            part.draw(drawing, x, place, x + part.width / 2 > 1e-6)
+        for tx, ty, net, side in ends[index]:
+            gap = index + (side == "up")
+            key = (gap, 1, net) if (gap, 1, net) in tracks else (gap, 0 if side == "up" else 2, net)
+            drawing.box("Metal2", tx - WIRE / 2, origin + ty, tx + WIRE / 2, tracks[key])
+            drawing.via("Metal2", "Metal3", tx, tracks[key])
+            reach.setdefault(key, []).append(tx)
 
     # one rectangular well over each run of pmos rows, with one implant over each row
     run = []
@@ -427,36 +504,36 @@ def draw(ports, devices):
             drawing.box("NWell", min(box[0] for box in run), run[0][1], max(box[2] for box in run), run[-1][3])
             run = []
 
-    # vertical wires for nets in more than one channel
+    # vertical wires for nets on more than one track
     bands_of = {}
-    for band, net in reach:
-        bands_of.setdefault(net, set()).add(band)
+    for gap, zone, net in reach:
+        bands_of.setdefault(net, set()).add((gap, zone))
     multi = [net for net in bands_of if len(bands_of[net]) > 1]
-    desired = {net: sum(x for (band, other), xs in reach.items() if other == net for x in xs)
-               / sum(len(xs) for (band, other), xs in reach.items() if other == net) for net in multi}
+    desired = {net: sum(x for (gap, zone, other), xs in reach.items() if other == net for x in xs)
+               / sum(len(xs) for (gap, zone, other), xs in reach.items() if other == net) for net in multi}
     limit = max(width for kind, height, placement, width in rows) / 2 - 0.5
     spines = spine_slots(multi, {net: frozenset(bands_of[net]) for net in multi}, desired, partners, limit)
     for net, x in spines.items():
-        levels = [tracks[(band, net)] for band in bands_of[net]]
+        levels = [tracks[(gap, zone, net)] for gap, zone in bands_of[net]]
         drawing.box("Metal4", x - WIRE / 2, min(levels) - WIRE / 2, x + WIRE / 2, max(levels) + WIRE / 2)
         for level in levels:
             drawing.via("Metal3", "Metal4", x, level)
-        for band in bands_of[net]:
-            reach[(band, net)].append(x)
+        for gap, zone in bands_of[net]:
+            reach[(gap, zone, net)].append(x)
 
     # horizontal tracks, long enough for the minimum metal area
-    for (band, net), xs in reach.items():
+    for key, xs in reach.items():
         left, right = min(xs) - 0.145, max(xs) + 0.145
         if right - left < 0.8:
             left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
-        drawing.box("Metal3", left, tracks[(band, net)] - WIRE / 2, right, tracks[(band, net)] + WIRE / 2)
+        drawing.box("Metal3", left, tracks[key] - WIRE / 2, right, tracks[key] + WIRE / 2)
 
     # every net labelled, for the ports and for probes of inner nets
     named = set()
-    for (band, net), xs in sorted(reach.items(), key=lambda item: item[0][0]):
-        if net not in named:
-            drawing.label(net, min(xs), tracks[(band, net)])
-            named.add(net)
+    for key, xs in sorted(reach.items()):
+        if key[2] not in named:
+            drawing.label(key[2], min(xs), tracks[key])
+            named.add(key[2])
     absent = [port for port in ports if port not in named]
     if absent:
         raise LayoutError(f"ports {' '.join(absent)} reach no wire")
