@@ -63,3 +63,38 @@ def test_split_into_broken_fingers_refused(devices):
             for text in ota_layout.ROWS]
     with pytest.raises(ota_layout.LayoutError, match=f"do not split into {pieces}"):
         ota_layout.plan(devices, rows)
+
+
+def riser_tracks(lower, upper, order):
+    index = {track: position for position, track in enumerate(order)}
+    ups = [(x, net, index.get((1, net), index.get((0, net)))) for x, net in lower]
+    downs = [(x, net, index.get((1, net), index.get((2, net)))) for x, net in upper]
+    return ups, downs
+
+
+def assert_apart(lower, upper, order):
+    ups, downs = riser_tracks(lower, upper, order)
+    assert None not in [track for x, net, track in ups + downs]
+    for x_up, net_up, track_up in ups:
+        for x_down, net_down, track_down in downs:
+            if abs(x_up - x_down) < 0.5 and (net_up != net_down or x_up != x_down):
+                assert track_up < track_down
+
+
+def test_channel_breaks_a_crossing():
+    lower = [(0.0, "a"), (1.0, "b")]
+    upper = [(0.1, "b"), (1.1, "a")]
+    order = ota_layout.channel(lower, upper, {})
+    assert len(order) == 3
+    assert_apart(lower, upper, order)
+
+
+def test_channels_keep_risers_apart(devices):
+    rows = ota_layout.plan(devices)
+    flips = ota_layout.row_flips(rows)
+    partners = ota_layout.mirror_partners(rows)
+    ends = [ota_layout.risers(row, flipped) for row, flipped in zip(rows, flips)]
+    for gap in range(1, len(rows)):
+        lower = [(x, net) for x, y, net, side in ends[gap - 1] if side == "up"]
+        upper = [(x, net) for x, y, net, side in ends[gap] if side == "down"]
+        assert_apart(lower, upper, ota_layout.channel(lower, upper, partners))
