@@ -8,7 +8,8 @@ CELL = "ota"
 
 # rows from bottom to top, each centred on x = 0. A part right of the centre
 # line is mirrored, cc:0 and cc:1 are the two rows of the input pair's
-# common-centroid array, and NAME/2 is one half of a device's fingers.
+# common-centroid array, and NAME/2 is one half of a device's fingers. A row
+# is turned upside down where that lets it share more tracks with its neighbours.
 ROWS = [
     "tap Mbnin1 Mbntail/2 cc:1 Mbntail/2 Mbnin2 tap",
     "tap Mtail/2 cc:0 Mtail/2 tap",
@@ -75,7 +76,7 @@ def read_source(path):
                 "w": microns(params["w"]), "l": microns(params["l"]), "ng": int(params.get("ng", 1)),
             }
             if nodes[3] != BULK[nodes[4][-4:]]:
-                raise LayoutError(f"{name} has its bulk on {nodes[3]}, but every {nodes[4]} sits on {BULK[nodes[4][-4:]]}")
+                raise LayoutError(f"{name} has its bulk on {nodes[3]}, off the common {BULK[nodes[4][-4:]]}")
         elif name[0] in "Cc" and nodes[2] == "cap_cmim":
             devices[name] = {"kind": "cmim", "top": nodes[0], "bottom": nodes[1],
                              "w": microns(params["w"]), "l": microns(params["l"])}
@@ -142,7 +143,8 @@ class Mos:
         self.width = snap(0.3 + self.ng * self.pitch)
         self.height = self.finger
 
-        # vias at the far end of each finger only, because second metal along the whole finger adds coupling
+        # vias at the far end of each finger only, because second metal along
+        # the whole finger adds coupling
         self.via_rows = max(1, min(3, int((self.finger + 0.12) / 0.41 + 1e-9)))
         self.via_centre = self.finger - (0.41 * self.via_rows - 0.12) / 2
 
@@ -156,7 +158,8 @@ class Mos:
             net = self.s if index % 2 == 0 else self.d
             ends.append((x0 + 0.15 + stripe * self.pitch, self.via_centre, net, "up"))
         middle = x0 + self.width / 2
-        gate = min(self.gates(x0), key=lambda centre: (round(abs(centre - middle), 3), -centre if mirrored else centre))
+        gate = min(self.gates(x0),
+                   key=lambda centre: (round(abs(centre - middle), 3), -centre if mirrored else centre))
         ends.append((gate, 0.15 - GATE_DROP, self.g, "down"))
         return ends
 
