@@ -33,9 +33,10 @@ xloadp voutp 0 cap_cmim w=25.8u l=25.8u
 xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 
 * floating plates start at their track-phase charge, because no dc path defines them
-* The switched-capacitor cmfb holds no dc level. Its control node starts at vbn and the
-* outputs at vcm, which is the charge it converges to, so the first samples are settled.
-.param cmc_start = {vdd > 1.3 ? 0.284 : vdd < 1.1 ? 0.430 : 0.354}
+* The switched-capacitor cmfb holds no dc level. Its control node starts at the refresh
+* reference, read from an operating point below, and the outputs at vcm, which is the charge
+* it converges to, so the first samples are settled.
+.param cmc_start = 0
 .ic v(xdut.cmc)={cmc_start} v(voutp)={0.6} v(voutn)={0.6}
 .ic v(xdut.xinp.top)={0.4+0.9*vdd} v(xdut.xinp.n1)={1.8*vdd} v(xdut.xinp.n2)={vdd}
 .ic v(xdut.xinn.top)={0.8+0.9*vdd} v(xdut.xinn.n1)={1.8*vdd} v(xdut.xinn.n2)={vdd}
@@ -46,7 +47,12 @@ xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 .nodeset v(xdut.xclock.track)={dvdd} v(xdut.xclock.hold)=0 v(xdut.xclock.runl)={dvdd} v(xdut.p1)={dvdd} v(xdut.p2)=0
 
 .control
-save v(voutp) v(voutn) i(vavdd) i(vdvdd) v(avsource) v(dvsource) v(xdut.cmc)
+op
+let refresh_level = v(xdut.xota.cmref)
+set cmc_level = $&refresh_level
+alterparam cmc_start = $cmc_level
+reset
+save v(voutp) v(voutn) v(vcm) i(vavdd) i(vdvdd) v(avsource) v(dvsource) v(xdut.cmc)
 tran 50p 700n 0 50p
 
 let vout = v(voutp) - v(voutn)
@@ -66,6 +72,16 @@ let sample_fall = 1000*abs(fall_long + 0.4)
 let sample_error_mv = max(sample_rise, sample_fall)
 let power_mw = 1000*average_power
 
+* output common mode against vcm at the same samples
+let cm_error = 0.5*(v(voutp) + v(voutn)) - v(vcm)
+meas tran cm_rise_normal find cm_error at=200n
+meas tran cm_rise_long find cm_error at=425n
+meas tran cm_fall_normal find cm_error at=475n
+meas tran cm_fall_long find cm_error at=700n
+let cm_rise = max(abs(cm_rise_normal), abs(cm_rise_long))
+let cm_fall = max(abs(cm_fall_normal), abs(cm_fall_long))
+let held_cm_error_mv = 1000*max(cm_rise, cm_fall)
+
 echo "held_rise_normal_v = $&rise_normal"
 echo "held_rise_long_v = $&rise_long"
 echo "held_fall_normal_v = $&fall_normal"
@@ -73,5 +89,7 @@ echo "held_fall_long_v = $&fall_long"
 echo "settle_error_mv = $&settle_error_mv"
 echo "sample_error_mv = $&sample_error_mv"
 echo "power_mw = $&power_mw"
+echo "cmc_start_v = $cmc_level"
+echo "held_cm_error_mv = $&held_cm_error_mv"
 .endc
 .end

@@ -27,7 +27,7 @@ INNER_BREAKS = [
     ("boost_n_n", "gnn", ("source", "fn")),
     ("boost_p_p", "gpp", ("source", "up")),
     ("boost_p_n", "gpn", ("source", "un")),
-    ("boost_n_cm", "bncm", ("drain", ("gnp", "gnn"))),
+    ("boost_n_cm", "bncm", ("drain", ("bnlp", "bnln"))),
     ("boost_p_cm", "bpcm", ("drain", ("gpp", "gpn"))),
 ]
 

@@ -32,9 +32,10 @@ xloadp voutp 0 cap_cmim w=25.8u l=25.8u
 xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 
 * floating plates start at their track-phase charge, because no dc path defines them
-* The switched-capacitor cmfb holds no dc level. Its control node starts at vbn and the
-* outputs at vcm, which is the charge it converges to, so the first samples are settled.
-.param cmc_start = {vdd > 1.3 ? 0.284 : vdd < 1.1 ? 0.430 : 0.354}
+* The switched-capacitor cmfb holds no dc level. Its control node starts at the refresh
+* reference, read from an operating point below, and the outputs at vcm, which is the charge
+* it converges to, so the first samples are settled.
+.param cmc_start = 0
 .ic v(xdut.cmc)={cmc_start} v(voutp)={0.6} v(voutn)={0.6}
 .ic v(xdut.xinp.top)={0.6+0.9*mean} v(xdut.xinp.n1)={1.8*mean} v(xdut.xinp.n2)={mean}
 .ic v(xdut.xinn.top)={0.6+0.9*mean} v(xdut.xinn.n1)={1.8*mean} v(xdut.xinn.n2)={mean}
@@ -44,6 +45,11 @@ xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 .nodeset v(xdut.xclock.track)={dvdd} v(xdut.xclock.hold)=0 v(xdut.xclock.runl)={dvdd} v(xdut.p1)={dvdd} v(xdut.p2)=0
 
 .control
+op
+let refresh_level = v(xdut.xota.cmref)
+set cmc_level = $&refresh_level
+alterparam cmc_start = $cmc_level
+reset
 save v(voutp) v(voutn) v(avdd)
 tran 50p 1550.5n 0 50p
 let vout = v(voutp) - v(voutn)

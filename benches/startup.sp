@@ -37,9 +37,10 @@ xloadp voutp 0 cap_cmim w=25.8u l=25.8u
 xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 
 * floating plates start empty on dead supplies and at their track-phase charge when started
-* The switched-capacitor cmfb holds no dc level. Its control node starts at vbn and the
-* outputs at vcm, which is the charge it converges to, so the first samples are settled.
-.param cmc_start = {vdd > 1.3 ? 0.284 : vdd < 1.1 ? 0.430 : 0.354}
+* The switched-capacitor cmfb holds no dc level. Its control node starts at the refresh
+* reference, read from an operating point below, and the outputs at vcm, which is the charge
+* it converges to, so the first samples are settled.
+.param cmc_start = 0
 .ic v(xdut.cmc)={started*cmc_start} v(voutp)={started*0.6} v(voutn)={started*0.6}
 .ic v(xdut.xinp.top)={started*(0.775+0.9*vdd)} v(xdut.xinp.n1)={started*1.8*vdd} v(xdut.xinp.n2)={started*vdd}
 .ic v(xdut.xinn.top)={started*(0.425+0.9*vdd)} v(xdut.xinn.n1)={started*1.8*vdd} v(xdut.xinn.n2)={started*vdd}
@@ -103,6 +104,11 @@ end
 
 * reference: the same circuit started with its supplies up, read after four cycles
 alterparam started = 1
+reset
+op
+let refresh_level = v(xdut.xota.cmref)
+set cmc_level = $&refresh_level
+alterparam cmc_start = $cmc_level
 reset
 save v(voutp) v(voutn)
 tran 50p 200.5n 0 50p

@@ -15,7 +15,7 @@ Cdvbp vbp avdd cap_cmim w=20u l=20u $ referred to avdd so ripple reaches source 
 
 * cascode gate biases
 Mpcn vcn vbp avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1 $ 10 uA
-Mcn vcn vcn vss vss sg13_lv_nmos w=1u l=1u ng=1 $ quarter-density diode puts the folding node near 0.2 V
+Mcn vcn vcn vss vss sg13_lv_nmos w=0.6u l=1u ng=1 $ narrow diode keeps the folding node at 0.13 to 0.26 V, sinks saturated hot
 Cdvcn vcn vss cap_cmim w=14u l=14u $ 0.3 pF
 Mncp vcp vbn vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 $ 10 uA
 Mcp vcp vcp avdd avdd sg13_lv_pmos w=2u l=1u ng=1 $ low-density diode sets the folded node near avdd - 0.15 V

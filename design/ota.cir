@@ -23,10 +23,12 @@ Mbnin1 bnkp fp bnts avdd sg13_lv_pmos w=5u l=0.3u ng=1 $ senses the folding node
 Mbnin2 bnkn fn bnts avdd sg13_lv_pmos w=5u l=0.3u ng=1 $ matched to Mbnin1
 Mbnsink1 bnkp vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 20 uA
 Mbnsink2 bnkn vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ matched
-Mbncas1 gnp vcn bnkp vss sg13_lv_nmos w=2.5u l=0.3u ng=1 $ same density as Mcasn1
-Mbncas2 gnn vcn bnkn vss sg13_lv_nmos w=2.5u l=0.3u ng=1 $ matched
-Mbnload1 gnp bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1 $ 10 uA, mirrored from Mbncmd
-Mbnload2 gnn bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1 $ matched
+Mbncas1 gnp vcn bnkp vss sg13_lv_nmos w=10u l=0.5u ng=1 $ low density lifts bnkp, so Mbnsink1 stays saturated
+Mbncas2 gnn vcn bnkn vss sg13_lv_nmos w=10u l=0.5u ng=1 $ matched
+Mbnload1 bnlp bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1 $ 4 to 8 uA, mirrored from Mbncmd
+Mbnload2 bnln bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1 $ matched
+Mbnlc1 gnp vcp bnlp avdd sg13_lv_pmos w=7u l=0.3u ng=1 $ cascoded load for booster gain, on vcp as Mcasp1
+Mbnlc2 gnn vcp bnln avdd sg13_lv_pmos w=7u l=0.3u ng=1 $ matched
 
 * nmos-cascode booster cmfb
 Mbncmt1 bncs1 vbn vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 $ 10 uA
@@ -36,6 +38,8 @@ Mbncm2 bncm vcn bncs1 vss sg13_lv_nmos w=2u l=0.3u ng=1 $ reference side
 Mbncm3 avdd gnn bncs2 vss sg13_lv_nmos w=2u l=0.3u ng=1 $ senses gnn
 Mbncm4 bncm vcn bncs2 vss sg13_lv_nmos w=2u l=0.3u ng=1 $ reference side
 Mbncmd bncm bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1 $ sets the load gates
+Cbnff1 bncm gnp cap_cmim w=5u l=5u $ 40 fF feeds the cm loop past the sense pair, 58 deg or more
+Cbnff2 bncm gnn cap_cmim w=5u l=5u $ matched
 
 * pmos-cascode booster
 Mbptail bpts vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 20 uA tail
@@ -45,8 +49,8 @@ Mbpsrc1 bphp vbp avdd avdd sg13_lv_pmos w=20u l=0.5u ng=2 $ 20 uA
 Mbpsrc2 bphn vbp avdd avdd sg13_lv_pmos w=20u l=0.5u ng=2 $ matched
 Mbpcas1 gpp vcp bphp avdd sg13_lv_pmos w=7u l=0.3u ng=1 $ same density as Mcasp1
 Mbpcas2 gpn vcp bphn avdd sg13_lv_pmos w=7u l=0.3u ng=1 $ matched
-Mbpload1 gpp bpcm vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 $ 10 uA, mirrored from Mbpcmd
-Mbpload2 gpn bpcm vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 $ matched
+Mbpload1 gpp bpcm vss vss sg13_lv_nmos w=5u l=1u ng=1 $ 10 uA, mirrored from Mbpcmd, l=1u for gain without slowing the cm loop
+Mbpload2 gpn bpcm vss vss sg13_lv_nmos w=5u l=1u ng=1 $ matched
 
 * pmos-cascode booster cmfb
 Mbpcmt1 bpcs1 vbp avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1 $ 10 uA
@@ -55,7 +59,16 @@ Mbpcm1 vss gpp bpcs1 avdd sg13_lv_pmos w=4u l=0.3u ng=1 $ senses gpp
 Mbpcm2 bpcm vcp bpcs1 avdd sg13_lv_pmos w=4u l=0.3u ng=1 $ reference side
 Mbpcm3 vss gpn bpcs2 avdd sg13_lv_pmos w=4u l=0.3u ng=1 $ senses gpn
 Mbpcm4 bpcm vcp bpcs2 avdd sg13_lv_pmos w=4u l=0.3u ng=1 $ reference side
-Mbpcmd bpcm bpcm vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 $ sets the load gates
+Mbpcmd bpcm bpcm vss vss sg13_lv_nmos w=5u l=1u ng=1 $ sets the load gates, sized as Mbpload1
+
+* cmfb reference, a fifth of one folded half with its cmfb device diode-connected
+Mrtop rup vbp avdd avdd sg13_lv_pmos w=50u l=0.5u ng=5 $ 50 uA, a fifth of the tail half and Mtop1, same fingers
+Mrcasp cmref vcp rup avdd sg13_lv_pmos w=34u l=0.3u ng=4 $ density of Mcasp1, so rup sits at the up level
+Mrcasn1 cmref gnp rs vss sg13_lv_nmos w=8u l=0.3u ng=1 $ half on each boosted gate, so rs tracks the folding node
+Mrcasn2 cmref gnn rs vss sg13_lv_nmos w=8u l=0.3u ng=1 $ matched to Mrcasn1
+Mrsink rs vbn vss vss sg13_lv_nmos w=7u l=0.5u ng=1 $ one finger of Msink1
+Mrcmfb rs cmref vss vss sg13_lv_nmos w=6u l=0.5u ng=1 $ a fifth of Mcmfb1 and 0.4 um more, centres the held cm on vcm
+Ccmref cmref vss cap_cmim w=10u l=10u $ 150 fF against the refresh charge
 
 * switched-capacitor cmfb
 Csense1 outp cmc cap_cmim w=10u l=10u $ 150 fF, within the hold-load budget
@@ -64,10 +77,10 @@ Crefresh1 cra1 crb1 cap_cmim w=6u l=6u $ 55 fF, a third of Csense for a few-cycl
 Crefresh2 cra2 crb2 cap_cmim w=6u l=6u $ matched
 Mra1n cra1 p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 $ refresh to vcm, kohm duty only
 Mra1p cra1 p1b vcm avdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pmos half
-Mrb1n crb1 p1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ refresh to vbn, low level
+Mrb1n crb1 p1 cmref vss sg13_lv_nmos w=1u l=0.13u ng=1 $ refresh to the replica level
 Mra2n cra2 p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as Mra1n
 Mra2p cra2 p1b vcm avdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as Mra1p
-Mrb2n crb2 p1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as Mrb1n
+Mrb2n crb2 p1 cmref vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as Mrb1n
 Msa1n cra1 p2 outp vss sg13_lv_nmos w=1u l=0.13u ng=1 $ share with outp
 Msa1p cra1 p2b outp avdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pmos half
 Msb1n crb1 p2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ share with cmc

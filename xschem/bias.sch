@@ -57,12 +57,12 @@ C {lab_pin.sym} 580 250 0 0 {name=lMpcn_1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 220 0 1 {name=lMpcn_2 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 620 250 0 1 {name=lMpcn_3 sig_type=std_logic lab=avdd}
 T {10 uA} 540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=Mcn model=sg13_lv_nmos w=1u l=1u ng=1 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=Mcn model=sg13_lv_nmos w=0.6u l=1u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1020 220 0 1 {name=lMcn_0 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 980 250 0 0 {name=lMcn_1 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1020 280 0 1 {name=lMcn_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 250 0 1 {name=lMcn_3 sig_type=std_logic lab=vss}
-T {quarter-density diode puts the folding node near 0.2 V} 940 300 0 0 0.2 0.2 {}
+T {narrow diode keeps the folding node at 0.13 to 0.26 V, sinks saturated hot} 940 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=Cdvcn model=cap_cmim w=14u l=14u spiceprefix=X m=1}
 C {lab_pin.sym} 1400 220 0 0 {name=lCdvcn_0 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1400 280 0 0 {name=lCdvcn_1 sig_type=std_logic lab=vss}

@@ -129,285 +129,345 @@ C {lab_pin.sym} 2180 500 0 0 {name=lMbnsink2_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2220 530 0 1 {name=lMbnsink2_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 500 0 1 {name=lMbnsink2_3 sig_type=std_logic lab=vss}
 T {matched} 2140 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 750 0 0 {name=Mbncas1 model=sg13_lv_nmos w=2.5u l=0.3u ng=1 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 750 0 0 {name=Mbncas1 model=sg13_lv_nmos w=10u l=0.5u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 220 720 0 1 {name=lMbncas1_0 sig_type=std_logic lab=gnp}
 C {lab_pin.sym} 180 750 0 0 {name=lMbncas1_1 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 220 780 0 1 {name=lMbncas1_2 sig_type=std_logic lab=bnkp}
 C {lab_pin.sym} 220 750 0 1 {name=lMbncas1_3 sig_type=std_logic lab=vss}
-T {same density as Mcasn1} 140 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=Mbncas2 model=sg13_lv_nmos w=2.5u l=0.3u ng=1 spiceprefix=X m=1}
+T {low density lifts bnkp, so Mbnsink1 stays saturated} 140 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=Mbncas2 model=sg13_lv_nmos w=10u l=0.5u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 620 720 0 1 {name=lMbncas2_0 sig_type=std_logic lab=gnn}
 C {lab_pin.sym} 580 750 0 0 {name=lMbncas2_1 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 620 780 0 1 {name=lMbncas2_2 sig_type=std_logic lab=bnkn}
 C {lab_pin.sym} 620 750 0 1 {name=lMbncas2_3 sig_type=std_logic lab=vss}
 T {matched} 540 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 750 0 0 {name=Mbnload1 model=sg13_lv_pmos w=10u l=0.5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1020 780 0 1 {name=lMbnload1_0 sig_type=std_logic lab=gnp}
+C {lab_pin.sym} 1020 780 0 1 {name=lMbnload1_0 sig_type=std_logic lab=bnlp}
 C {lab_pin.sym} 980 750 0 0 {name=lMbnload1_1 sig_type=std_logic lab=bncm}
 C {lab_pin.sym} 1020 720 0 1 {name=lMbnload1_2 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1020 750 0 1 {name=lMbnload1_3 sig_type=std_logic lab=avdd}
-T {10 uA, mirrored from Mbncmd} 940 800 0 0 0.2 0.2 {}
+T {4 to 8 uA, mirrored from Mbncmd} 940 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 750 0 0 {name=Mbnload2 model=sg13_lv_pmos w=10u l=0.5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 780 0 1 {name=lMbnload2_0 sig_type=std_logic lab=gnn}
+C {lab_pin.sym} 1420 780 0 1 {name=lMbnload2_0 sig_type=std_logic lab=bnln}
 C {lab_pin.sym} 1380 750 0 0 {name=lMbnload2_1 sig_type=std_logic lab=bncm}
 C {lab_pin.sym} 1420 720 0 1 {name=lMbnload2_2 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1420 750 0 1 {name=lMbnload2_3 sig_type=std_logic lab=avdd}
 T {matched} 1340 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 750 0 0 {name=Mbncmt1 model=sg13_lv_nmos w=2.5u l=0.5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1820 720 0 1 {name=lMbncmt1_0 sig_type=std_logic lab=bncs1}
-C {lab_pin.sym} 1780 750 0 0 {name=lMbncmt1_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1820 780 0 1 {name=lMbncmt1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 750 0 1 {name=lMbncmt1_3 sig_type=std_logic lab=vss}
-T {10 uA} 1740 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 750 0 0 {name=Mbncmt2 model=sg13_lv_nmos w=2.5u l=0.5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2220 720 0 1 {name=lMbncmt2_0 sig_type=std_logic lab=bncs2}
-C {lab_pin.sym} 2180 750 0 0 {name=lMbncmt2_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2220 780 0 1 {name=lMbncmt2_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2220 750 0 1 {name=lMbncmt2_3 sig_type=std_logic lab=vss}
-T {10 uA} 2140 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=Mbncm1 model=sg13_lv_nmos w=2u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 220 970 0 1 {name=lMbncm1_0 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 180 1000 0 0 {name=lMbncm1_1 sig_type=std_logic lab=gnp}
-C {lab_pin.sym} 220 1030 0 1 {name=lMbncm1_2 sig_type=std_logic lab=bncs1}
-C {lab_pin.sym} 220 1000 0 1 {name=lMbncm1_3 sig_type=std_logic lab=vss}
-T {senses gnp} 140 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=Mbncm2 model=sg13_lv_nmos w=2u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 620 970 0 1 {name=lMbncm2_0 sig_type=std_logic lab=bncm}
-C {lab_pin.sym} 580 1000 0 0 {name=lMbncm2_1 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 620 1030 0 1 {name=lMbncm2_2 sig_type=std_logic lab=bncs1}
-C {lab_pin.sym} 620 1000 0 1 {name=lMbncm2_3 sig_type=std_logic lab=vss}
-T {reference side} 540 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=Mbncm3 model=sg13_lv_nmos w=2u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1020 970 0 1 {name=lMbncm3_0 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 980 1000 0 0 {name=lMbncm3_1 sig_type=std_logic lab=gnn}
-C {lab_pin.sym} 1020 1030 0 1 {name=lMbncm3_2 sig_type=std_logic lab=bncs2}
-C {lab_pin.sym} 1020 1000 0 1 {name=lMbncm3_3 sig_type=std_logic lab=vss}
-T {senses gnn} 940 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=Mbncm4 model=sg13_lv_nmos w=2u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 970 0 1 {name=lMbncm4_0 sig_type=std_logic lab=bncm}
-C {lab_pin.sym} 1380 1000 0 0 {name=lMbncm4_1 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1420 1030 0 1 {name=lMbncm4_2 sig_type=std_logic lab=bncs2}
-C {lab_pin.sym} 1420 1000 0 1 {name=lMbncm4_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 750 0 0 {name=Mbnlc1 model=sg13_lv_pmos w=7u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1820 780 0 1 {name=lMbnlc1_0 sig_type=std_logic lab=gnp}
+C {lab_pin.sym} 1780 750 0 0 {name=lMbnlc1_1 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1820 720 0 1 {name=lMbnlc1_2 sig_type=std_logic lab=bnlp}
+C {lab_pin.sym} 1820 750 0 1 {name=lMbnlc1_3 sig_type=std_logic lab=avdd}
+T {cascoded load for booster gain, on vcp as Mcasp1} 1740 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 750 0 0 {name=Mbnlc2 model=sg13_lv_pmos w=7u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2220 780 0 1 {name=lMbnlc2_0 sig_type=std_logic lab=gnn}
+C {lab_pin.sym} 2180 750 0 0 {name=lMbnlc2_1 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 2220 720 0 1 {name=lMbnlc2_2 sig_type=std_logic lab=bnln}
+C {lab_pin.sym} 2220 750 0 1 {name=lMbnlc2_3 sig_type=std_logic lab=avdd}
+T {matched} 2140 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=Mbncmt1 model=sg13_lv_nmos w=2.5u l=0.5u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 220 970 0 1 {name=lMbncmt1_0 sig_type=std_logic lab=bncs1}
+C {lab_pin.sym} 180 1000 0 0 {name=lMbncmt1_1 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 1030 0 1 {name=lMbncmt1_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1000 0 1 {name=lMbncmt1_3 sig_type=std_logic lab=vss}
+T {10 uA} 140 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=Mbncmt2 model=sg13_lv_nmos w=2.5u l=0.5u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 620 970 0 1 {name=lMbncmt2_0 sig_type=std_logic lab=bncs2}
+C {lab_pin.sym} 580 1000 0 0 {name=lMbncmt2_1 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 620 1030 0 1 {name=lMbncmt2_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1000 0 1 {name=lMbncmt2_3 sig_type=std_logic lab=vss}
+T {10 uA} 540 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=Mbncm1 model=sg13_lv_nmos w=2u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1020 970 0 1 {name=lMbncm1_0 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 980 1000 0 0 {name=lMbncm1_1 sig_type=std_logic lab=gnp}
+C {lab_pin.sym} 1020 1030 0 1 {name=lMbncm1_2 sig_type=std_logic lab=bncs1}
+C {lab_pin.sym} 1020 1000 0 1 {name=lMbncm1_3 sig_type=std_logic lab=vss}
+T {senses gnp} 940 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=Mbncm2 model=sg13_lv_nmos w=2u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 970 0 1 {name=lMbncm2_0 sig_type=std_logic lab=bncm}
+C {lab_pin.sym} 1380 1000 0 0 {name=lMbncm2_1 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1420 1030 0 1 {name=lMbncm2_2 sig_type=std_logic lab=bncs1}
+C {lab_pin.sym} 1420 1000 0 1 {name=lMbncm2_3 sig_type=std_logic lab=vss}
 T {reference side} 1340 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=Mbncmd model=sg13_lv_pmos w=10u l=0.5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1820 1030 0 1 {name=lMbncmd_0 sig_type=std_logic lab=bncm}
-C {lab_pin.sym} 1780 1000 0 0 {name=lMbncmd_1 sig_type=std_logic lab=bncm}
-C {lab_pin.sym} 1820 970 0 1 {name=lMbncmd_2 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1820 1000 0 1 {name=lMbncmd_3 sig_type=std_logic lab=avdd}
-T {sets the load gates} 1740 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1000 0 0 {name=Mbptail model=sg13_lv_nmos w=5u l=0.5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2220 970 0 1 {name=lMbptail_0 sig_type=std_logic lab=bpts}
-C {lab_pin.sym} 2180 1000 0 0 {name=lMbptail_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2220 1030 0 1 {name=lMbptail_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2220 1000 0 1 {name=lMbptail_3 sig_type=std_logic lab=vss}
-T {20 uA tail} 2140 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1250 0 0 {name=Mbpin1 model=sg13_lv_nmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 220 1220 0 1 {name=lMbpin1_0 sig_type=std_logic lab=bphp}
-C {lab_pin.sym} 180 1250 0 0 {name=lMbpin1_1 sig_type=std_logic lab=up}
-C {lab_pin.sym} 220 1280 0 1 {name=lMbpin1_2 sig_type=std_logic lab=bpts}
-C {lab_pin.sym} 220 1250 0 1 {name=lMbpin1_3 sig_type=std_logic lab=vss}
-T {senses the folded node near avdd} 140 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1250 0 0 {name=Mbpin2 model=sg13_lv_nmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 620 1220 0 1 {name=lMbpin2_0 sig_type=std_logic lab=bphn}
-C {lab_pin.sym} 580 1250 0 0 {name=lMbpin2_1 sig_type=std_logic lab=un}
-C {lab_pin.sym} 620 1280 0 1 {name=lMbpin2_2 sig_type=std_logic lab=bpts}
-C {lab_pin.sym} 620 1250 0 1 {name=lMbpin2_3 sig_type=std_logic lab=vss}
-T {matched to Mbpin1} 540 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1250 0 0 {name=Mbpsrc1 model=sg13_lv_pmos w=20u l=0.5u ng=2 spiceprefix=X m=1}
-C {lab_pin.sym} 1020 1280 0 1 {name=lMbpsrc1_0 sig_type=std_logic lab=bphp}
-C {lab_pin.sym} 980 1250 0 0 {name=lMbpsrc1_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1020 1220 0 1 {name=lMbpsrc1_2 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1020 1250 0 1 {name=lMbpsrc1_3 sig_type=std_logic lab=avdd}
-T {20 uA} 940 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1250 0 0 {name=Mbpsrc2 model=sg13_lv_pmos w=20u l=0.5u ng=2 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 1280 0 1 {name=lMbpsrc2_0 sig_type=std_logic lab=bphn}
-C {lab_pin.sym} 1380 1250 0 0 {name=lMbpsrc2_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1420 1220 0 1 {name=lMbpsrc2_2 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1420 1250 0 1 {name=lMbpsrc2_3 sig_type=std_logic lab=avdd}
-T {matched} 1340 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1250 0 0 {name=Mbpcas1 model=sg13_lv_pmos w=7u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1820 1280 0 1 {name=lMbpcas1_0 sig_type=std_logic lab=gpp}
-C {lab_pin.sym} 1780 1250 0 0 {name=lMbpcas1_1 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1820 1220 0 1 {name=lMbpcas1_2 sig_type=std_logic lab=bphp}
-C {lab_pin.sym} 1820 1250 0 1 {name=lMbpcas1_3 sig_type=std_logic lab=avdd}
-T {same density as Mcasp1} 1740 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1250 0 0 {name=Mbpcas2 model=sg13_lv_pmos w=7u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2220 1280 0 1 {name=lMbpcas2_0 sig_type=std_logic lab=gpn}
-C {lab_pin.sym} 2180 1250 0 0 {name=lMbpcas2_1 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 2220 1220 0 1 {name=lMbpcas2_2 sig_type=std_logic lab=bphn}
-C {lab_pin.sym} 2220 1250 0 1 {name=lMbpcas2_3 sig_type=std_logic lab=avdd}
-T {matched} 2140 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=Mbpload1 model=sg13_lv_nmos w=2.5u l=0.5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 220 1470 0 1 {name=lMbpload1_0 sig_type=std_logic lab=gpp}
-C {lab_pin.sym} 180 1500 0 0 {name=lMbpload1_1 sig_type=std_logic lab=bpcm}
-C {lab_pin.sym} 220 1530 0 1 {name=lMbpload1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 1500 0 1 {name=lMbpload1_3 sig_type=std_logic lab=vss}
-T {10 uA, mirrored from Mbpcmd} 140 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=Mbpload2 model=sg13_lv_nmos w=2.5u l=0.5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 620 1470 0 1 {name=lMbpload2_0 sig_type=std_logic lab=gpn}
-C {lab_pin.sym} 580 1500 0 0 {name=lMbpload2_1 sig_type=std_logic lab=bpcm}
-C {lab_pin.sym} 620 1530 0 1 {name=lMbpload2_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1500 0 1 {name=lMbpload2_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=Mbncm3 model=sg13_lv_nmos w=2u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1820 970 0 1 {name=lMbncm3_0 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1780 1000 0 0 {name=lMbncm3_1 sig_type=std_logic lab=gnn}
+C {lab_pin.sym} 1820 1030 0 1 {name=lMbncm3_2 sig_type=std_logic lab=bncs2}
+C {lab_pin.sym} 1820 1000 0 1 {name=lMbncm3_3 sig_type=std_logic lab=vss}
+T {senses gnn} 1740 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1000 0 0 {name=Mbncm4 model=sg13_lv_nmos w=2u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2220 970 0 1 {name=lMbncm4_0 sig_type=std_logic lab=bncm}
+C {lab_pin.sym} 2180 1000 0 0 {name=lMbncm4_1 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2220 1030 0 1 {name=lMbncm4_2 sig_type=std_logic lab=bncs2}
+C {lab_pin.sym} 2220 1000 0 1 {name=lMbncm4_3 sig_type=std_logic lab=vss}
+T {reference side} 2140 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1250 0 0 {name=Mbncmd model=sg13_lv_pmos w=10u l=0.5u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 220 1280 0 1 {name=lMbncmd_0 sig_type=std_logic lab=bncm}
+C {lab_pin.sym} 180 1250 0 0 {name=lMbncmd_1 sig_type=std_logic lab=bncm}
+C {lab_pin.sym} 220 1220 0 1 {name=lMbncmd_2 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 220 1250 0 1 {name=lMbncmd_3 sig_type=std_logic lab=avdd}
+T {sets the load gates} 140 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1250 0 0 {name=Cbnff1 model=cap_cmim w=5u l=5u spiceprefix=X m=1}
+C {lab_pin.sym} 600 1220 0 0 {name=lCbnff1_0 sig_type=std_logic lab=bncm}
+C {lab_pin.sym} 600 1280 0 0 {name=lCbnff1_1 sig_type=std_logic lab=gnp}
+T {40 fF feeds the cm loop past the sense pair, 58 deg or more} 540 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1250 0 0 {name=Cbnff2 model=cap_cmim w=5u l=5u spiceprefix=X m=1}
+C {lab_pin.sym} 1000 1220 0 0 {name=lCbnff2_0 sig_type=std_logic lab=bncm}
+C {lab_pin.sym} 1000 1280 0 0 {name=lCbnff2_1 sig_type=std_logic lab=gnn}
+T {matched} 940 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1250 0 0 {name=Mbptail model=sg13_lv_nmos w=5u l=0.5u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 1220 0 1 {name=lMbptail_0 sig_type=std_logic lab=bpts}
+C {lab_pin.sym} 1380 1250 0 0 {name=lMbptail_1 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1420 1280 0 1 {name=lMbptail_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 1250 0 1 {name=lMbptail_3 sig_type=std_logic lab=vss}
+T {20 uA tail} 1340 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1250 0 0 {name=Mbpin1 model=sg13_lv_nmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1820 1220 0 1 {name=lMbpin1_0 sig_type=std_logic lab=bphp}
+C {lab_pin.sym} 1780 1250 0 0 {name=lMbpin1_1 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1820 1280 0 1 {name=lMbpin1_2 sig_type=std_logic lab=bpts}
+C {lab_pin.sym} 1820 1250 0 1 {name=lMbpin1_3 sig_type=std_logic lab=vss}
+T {senses the folded node near avdd} 1740 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1250 0 0 {name=Mbpin2 model=sg13_lv_nmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2220 1220 0 1 {name=lMbpin2_0 sig_type=std_logic lab=bphn}
+C {lab_pin.sym} 2180 1250 0 0 {name=lMbpin2_1 sig_type=std_logic lab=un}
+C {lab_pin.sym} 2220 1280 0 1 {name=lMbpin2_2 sig_type=std_logic lab=bpts}
+C {lab_pin.sym} 2220 1250 0 1 {name=lMbpin2_3 sig_type=std_logic lab=vss}
+T {matched to Mbpin1} 2140 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=Mbpsrc1 model=sg13_lv_pmos w=20u l=0.5u ng=2 spiceprefix=X m=1}
+C {lab_pin.sym} 220 1530 0 1 {name=lMbpsrc1_0 sig_type=std_logic lab=bphp}
+C {lab_pin.sym} 180 1500 0 0 {name=lMbpsrc1_1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 220 1470 0 1 {name=lMbpsrc1_2 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 220 1500 0 1 {name=lMbpsrc1_3 sig_type=std_logic lab=avdd}
+T {20 uA} 140 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=Mbpsrc2 model=sg13_lv_pmos w=20u l=0.5u ng=2 spiceprefix=X m=1}
+C {lab_pin.sym} 620 1530 0 1 {name=lMbpsrc2_0 sig_type=std_logic lab=bphn}
+C {lab_pin.sym} 580 1500 0 0 {name=lMbpsrc2_1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 620 1470 0 1 {name=lMbpsrc2_2 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 620 1500 0 1 {name=lMbpsrc2_3 sig_type=std_logic lab=avdd}
 T {matched} 540 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=Mbpcmt1 model=sg13_lv_pmos w=10u l=0.5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1020 1530 0 1 {name=lMbpcmt1_0 sig_type=std_logic lab=bpcs1}
-C {lab_pin.sym} 980 1500 0 0 {name=lMbpcmt1_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1020 1470 0 1 {name=lMbpcmt1_2 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1020 1500 0 1 {name=lMbpcmt1_3 sig_type=std_logic lab=avdd}
-T {10 uA} 940 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=Mbpcmt2 model=sg13_lv_pmos w=10u l=0.5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 1530 0 1 {name=lMbpcmt2_0 sig_type=std_logic lab=bpcs2}
-C {lab_pin.sym} 1380 1500 0 0 {name=lMbpcmt2_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1420 1470 0 1 {name=lMbpcmt2_2 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1420 1500 0 1 {name=lMbpcmt2_3 sig_type=std_logic lab=avdd}
-T {10 uA} 1340 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=Mbpcm1 model=sg13_lv_pmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1820 1530 0 1 {name=lMbpcm1_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 1500 0 0 {name=lMbpcm1_1 sig_type=std_logic lab=gpp}
-C {lab_pin.sym} 1820 1470 0 1 {name=lMbpcm1_2 sig_type=std_logic lab=bpcs1}
-C {lab_pin.sym} 1820 1500 0 1 {name=lMbpcm1_3 sig_type=std_logic lab=avdd}
-T {senses gpp} 1740 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1500 0 0 {name=Mbpcm2 model=sg13_lv_pmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2220 1530 0 1 {name=lMbpcm2_0 sig_type=std_logic lab=bpcm}
-C {lab_pin.sym} 2180 1500 0 0 {name=lMbpcm2_1 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 2220 1470 0 1 {name=lMbpcm2_2 sig_type=std_logic lab=bpcs1}
-C {lab_pin.sym} 2220 1500 0 1 {name=lMbpcm2_3 sig_type=std_logic lab=avdd}
-T {reference side} 2140 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1750 0 0 {name=Mbpcm3 model=sg13_lv_pmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 220 1780 0 1 {name=lMbpcm3_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 1750 0 0 {name=lMbpcm3_1 sig_type=std_logic lab=gpn}
-C {lab_pin.sym} 220 1720 0 1 {name=lMbpcm3_2 sig_type=std_logic lab=bpcs2}
-C {lab_pin.sym} 220 1750 0 1 {name=lMbpcm3_3 sig_type=std_logic lab=avdd}
-T {senses gpn} 140 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1750 0 0 {name=Mbpcm4 model=sg13_lv_pmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 620 1780 0 1 {name=lMbpcm4_0 sig_type=std_logic lab=bpcm}
-C {lab_pin.sym} 580 1750 0 0 {name=lMbpcm4_1 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 620 1720 0 1 {name=lMbpcm4_2 sig_type=std_logic lab=bpcs2}
-C {lab_pin.sym} 620 1750 0 1 {name=lMbpcm4_3 sig_type=std_logic lab=avdd}
-T {reference side} 540 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1750 0 0 {name=Mbpcmd model=sg13_lv_nmos w=2.5u l=0.5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1020 1720 0 1 {name=lMbpcmd_0 sig_type=std_logic lab=bpcm}
-C {lab_pin.sym} 980 1750 0 0 {name=lMbpcmd_1 sig_type=std_logic lab=bpcm}
-C {lab_pin.sym} 1020 1780 0 1 {name=lMbpcmd_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 1750 0 1 {name=lMbpcmd_3 sig_type=std_logic lab=vss}
-T {sets the load gates} 940 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1750 0 0 {name=Csense1 model=cap_cmim w=10u l=10u spiceprefix=X m=1}
-C {lab_pin.sym} 1400 1720 0 0 {name=lCsense1_0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1400 1780 0 0 {name=lCsense1_1 sig_type=std_logic lab=cmc}
-T {150 fF, within the hold-load budget} 1340 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1750 0 0 {name=Csense2 model=cap_cmim w=10u l=10u spiceprefix=X m=1}
-C {lab_pin.sym} 1800 1720 0 0 {name=lCsense2_0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1800 1780 0 0 {name=lCsense2_1 sig_type=std_logic lab=cmc}
-T {matched} 1740 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 1750 0 0 {name=Crefresh1 model=cap_cmim w=6u l=6u spiceprefix=X m=1}
-C {lab_pin.sym} 2200 1720 0 0 {name=lCrefresh1_0 sig_type=std_logic lab=cra1}
-C {lab_pin.sym} 2200 1780 0 0 {name=lCrefresh1_1 sig_type=std_logic lab=crb1}
-T {55 fF, a third of Csense for a few-cycle refresh} 2140 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2000 0 0 {name=Crefresh2 model=cap_cmim w=6u l=6u spiceprefix=X m=1}
-C {lab_pin.sym} 200 1970 0 0 {name=lCrefresh2_0 sig_type=std_logic lab=cra2}
-C {lab_pin.sym} 200 2030 0 0 {name=lCrefresh2_1 sig_type=std_logic lab=crb2}
-T {matched} 140 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=Mra1n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 620 1970 0 1 {name=lMra1n_0 sig_type=std_logic lab=cra1}
-C {lab_pin.sym} 580 2000 0 0 {name=lMra1n_1 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 620 2030 0 1 {name=lMra1n_2 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 620 2000 0 1 {name=lMra1n_3 sig_type=std_logic lab=vss}
-T {refresh to vcm, kohm duty only} 540 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=Mra1p model=sg13_lv_pmos w=2u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1020 2030 0 1 {name=lMra1p_0 sig_type=std_logic lab=cra1}
-C {lab_pin.sym} 980 2000 0 0 {name=lMra1p_1 sig_type=std_logic lab=p1b}
-C {lab_pin.sym} 1020 1970 0 1 {name=lMra1p_2 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1020 2000 0 1 {name=lMra1p_3 sig_type=std_logic lab=avdd}
-T {pmos half} 940 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=Mrb1n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 1970 0 1 {name=lMrb1n_0 sig_type=std_logic lab=crb1}
-C {lab_pin.sym} 1380 2000 0 0 {name=lMrb1n_1 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1420 2030 0 1 {name=lMrb1n_2 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1420 2000 0 1 {name=lMrb1n_3 sig_type=std_logic lab=vss}
-T {refresh to vbn, low level} 1340 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=Mra2n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1820 1970 0 1 {name=lMra2n_0 sig_type=std_logic lab=cra2}
-C {lab_pin.sym} 1780 2000 0 0 {name=lMra2n_1 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1820 2030 0 1 {name=lMra2n_2 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1820 2000 0 1 {name=lMra2n_3 sig_type=std_logic lab=vss}
-T {as Mra1n} 1740 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2000 0 0 {name=Mra2p model=sg13_lv_pmos w=2u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2220 2030 0 1 {name=lMra2p_0 sig_type=std_logic lab=cra2}
-C {lab_pin.sym} 2180 2000 0 0 {name=lMra2p_1 sig_type=std_logic lab=p1b}
-C {lab_pin.sym} 2220 1970 0 1 {name=lMra2p_2 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2220 2000 0 1 {name=lMra2p_3 sig_type=std_logic lab=avdd}
-T {as Mra1p} 2140 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2250 0 0 {name=Mrb2n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 220 2220 0 1 {name=lMrb2n_0 sig_type=std_logic lab=crb2}
-C {lab_pin.sym} 180 2250 0 0 {name=lMrb2n_1 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 220 2280 0 1 {name=lMrb2n_2 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 220 2250 0 1 {name=lMrb2n_3 sig_type=std_logic lab=vss}
-T {as Mrb1n} 140 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2250 0 0 {name=Msa1n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 620 2220 0 1 {name=lMsa1n_0 sig_type=std_logic lab=cra1}
-C {lab_pin.sym} 580 2250 0 0 {name=lMsa1n_1 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 620 2280 0 1 {name=lMsa1n_2 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 620 2250 0 1 {name=lMsa1n_3 sig_type=std_logic lab=vss}
-T {share with outp} 540 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2250 0 0 {name=Msa1p model=sg13_lv_pmos w=2u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1020 2280 0 1 {name=lMsa1p_0 sig_type=std_logic lab=cra1}
-C {lab_pin.sym} 980 2250 0 0 {name=lMsa1p_1 sig_type=std_logic lab=p2b}
-C {lab_pin.sym} 1020 2220 0 1 {name=lMsa1p_2 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1020 2250 0 1 {name=lMsa1p_3 sig_type=std_logic lab=avdd}
-T {pmos half} 940 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2250 0 0 {name=Msb1n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 2220 0 1 {name=lMsb1n_0 sig_type=std_logic lab=crb1}
-C {lab_pin.sym} 1380 2250 0 0 {name=lMsb1n_1 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1420 2280 0 1 {name=lMsb1n_2 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 1420 2250 0 1 {name=lMsb1n_3 sig_type=std_logic lab=vss}
-T {share with cmc} 1340 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2250 0 0 {name=Msa2n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1820 2220 0 1 {name=lMsa2n_0 sig_type=std_logic lab=cra2}
-C {lab_pin.sym} 1780 2250 0 0 {name=lMsa2n_1 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1820 2280 0 1 {name=lMsa2n_2 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1820 2250 0 1 {name=lMsa2n_3 sig_type=std_logic lab=vss}
-T {as Msa1n} 1740 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2250 0 0 {name=Msa2p model=sg13_lv_pmos w=2u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2220 2280 0 1 {name=lMsa2p_0 sig_type=std_logic lab=cra2}
-C {lab_pin.sym} 2180 2250 0 0 {name=lMsa2p_1 sig_type=std_logic lab=p2b}
-C {lab_pin.sym} 2220 2220 0 1 {name=lMsa2p_2 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2220 2250 0 1 {name=lMsa2p_3 sig_type=std_logic lab=avdd}
-T {as Msa1p} 2140 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2500 0 0 {name=Msb2n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 220 2470 0 1 {name=lMsb2n_0 sig_type=std_logic lab=crb2}
-C {lab_pin.sym} 180 2500 0 0 {name=lMsb2n_1 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 220 2530 0 1 {name=lMsb2n_2 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 220 2500 0 1 {name=lMsb2n_3 sig_type=std_logic lab=vss}
-T {as Msb1n} 140 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2500 0 0 {name=Cwfp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 2470 0 0 {name=lCwfp_0 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 600 2530 0 0 {name=lCwfp_1 sig_type=std_logic lab=vss}
-T {folding node wiring} 540 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2500 0 0 {name=Cwfn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 2470 0 0 {name=lCwfn_0 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1000 2530 0 0 {name=lCwfn_1 sig_type=std_logic lab=vss}
-T {folding node wiring} 940 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 2500 0 0 {name=Cwup model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 2470 0 0 {name=lCwup_0 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1400 2530 0 0 {name=lCwup_1 sig_type=std_logic lab=vss}
-T {folded node wiring} 1340 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 2500 0 0 {name=Cwun model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 2470 0 0 {name=lCwun_0 sig_type=std_logic lab=un}
-C {lab_pin.sym} 1800 2530 0 0 {name=lCwun_1 sig_type=std_logic lab=vss}
-T {folded node wiring} 1740 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 2500 0 0 {name=Cwoutp model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2200 2470 0 0 {name=lCwoutp_0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2200 2530 0 0 {name=lCwoutp_1 sig_type=std_logic lab=vss}
-T {output wiring} 2140 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 2750 0 0 {name=Cwoutn model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 2720 0 0 {name=lCwoutn_0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 200 2780 0 0 {name=lCwoutn_1 sig_type=std_logic lab=vss}
-T {output wiring} 140 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2750 0 0 {name=Cwxp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 2720 0 0 {name=lCwxp_0 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 600 2780 0 0 {name=lCwxp_1 sig_type=std_logic lab=vss}
-T {input wiring} 540 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2750 0 0 {name=Cwxn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 2720 0 0 {name=lCwxn_0 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1000 2780 0 0 {name=lCwxn_1 sig_type=std_logic lab=vss}
-T {input wiring} 940 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=Mbpcas1 model=sg13_lv_pmos w=7u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1020 1530 0 1 {name=lMbpcas1_0 sig_type=std_logic lab=gpp}
+C {lab_pin.sym} 980 1500 0 0 {name=lMbpcas1_1 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1020 1470 0 1 {name=lMbpcas1_2 sig_type=std_logic lab=bphp}
+C {lab_pin.sym} 1020 1500 0 1 {name=lMbpcas1_3 sig_type=std_logic lab=avdd}
+T {same density as Mcasp1} 940 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=Mbpcas2 model=sg13_lv_pmos w=7u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 1530 0 1 {name=lMbpcas2_0 sig_type=std_logic lab=gpn}
+C {lab_pin.sym} 1380 1500 0 0 {name=lMbpcas2_1 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1420 1470 0 1 {name=lMbpcas2_2 sig_type=std_logic lab=bphn}
+C {lab_pin.sym} 1420 1500 0 1 {name=lMbpcas2_3 sig_type=std_logic lab=avdd}
+T {matched} 1340 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=Mbpload1 model=sg13_lv_nmos w=5u l=1u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1820 1470 0 1 {name=lMbpload1_0 sig_type=std_logic lab=gpp}
+C {lab_pin.sym} 1780 1500 0 0 {name=lMbpload1_1 sig_type=std_logic lab=bpcm}
+C {lab_pin.sym} 1820 1530 0 1 {name=lMbpload1_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1500 0 1 {name=lMbpload1_3 sig_type=std_logic lab=vss}
+T {10 uA, mirrored from Mbpcmd, l=1u for gain without slowing the cm loop} 1740 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1500 0 0 {name=Mbpload2 model=sg13_lv_nmos w=5u l=1u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2220 1470 0 1 {name=lMbpload2_0 sig_type=std_logic lab=gpn}
+C {lab_pin.sym} 2180 1500 0 0 {name=lMbpload2_1 sig_type=std_logic lab=bpcm}
+C {lab_pin.sym} 2220 1530 0 1 {name=lMbpload2_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 1500 0 1 {name=lMbpload2_3 sig_type=std_logic lab=vss}
+T {matched} 2140 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1750 0 0 {name=Mbpcmt1 model=sg13_lv_pmos w=10u l=0.5u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 220 1780 0 1 {name=lMbpcmt1_0 sig_type=std_logic lab=bpcs1}
+C {lab_pin.sym} 180 1750 0 0 {name=lMbpcmt1_1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 220 1720 0 1 {name=lMbpcmt1_2 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 220 1750 0 1 {name=lMbpcmt1_3 sig_type=std_logic lab=avdd}
+T {10 uA} 140 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1750 0 0 {name=Mbpcmt2 model=sg13_lv_pmos w=10u l=0.5u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 620 1780 0 1 {name=lMbpcmt2_0 sig_type=std_logic lab=bpcs2}
+C {lab_pin.sym} 580 1750 0 0 {name=lMbpcmt2_1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 620 1720 0 1 {name=lMbpcmt2_2 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 620 1750 0 1 {name=lMbpcmt2_3 sig_type=std_logic lab=avdd}
+T {10 uA} 540 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1750 0 0 {name=Mbpcm1 model=sg13_lv_pmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1020 1780 0 1 {name=lMbpcm1_0 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1750 0 0 {name=lMbpcm1_1 sig_type=std_logic lab=gpp}
+C {lab_pin.sym} 1020 1720 0 1 {name=lMbpcm1_2 sig_type=std_logic lab=bpcs1}
+C {lab_pin.sym} 1020 1750 0 1 {name=lMbpcm1_3 sig_type=std_logic lab=avdd}
+T {senses gpp} 940 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1750 0 0 {name=Mbpcm2 model=sg13_lv_pmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 1780 0 1 {name=lMbpcm2_0 sig_type=std_logic lab=bpcm}
+C {lab_pin.sym} 1380 1750 0 0 {name=lMbpcm2_1 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1420 1720 0 1 {name=lMbpcm2_2 sig_type=std_logic lab=bpcs1}
+C {lab_pin.sym} 1420 1750 0 1 {name=lMbpcm2_3 sig_type=std_logic lab=avdd}
+T {reference side} 1340 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1750 0 0 {name=Mbpcm3 model=sg13_lv_pmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1820 1780 0 1 {name=lMbpcm3_0 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 1750 0 0 {name=lMbpcm3_1 sig_type=std_logic lab=gpn}
+C {lab_pin.sym} 1820 1720 0 1 {name=lMbpcm3_2 sig_type=std_logic lab=bpcs2}
+C {lab_pin.sym} 1820 1750 0 1 {name=lMbpcm3_3 sig_type=std_logic lab=avdd}
+T {senses gpn} 1740 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1750 0 0 {name=Mbpcm4 model=sg13_lv_pmos w=4u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2220 1780 0 1 {name=lMbpcm4_0 sig_type=std_logic lab=bpcm}
+C {lab_pin.sym} 2180 1750 0 0 {name=lMbpcm4_1 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 2220 1720 0 1 {name=lMbpcm4_2 sig_type=std_logic lab=bpcs2}
+C {lab_pin.sym} 2220 1750 0 1 {name=lMbpcm4_3 sig_type=std_logic lab=avdd}
+T {reference side} 2140 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=Mbpcmd model=sg13_lv_nmos w=5u l=1u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 220 1970 0 1 {name=lMbpcmd_0 sig_type=std_logic lab=bpcm}
+C {lab_pin.sym} 180 2000 0 0 {name=lMbpcmd_1 sig_type=std_logic lab=bpcm}
+C {lab_pin.sym} 220 2030 0 1 {name=lMbpcmd_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2000 0 1 {name=lMbpcmd_3 sig_type=std_logic lab=vss}
+T {sets the load gates, sized as Mbpload1} 140 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=Mrtop model=sg13_lv_pmos w=50u l=0.5u ng=5 spiceprefix=X m=1}
+C {lab_pin.sym} 620 2030 0 1 {name=lMrtop_0 sig_type=std_logic lab=rup}
+C {lab_pin.sym} 580 2000 0 0 {name=lMrtop_1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 620 1970 0 1 {name=lMrtop_2 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 620 2000 0 1 {name=lMrtop_3 sig_type=std_logic lab=avdd}
+T {50 uA, a fifth of the tail half and Mtop1, same fingers} 540 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=Mrcasp model=sg13_lv_pmos w=34u l=0.3u ng=4 spiceprefix=X m=1}
+C {lab_pin.sym} 1020 2030 0 1 {name=lMrcasp_0 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 980 2000 0 0 {name=lMrcasp_1 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1020 1970 0 1 {name=lMrcasp_2 sig_type=std_logic lab=rup}
+C {lab_pin.sym} 1020 2000 0 1 {name=lMrcasp_3 sig_type=std_logic lab=avdd}
+T {density of Mcasp1, so rup sits at the up level} 940 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=Mrcasn1 model=sg13_lv_nmos w=8u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 1970 0 1 {name=lMrcasn1_0 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 1380 2000 0 0 {name=lMrcasn1_1 sig_type=std_logic lab=gnp}
+C {lab_pin.sym} 1420 2030 0 1 {name=lMrcasn1_2 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1420 2000 0 1 {name=lMrcasn1_3 sig_type=std_logic lab=vss}
+T {half on each boosted gate, so rs tracks the folding node} 1340 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=Mrcasn2 model=sg13_lv_nmos w=8u l=0.3u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1820 1970 0 1 {name=lMrcasn2_0 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 1780 2000 0 0 {name=lMrcasn2_1 sig_type=std_logic lab=gnn}
+C {lab_pin.sym} 1820 2030 0 1 {name=lMrcasn2_2 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1820 2000 0 1 {name=lMrcasn2_3 sig_type=std_logic lab=vss}
+T {matched to Mrcasn1} 1740 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2000 0 0 {name=Mrsink model=sg13_lv_nmos w=7u l=0.5u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2220 1970 0 1 {name=lMrsink_0 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 2180 2000 0 0 {name=lMrsink_1 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2220 2030 0 1 {name=lMrsink_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 2000 0 1 {name=lMrsink_3 sig_type=std_logic lab=vss}
+T {one finger of Msink1} 2140 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2250 0 0 {name=Mrcmfb model=sg13_lv_nmos w=6u l=0.5u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 220 2220 0 1 {name=lMrcmfb_0 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 180 2250 0 0 {name=lMrcmfb_1 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 220 2280 0 1 {name=lMrcmfb_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2250 0 1 {name=lMrcmfb_3 sig_type=std_logic lab=vss}
+T {a fifth of Mcmfb1 and 0.4 um more, centres the held cm on vcm} 140 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2250 0 0 {name=Ccmref model=cap_cmim w=10u l=10u spiceprefix=X m=1}
+C {lab_pin.sym} 600 2220 0 0 {name=lCcmref_0 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 600 2280 0 0 {name=lCcmref_1 sig_type=std_logic lab=vss}
+T {150 fF against the refresh charge} 540 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 2250 0 0 {name=Csense1 model=cap_cmim w=10u l=10u spiceprefix=X m=1}
+C {lab_pin.sym} 1000 2220 0 0 {name=lCsense1_0 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1000 2280 0 0 {name=lCsense1_1 sig_type=std_logic lab=cmc}
+T {150 fF, within the hold-load budget} 940 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 2250 0 0 {name=Csense2 model=cap_cmim w=10u l=10u spiceprefix=X m=1}
+C {lab_pin.sym} 1400 2220 0 0 {name=lCsense2_0 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1400 2280 0 0 {name=lCsense2_1 sig_type=std_logic lab=cmc}
+T {matched} 1340 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 2250 0 0 {name=Crefresh1 model=cap_cmim w=6u l=6u spiceprefix=X m=1}
+C {lab_pin.sym} 1800 2220 0 0 {name=lCrefresh1_0 sig_type=std_logic lab=cra1}
+C {lab_pin.sym} 1800 2280 0 0 {name=lCrefresh1_1 sig_type=std_logic lab=crb1}
+T {55 fF, a third of Csense for a few-cycle refresh} 1740 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 2250 0 0 {name=Crefresh2 model=cap_cmim w=6u l=6u spiceprefix=X m=1}
+C {lab_pin.sym} 2200 2220 0 0 {name=lCrefresh2_0 sig_type=std_logic lab=cra2}
+C {lab_pin.sym} 2200 2280 0 0 {name=lCrefresh2_1 sig_type=std_logic lab=crb2}
+T {matched} 2140 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2500 0 0 {name=Mra1n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 220 2470 0 1 {name=lMra1n_0 sig_type=std_logic lab=cra1}
+C {lab_pin.sym} 180 2500 0 0 {name=lMra1n_1 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 220 2530 0 1 {name=lMra1n_2 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 220 2500 0 1 {name=lMra1n_3 sig_type=std_logic lab=vss}
+T {refresh to vcm, kohm duty only} 140 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2500 0 0 {name=Mra1p model=sg13_lv_pmos w=2u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 620 2530 0 1 {name=lMra1p_0 sig_type=std_logic lab=cra1}
+C {lab_pin.sym} 580 2500 0 0 {name=lMra1p_1 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 620 2470 0 1 {name=lMra1p_2 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 620 2500 0 1 {name=lMra1p_3 sig_type=std_logic lab=avdd}
+T {pmos half} 540 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2500 0 0 {name=Mrb1n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1020 2470 0 1 {name=lMrb1n_0 sig_type=std_logic lab=crb1}
+C {lab_pin.sym} 980 2500 0 0 {name=lMrb1n_1 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1020 2530 0 1 {name=lMrb1n_2 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 1020 2500 0 1 {name=lMrb1n_3 sig_type=std_logic lab=vss}
+T {refresh to the replica level} 940 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2500 0 0 {name=Mra2n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 2470 0 1 {name=lMra2n_0 sig_type=std_logic lab=cra2}
+C {lab_pin.sym} 1380 2500 0 0 {name=lMra2n_1 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1420 2530 0 1 {name=lMra2n_2 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1420 2500 0 1 {name=lMra2n_3 sig_type=std_logic lab=vss}
+T {as Mra1n} 1340 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2500 0 0 {name=Mra2p model=sg13_lv_pmos w=2u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1820 2530 0 1 {name=lMra2p_0 sig_type=std_logic lab=cra2}
+C {lab_pin.sym} 1780 2500 0 0 {name=lMra2p_1 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 1820 2470 0 1 {name=lMra2p_2 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1820 2500 0 1 {name=lMra2p_3 sig_type=std_logic lab=avdd}
+T {as Mra1p} 1740 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2500 0 0 {name=Mrb2n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2220 2470 0 1 {name=lMrb2n_0 sig_type=std_logic lab=crb2}
+C {lab_pin.sym} 2180 2500 0 0 {name=lMrb2n_1 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 2220 2530 0 1 {name=lMrb2n_2 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 2220 2500 0 1 {name=lMrb2n_3 sig_type=std_logic lab=vss}
+T {as Mrb1n} 2140 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2750 0 0 {name=Msa1n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 220 2720 0 1 {name=lMsa1n_0 sig_type=std_logic lab=cra1}
+C {lab_pin.sym} 180 2750 0 0 {name=lMsa1n_1 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 220 2780 0 1 {name=lMsa1n_2 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 220 2750 0 1 {name=lMsa1n_3 sig_type=std_logic lab=vss}
+T {share with outp} 140 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2750 0 0 {name=Msa1p model=sg13_lv_pmos w=2u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 620 2780 0 1 {name=lMsa1p_0 sig_type=std_logic lab=cra1}
+C {lab_pin.sym} 580 2750 0 0 {name=lMsa1p_1 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 620 2720 0 1 {name=lMsa1p_2 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 620 2750 0 1 {name=lMsa1p_3 sig_type=std_logic lab=avdd}
+T {pmos half} 540 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2750 0 0 {name=Msb1n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1020 2720 0 1 {name=lMsb1n_0 sig_type=std_logic lab=crb1}
+C {lab_pin.sym} 980 2750 0 0 {name=lMsb1n_1 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1020 2780 0 1 {name=lMsb1n_2 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 1020 2750 0 1 {name=lMsb1n_3 sig_type=std_logic lab=vss}
+T {share with cmc} 940 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2750 0 0 {name=Msa2n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 2720 0 1 {name=lMsa2n_0 sig_type=std_logic lab=cra2}
+C {lab_pin.sym} 1380 2750 0 0 {name=lMsa2n_1 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1420 2780 0 1 {name=lMsa2n_2 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1420 2750 0 1 {name=lMsa2n_3 sig_type=std_logic lab=vss}
+T {as Msa1n} 1340 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2750 0 0 {name=Msa2p model=sg13_lv_pmos w=2u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1820 2780 0 1 {name=lMsa2p_0 sig_type=std_logic lab=cra2}
+C {lab_pin.sym} 1780 2750 0 0 {name=lMsa2p_1 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 1820 2720 0 1 {name=lMsa2p_2 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1820 2750 0 1 {name=lMsa2p_3 sig_type=std_logic lab=avdd}
+T {as Msa1p} 1740 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2750 0 0 {name=Msb2n model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2220 2720 0 1 {name=lMsb2n_0 sig_type=std_logic lab=crb2}
+C {lab_pin.sym} 2180 2750 0 0 {name=lMsb2n_1 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 2220 2780 0 1 {name=lMsb2n_2 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 2220 2750 0 1 {name=lMsb2n_3 sig_type=std_logic lab=vss}
+T {as Msb1n} 2140 2800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 3000 0 0 {name=Cwfp model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 2970 0 0 {name=lCwfp_0 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 200 3030 0 0 {name=lCwfp_1 sig_type=std_logic lab=vss}
+T {folding node wiring} 140 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 3000 0 0 {name=Cwfn model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 2970 0 0 {name=lCwfn_0 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 600 3030 0 0 {name=lCwfn_1 sig_type=std_logic lab=vss}
+T {folding node wiring} 540 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 3000 0 0 {name=Cwup model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 2970 0 0 {name=lCwup_0 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1000 3030 0 0 {name=lCwup_1 sig_type=std_logic lab=vss}
+T {folded node wiring} 940 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 3000 0 0 {name=Cwun model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1400 2970 0 0 {name=lCwun_0 sig_type=std_logic lab=un}
+C {lab_pin.sym} 1400 3030 0 0 {name=lCwun_1 sig_type=std_logic lab=vss}
+T {folded node wiring} 1340 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 3000 0 0 {name=Cwoutp model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1800 2970 0 0 {name=lCwoutp_0 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1800 3030 0 0 {name=lCwoutp_1 sig_type=std_logic lab=vss}
+T {output wiring} 1740 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 3000 0 0 {name=Cwoutn model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2200 2970 0 0 {name=lCwoutn_0 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2200 3030 0 0 {name=lCwoutn_1 sig_type=std_logic lab=vss}
+T {output wiring} 2140 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 3250 0 0 {name=Cwxp model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 3220 0 0 {name=lCwxp_0 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 200 3280 0 0 {name=lCwxp_1 sig_type=std_logic lab=vss}
+T {input wiring} 140 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 3250 0 0 {name=Cwxn model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 3220 0 0 {name=lCwxn_0 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 600 3280 0 0 {name=lCwxn_1 sig_type=std_logic lab=vss}
+T {input wiring} 540 3300 0 0 0.2 0.2 {}
