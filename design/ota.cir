@@ -38,8 +38,8 @@ Mbncm2 bncm vcn bncs1 vss sg13_lv_nmos w=2u l=0.3u ng=1 $ reference side
 Mbncm3 avdd gnn bncs2 vss sg13_lv_nmos w=2u l=0.3u ng=1 $ senses gnn
 Mbncm4 bncm vcn bncs2 vss sg13_lv_nmos w=2u l=0.3u ng=1 $ reference side
 Mbncmd bncm bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1 $ sets the load gates
-Cbnff1 bncm gnp cap_cmim w=5u l=5u $ 40 fF feeds the cm loop past the sense pair, 58 deg or more
-Cbnff2 bncm gnn cap_cmim w=5u l=5u $ matched
+Cbnff1 bncm gnp cap_cmim w=7u l=7u $ 75 fF feeds the cm loop past the sense pair, and damps the booster recovery at slow
+Cbnff2 bncm gnn cap_cmim w=7u l=7u $ matched
 
 * pmos-cascode booster
 Mbptail bpts vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 20 uA tail

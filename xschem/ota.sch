@@ -207,11 +207,11 @@ C {lab_pin.sym} 180 1250 0 0 {name=lMbncmd_1 sig_type=std_logic lab=bncm}
 C {lab_pin.sym} 220 1220 0 1 {name=lMbncmd_2 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 220 1250 0 1 {name=lMbncmd_3 sig_type=std_logic lab=avdd}
 T {sets the load gates} 140 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1250 0 0 {name=Cbnff1 model=cap_cmim w=5u l=5u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 600 1250 0 0 {name=Cbnff1 model=cap_cmim w=7u l=7u spiceprefix=X m=1}
 C {lab_pin.sym} 600 1220 0 0 {name=lCbnff1_0 sig_type=std_logic lab=bncm}
 C {lab_pin.sym} 600 1280 0 0 {name=lCbnff1_1 sig_type=std_logic lab=gnp}
-T {40 fF feeds the cm loop past the sense pair, 58 deg or more} 540 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1250 0 0 {name=Cbnff2 model=cap_cmim w=5u l=5u spiceprefix=X m=1}
+T {75 fF feeds the cm loop past the sense pair, and damps the booster recovery at slow} 540 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1250 0 0 {name=Cbnff2 model=cap_cmim w=7u l=7u spiceprefix=X m=1}
 C {lab_pin.sym} 1000 1220 0 0 {name=lCbnff2_0 sig_type=std_logic lab=bncm}
 C {lab_pin.sym} 1000 1280 0 0 {name=lCbnff2_1 sig_type=std_logic lab=gnn}
 T {matched} 940 1300 0 0 0.2 0.2 {}
