@@ -11,14 +11,15 @@ CELL = "ota"
 # common-centroid array, and NAME/2 is one half of a device's fingers. A row
 # is turned upside down where that lets it share more tracks with its neighbours.
 ROWS = [
-    "tap Mbnin1 Mbntail/2 cc:1 Mbntail/2 Mbnin2 tap",
+    "Cbnff1 Ccmref Cbnff2",
+    "tap Mbpcmt1 Mbpsrc1 Mbnin1 Mbntail/2 cc:1 Mbntail/2 Mbnin2 Mbpsrc2 Mbpcmt2 tap",
     "tap Mtail/2 cc:0 Mtail/2 tap",
-    "tap Mcasn1 Mbnsink1 Msink1 Mcmfb1 Mbpcmd Mcmfb2 Msink2 Mbnsink2 Mcasn2 tap",
+    "tap Mrcasn1 Mcasn1 Mbnsink1 Msink1 Mcmfb1 Mrsink Mbpcmd Mrcmfb Mcmfb2 Msink2 Mbnsink2 Mcasn2 Mrcasn2 tap",
     "tap Mrb1n Msb1n Mra1n Msa1n Mbpload1 Mbpin1 Mbncas1 Mbncmt1 Mbncm1 Mbncm2 Mbptail "
     "Mbncm4 Mbncm3 Mbncmt2 Mbncas2 Mbpin2 Mbpload2 Msa2n Mra2n Msb2n Mrb2n tap",
-    "tap Mra1p Msa1p Mbpcmt1 Mbpsrc1 Mbpcas1 Mbpcm1 Mbpcm2 Mbnload1 Mbncmd Mbnload2 Mbpcm4 Mbpcm3 Mbpcas2 Mbpsrc2 "
-    "Mbpcmt2 Msa2p Mra2p tap",
-    "tap Mtop1 Mcasp1 Mcasp2 Mtop2 tap",
+    "tap Mra1p Msa1p Mbpcas1 Mbpcm1 Mbpcm2 Mbnlc1 Mbnload1 Mrcasp/2 Mrtop Mrcasp/2 "
+    "Mbnload2 Mbnlc2 Mbpcm4 Mbpcm3 Mbpcas2 Msa2p Mra2p tap",
+    "tap Mtop1 Mcasp1 Mbncmd Mcasp2 Mtop2 tap",
     "Crefresh1 Csense1 Csense2 Crefresh2",
 ]
 CENTROID = ("M1", "M2")
@@ -214,21 +215,20 @@ class Cap:
         return [(x0 + tab, -0.5, self.bottom_net, "down"), (x0 + strap, -1.3, self.top_net, "down")]
 
     def draw(self, drawing, x0, place, mirrored):
-        y0 = place(0)
-        drawing.pcell("cmim", x0 + 0.6, y0 + 0.6, w=f"{self.w:g}u", l=f"{self.l:g}u")
+        drawing.pcell("cmim", x0 + 0.6, place(0.6), place(1) < place(0), w=f"{self.w:g}u", l=f"{self.l:g}u")
         (tab, _, _, _), (strap, _, _, _) = self.terminals(x0, mirrored)
 
         # bottom plate tab
-        drawing.box("Metal5", tab - 0.15, y0 - 0.6, tab + 0.15, y0 + 0.3)
-        drawing.via("Metal2", "Metal5", tab, y0 - 0.5)
+        drawing.box("Metal5", tab - 0.15, place(-0.6), tab + 0.15, place(0.3))
+        drawing.via("Metal2", "Metal5", tab, place(-0.5))
         for layer in ("Metal3", "Metal4"):
-            drawing.box(layer, tab - 0.15, y0 - 0.8, tab + 0.15, y0 - 0.2)
+            drawing.box(layer, tab - 0.15, place(-0.8), tab + 0.15, place(-0.2))
 
         # top plate strap
-        drawing.via("Metal2", "TopMetal1", strap, y0 - 1.3)
-        drawing.box("TopMetal1", strap - 0.82, y0 - 2.12, strap + 0.82, y0 + 1.6)
+        drawing.via("Metal2", "TopMetal1", strap, place(-1.3))
+        drawing.box("TopMetal1", strap - 0.82, place(-2.12), strap + 0.82, place(1.6))
         for layer in ("Metal3", "Metal4"):
-            drawing.box(layer, strap - 0.15, y0 - 1.6, strap + 0.15, y0 - 1.0)
+            drawing.box(layer, strap - 0.15, place(-1.6), strap + 0.15, place(-1.0))
 
 
 def centroid_pattern(count):
@@ -312,7 +312,7 @@ def mirror_partners(rows):
         by_right_edge = {round(x + part.width, 3): part for part, x in placement}
         for part, x in placement:
             other = by_right_edge.get(round(-x, 3))
-            if other is None or other is part:
+            if other is None or other is part or part.name.rstrip("0123456789") != other.name.rstrip("0123456789"):
                 continue
             for (net, side), (mate, other_side) in zip(terminals_of(part), terminals_of(other)):
                 if net != mate:
@@ -371,9 +371,9 @@ def plan(devices, texts=ROWS):
         kind, height, parts = row_parts(text, devices, placed)
         placement, width = place_row(parts)
         rows.append((kind, height, placement, width))
-    # vertical wires would run through the plate contacts of a capacitor row below another row
-    if any(kind == "cmim" for kind, height, placement, width in rows[:-1]):
-        raise LayoutError("capacitors go in the top row only")
+    # vertical wires would run through the plate contacts of a capacitor row between other rows
+    if any(kind == "cmim" for kind, height, placement, width in rows[1:-1]):
+        raise LayoutError("capacitors go in the bottom or the top row only")
     missing = sorted(set(devices) - set(placed))
     if missing:
         raise LayoutError(f"no place for {' '.join(missing)}")
@@ -405,7 +405,7 @@ def row_flips(rows):
     turnable = [index for index, row in enumerate(rows) if row[0] != "cmim"]
     best = None
     for choice in range(2 ** len(turnable)):
-        flips = [False] * len(rows)
+        flips = [index == 0 and row[0] == "cmim" for index, row in enumerate(rows)]
         for bit, index in enumerate(turnable):
             flips[index] = bool(choice >> bit & 1)
         count = sum(len((nets.get((gap - 1, flips[gap - 1], "up"), set()) if gap else set())
@@ -466,7 +466,7 @@ def draw(ports, devices):
     tracks, origins, y = {}, [], 0.0
     for gap, order in enumerate(channels):
         if gap:
-            y += 1.0 if flips[gap - 1] and rows[gap - 1][0] != "cmim" else 0.4
+            y += (2.2 if rows[gap - 1][0] == "cmim" else 1.0) if flips[gap - 1] else 0.4
         else:
             y += TRACK_PITCH
         for index, (zone, net) in enumerate(order):
