@@ -267,7 +267,7 @@ def row_parts(text, devices, placed):
             device = dict(devices[name])
             pieces = int(pieces)
             if device.get("ng", 1) % pieces:
-                raise LayoutError(f"{name} has {device['ng']} fingers, which do not split into {pieces}")
+                raise LayoutError(f"{name} has {device.get('ng', 1)} fingers, which do not split into {pieces}")
             device["w"] /= pieces
             device["ng"] = device.get("ng", 1) // pieces
             placed[name] = placed.get(name, 0) + 1 / pieces
