@@ -11,10 +11,10 @@ CELL = "ota"
 # common-centroid array, and NAME/2 is one half of a device's fingers. A row
 # is turned upside down where that lets it share more tracks with its neighbours.
 ROWS = [
-    "Cbnff1 Ccmref Cbnff2",
     "tap Mbpcmt1 Mbpsrc1 Mbnin1 Mbntail/2 cc:1 Mbntail/2 Mbnin2 Mbpsrc2 Mbpcmt2 tap",
     "tap Mtail/2 cc:0 Mtail/2 tap",
     "tap Mrcasn1 Mcasn1 Mbnsink1 Msink1 Mcmfb1 Mrsink Mbpcmd Mrcmfb Mcmfb2 Msink2 Mbnsink2 Mcasn2 Mrcasn2 tap",
+    "Cbnff1 Ccmref Cbnff2",
     "tap Mrb1n Msb1n Mra1n Msa1n Mbpload1 Mbpin1 Mbncas1 Mbncmt1 Mbncm1 Mbncm2 Mbptail "
     "Mbncm4 Mbncm3 Mbncmt2 Mbncas2 Mbpin2 Mbpload2 Msa2n Mra2n Msb2n Mrb2n tap",
     "tap Mra1p Msa1p Mbpcas1 Mbpcm1 Mbpcm2 Mbnlc1 Mbnload1 Mrcasp/2 Mrtop Mrcasp/2 "
@@ -332,12 +332,12 @@ def track_order(nets, partners):
     return order
 
 
-def spine_slots(nets, bands_of, desired, partners, limit):
+def spine_slots(nets, bands_of, desired, partners, limit, blocked):
     taken, slots = set(), {}
     order = sorted(nets, key=lambda net: (-len(bands_of[net]), net))
 
-    def free(slot):
-        return slot not in taken and abs(slot) * SPINE_PITCH <= limit
+    def free(slot, net):
+        return slot not in taken and abs(slot) * SPINE_PITCH <= limit and not blocked(net, slot * SPINE_PITCH)
 
     for net in order:
         if net in slots:
@@ -348,12 +348,13 @@ def spine_slots(nets, bands_of, desired, partners, limit):
         target = round((abs(desired[net]) if partner else desired[net]) / SPINE_PITCH)
         for step in range(0, 4 * int(limit / SPINE_PITCH) + 2):
             for slot in (target + step, target - step):
-                if partner and slot > 0 and free(slot) and free(-slot):
+                if partner:
                     sign = 1 if desired[net] >= desired[partner] else -1
-                    slots[net], slots[partner] = sign * slot, -sign * slot
-                    taken.update((slot, -slot))
-                    break
-                if not partner and free(slot):
+                    if slot > 0 and free(sign * slot, net) and free(-sign * slot, partner):
+                        slots[net], slots[partner] = sign * slot, -sign * slot
+                        taken.update((slot, -slot))
+                        break
+                elif free(slot, net):
                     slots[net] = slot
                     taken.add(slot)
                     break
@@ -371,9 +372,6 @@ def plan(devices, texts=ROWS):
         kind, height, parts = row_parts(text, devices, placed)
         placement, width = place_row(parts)
         rows.append((kind, height, placement, width))
-    # vertical wires would run through the plate contacts of a capacitor row between other rows
-    if any(kind == "cmim" for kind, height, placement, width in rows[1:-1]):
-        raise LayoutError("capacitors go in the bottom or the top row only")
     missing = sorted(set(devices) - set(placed))
     if missing:
         raise LayoutError(f"no place for {' '.join(missing)}")
@@ -402,10 +400,10 @@ def row_flips(rows):
         for flipped in (False, True):
             for x, y, net, side in risers(row, flipped):
                 nets.setdefault((index, flipped, side), set()).add(net)
-    turnable = [index for index, row in enumerate(rows) if row[0] != "cmim"]
+    turnable = range(len(rows))
     best = None
     for choice in range(2 ** len(turnable)):
-        flips = [index == 0 and row[0] == "cmim" for index, row in enumerate(rows)]
+        flips = [False] * len(rows)
         for bit, index in enumerate(turnable):
             flips[index] = bool(choice >> bit & 1)
         count = sum(len((nets.get((gap - 1, flips[gap - 1], "up"), set()) if gap else set())
@@ -474,7 +472,7 @@ def draw(ports, devices):
         y += max(len(order) - 1, 0) * TRACK_PITCH
         if gap < len(rows):
             kind = rows[gap][0]
-            y += 2.2 if kind == "cmim" else 0.4 if flips[gap] else 1.0
+            y += 0.4 if flips[gap] else 2.2 if kind == "cmim" else 1.0
             origins.append(snap(y))
             y += rows[gap][1]
 
@@ -515,11 +513,22 @@ def draw(ports, devices):
     desired = {net: sum(x for (gap, zone, other), xs in reach.items() if other == net for x in xs)
                / sum(len(xs) for (gap, zone, other), xs in reach.items() if other == net) for net in multi}
     limit = max(width for kind, height, placement, width in rows) / 2 - 0.5
-    spines = spine_slots(multi, {net: frozenset(bands_of[net]) for net in multi}, desired, partners, limit)
+    levels = {net: [tracks[(gap, zone, net)] for gap, zone in bands_of[net]] for net in multi}
+
+    # vertical wires pass capacitor rows clear of their plate contacts
+    contacts = [(tx, origins[index] - 2.2, origins[index] + rows[index][1] + 2.2)
+                for index, row in enumerate(rows) if row[0] == "cmim"
+                for tx, ty, net, side in ends[index]]
+
+    def blocked(net, x):
+        return any(abs(x - tx) < 0.5 and min(levels[net]) < top and max(levels[net]) > bottom
+                   for tx, bottom, top in contacts)
+
+    spines = spine_slots(multi, {net: frozenset(bands_of[net]) for net in multi}, desired, partners, limit,
+                         blocked)
     for net, x in spines.items():
-        levels = [tracks[(gap, zone, net)] for gap, zone in bands_of[net]]
-        drawing.box("Metal4", x - WIRE / 2, min(levels) - WIRE / 2, x + WIRE / 2, max(levels) + WIRE / 2)
-        for level in levels:
+        drawing.box("Metal4", x - WIRE / 2, min(levels[net]) - WIRE / 2, x + WIRE / 2, max(levels[net]) + WIRE / 2)
+        for level in levels[net]:
             drawing.via("Metal3", "Metal4", x, level)
         for gap, zone in bands_of[net]:
             reach[(gap, zone, net)].append(x)
