@@ -312,7 +312,9 @@ def mirror_partners(rows):
         by_right_edge = {round(x + part.width, 3): part for part, x in placement}
         for part, x in placement:
             other = by_right_edge.get(round(-x, 3))
-            if other is None or other is part or part.name.rstrip("0123456789") != other.name.rstrip("0123456789"):
+            if other is None or other is part:
+                continue
+            if part.name.rstrip("0123456789") != other.name.rstrip("0123456789"):
                 continue
             for (net, side), (mate, other_side) in zip(terminals_of(part), terminals_of(other)):
                 if net != mate:
@@ -400,12 +402,9 @@ def row_flips(rows):
         for flipped in (False, True):
             for x, y, net, side in risers(row, flipped):
                 nets.setdefault((index, flipped, side), set()).add(net)
-    turnable = range(len(rows))
     best = None
-    for choice in range(2 ** len(turnable)):
-        flips = [False] * len(rows)
-        for bit, index in enumerate(turnable):
-            flips[index] = bool(choice >> bit & 1)
+    for choice in range(2 ** len(rows)):
+        flips = [bool(choice >> index & 1) for index in range(len(rows))]
         count = sum(len((nets.get((gap - 1, flips[gap - 1], "up"), set()) if gap else set())
                         | (nets.get((gap, flips[gap], "down"), set()) if gap < len(rows) else set()))
                     for gap in range(len(rows) + 1))
