@@ -15,11 +15,11 @@ ROWS = [
     "tap Mtail/2 cc:0 Mtail/2 tap",
     "tap Mrcasn1 Mcasn1 Mbnsink1 Msink1 Mcmfb1 Mrsink Mbpcmd Mrcmfb Mcmfb2 Msink2 Mbnsink2 Mcasn2 Mrcasn2 tap",
     "Cbnff1 Ccmref Cbnff2",
-    "tap Mrb1n Msb1n Mra1n Msa1n Mbpload1 Mbpin1 Mbncas1 Mbncmt1 Mbncm1 Mbncm2 Mbptail "
-    "Mbncm4 Mbncm3 Mbncmt2 Mbncas2 Mbpin2 Mbpload2 Msa2n Mra2n Msb2n Mrb2n tap",
-    "tap Mra1p Msa1p Mbpcas1 Mbpcm1 Mbpcm2 Mbnlc1 Mbnload1 Mrcasp/2 Mrtop Mrcasp/2 "
-    "Mbnload2 Mbnlc2 Mbpcm4 Mbpcm3 Mbpcas2 Msa2p Mra2p tap",
+    "tap Mbpload1 Mbpin1 Mbncas1 Mbncmt1 Mbncm1 Mbncm2 Mbptail Mbncm4 Mbncm3 Mbncmt2 Mbncas2 Mbpin2 Mbpload2 tap",
+    "tap Mbpcas1 Mbpcm1 Mbpcm2 Mbnlc1 Mbnload1 Mrcasp/2 Mrtop Mrcasp/2 Mbnload2 Mbnlc2 Mbpcm4 Mbpcm3 Mbpcas2 tap",
     "tap Mtop1 Mcasp1 Mbncmd Mcasp2 Mtop2 tap",
+    "tap Mra1p Msa1p Msa2p Mra2p tap",
+    "tap Mrb1n Msb1n Mra1n Msa1n Msa2n Mra2n Msb2n Mrb2n tap",
     "Crefresh1 Csense1 Csense2 Crefresh2",
 ]
 CENTROID = ("M1", "M2")
