@@ -323,15 +323,13 @@ def mirror_partners(rows):
 
 
 def track_order(nets, partners):
-    """each pair side by side between single nets, so both nets of a pair see alike neighbours"""
+    """pairs nested in the middle of the channel and single nets outside them, so both nets of a pair
+    see mirrored neighbours"""
     pairs = sorted({tuple(sorted((net, partners[net]))) for net in nets if partners.get(net) in nets})
     single = sorted(net for net in nets if partners.get(net) not in nets)
-    order, taken = [], 0
-    for index, pair in enumerate(pairs + [()]):
-        share = (len(single) * (index + 1)) // (len(pairs) + 1) if pair else len(single)
-        order += single[taken:share] + list(pair)
-        taken = share
-    return order
+    middle = len(single) // 2
+    return (single[:middle] + [pair[0] for pair in pairs] + [pair[1] for pair in reversed(pairs)]
+            + single[middle:])
 
 
 def spine_slots(nets, bands_of, desired, partners, limit, blocked):
