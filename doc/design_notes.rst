@@ -38,6 +38,76 @@ Output common mode at 0.75 V at slow in the hold bench
    the outputs at vcm, which is the charge the loop converges to, and the slow
    settling error fell to 1 uV.
 
+OTA gain of 72.5 dB hot at the low supply
+   ``ota_ac`` gave 72.5 dB at ss, 1.08 V, 85 C and 74.6 dB at ff, 1.08 V,
+   85 C. The folding node sat at 0.17 and 0.19 V there, at the edge of
+   saturation of the sinks (gm/gds near 10), and the NMOS-cascode booster's
+   own sinks sat at the same level, so that booster's loop gain was 54. From
+   the operating point the NMOS side gave about 2.9 Mohm against 8.8 Mohm for
+   the PMOS side. A narrower vcn diode (``Mcn``, 0.6 um) now puts the folding
+   node at 0.13 to 0.26 V over the crossings, ``Mbncas`` at a lower density
+   lifts the booster's own folding node to 0.24 to 0.37 V, and the booster's
+   loads are cascoded from vcp (``Mbnlc``). Its loop gain is 110 to 214 and
+   the OTA gain is 78.6 dB at the worst crossing (ss, 1.08 V, 85 C). vcp and
+   the folded node are unchanged, so the PMOS cascode keeps its headroom at
+   1.08 V.
+
+Long booster loads gave little gain
+   NMOS loads of l = 2 um in the PMOS-cascode booster raised its loop gain only
+   from 17 to 26 at ss, 1.08 V, 85 C, because the long lv NMOS still had
+   270 kohm at 9 uA (an early voltage near 2.4 V). The sixteen-fold gate area on
+   ``bpcm`` cut that booster's common-mode margin to 48 deg at ff, 1.32 V,
+   85 C. Its loads are
+   l = 1 um now (loop gain 21 to 33, margin 69 deg or more), and the
+   NMOS-cascode booster got a cascode instead of a longer load.
+
+Booster loads starved by longer sinks
+   With ``Mbnsink`` at l = 1 um the sinks took 22.7 uA at the same vbn instead
+   of 20 uA, more than the booster CMFB's two tails could return through the
+   loads, so the booster outputs fell to 0.09 V and the OTA outputs went to the
+   rail. The booster sinks stay at l = 0.5 um, matched to the vbn reference.
+
+NMOS-cascode booster common-mode margin of 44 deg, then 34 deg
+   ``loops`` gave 43.9 deg at ff, 1.32 V, -40 C. The cascoded load raised the
+   loop gain of that common-mode loop and the margin fell to 34 deg. A wider
+   booster input pair (15 um) was tried for gain as well, but it moved the
+   differential booster crossing up to 475 MHz with 30 to 42 deg, so the pair
+   stays at 5 um. 75 fF from ``bncm`` to each booster output (``Cbnff``)
+   carries the common-mode signal past the sense pairs and their tail nodes,
+   while differential signals cancel on ``bncm``. The common-mode margin is
+   70.7 deg or more at every crossing. The capacitors also load the booster
+   outputs, so the differential booster crosses at 87 to 138 MHz (it was 248 to
+   359 MHz) with 74.8 deg or more. With 40 fF the margin was 59 deg, but the
+   booster recovered slowly from the large step at slow and the settling error
+   there was 0.048 mV. With 75 fF it is 0.003 mV.
+
+Held output common mode 11 to 42 mV above vcm
+   The switched-capacitor CMFB keeps on the sense capacitors the difference
+   between vcm and its refresh level, which was vbn. The output CM therefore
+   sat above vcm by the distance of cmc from vbn, which is the folding node's
+   current imbalance over the CMFB gm (12 to 38 mV in ``ota_ac``). The refresh
+   level is now ``cmref``, from a replica of a fifth of one folded half whose
+   CMFB device is diode-connected through the two cascodes. A first replica at
+   a tenth, with 3.5 um single fingers, put its sink at 0.079 of ``Msink1``
+   instead of 0.1 (the narrow finger has a threshold 15 mV higher), and cmref
+   sat 32 to 39 mV above the cmc the amplifier needs. With the finger widths of
+   the main devices it was 1.5 to 10.5 mV off. A wider replica cascode on vcn
+   brought that to -0.9 to 7.9 mV, but its source still sat from 29 mV above to
+   23 mV below the folding node over the crossings. The replica cascode is now
+   split between gnp and gnn, so its source follows the folding node,
+   and ``Mrcmfb`` is 0.4 um wider than a fifth to centre the held CM. cmref is
+   now within 3 mV of the needed cmc at every crossing, and the held CM error
+   is 4.2 mV at slow, 0.8 mV at typical and 1.7 mV at fast.
+
+Start of the CMFB control node chosen by the supply
+   The hold, ripple and start-up benches started ``cmc`` from a value picked by
+   vdd alone (vbn at the three corners), so a crossing at 1.08 V on ff started
+   up to 0.15 V away from vbn, and any change of the CMFB left the values
+   stale. Each
+   bench now runs an operating point first, reads ``cmref`` and starts ``cmc``
+   there with the outputs at vcm, which is the charge the sense capacitors
+   converge to.
+
 Bootstrapped switch
 -------------------
 
@@ -151,6 +221,15 @@ Servo inductors of 1e9 H
 ``.noise`` aborted
    The noise input source had no ac value. The bench sets one before the noise
    analysis only, so the loop runs see no extra excitation.
+
+Operating points that depend on small size changes
+   With the top plates of ``Cbnff`` on the booster outputs, the loop bench
+   found no operating point at ss, -40 C at either supply, although the
+   capacitors are open at dc. With the top plates on ``bncm`` it converges at
+   every crossing. ``ota_ac`` likewise failed at ss, 1.32 V, -40 C with
+   ``Mrcasp`` at 30 um in 3 fingers or 32 um in 4, converged with 34 um in 4,
+   and with 32 um in 2 fingers reported a false point with the outputs at
+   0.15 V. A size change is therefore checked at all nine points.
 
 Per-device noise of the compiled models
    The per-device integrated line that ngspice prints for the kit's PSP and

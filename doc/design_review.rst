@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading it against the
 specification and its locked rows, and a second review of the plan added the
-cases C1 to C4. Each finding below has its failing case, its severity, the fix
+cases C1 to C4. A review of the first whole circuit, run at crossings of the
+supply, temperature and process ranges that CI does not run, added R9 and
+later findings. Each finding below has its failing case, its severity, the fix
 and the test or run that covers it. A row whose part is not built yet says so;
 its item stands in ``signoff/pending``.
 
@@ -132,3 +134,47 @@ its item stands in ``signoff/pending``.
        supply is the ripple's mean, and every held output in that period is
        compared with the reference.
      - ``ripple`` bench, ``deviation_mv`` and ``reference_spread_uv``.
+   * - R9
+     - The OTA gain is lowest hot at the low supply: 72.5 dB at ss, 1.08 V,
+       85 C and 74.6 dB at ff, 1.08 V, 85 C, against 76.6 dB at the slow
+       corner. The booster loop gains (17 to 29 and 54 to 128) set the output
+       resistance.
+     - serious
+     - The folding node is lifted by a narrower vcn diode, the NMOS-cascode
+       booster's loads are cascoded and its own sinks kept saturated, and the
+       PMOS-cascode booster's loads are l = 1 um. vcp and the PMOS cascode's
+       headroom are unchanged. The gain is 78.6 dB or more at every crossing.
+     - Row ``ota_gain_low_supply`` on ``ota_ac.dc_gain_db`` at 1.08 V on the
+       slow and fast corners at -40 C and 85 C, with both supplies set, besides
+       the locked ``ota_gain``.
+   * - R10
+     - The NMOS-cascode booster's common-mode loop has 43.9 deg at ff, 1.32 V,
+       -40 C and 47.4 deg at ss, 1.32 V, -40 C.
+     - serious
+     - 75 fF from the booster CMFB's load-gate node to each booster output
+       carries the common-mode signal past the sense pairs. The margin is
+       70.7 deg or more at every crossing.
+     - Row ``boost_n_cm_pm_cold`` on ``loops.boost_n_cm_pm_deg`` at 1.32 V,
+       -40 C on the slow and fast corners, with both supplies set, besides the
+       locked ``boost_n_cm_pm``.
+   * - R11
+     - The held output common mode sits 11 to 42 mV above vcm, because the
+       switched-capacitor CMFB refreshes to vbn while the control node needs a
+       level 12 to 38 mV higher.
+     - moderate
+     - The CMFB refreshes to ``cmref``, the gate level of the CMFB device in a
+       replica of a fifth of one folded half. The held CM is within 4.2 mV of
+       vcm at the three corners.
+     - Row ``held_cm`` on ``hold.held_cm_error_mv`` (at most 10 mV) at every
+       corner, over the normal and tenfold holds of both polarities.
+   * - R14
+     - The hold, ripple and start-up benches start the CMFB control node from a
+       value picked by the supply alone, so a crossing or a change of the CMFB
+       starts it away from its steady state without notice.
+     - minor
+     - Each bench reads ``cmref`` from an operating point of the same circuit
+       and starts the control node there, with the outputs at vcm, which is
+       the charge the sense capacitors converge to.
+     - The start comes from the circuit in ``hold``, ``ripple`` and
+       ``startup``. A wrong start shows at the first judged sample of the hold
+       bench in row ``held_cm``.
