@@ -1,66 +1,78 @@
-bootstrapped switch stress, one side of the sampling path
+furlock bootstrapped switch stress, full-scale input steps arriving in hold and in track
 
-* supplies
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+.include $ROOT/spice/sha.spice
+.options method=gear reltol=1e-4 maxord=2 rshunt=1e12
 
-* phases: track high, p1e opens first, p2 after a gap
-Vp1e p1e_src 0 pulse(0 {dvdd} 1.0n 100p 100p 24.2n 50n)
-Vp1eb p1eb_src 0 pulse({dvdd} 0 1.0n 100p 100p 24.2n 50n)
-Vp1 p1_src 0 pulse(0 {dvdd} 1.0n 100p 100p 24.4n 50n)
-Vp1b p1b_src 0 pulse({dvdd} 0 1.0n 100p 100p 24.4n 50n)
-Vp2 p2_src 0 pulse(0 {dvdd} 26.1n 100p 100p 24.2n 50n)
-Vp2b p2b_src 0 pulse({dvdd} 0 26.1n 100p 100p 24.2n 50n)
-Rp1e p1e_src p1e 100
-Rp1eb p1eb_src p1eb 100
-Rp1 p1_src p1 100
-Rp1b p1b_src p1b 100
-Rp2 p2_src p2 100
-Rp2b p2b_src p2b 100
+* supplies and references
+vavdd avsource 0 {vdd}
+ravdd avsource avdd 0.5
+vdvdd dvsource 0 {dvdd}
+rdvdd dvsource dvdd 0.5
+iref avdd iref 20u
+rref avdd iref 10meg
+vvcm vcmsource 0 0.6
+rvcm vcmsource vcm 1k
+vrun run 0 {dvdd}
 
-* input alternating between full scales, stepping in hold
-Vin vin_src 0 pwl(0 0.8 30n 0.8 31n 0.4 80n 0.4 81n 0.8 130n 0.8 131n 0.4
-+ 180n 0.4 181n 0.8 230n 0.8 231n 0.4 280n 0.4 281n 0.8)
-Rin vin_src vin 50
+* clock, high for track
+vclock clocksource 0 pulse({dvdd} 0 25n 100p 100p 24.9n 50n)
+rclock clocksource clk 50
 
-* output amplifier stand-in: at vcm in track, the last sample in hold
-Vota ota_src 0 pwl(0 0.6 26.1n 0.6 29n 0.8 51n 0.8 53n 0.6
-+ 76.1n 0.6 79n 0.4 101n 0.4 103n 0.6 126.1n 0.6 129n 0.8 151n 0.8 153n 0.6
-+ 176.1n 0.6 179n 0.4 201n 0.4 203n 0.6 226.1n 0.6 229n 0.8 251n 0.8 253n 0.6
-+ 276.1n 0.6 279n 0.4)
-Rota ota_src outp 500
-Xload outp 0 cap_cmim w=25.8u l=25.8u
-Vidle idle_src 0 0.6
-Ridle_out idle_src outn 500
-Ridle_in idle_src bn 50
+* input steps (p side; n side mirrored), p1 rising about 0.6 ns after the clock
+*   37.5n  up, in hold            turn-on at 50n with 0.4 V across the switch
+*   62n    down, mid-track        73n  up, late track
+*   87.5n  down, in hold          turn-on at 100n with -0.4 V across the switch
+*   112n   up, mid-track          123n down, late track
+*   150.8n up, just after the switch closes
+*   200.8n down, just after the switch closes
+*   251.5n up, as the boosted gate settles
+*   301.5n down, as the boosted gate settles
+vinp inpsource 0 pwl(0 0.4 37.5n 0.4 37.6n 0.8 62n 0.8 62.1n 0.4 73n 0.4 73.1n 0.8
++ 87.5n 0.8 87.6n 0.4 112n 0.4 112.1n 0.8 123n 0.8 123.1n 0.4 150.8n 0.4 150.9n 0.8
++ 200.8n 0.8 200.9n 0.4 251.5n 0.4 251.6n 0.8 301.5n 0.8 301.6n 0.4)
+vinn innsource 0 pwl(0 0.8 37.5n 0.8 37.6n 0.4 62n 0.4 62.1n 0.8 73n 0.8 73.1n 0.4
++ 87.5n 0.4 87.6n 0.8 112n 0.8 112.1n 0.4 123n 0.4 123.1n 0.8 150.8n 0.8 150.9n 0.4
++ 200.8n 0.4 200.9n 0.8 251.5n 0.8 251.6n 0.4 301.5n 0.4 301.6n 0.8)
+rinp inpsource vinp 50
+rinn innsource vinn 50
 
-* amplifier input and top-plate wiring
-Xinput_p xp 0 cap_cmim w=16.4u l=16.4u
-Xinput_n xn 0 cap_cmim w=16.4u l=16.4u
+xdut vinp vinn voutp voutn clk run iref vcm avdd dvdd 0 sha
+xloadp voutp 0 cap_cmim w=25.8u l=25.8u
+xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 
-* references
-Vvcm vcm_src 0 0.6
-Rvcm vcm_src vcm 1k
-Vvcmi vcmi_src 0 0.25
-Rvcmi vcmi_src vcmi 1k
-
-* sampling path
-xin vin bp p1 p1b avdd 0 bootstrap
-xflip outp bp p2 p2b avdd 0 bootstrap
-xsampler bp bn xp xn outp outn vcmi vcm p1e p1eb avdd 0 sampler
+* floating plates start at their track-phase charge, as in the hold bench
+.param cmc_start = {vdd > 1.3 ? 0.284 : vdd < 1.1 ? 0.430 : 0.354}
+.ic v(xdut.cmc)={cmc_start} v(voutp)={0.6} v(voutn)={0.6}
+.ic v(xdut.xinp.top)={0.4+0.9*vdd} v(xdut.xinp.n1)={1.8*vdd} v(xdut.xinp.n2)={vdd}
+.ic v(xdut.xinn.top)={0.8+0.9*vdd} v(xdut.xinn.n1)={1.8*vdd} v(xdut.xinn.n2)={vdd}
+.ic v(xdut.xflipp.top)={vdd} v(xdut.xflipp.n1)={vdd} v(xdut.xflipp.n2)={1.8*vdd}
+.ic v(xdut.xflipn.top)={vdd} v(xdut.xflipn.n1)={vdd} v(xdut.xflipn.n2)={1.8*vdd}
+.nodeset v(xdut.xclock.track)={dvdd} v(xdut.xclock.hold)=0 v(xdut.xclock.runl)={dvdd} v(xdut.p1)={dvdd} v(xdut.p2)=0
 
 .control
-* the first period starts from the operating point with the boost and doubler
-* capacitors uncharged, so stress.py judges from 50 ns on
-save v(p1) v(vin) v(bp) v(outp) v(avdd)
-+ v(xin.n1) v(xin.n2) v(xin.top) v(xin.bottom) v(xin.gate) v(xin.control) v(xin.middle) v(xin.delayed) v(xin.pulse)
-+ v(xflip.n1) v(xflip.n2) v(xflip.top) v(xflip.bottom) v(xflip.gate) v(xflip.control) v(xflip.middle) v(xflip.delayed) v(xflip.pulse)
-+ v(p1b) v(p2) v(p2b)
-tran 10p 300n
+* every node of the four switches, and the input source for the gate drive
+save v(inpsource) v(vinp) v(vinn) v(voutp) v(voutn) v(avdd) v(xdut.bp) v(xdut.bn) v(xdut.p1) v(xdut.p1b)
++ v(xdut.p2) v(xdut.p2b) v(xdut.xinp.n1) v(xdut.xinp.n2) v(xdut.xinp.top)
++ v(xdut.xinp.bottom) v(xdut.xinp.gate) v(xdut.xinp.control) v(xdut.xinp.middle)
++ v(xdut.xinp.delayed) v(xdut.xinp.pulse) v(xdut.xinn.n1) v(xdut.xinn.n2) v(xdut.xinn.top)
++ v(xdut.xinn.bottom) v(xdut.xinn.gate) v(xdut.xinn.control) v(xdut.xinn.middle)
++ v(xdut.xinn.delayed) v(xdut.xinn.pulse) v(xdut.xflipp.n1) v(xdut.xflipp.n2)
++ v(xdut.xflipp.top) v(xdut.xflipp.bottom) v(xdut.xflipp.gate) v(xdut.xflipp.control)
++ v(xdut.xflipp.middle) v(xdut.xflipp.delayed) v(xdut.xflipp.pulse) v(xdut.xflipn.n1)
++ v(xdut.xflipn.n2) v(xdut.xflipn.top) v(xdut.xflipn.bottom) v(xdut.xflipn.gate)
++ v(xdut.xflipn.control) v(xdut.xflipn.middle) v(xdut.xflipn.delayed) v(xdut.xflipn.pulse)
+tran 50p 315n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata stress.txt v(p1) v(vin) v(bp) v(outp) v(avdd) v(p1b) v(p2) v(p2b)
-+ v(xin.n1) v(xin.n2) v(xin.top) v(xin.bottom) v(xin.gate) v(xin.control) v(xin.middle) v(xin.delayed) v(xin.pulse)
-+ v(xflip.n1) v(xflip.n2) v(xflip.top) v(xflip.bottom) v(xflip.gate) v(xflip.control) v(xflip.middle) v(xflip.delayed) v(xflip.pulse)
+wrdata stress.txt v(inpsource) v(vinp) v(vinn) v(voutp) v(voutn) v(avdd) v(xdut.bp) v(xdut.bn) v(xdut.p1) v(xdut.p1b)
++ v(xdut.p2) v(xdut.p2b) v(xdut.xinp.n1) v(xdut.xinp.n2) v(xdut.xinp.top)
++ v(xdut.xinp.bottom) v(xdut.xinp.gate) v(xdut.xinp.control) v(xdut.xinp.middle)
++ v(xdut.xinp.delayed) v(xdut.xinp.pulse) v(xdut.xinn.n1) v(xdut.xinn.n2) v(xdut.xinn.top)
++ v(xdut.xinn.bottom) v(xdut.xinn.gate) v(xdut.xinn.control) v(xdut.xinn.middle)
++ v(xdut.xinn.delayed) v(xdut.xinn.pulse) v(xdut.xflipp.n1) v(xdut.xflipp.n2)
++ v(xdut.xflipp.top) v(xdut.xflipp.bottom) v(xdut.xflipp.gate) v(xdut.xflipp.control)
++ v(xdut.xflipp.middle) v(xdut.xflipp.delayed) v(xdut.xflipp.pulse) v(xdut.xflipn.n1)
++ v(xdut.xflipn.n2) v(xdut.xflipn.top) v(xdut.xflipn.bottom) v(xdut.xflipn.gate)
++ v(xdut.xflipn.control) v(xdut.xflipn.middle) v(xdut.xflipn.delayed) v(xdut.xflipn.pulse)
 .endc
 .end

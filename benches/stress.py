@@ -2,8 +2,8 @@
 """Terminal stress and well bias of every MOS in the bootstrapped switches of a run.
 
 Reads the run's deck and the cells it includes, finds every instance of the
-switch cell, and evaluates its devices on the waveforms that the deck wrote
-with wrdata (wr_singlescale, wr_vecnames).
+switch cell at any depth, and evaluates its devices on the waveforms that the
+deck wrote with wrdata (wr_singlescale, wr_vecnames).
 """
 import argparse
 import os
@@ -123,23 +123,39 @@ def devices_of(cell_name, cells, prefix, mapping):
 
 
 def switch_instances(top, cells, cell):
+    """Every instance of the switch cell at any depth, named by its hierarchical path."""
     if cell not in cells:
         raise InputError(f"no subcircuit {cell} in the run")
     instances = []
-    for line in top:
-        if line[0].lower() != "x":
-            continue
-        name, nets, model = instance_nets(line)
-        if model != cell:
-            continue
-        ports = cells[cell]["ports"]
-        if len(nets) != len(ports):
-            raise InputError(f"{name}: {len(nets)} nets for {cell}")
-        mapping = {port: ("0" if net in GROUNDS else net) for port, net in zip(ports, nets)}
-        instances.append({"name": name, "ports": mapping,
-                          "devices": devices_of(cell, cells, name, mapping)})
+
+    def walk(lines, prefix, mapping):
+        for line in lines:
+            if line[0].lower() != "x":
+                continue
+            name, nets, model = instance_nets(line)
+            if model not in cells:
+                continue
+            ports = cells[model]["ports"]
+            path = f"{prefix}.{name}" if prefix else name
+            if len(nets) != len(ports):
+                raise InputError(f"{path}: {len(nets)} nets for {model}")
+            nodes = {}
+            for port, net in zip(ports, nets):
+                if net in mapping:
+                    nodes[port] = mapping[net]
+                elif net in GROUNDS:
+                    nodes[port] = "0"
+                else:
+                    nodes[port] = f"{prefix}.{net}" if prefix else net
+            if model == cell:
+                instances.append({"name": path, "ports": nodes,
+                                  "devices": devices_of(cell, cells, path, nodes)})
+            else:
+                walk(cells[model]["lines"], path, nodes)
+
+    walk(top, "", {})
     if not instances:
-        raise InputError(f"no instance of {cell} at the top of the run")
+        raise InputError(f"no instance of {cell} in the run")
     return instances
 
 
@@ -184,27 +200,34 @@ def main_switch(instance):
     raise InputError(f"{instance['name']}: no device between a and b")
 
 
-def on_vgs_min(device, waves, clock, settle, start=0.0):
-    """Smallest gate drive of a switch while its clock is high, past the turn-on."""
+def on_vgs_min(device, waves, clock, settle, start=0.0, source=None):
+    """Smallest gate drive of a switch while its clock is high, past the turn-on.
+
+    With a source node, times within settle of any move of that node are left out too.
+    """
     time = waves["time"]
     phase = node(waves, clock)
-    gate, drain, source = (node(waves, device[t]) for t in "gds")
+    gate, drain, source_terminal = (node(waves, device[t]) for t in "gds")
+    driving = node(waves, source) if source else None
     high = 0.9 * max(phase)
     smallest = None
     rise = None
+    moved = None
     for index, t in enumerate(time):
+        if driving and index and abs(driving[index] - driving[index - 1]) > 1e-4:
+            moved = t
         if phase[index] < high or t < start:
             rise = None
             continue
         if rise is None:
             rise = t
-        if t - rise < settle:
+        if t - rise < settle or (moved is not None and t - moved < settle):
             continue
-        value = gate[index] - min(drain[index], source[index])
+        value = gate[index] - min(drain[index], source_terminal[index])
         if smallest is None or value < smallest:
             smallest = value
     if smallest is None:
-        raise InputError(f"{clock} is never high for {settle:g} s")
+        raise InputError(f"{clock} is never high and quiet for {settle:g} s")
     return smallest
 
 
@@ -217,6 +240,8 @@ def main(argv=None):
     parser.add_argument("--clock", help="node of that instance's clock")
     parser.add_argument("--settle", type=seconds, default=3e-9,
                         help="time after the clock rises that the gate drive ignores")
+    parser.add_argument("--source", help="input source node; the gate drive also ignores "
+                        "the settle time after each of its steps")
     parser.add_argument("--start", type=seconds, default=0.0,
                         help="time before which nothing is judged")
     args = parser.parse_args(argv)
@@ -246,7 +271,7 @@ def main(argv=None):
             if not chosen:
                 raise InputError(f"no instance {args.input}")
             vgs = on_vgs_min(main_switch(chosen[0]), waves, args.clock.lower(), args.settle,
-                             args.start)
+                             args.start, args.source.lower() if args.source else None)
             print(f"input_vgs_min_v = {vgs:.4f}")
     except InputError as error:
         sys.exit(f"stress: {error}")

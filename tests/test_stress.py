@@ -186,3 +186,109 @@ def test_deck_without_the_cell_fails(tmp_path):
     code, _, error = run(tmp_path)
     assert code != 0
     assert "no instance" in error
+
+
+HIERARCHY_CELLS = CELLS + """\
+.subckt pair vin vout avdd vss
+xin vin bp p1 p1b avdd vss boot
+xflip vout bp p2 p2b avdd vss boot
+.ends
+"""
+
+HIERARCHY_DECK = """\
+test deck
+.include cells.spice
+Vavdd avdd 0 1.32
+xdut vin out avdd 0 pair
+.end
+"""
+
+HIERARCHY_NODES = ["vin", "out", "avdd", "xdut.bp", "xdut.p1",
+                   "xdut.xin.gate", "xdut.xin.control", "xdut.xin.top",
+                   "xdut.xflip.gate", "xdut.xflip.control", "xdut.xflip.top"]
+
+
+def write_hierarchy(folder, spikes):
+    rows = []
+    for index in range(4):
+        values = {"vin": 0.6, "out": 0.6, "avdd": 1.32, "xdut.bp": 0.6, "xdut.p1": 0.0,
+                  "xdut.xin.gate": 0.0, "xdut.xin.control": 1.0, "xdut.xin.top": 1.0,
+                  "xdut.xflip.gate": 0.0, "xdut.xflip.control": 1.0, "xdut.xflip.top": 1.0}
+        values.update(spikes.get(index, {}))
+        rows.append((index * 1e-9, values))
+    write_run(folder, rows, nodes=HIERARCHY_NODES, deck=HIERARCHY_DECK)
+    (folder / "cells.spice").write_text(HIERARCHY_CELLS)
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    ("xdut.xin.gate", "xdut.xflip.gate", "xdut.xin"),
+    ("xdut.xflip.gate", "xdut.xin.gate", "xdut.xflip"),
+])
+def test_instances_inside_a_subcircuit(tmp_path, first, second, worst):
+    write_hierarchy(tmp_path, {1: {first: 2.1}, 2: {second: 1.95}})
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, SCRIPT, "waves.txt", "--cell", "boot"],
+                          env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert f"worst stress at {worst}.xmswitch" in done.stdout
+    assert "max_stress_v = 1.5000" in done.stdout
+
+
+def test_inner_net_of_a_subcircuit_must_be_written(tmp_path):
+    write_hierarchy(tmp_path, {})
+    waves = tmp_path / "waves.txt"
+    lines = waves.read_text().splitlines()
+    column = lines[0].split().index("v(xdut.bp)")
+    waves.write_text("\n".join(" ".join(word for number, word in enumerate(line.split())
+                                        if number != column) for line in lines) + "\n")
+    code, figures, error = run(tmp_path)
+    assert code != 0
+    assert "xdut.bp" in error
+    assert figures == {}
+
+
+def gate_drive_rows():
+    rows = []
+    for index in range(20):
+        values = quiet()
+        values["src"] = 0.8 if index >= 8 else 0.4
+        if 2 <= index <= 17:
+            values["p1"] = 1.32
+            values["xone.gate"] = 1.8
+            values["vin"] = values["bp"] = 0.8
+        if index == 10:
+            values["xone.gate"] = 1.70
+        if index == 14:
+            values["xone.gate"] = 1.75
+        rows.append((index * 1e-9, values))
+    return rows
+
+
+def test_gate_drive_skips_the_settling_after_a_source_step(tmp_path):
+    write_run(tmp_path, gate_drive_rows(), nodes=NODES + ["src"])
+    code, figures, _ = run(tmp_path, "--input", "xone", "--clock", "p1", "--settle", "4n",
+                           "--source", "src")
+    assert code == 0
+    assert figures["input_vgs_min_v"] == pytest.approx(0.95, abs=1e-6)
+    code, figures, _ = run(tmp_path, "--input", "xone", "--clock", "p1", "--settle", "4n")
+    assert code == 0
+    assert figures["input_vgs_min_v"] == pytest.approx(0.90, abs=1e-6)
+
+
+def test_gate_drive_without_a_quiet_window_fails(tmp_path):
+    rows = gate_drive_rows()
+    for index, (_, values) in enumerate(rows):
+        values["src"] = 0.4 + 0.01 * index
+    write_run(tmp_path, rows, nodes=NODES + ["src"])
+    code, figures, error = run(tmp_path, "--input", "xone", "--clock", "p1", "--settle", "4n",
+                               "--source", "src")
+    assert code != 0
+    assert "quiet" in error
+    assert "input_vgs_min_v" not in figures
+
+
+def test_missing_source_node_fails(tmp_path):
+    write_run(tmp_path, gate_drive_rows(), nodes=NODES + ["src"])
+    code, _, error = run(tmp_path, "--input", "xone", "--clock", "p1", "--source", "vsrc")
+    assert code != 0
+    assert "vsrc" in error
