@@ -18,7 +18,7 @@ vrun run 0 {dvdd}
 vclock clocksource 0 pulse({dvdd} 0 25n 100p 100p 24.9n 50n)
 rclock clocksource clk 50
 
-* input steps (p side; n side mirrored), p1 rising about 0.6 ns after the clock
+* input steps (p side, n side mirrored); at fast p1 rises 0.63 ns after the clock
 *   37.5n  up, in hold            turn-on at 50n with 0.4 V across the switch
 *   62n    down, mid-track        73n  up, late track
 *   87.5n  down, in hold          turn-on at 100n with -0.4 V across the switch

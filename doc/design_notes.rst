@@ -96,6 +96,43 @@ Gate drive below 0.9 avdd at fast after the wire loads went in
    gives 0.909 avdd at fast and 0.995 V at slow, while the stress at fast stays
    at 1.343 V.
 
+Input steps arriving in track overstressed the switch
+   The block bench stepped the input only in hold, against a 500 ohm stand-in
+   for the amplifier. In the whole circuit at fast a full-scale step arriving in
+   track put 1.468 V across ``Mfloor`` and 1.447 V gate-drain on ``Mswitch``
+   and ``Mtrack``. ``Mtrack`` is weak so that the boosted gate rises slowly at
+   turn-on (R4), and the bottom plate followed a falling input over about 1 ns
+   while the input itself settled in 0.2 ns. ``Cfollow`` (125 fF) now couples
+   the bottom plate to the input, so it follows a step at once, and ``Cbottom``
+   keeps 185 fF to avdd. The turn-on is unchanged: at fast the gate still rises
+   over about 1.2 ns with 0.4 V across the switch and stays within 1.21 V of
+   either switch terminal.
+
+Bottom plate lifted off vss by input steps in hold
+   With all 300 fF of the bottom-plate capacitor returned to the input, a step
+   arriving in hold moved the grounded bottom plate by 0.15 V and put 1.471 V
+   gate-drain on ``Mground``. A 9 um ``Mground`` held the plate but let it fall
+   ahead of the gate at turn-off, with 1.425 V on ``Mtrack`` and 0.217 V forward
+   bias on the transfer PMOS. The split of 125 fF to the input and 185 fF to
+   avdd, with ``Mground`` at 3 um, leaves 1.387 V on ``Mground`` at fast, the
+   worst stress of the bench.
+
+Protection device at 1.42 V at ff, -40 C
+   At ff, 1.32 V, -40 C the held output common mode sits at 0.65 to 0.70 V
+   (R11), so the flip switch's gate reaches 2.1 V. At turn-off ``Mdischarge``
+   pulled the middle node down before the 6 um ``Mprotect`` had discharged the
+   gate, and ``Mprotect`` saw 1.42 V drain-source. It is 9 um now, and the worst
+   stress at that crossing is 1.378 V, the clkb overshoot on ``Mground``. Its
+   drain capacitance on the gate lowers the gate drive at slow by 7 mV.
+
+Gate drive read during input steps
+   With steps arriving in track, the smallest gate drive of the input switch
+   while closed fell to 0.861 V at slow, in the few hundred picoseconds in which
+   the input moves ahead of the boosted gate. The row judges the drive that sets
+   the on-resistance, so ``stress.py`` also leaves out the settle time (8 ns)
+   after each step of the input source (``--source``). Stress and well bias are
+   read over the whole run.
+
 Clock generator
 ---------------
 

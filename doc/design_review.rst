@@ -56,8 +56,9 @@ its item stands in ``signoff/pending``.
      - serious
      - The boosted gate rises over more than three bottom-plate time constants
        (1.03 ns at fast).
-     - ``bootstrap`` bench: samples alternate between opposite full scales
-       through 50 ohm, ``max_stress_v`` over every device of both switches.
+     - ``bootstrap`` bench on the whole circuit: full-scale steps through
+       50 ohm arriving in hold, so that each polarity meets a turn-on, and in
+       track, ``max_stress_v`` over every device of the four switches.
    * - R5
      - A PMOS charging device with its well on the capacitor top forward-biases
        the avdd junction by 0.13 to 0.2 V.
@@ -132,3 +133,39 @@ its item stands in ``signoff/pending``.
        supply is the ripple's mean, and every held output in that period is
        compared with the reference.
      - ``ripple`` bench, ``deviation_mv`` and ``reference_spread_uv``.
+
+Review of the first whole circuit
+---------------------------------
+
+The whole circuit was run at corners and crossings inside the specification's
+ranges, and its waveforms were read against the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - The ``bootstrap`` bench drove the flip switch's output from a PWL source
+       through 500 ohm and stepped the input only in hold. In the whole circuit
+       at fast a full-scale step arriving in track (the input is asynchronous
+       to the clock, 100 ps edges) put 1.468 V across ``Mfloor`` and 1.447 V
+       gate-drain on the input switch, over the 1.4 V row.
+     - serious
+     - The bottom plate of the boost capacitor is coupled to the input by
+       ``Cfollow`` (125 fF) and to avdd by ``Cbottom`` (185 fF), so it follows
+       a step in track at once while ``Mtrack`` still sets the slow turn-on.
+       ``Mprotect`` is 9 um, for the turn-off at ff, -40 C. The block deck is
+       kept as ``bootstrap_block`` without rows.
+     - ``bootstrap`` bench on the whole circuit, 315 ns: steps of both
+       polarities arriving in hold and in track (0.2 ns and 0.9 ns after the
+       switch closes, mid-track and 2 ns before it opens), stress and well bias
+       on every device of ``xinp``, ``xinn``, ``xflipp`` and ``xflipn``. Rows
+       ``switch_stress`` (1.387 V at fast, 1.378 V at ff, -40 C),
+       ``switch_wells`` (0.065 V) and ``input_gate_drive`` (0.981 V at slow).
+       The planted fault ``bootstrap_well_avdd.patch`` gives 0.684 V and fails
+       ``switch_wells``.

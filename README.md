@@ -50,8 +50,8 @@ No figure comes from an extracted layout or from the model yet.
 | ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.066 mV | slow, sample 5 | met |
 | offset, untrimmed, 5 mismatch samples (stretch) | none | -5.6 to 2.5 mV | typical, slow, fast | measured |
 | output noise, .noise plus kT/C estimate | at most 200 uV | 179 uV | fast | met |
-| bootstrapped-switch device stress | at most 1.4 V | 1.343 V | fast | met |
-| PMOS well forward bias, sampling | at most 0.1 V | 0.068 V | fast | met |
+| bootstrapped-switch device stress, input steps in hold and in track | at most 1.4 V | 1.387 V | fast | met |
+| PMOS well forward bias, sampling | at most 0.1 V | 0.065 V | fast | met |
 | PMOS well forward bias, supply ramp (own rows) | at most 0.1 V | 0.067 V | fast | met |
 | model against the transistors | at most 0.1 mV | | | model not built |
 | model SNDR at 9.7 MHz (stretch) | at least 59 dB | | | model not built |
@@ -59,7 +59,8 @@ No figure comes from an extracted layout or from the model yet.
 
 Every figure comes from the `.ci/run` of 2026-12-25 in a fresh clone (its
 `signoff run signoff/furlock.toml`, verdict SIGNOFF OPEN) and is a schematic
-figure. The noise figure is an estimate, because ngspice has no periodic noise
+figure, except the two bootstrapped-switch sampling rows, which come from
+`signoff sim` runs of the whole-circuit `bootstrap` bench made after it. The noise figure is an estimate, because ngspice has no periodic noise
 analysis: the hold term is integrated from `.noise` and the sampled term is
 2kT/(beta Cs). The full table with every own row (switch on-resistances, phase
 gaps, operating points) is written by each run to
@@ -120,8 +121,9 @@ One simulated microsecond of the whole circuit at typical costs 65 s on one
 core: the hold bench (700 ns, one transient) took 46 s in `signoff sim` at
 typical. The start-up bench is stiffer, 142 s a microsecond (355 s for its
 2.3 us ramp run and its 0.2 us reference run, `signoff sim` at typical). A whole
-`signoff run` simulates about 33 us of the whole circuit (hold 3 x 0.7 us,
-start-up 3 x 2.5 us, ripple 15 x 1.55 us).
+`signoff run` simulates about 34 us of the whole circuit (hold 3 x 0.7 us,
+start-up 3 x 2.5 us, ripple 15 x 1.55 us, bootstrap 3 x 0.315 us with its
+planted fault). The bootstrap bench took 33 s in `signoff sim` at fast.
 
 `.ci/run` in a fresh clone took 8 min 19 s of wall time on 8 cores and 58 CPU
 minutes, most of it in the ripple samples and the start-up runs. That is inside
@@ -141,6 +143,7 @@ and the finished one about an hour, inside the 120-minute limit. A whole run on
 | `xschem/` | schematics and symbols typed out from `design/` by `tools/spice2sch.py` |
 | `spice/sha.spice` | hand-written top level, instances only |
 | `benches/` | ngspice decks and the scripts of the command benches |
+| `tools/` | netlisting, schematic and plot scripts, and the layout measurements `rule_lub.py` (LU.b) and `rule_widespace.py` (wide-line spacing) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults and test cases |
 | `doc/` | datasheet, design review and design notes |
