@@ -11,7 +11,7 @@ Cdouble2 n2 clkb cap_cmim w=4.5u l=4.5u $ 30 fF, n2 near 1.8 avdd while open
 * boost capacitor
 Mcharge avdd n2 top vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gate near 1.8 avdd charges top fully
 Mfloor a a top vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds top near the input while the supply is down, off once top is charged
-Cboost top bottom cap_cmim w=28u l=28u $ 1.2 pF, k near 0.9 against the gate and its wire load
+Cboost top bottom cap_cmim w=29u l=29u $ 1.29 pF, k near 0.9 against the gate, its wire load and Mprotect
 Mground bottom clkb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ bottom plate falls with the gate, keeping the transfer drain below its well
 Cbottom bottom avdd cap_cmim w=11u l=11u $ 185 fF, with Cfollow limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp
 Cfollow bottom a cap_cmim w=9u l=9u $ 125 fF, the bottom plate follows input steps in track faster than Mtrack; more lifts it off vss in hold

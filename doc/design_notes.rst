@@ -114,7 +114,7 @@ Bottom plate lifted off vss by input steps in hold
    gate-drain on ``Mground``. A 9 um ``Mground`` held the plate but let it fall
    ahead of the gate at turn-off, with 1.425 V on ``Mtrack`` and 0.217 V forward
    bias on the transfer PMOS. The split of 125 fF to the input and 185 fF to
-   avdd, with ``Mground`` at 3 um, leaves 1.387 V on ``Mground`` at fast, the
+   avdd, with ``Mground`` at 3 um, leaves 1.386 V on ``Mground`` at fast, the
    worst stress of the bench.
 
 Protection device at 1.42 V at ff, -40 C
@@ -122,8 +122,10 @@ Protection device at 1.42 V at ff, -40 C
    (R11), so the flip switch's gate reaches 2.1 V. At turn-off ``Mdischarge``
    pulled the middle node down before the 6 um ``Mprotect`` had discharged the
    gate, and ``Mprotect`` saw 1.42 V drain-source. It is 9 um now, and the worst
-   stress at that crossing is 1.378 V, the clkb overshoot on ``Mground``. Its
-   drain capacitance on the gate lowers the gate drive at slow by 7 mV.
+   stress at that crossing is 1.378 V, the clkb overshoot on ``Mground``. The
+   wider device loads the gate and cost 7 mV of gate drive at slow, so
+   ``Cboost`` went from 1.2 to 1.29 pF. The gate drive is 0.988 V at slow and
+   0.910 avdd in the init cycles at fast.
 
 Gate drive read during input steps
    With steps arriving in track, the smallest gate drive of the input switch

@@ -159,13 +159,14 @@ ranges, and its waveforms were read against the rows.
      - The bottom plate of the boost capacitor is coupled to the input by
        ``Cfollow`` (125 fF) and to avdd by ``Cbottom`` (185 fF), so it follows
        a step in track at once while ``Mtrack`` still sets the slow turn-on.
-       ``Mprotect`` is 9 um, for the turn-off at ff, -40 C. The block deck is
-       kept as ``bootstrap_block`` without rows.
+       ``Mprotect`` is 9 um, for the turn-off at ff, -40 C, and ``Cboost``
+       1.29 pF to keep the gate drive. The block deck is kept as
+       ``bootstrap_block`` without rows.
      - ``bootstrap`` bench on the whole circuit, 315 ns: steps of both
        polarities arriving in hold and in track (0.2 ns and 0.9 ns after the
        switch closes, mid-track and 2 ns before it opens), stress and well bias
        on every device of ``xinp``, ``xinn``, ``xflipp`` and ``xflipn``. Rows
-       ``switch_stress`` (1.387 V at fast, 1.378 V at ff, -40 C),
-       ``switch_wells`` (0.065 V) and ``input_gate_drive`` (0.981 V at slow).
-       The planted fault ``bootstrap_well_avdd.patch`` gives 0.684 V and fails
+       ``switch_stress`` (1.386 V at fast, 1.378 V at ff, -40 C),
+       ``switch_wells`` (0.064 V) and ``input_gate_drive`` (0.988 V at slow).
+       The planted fault ``bootstrap_well_avdd.patch`` gives 0.689 V and fails
        ``switch_wells``.

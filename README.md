@@ -50,8 +50,8 @@ No figure comes from an extracted layout or from the model yet.
 | ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.066 mV | slow, sample 5 | met |
 | offset, untrimmed, 5 mismatch samples (stretch) | none | -5.6 to 2.5 mV | typical, slow, fast | measured |
 | output noise, .noise plus kT/C estimate | at most 200 uV | 179 uV | fast | met |
-| bootstrapped-switch device stress, input steps in hold and in track | at most 1.4 V | 1.387 V | fast | met |
-| PMOS well forward bias, sampling | at most 0.1 V | 0.065 V | fast | met |
+| bootstrapped-switch device stress, input steps in hold and in track | at most 1.4 V | 1.386 V | fast | met |
+| PMOS well forward bias, sampling | at most 0.1 V | 0.064 V | fast | met |
 | PMOS well forward bias, supply ramp (own rows) | at most 0.1 V | 0.067 V | fast | met |
 | model against the transistors | at most 0.1 mV | | | model not built |
 | model SNDR at 9.7 MHz (stretch) | at least 59 dB | | | model not built |
