@@ -14,7 +14,7 @@ Mfloor a a top vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds top near the input w
 Cboost top bottom cap_cmim w=29u l=29u $ 1.29 pF, k near 0.9 against the gate, its wire load and Mprotect
 Mground bottom clkb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ bottom plate falls with the gate, keeping the transfer drain below its well
 Cbottom bottom avdd cap_cmim w=11u l=11u $ 185 fF, with Cfollow limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp
-Cfollow bottom a cap_cmim w=9u l=9u $ 125 fF, the bottom plate follows input steps in track faster than Mtrack; more lifts it off vss in hold
+Cfollow bottom a cap_cmim w=9u l=9u $ 125 fF, the bottom plate follows input steps in track at once, as Mtrack is slow; a larger share lifts it off vss under steps in hold
 Mtrack bottom gate a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ weak, the gate rises over about 1 ns at fast, past three bottom-plate time constants
 
 * gate transfer

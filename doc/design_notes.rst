@@ -111,21 +111,22 @@ Input steps arriving in track overstressed the switch
 Bottom plate lifted off vss by input steps in hold
    With all 300 fF of the bottom-plate capacitor returned to the input, a step
    arriving in hold moved the grounded bottom plate by 0.15 V and put 1.471 V
-   gate-drain on ``Mground``. A 9 um ``Mground`` held the plate but let it fall
-   ahead of the gate at turn-off, with 1.425 V on ``Mtrack`` and 0.217 V forward
-   bias on the transfer PMOS. The split of 125 fF to the input and 185 fF to
-   avdd, with ``Mground`` at 3 um, leaves 1.386 V on ``Mground`` at fast, the
-   worst stress of the bench.
+   gate-drain on ``Mground``. In a hand run of the bench's deck a 9 um
+   ``Mground`` held the plate but let it fall ahead of the gate at turn-off,
+   with 1.425 V on ``Mtrack`` and 0.217 V forward bias on the transfer PMOS.
+   The split of 125 fF to the input and 185 fF to avdd, with ``Mground`` at
+   3 um, leaves 1.386 V on ``Mground`` at fast, the worst stress of the bench.
 
 Protection device at 1.42 V at ff, -40 C
    At ff, 1.32 V, -40 C the held output common mode sits at 0.65 to 0.70 V
-   (R11), so the flip switch's gate reaches 2.1 V. At turn-off ``Mdischarge``
-   pulled the middle node down before the 6 um ``Mprotect`` had discharged the
-   gate, and ``Mprotect`` saw 1.42 V drain-source. It is 9 um now, and the worst
-   stress at that crossing is 1.378 V, the clkb overshoot on ``Mground``. The
-   wider device loads the gate and cost 7 mV of gate drive at slow, so
-   ``Cboost`` went from 1.2 to 1.29 pF. The gate drive is 0.988 V at slow and
-   0.910 avdd in the init cycles at fast.
+   (R11), so the flip switch's gate reaches 2.1 V. In a hand run of the bench's
+   deck with the earlier sizing, ``Mdischarge`` pulled the middle node down at
+   turn-off before the 6 um ``Mprotect`` had discharged the gate, and
+   ``Mprotect`` saw 1.42 V drain-source. It is 9 um now, and the worst stress at
+   that crossing is 1.378 V, the clkb overshoot on ``Mground``. The wider device
+   loads the gate and cost 7 mV of gate drive at slow, so ``Cboost`` went from
+   1.2 to 1.29 pF. The gate drive is 0.988 V at slow and 0.910 avdd in the init
+   cycles at fast.
 
 Gate drive read during input steps
    With steps arriving in track, the smallest gate drive of the input switch

@@ -49,7 +49,7 @@ No figure comes from an extracted layout or from the model yet.
 | held output 40 cycles after the supplies are in range | at most 0.39 mV | 0.0003 mV | typical | met |
 | ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.066 mV | slow, sample 5 | met |
 | offset, untrimmed, 5 mismatch samples (stretch) | none | -5.6 to 2.5 mV | typical, slow, fast | measured |
-| output noise, .noise plus kT/C estimate | at most 200 uV | 179 uV | fast | met |
+| output noise, .noise plus kT/C estimate | at most 200 uV | 180 uV | fast | met |
 | bootstrapped-switch device stress, input steps in hold and in track | at most 1.4 V | 1.386 V | fast | met |
 | PMOS well forward bias, sampling | at most 0.1 V | 0.064 V | fast | met |
 | PMOS well forward bias, supply ramp (own rows) | at most 0.1 V | 0.067 V | fast | met |
@@ -59,11 +59,14 @@ No figure comes from an extracted layout or from the model yet.
 
 Every figure comes from the `.ci/run` of 2026-12-25 in a fresh clone (its
 `signoff run signoff/furlock.toml`, verdict SIGNOFF OPEN) and is a schematic
-figure, except the two bootstrapped-switch sampling rows, which come from
-`signoff sim` runs of the whole-circuit `bootstrap` bench made after it. The noise figure is an estimate, because ngspice has no periodic noise
-analysis: the hold term is integrated from `.noise` and the sampled term is
-2kT/(beta Cs). The full table with every own row (switch on-resistances, phase
-gaps, operating points) is written by each run to
+figure, except the two bootstrapped-switch sampling rows and the noise. The
+switch was resized for stress after that run, and those three come from
+`signoff sim` runs of the resized circuit, in which the hold, start-up,
+supply-ramp and on-resistance rows that were rerun are still met. The noise
+figure is an estimate, because ngspice has no periodic noise analysis: the
+hold term is integrated from `.noise` and the sampled term is 2kT/(beta Cs).
+The full table with every own row (switch on-resistances, phase gaps,
+operating points) is written by each run to
 `build/signoff/furlock/spec/table.md`.
 
 ![Held output](doc/plots/held_output.png)
