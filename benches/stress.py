@@ -250,6 +250,7 @@ def main(argv=None):
         top, cells = read_deck(os.path.join(folder, args.deck))
         instances = switch_instances(top, cells, args.cell.lower())
         waves = read_waves(os.path.join(folder, args.waves))
+        print("switches judged: " + " ".join(instance["name"] for instance in instances))
         worst = (0.0, "")
         forward = (0.0, "")
         for instance in instances:

@@ -230,6 +230,7 @@ def test_instances_inside_a_subcircuit(tmp_path, first, second, worst):
     done = subprocess.run([sys.executable, SCRIPT, "waves.txt", "--cell", "boot"],
                           env=env, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+    assert "switches judged: xdut.xin xdut.xflip\n" in done.stdout
     assert f"worst stress at {worst}.xmswitch" in done.stdout
     assert "max_stress_v = 1.5000" in done.stdout
 

@@ -94,6 +94,8 @@ On a fresh machine with the kit tools, from the project folder:
 |---|---|
 | `make` | netlists every schematic and runs the hold bench at typical, printing the held-output figures |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `python3 tools/rule_lub.py GDS --top CELL` | prints `lub_distance_um`, the largest distance from N+ active outside NWell to a substrate tie (LU.b, at most 20 um) |
+| `python3 tools/rule_widespace.py GDS --top CELL` | prints `widespace_margin_um`, the smallest space beside a wide metal line less its rule (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), negative when violated |
 
 `make bench BENCH=noise CORNER=fast` runs one bench at one corner and
 `make plots` redraws the curves in `doc/plots`. `.ci/run` installs what the
