@@ -19,20 +19,27 @@ vclock clocksource 0 pulse({dvdd} 0 25n 100p 100p 24.9n 50n)
 rclock clocksource clk 50
 
 * input steps (p side, n side mirrored); at fast p1 rises 0.63 ns after the clock
-*   37.5n  up, in hold            turn-on at 50n with 0.4 V across the switch
-*   62n    down, mid-track        73n  up, late track
-*   87.5n  down, in hold          turn-on at 100n with -0.4 V across the switch
-*   112n   up, mid-track          123n down, late track
-*   150.8n up, just after the switch closes
-*   200.8n down, just after the switch closes
-*   251.5n up, as the boosted gate settles
-*   301.5n down, as the boosted gate settles
+* and falls 0.52 ns after it
+*   37.5n    up, in hold, so the switch turns on with 0.4 V across it
+*   62n      down, mid-track
+*   73n      up, late track
+*   87.5n    down, in hold, so the switch turns on with -0.4 V across it
+*   112n     up, mid-track
+*   123n     down, late track
+*   150.8n   up, just after the switch closes
+*   200.8n   down, just after the switch closes
+*   225.45n  up, as the switch opens
+*   251.5n   down, as the boosted gate settles
+*   301.5n   up, as the boosted gate settles
+*   325.45n  down, as the switch opens
 vinp inpsource 0 pwl(0 0.4 37.5n 0.4 37.6n 0.8 62n 0.8 62.1n 0.4 73n 0.4 73.1n 0.8
 + 87.5n 0.8 87.6n 0.4 112n 0.4 112.1n 0.8 123n 0.8 123.1n 0.4 150.8n 0.4 150.9n 0.8
-+ 200.8n 0.8 200.9n 0.4 251.5n 0.4 251.6n 0.8 301.5n 0.8 301.6n 0.4)
++ 200.8n 0.8 200.9n 0.4 225.45n 0.4 225.55n 0.8 251.5n 0.8 251.6n 0.4 301.5n 0.4
++ 301.6n 0.8 325.45n 0.8 325.55n 0.4)
 vinn innsource 0 pwl(0 0.8 37.5n 0.8 37.6n 0.4 62n 0.4 62.1n 0.8 73n 0.8 73.1n 0.4
 + 87.5n 0.4 87.6n 0.8 112n 0.8 112.1n 0.4 123n 0.4 123.1n 0.8 150.8n 0.8 150.9n 0.4
-+ 200.8n 0.4 200.9n 0.8 251.5n 0.8 251.6n 0.4 301.5n 0.4 301.6n 0.8)
++ 200.8n 0.4 200.9n 0.8 225.45n 0.8 225.55n 0.4 251.5n 0.4 251.6n 0.8 301.5n 0.8
++ 301.6n 0.4 325.45n 0.4 325.55n 0.8)
 rinp inpsource vinp 50
 rinn innsource vinn 50
 
@@ -61,7 +68,7 @@ save v(inpsource) v(vinp) v(vinn) v(voutp) v(voutn) v(avdd) v(xdut.bp) v(xdut.bn
 + v(xdut.xflipp.middle) v(xdut.xflipp.delayed) v(xdut.xflipp.pulse) v(xdut.xflipn.n1)
 + v(xdut.xflipn.n2) v(xdut.xflipn.top) v(xdut.xflipn.bottom) v(xdut.xflipn.gate)
 + v(xdut.xflipn.control) v(xdut.xflipn.middle) v(xdut.xflipn.delayed) v(xdut.xflipn.pulse)
-tran 50p 315n 0 50p
+tran 50p 330n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata stress.txt v(inpsource) v(vinp) v(vinn) v(voutp) v(voutn) v(avdd) v(xdut.bp) v(xdut.bn) v(xdut.p1) v(xdut.p1b)

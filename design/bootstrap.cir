@@ -12,9 +12,9 @@ Cdouble2 n2 clkb cap_cmim w=4.5u l=4.5u $ 30 fF, n2 near 1.8 avdd while open
 Mcharge avdd n2 top vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gate near 1.8 avdd charges top fully
 Mfloor a a top vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds top near the input while the supply is down, off once top is charged
 Cboost top bottom cap_cmim w=29u l=29u $ 1.29 pF, k near 0.9 against the gate, its wire load and Mprotect
-Mground bottom clkb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ bottom plate falls with the gate, keeping the transfer drain below its well
-Cbottom bottom avdd cap_cmim w=11u l=11u $ 185 fF, with Cfollow limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp
-Cfollow bottom a cap_cmim w=9u l=9u $ 125 fF, the bottom plate follows input steps in track at once, as Mtrack is slow; a larger share lifts it off vss under steps in hold
+Mground bottom clkb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ bottom plate falls with the gate, keeping the transfer drain below its well also when the input steps up as the switch opens
+Cbottom bottom avdd cap_cmim w=11.4u l=11.4u $ 200 fF, with Cfollow limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp
+Cfollow bottom a cap_cmim w=8.5u l=8.5u $ 110 fF, the bottom plate follows input steps in track at once, as Mtrack is slow; a larger share lifts it off vss under steps in hold
 Mtrack bottom gate a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ weak, the gate rises over about 1 ns at fast, past three bottom-plate time constants
 
 * gate transfer
@@ -33,7 +33,7 @@ Mswitch a gate b vss sg13_lv_nmos w=24u l=0.13u ng=12 $ Ron below 100 ohm at ss,
 
 * gate discharge
 Mprotect gate avdd middle vss sg13_lv_nmos w=9u l=0.13u ng=3 $ keeps the boosted gate off the discharge device, wide enough that middle stays up at ff, -40 C
-Mdischarge middle clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gate falls no faster than the bottom plate
+Mdischarge middle clkb vss vss sg13_lv_nmos w=1.08u l=0.13u ng=1 $ gate falls no faster than the bottom plate
 Cmiddle middle vss cap_cmim w=3.65u l=3.65u $ 20 fF, holds middle above vss as clkb falls
 
 * wire loads

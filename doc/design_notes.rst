@@ -102,11 +102,11 @@ Input steps arriving in track overstressed the switch
    track put 1.468 V across ``Mfloor`` and 1.447 V gate-drain on ``Mswitch``
    and ``Mtrack``. ``Mtrack`` is weak so that the boosted gate rises slowly at
    turn-on (R4), and the bottom plate followed a falling input over about 1 ns
-   while the input itself settled in 0.2 ns. ``Cfollow`` (125 fF) now couples
+   while the input itself settled in 0.2 ns. ``Cfollow`` (110 fF) now couples
    the bottom plate to the input, so it follows a step at once, and ``Cbottom``
-   keeps 185 fF to avdd. The turn-on is unchanged: at fast the gate still rises
-   over about 1.2 ns with 0.4 V across the switch and stays within 1.21 V of
-   either switch terminal.
+   keeps 200 fF to avdd. Steps in track now leave 1.385 V on ``Mfloor``. The
+   turn-on is unchanged: at fast the gate still rises over about 1.2 ns with
+   0.4 V across the switch and stays within 1.22 V of either switch terminal.
 
 Bottom plate lifted off vss by input steps in hold
    With all 300 fF of the bottom-plate capacitor returned to the input, a step
@@ -114,19 +114,29 @@ Bottom plate lifted off vss by input steps in hold
    gate-drain on ``Mground``. In a hand run of the bench's deck a 9 um
    ``Mground`` held the plate but let it fall ahead of the gate at turn-off,
    with 1.425 V on ``Mtrack`` and 0.217 V forward bias on the transfer PMOS.
-   The split of 125 fF to the input and 185 fF to avdd, with ``Mground`` at
-   3 um, leaves 1.386 V on ``Mground`` at fast, the worst stress of the bench.
+   With 110 fF to the input and 200 fF to avdd a step in hold leaves 1.385 V on
+   ``Mground`` at fast.
+
+Transfer drain above its well when the input steps up as the switch opens
+   A step arriving as p1 falls lifts the switch gate
+   through the channel of ``Mswitch`` while ``Mground`` already pulls the
+   bottom and top plates down. In a hand run of the bench's deck the design
+   before ``Cfollow`` gave 0.152 V forward bias on the transfer PMOS, and with
+   ``Cfollow`` and a 3 um ``Mground`` the bench gave 0.101 V. ``Mground`` is
+   2.5 um and ``Mdischarge`` 1.08 um now, so the plates fall a little later and
+   the gate a little sooner, and the bench gives 0.090 V. A weaker ``Mrelease``,
+   which would keep the transfer PMOS on longer, was tried by hand and put
+   1.46 V gate-source on ``Mrelease`` itself.
 
 Protection device at 1.42 V at ff, -40 C
    At ff, 1.32 V, -40 C the held output common mode sits at 0.65 to 0.70 V
    (R11), so the flip switch's gate reaches 2.1 V. In a hand run of the bench's
    deck with the earlier sizing, ``Mdischarge`` pulled the middle node down at
    turn-off before the 6 um ``Mprotect`` had discharged the gate, and
-   ``Mprotect`` saw 1.42 V drain-source. It is 9 um now, and the worst stress at
-   that crossing is 1.378 V, the clkb overshoot on ``Mground``. The wider device
-   loads the gate and cost 7 mV of gate drive at slow, so ``Cboost`` went from
-   1.2 to 1.29 pF. The gate drive is 0.988 V at slow and 0.910 avdd in the init
-   cycles at fast.
+   ``Mprotect`` saw 1.42 V drain-source. It is 9 um now and sees 1.387 V at
+   that crossing, the worst stress there. The wider device loads the gate and
+   cost 7 mV of gate drive at slow, so ``Cboost`` went from 1.2 to 1.29 pF. The
+   gate drive is 0.988 V at slow.
 
 Gate drive read during input steps
    With steps arriving in track, the smallest gate drive of the input switch

@@ -154,19 +154,21 @@ ranges, and its waveforms were read against the rows.
        through 500 ohm and stepped the input only in hold. In the whole circuit
        at fast a full-scale step arriving in track (the input is asynchronous
        to the clock, 100 ps edges) put 1.468 V across ``Mfloor`` and 1.447 V
-       gate-drain on the input switch, over the 1.4 V row.
+       gate-drain on the input switch, over the 1.4 V row. A step arriving as
+       the switch opens forward-biased the transfer PMOS by 0.152 V.
      - serious
      - The bottom plate of the boost capacitor is coupled to the input by
-       ``Cfollow`` (125 fF) and to avdd by ``Cbottom`` (185 fF), so it follows
+       ``Cfollow`` (110 fF) and to avdd by ``Cbottom`` (200 fF), so it follows
        a step in track at once while ``Mtrack`` still sets the slow turn-on.
-       ``Mprotect`` is 9 um, for the turn-off at ff, -40 C, and ``Cboost``
-       1.29 pF to keep the gate drive. The block deck is kept as
+       ``Mground`` (2.5 um) and ``Mdischarge`` (1.08 um) set the turn-off
+       order, ``Mprotect`` is 9 um for the turn-off at ff, -40 C, and
+       ``Cboost`` is 1.29 pF to keep the gate drive. The block deck is kept as
        ``bootstrap_block`` without rows.
-     - ``bootstrap`` bench on the whole circuit, 315 ns: steps of both
+     - ``bootstrap`` bench on the whole circuit, 330 ns: steps of both
        polarities arriving in hold and in track (0.2 ns and 0.9 ns after the
-       switch closes, mid-track and 2 ns before it opens), stress and well bias
-       on every device of ``xinp``, ``xinn``, ``xflipp`` and ``xflipn``. Rows
-       ``switch_stress`` (1.386 V at fast, 1.378 V at ff, -40 C),
-       ``switch_wells`` (0.064 V) and ``input_gate_drive`` (0.988 V at slow).
-       The planted fault ``bootstrap_well_avdd.patch`` gives 0.689 V and fails
-       ``switch_wells``.
+       switch closes, mid-track, 2 ns before it opens and as it opens), stress
+       and well bias on every device of ``xinp``, ``xinn``, ``xflipp`` and
+       ``xflipn``. Rows ``switch_stress`` (1.385 V at fast, 1.387 V at ff,
+       -40 C), ``switch_wells`` (0.090 V) and ``input_gate_drive`` (0.988 V at
+       slow). The planted fault ``bootstrap_well_avdd.patch`` gives 0.689 V and
+       fails ``switch_wells``.

@@ -47,20 +47,20 @@ C {sg13g2_pr/cap_cmim.sym} 200 250 0 0 {name=Cboost model=cap_cmim w=29u l=29u s
 C {lab_pin.sym} 200 220 0 0 {name=lCboost_0 sig_type=std_logic lab=top}
 C {lab_pin.sym} 200 280 0 0 {name=lCboost_1 sig_type=std_logic lab=bottom}
 T {1.29 pF, k near 0.9 against the gate, its wire load and Mprotect} 140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mground model=sg13_lv_nmos w=3u l=0.13u ng=2 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mground model=sg13_lv_nmos w=2.5u l=0.13u ng=2 spiceprefix=X m=1}
 C {lab_pin.sym} 620 220 0 1 {name=lMground_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 580 250 0 0 {name=lMground_1 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 620 280 0 1 {name=lMground_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=lMground_3 sig_type=std_logic lab=vss}
-T {bottom plate falls with the gate, keeping the transfer drain below its well} 540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 250 0 0 {name=Cbottom model=cap_cmim w=11u l=11u spiceprefix=X m=1}
+T {bottom plate falls with the gate, keeping the transfer drain below its well also when the input steps up as the switch opens} 540 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 250 0 0 {name=Cbottom model=cap_cmim w=11.4u l=11.4u spiceprefix=X m=1}
 C {lab_pin.sym} 1000 220 0 0 {name=lCbottom_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 1000 280 0 0 {name=lCbottom_1 sig_type=std_logic lab=avdd}
-T {185 fF, with Cfollow limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp} 940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=Cfollow model=cap_cmim w=9u l=9u spiceprefix=X m=1}
+T {200 fF, with Cfollow limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp} 940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=Cfollow model=cap_cmim w=8.5u l=8.5u spiceprefix=X m=1}
 C {lab_pin.sym} 1400 220 0 0 {name=lCfollow_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 1400 280 0 0 {name=lCfollow_1 sig_type=std_logic lab=a}
-T {125 fF, the bottom plate follows input steps in track at once, as Mtrack is slow; a larger share lifts it off vss under steps in hold} 1340 300 0 0 0.2 0.2 {}
+T {110 fF, the bottom plate follows input steps in track at once, as Mtrack is slow; a larger share lifts it off vss under steps in hold} 1340 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=Mtrack model=sg13_lv_nmos w=0.6u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1820 220 0 1 {name=lMtrack_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 1780 250 0 0 {name=lMtrack_1 sig_type=std_logic lab=gate}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 580 750 0 0 {name=lMprotect_1 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 620 780 0 1 {name=lMprotect_2 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 620 750 0 1 {name=lMprotect_3 sig_type=std_logic lab=vss}
 T {keeps the boosted gate off the discharge device, wide enough that middle stays up at ff, -40 C} 540 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=Mdischarge model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=Mdischarge model=sg13_lv_nmos w=1.08u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1020 720 0 1 {name=lMdischarge_0 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 980 750 0 0 {name=lMdischarge_1 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 1020 780 0 1 {name=lMdischarge_2 sig_type=std_logic lab=vss}

@@ -50,8 +50,8 @@ No figure comes from an extracted layout or from the model yet.
 | ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.066 mV | slow, sample 5 | met |
 | offset, untrimmed, 5 mismatch samples (stretch) | none | -5.6 to 2.5 mV | typical, slow, fast | measured |
 | output noise, .noise plus kT/C estimate | at most 200 uV | 180 uV | fast | met |
-| bootstrapped-switch device stress, input steps in hold and in track | at most 1.4 V | 1.386 V | fast | met |
-| PMOS well forward bias, sampling | at most 0.1 V | 0.064 V | fast | met |
+| bootstrapped-switch device stress, input steps in hold and in track | at most 1.4 V | 1.385 V | fast | met |
+| PMOS well forward bias, sampling | at most 0.1 V | 0.090 V | fast | met |
 | PMOS well forward bias, supply ramp (own rows) | at most 0.1 V | 0.067 V | fast | met |
 | model against the transistors | at most 0.1 mV | | | model not built |
 | model SNDR at 9.7 MHz (stretch) | at least 59 dB | | | model not built |
@@ -127,8 +127,8 @@ core: the hold bench (700 ns, one transient) took 46 s in `signoff sim` at
 typical. The start-up bench is stiffer, 142 s a microsecond (355 s for its
 2.3 us ramp run and its 0.2 us reference run, `signoff sim` at typical). A whole
 `signoff run` simulates about 34 us of the whole circuit (hold 3 x 0.7 us,
-start-up 3 x 2.5 us, ripple 15 x 1.55 us, bootstrap 3 x 0.315 us with its
-planted fault). The bootstrap bench took 33 s in `signoff sim` at fast.
+start-up 3 x 2.5 us, ripple 15 x 1.55 us, bootstrap 3 x 0.33 us with its
+planted fault). The bootstrap bench took 35 s in `signoff sim` at fast.
 
 `.ci/run` in a fresh clone took 8 min 19 s of wall time on 8 cores and 58 CPU
 minutes, most of it in the ripple samples and the start-up runs. That is inside
