@@ -136,7 +136,7 @@ Protection device at 1.42 V at ff, -40 C
    ``Mprotect`` saw 1.42 V drain-source. It is 9 um now and sees 1.387 V at
    that crossing, the worst stress there. The wider device loads the gate and
    cost 7 mV of gate drive at slow, so ``Cboost`` went from 1.2 to 1.29 pF. The
-   gate drive is 0.988 V at slow.
+   gate drive is 0.988 V at slow and 0.910 avdd in the init cycles at fast.
 
 Gate drive read during input steps
    With steps arriving in track, the smallest gate drive of the input switch
