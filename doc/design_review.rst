@@ -58,8 +58,9 @@ its item stands in ``signoff/pending``.
      - serious
      - The boosted gate rises over more than three bottom-plate time constants
        (1.03 ns at fast).
-     - ``bootstrap`` bench: samples alternate between opposite full scales
-       through 50 ohm, ``max_stress_v`` over every device of both switches.
+     - ``bootstrap`` bench on the whole circuit: full-scale steps through
+       50 ohm arriving in hold, so that each polarity meets a turn-on, and in
+       track, ``max_stress_v`` over every device of the four switches.
    * - R5
      - A PMOS charging device with its well on the capacitor top forward-biases
        the avdd junction by 0.13 to 0.2 V.
@@ -179,6 +180,29 @@ its item stands in ``signoff/pending``.
      - Rows ``ota_gain_mismatch``, ``hold_loop_pm_mismatch`` and the four
        ``boost_*_mismatch`` rows, 5 fixed-seed samples at typical, slow and
        fast.
+   * - R13
+     - The ``bootstrap`` bench drove the flip switch's output from a PWL source
+       through 500 ohm and stepped the input only in hold. In the whole circuit
+       at fast a full-scale step arriving in track (the input is asynchronous
+       to the clock, 100 ps edges) put 1.468 V across ``Mfloor`` and 1.447 V
+       gate-drain on the input switch, over the 1.4 V row. A step arriving as
+       the switch opens forward-biased the transfer PMOS by 0.152 V.
+     - serious
+     - The bottom plate of the boost capacitor is coupled to the input by
+       ``Cfollow`` (110 fF) and to avdd by ``Cbottom`` (200 fF), so it follows
+       a step in track at once while ``Mtrack`` still sets the slow turn-on.
+       ``Mground`` (2.5 um) and ``Mdischarge`` (1.08 um) set the turn-off
+       order, ``Mprotect`` is 9 um for the turn-off at ff, -40 C, and
+       ``Cboost`` is 1.29 pF to keep the gate drive. The block deck is kept as
+       ``bootstrap_block`` without rows.
+     - ``bootstrap`` bench on the whole circuit, 330 ns: steps of both
+       polarities arriving in hold and in track (0.2 ns and 0.9 ns after the
+       switch closes, mid-track, 2 ns before it opens and as it opens), stress
+       and well bias on every device of ``xinp``, ``xinn``, ``xflipp`` and
+       ``xflipn``. Rows ``switch_stress`` (1.385 V at fast, 1.387 V at ff,
+       -40 C), ``switch_wells`` (0.090 V) and ``input_gate_drive`` (0.988 V at
+       slow). The planted fault ``bootstrap_well_avdd.patch`` gives 0.689 V and
+       fails ``switch_wells``.
    * - R14
      - The hold, ripple and start-up benches start the CMFB control node from a
        value picked by the supply alone, so a crossing or a change of the CMFB
@@ -214,3 +238,14 @@ its item stands in ``signoff/pending``.
        ``make crossings`` carry ``params = {dvdd = ...}`` equal to vdd, and
        every kept crossing row gives ``dvdd`` beside ``vdd`` in its ``at``.
      - ``tests/test_crossings.py`` and the decks of the kept crossing rows.
+
+Review of the first whole circuit
+---------------------------------
+
+The whole circuit was run at corners and crossings inside the specification's
+ranges, and its waveforms were read against the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
