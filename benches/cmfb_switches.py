@@ -16,8 +16,8 @@ import loops  # noqa: E402
 REFRESH = {
     "refresh_vcm_p": (("p1", "p1b"), ("cra1", "vcm")),
     "refresh_vcm_n": (("p1", "p1b"), ("cra2", "vcm")),
-    "refresh_vbn_p": (("p1", "p1b"), ("crb1", "vbn")),
-    "refresh_vbn_n": (("p1", "p1b"), ("crb2", "vbn")),
+    "refresh_ref_p": (("p1", "p1b"), ("crb1", "cmref")),
+    "refresh_ref_n": (("p1", "p1b"), ("crb2", "cmref")),
 }
 SHARE = {
     "share_out_p": (("p2", "p2b"), ("cra1", "outp")),

@@ -80,7 +80,7 @@ iprobe_hold_n 0 topn dc 0 ac 0
 
 * dc servos: inputs at vcmi with the output differential at zero, output cm at vcm,
 * boosted flip gates at their hold level
-bservo_dm dmservo 0 v = 0.1*tanh(1000*(v(outp) - v(outn)))
+bservo_dm dmservo 0 v = 0.1*tanh(100*(v(outp) - v(outn)))
 bservo_xp xpservo 0 v = v(vcmi) + 0.5*v(dmservo)
 bservo_xn xnservo 0 v = v(vcmi) - 0.5*v(dmservo)
 lservo_xp xpservo xp 1e12
