@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading it against the
 specification and its locked rows, and a second review of the plan added the
-cases C1 to C4. Each finding below has its failing case, its severity, the fix
+cases C1 to C4. A review of the first whole circuit, run at crossings of the
+supply, temperature and process ranges that CI does not run, added R9 and
+later findings. Each finding below has its failing case, its severity, the fix
 and the test or run that covers it. A row whose part is not built yet says so;
 its item stands in ``signoff/pending``.
 
@@ -56,8 +58,9 @@ its item stands in ``signoff/pending``.
      - serious
      - The boosted gate rises over more than three bottom-plate time constants
        (1.03 ns at fast).
-     - ``bootstrap`` bench: samples alternate between opposite full scales
-       through 50 ohm, ``max_stress_v`` over every device of both switches.
+     - ``bootstrap`` bench on the whole circuit: full-scale steps through
+       50 ohm arriving in hold, so that each polarity meets a turn-on, and in
+       track, ``max_stress_v`` over every device of the four switches.
    * - R5
      - A PMOS charging device with its well on the capacitor top forward-biases
        the avdd junction by 0.13 to 0.2 V.
@@ -134,6 +137,39 @@ its item stands in ``signoff/pending``.
        supply is the ripple's mean, and every held output in that period is
        compared with the reference.
      - ``ripple`` bench, ``deviation_mv`` and ``reference_spread_uv``.
+   * - R9
+     - The OTA gain is lowest hot at the low supply: 72.5 dB at ss, 1.08 V,
+       85 C and 74.6 dB at ff, 1.08 V, 85 C, against 76.6 dB at the slow
+       corner. The booster loop gains (17 to 29 and 54 to 128) set the output
+       resistance.
+     - serious
+     - The folding node is lifted by a narrower vcn diode, the NMOS-cascode
+       booster's loads are cascoded and its own sinks kept saturated, and the
+       PMOS-cascode booster's loads are l = 1 um. vcp and the PMOS cascode's
+       headroom are unchanged. The gain is 78.6 dB or more at every crossing.
+     - Row ``ota_gain_low_supply`` on ``ota_ac.dc_gain_db`` at 1.08 V on the
+       slow and fast corners at -40 C and 85 C, with both supplies set, besides
+       the locked ``ota_gain``.
+   * - R10
+     - The NMOS-cascode booster's common-mode loop has 43.9 deg at ff, 1.32 V,
+       -40 C and 47.4 deg at ss, 1.32 V, -40 C.
+     - serious
+     - 75 fF from the booster CMFB's load-gate node to each booster output
+       carries the common-mode signal past the sense pairs. The margin is
+       70.7 deg or more at every crossing.
+     - Row ``boost_n_cm_pm_cold`` on ``loops.boost_n_cm_pm_deg`` at 1.32 V,
+       -40 C on the slow and fast corners, with both supplies set, besides the
+       locked ``boost_n_cm_pm``.
+   * - R11
+     - The held output common mode sits 11 to 42 mV above vcm, because the
+       switched-capacitor CMFB refreshes to vbn while the control node needs a
+       level 12 to 38 mV higher.
+     - moderate
+     - The CMFB refreshes to ``cmref``, the gate level of the CMFB device in a
+       replica of a fifth of one folded half. The held CM is within 4.2 mV of
+       vcm at the three corners.
+     - Row ``held_cm`` on ``hold.held_cm_error_mv`` (at most 10 mV) at every
+       corner, over the normal and tenfold holds of both polarities.
    * - R12
      - The small-signal benches held the amplifier inputs at zero
        differential, so a few mV of mismatch offset saturated the open loop
@@ -146,6 +182,40 @@ its item stands in ``signoff/pending``.
      - Rows ``ota_gain_mismatch``, ``hold_loop_pm_mismatch`` and the four
        ``boost_*_mismatch`` rows, 5 fixed-seed samples at typical, slow and
        fast.
+   * - R13
+     - The ``bootstrap`` bench drove the flip switch's output from a PWL source
+       through 500 ohm and stepped the input only in hold. In the whole circuit
+       at fast a full-scale step arriving in track (the input is asynchronous
+       to the clock, 100 ps edges) put 1.468 V across ``Mfloor`` and 1.447 V
+       gate-drain on the input switch, over the 1.4 V row. A step arriving as
+       the switch opens forward-biased the transfer PMOS by 0.152 V.
+     - serious
+     - The bottom plate of the boost capacitor is coupled to the input by
+       ``Cfollow`` (110 fF) and to avdd by ``Cbottom`` (200 fF), so it follows
+       a step in track at once while ``Mtrack`` still sets the slow turn-on.
+       ``Mground`` (2.5 um) and ``Mdischarge`` (1.08 um) set the turn-off
+       order, ``Mprotect`` is 9 um for the turn-off at ff, -40 C, and
+       ``Cboost`` is 1.29 pF to keep the gate drive. The block deck is kept as
+       ``bootstrap_block`` without rows.
+     - ``bootstrap`` bench on the whole circuit, 330 ns: steps of both
+       polarities arriving in hold and in track (0.2 ns and 0.9 ns after the
+       switch closes, mid-track, 2 ns before it opens and as it opens), stress
+       and well bias on every device of ``xinp``, ``xinn``, ``xflipp`` and
+       ``xflipn``. Rows ``switch_stress`` (1.385 V at fast, 1.387 V at ff,
+       -40 C), ``switch_wells`` (0.090 V) and ``input_gate_drive`` (0.988 V at
+       slow). The planted fault ``bootstrap_well_avdd.patch`` gives 0.689 V and
+       fails ``switch_wells``.
+   * - R14
+     - The hold, ripple and start-up benches start the CMFB control node from a
+       value picked by the supply alone, so a crossing or a change of the CMFB
+       starts it away from its steady state without notice.
+     - minor
+     - Each bench reads ``cmref`` from an operating point of the same circuit
+       and starts the control node there, with the outputs at vcm, which is
+       the charge the sense capacitors converge to.
+     - The start comes from the circuit in ``hold``, ``ripple`` and
+       ``startup``. A wrong start shows at the first judged sample of the hold
+       bench in row ``held_cm``.
    * - R15
      - ``make plots`` imported matplotlib, which nothing installed.
      - minor
@@ -170,3 +240,14 @@ its item stands in ``signoff/pending``.
        ``make crossings`` carry ``params = {dvdd = ...}`` equal to vdd, and
        every kept crossing row gives ``dvdd`` beside ``vdd`` in its ``at``.
      - ``tests/test_crossings.py`` and the decks of the kept crossing rows.
+
+Review of the first whole circuit
+---------------------------------
+
+The whole circuit was run at corners and crossings inside the specification's
+ranges, and its waveforms were read against the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
