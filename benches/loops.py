@@ -44,7 +44,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 BENCH = """\
 * hold configuration
 * the bootstrap plates leak only femtoamperes at -40 C, so rshunt gives them a dc level
-.options rshunt=1e12
+.options rshunt={rshunt}
 vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
 iref avdd iref 20u
@@ -80,7 +80,7 @@ iprobe_hold_n 0 topn dc 0 ac 0
 
 * dc servos: inputs at vcmi with the output differential at zero, output cm at vcm,
 * boosted flip gates at their hold level
-bservo_dm dmservo 0 v = 0.1*tanh(100*(v(outp) - v(outn)))
+bservo_dm dmservo 0 v = 10*(v(outp) - v(outn))
 bservo_xp xpservo 0 v = v(vcmi) + 0.5*v(dmservo)
 bservo_xn xnservo 0 v = v(vcmi) - 0.5*v(dmservo)
 lservo_xp xpservo xp 1e12
@@ -113,6 +113,11 @@ lservo_inputn2_p inputn2 xinp.n2 1e12
 lservo_inputn2_n inputn2 xinn.n2 1e12
 """
 
+
+# Newton's method lands on the operating point of some mismatch samples at -40 C only
+# with one of these shunts from every node to ground. Each is over 100 times the
+# amplifier's output resistance, so the loop gains move by less than 1 %.
+SHUNTS = ("1e10", "1e9", "1e11", "3e9", "3e10")
 
 # input and output common mode against their levels, in mV
 OPERATING_POINT = [
@@ -241,14 +246,30 @@ def operating_point(output):
     return f"op_error_mv = {float(found[0]):.4g}"
 
 
-def hold_deck(title, header, netlist_path, control_lines):
+def hold_deck(title, header, netlist_path, control_lines, rshunt=SHUNTS[0]):
     """The hold configuration around the probed amplifier, with the given control block."""
     with open(netlist_path) as handle:
         netlist = handle.read()
     probe = probe_copy(subckt_lines(netlist, "ota"))
     lines = [title, f".include {header}", f".include {netlist_path}"] + probe + \
-        [BENCH.format(boost="0.9")] + control_lines
+        [BENCH.format(boost="0.9", rshunt=rshunt)] + control_lines
     return "\n".join(lines)
+
+
+def converging_shunt(folder, header, netlist_path):
+    """The first shunt of SHUNTS for which the operating point of the hold configuration converges."""
+    for rshunt in SHUNTS:
+        deck = hold_deck("operating point of the hold configuration", header, netlist_path,
+                         [".control", "op"] + OPERATING_POINT + [".endc", ".end"], rshunt)
+        try:
+            output = run_ngspice(folder, "operating_point", deck)
+            operating_point(output)
+        except (BenchError, ValueError):
+            continue
+        # a failed operating point falls back to a transient one, which can rest on a rail
+        if "Transient op started" not in output:
+            return rshunt
+    raise BenchError(f"no operating point with rshunt of {', '.join(SHUNTS)}")
 
 
 def run_ngspice(folder, name, deck):
@@ -277,7 +298,8 @@ def main():
     if not (folder and header and netlist_path):
         sys.exit("loops: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     try:
-        deck = hold_deck("loop gains of the hold configuration", header, netlist_path, control(LOOPS))
+        rshunt = converging_shunt(folder, header, netlist_path)
+        deck = hold_deck("loop gains of the hold configuration", header, netlist_path, control(LOOPS), rshunt)
         output = run_ngspice(folder, "loops", deck)
         print(operating_point(output))
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:

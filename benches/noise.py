@@ -105,7 +105,8 @@ def main():
         sys.exit("noise: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set")
     try:
         control = CONTROL.replace("{operating_point}", "\n".join(loops.OPERATING_POINT))
-        deck = loops.hold_deck("noise of the hold configuration", header, netlist_path, [control])
+        rshunt = loops.converging_shunt(folder, header, netlist_path)
+        deck = loops.hold_deck("noise of the hold configuration", header, netlist_path, [control], rshunt)
         output = loops.run_ngspice(folder, "noise", deck)
         print(loops.operating_point(output))
         beta = parse_values(output, "beta").get("beta")

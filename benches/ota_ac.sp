@@ -1,5 +1,8 @@
 ota open-loop gain at mid-swing
 
+* rshunt gives the floating nodes of a mismatch sample a dc level, so the operating point converges
+.options rshunt=1e10
+
 * supplies and references
 vavdd avdd 0 {vdd}
 iref avdd iref 20u
@@ -19,7 +22,7 @@ xota xp xn outp outn p1 p1b p2 p2b vcm cmc vbp vbn vcp vcn avdd 0 ota
 * inputs held at vcmi at dc, driven through the sampling capacitors at ac
 * The differential servo moves the inputs apart until the outputs balance, so the gain is
 * read at each mismatch sample's own operating point and not against a rail.
-bdmservo dmservo 0 v = 0.1*tanh(1000*(v(outp) - v(outn)))
+bdmservo dmservo 0 v = 10*(v(outp) - v(outn))
 bxp xpservo 0 v = v(vcmi) + 0.5*v(dmservo)
 bxn xnservo 0 v = v(vcmi) - 0.5*v(dmservo)
 lxp xpservo xp 1e9

@@ -17,8 +17,8 @@ X3 outp gpp up avdd sg13_lv_pmos w=80u l=0.3u ng=8
 X4 outn gpn un avdd sg13_lv_pmos w=80u l=0.3u ng=8
 X5 fp cmc vss vss sg13_lv_nmos w=28u l=0.5u ng=4
 X6 fn cmc vss vss sg13_lv_nmos w=28u l=0.5u ng=4
-X7 gnp bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1
-X8 gnn bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1
+X7 bnlp bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1
+X8 bnln bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1
 X9 gpp bpcm vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1
 X10 gpn bpcm vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1
 X11 vcm p1 cra1 vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -39,7 +39,7 @@ def test_breaks_find_renumbered_devices_and_every_finger():
     assert "X1 outp gnp_gate fp vss" in probed
     assert "X2 outn gnn_gate fn vss" in probed
     assert "X5 fp cmc_gate vss vss" in probed
-    assert "X7 gnp bncm_gate avdd avdd" in probed
+    assert "X7 bnlp bncm_gate avdd avdd" in probed
     assert "vprobe_boost_n_p gnp gnp_gate dc 0 ac 0" in probed
 
 
