@@ -311,3 +311,24 @@ Hold and booster loops read as positive feedback under mismatch
    Tian's formula reads as positive feedback. Differential loops are now read
    from half the difference of both sides, and the margins of all 15 samples
    lie within 1.5 degrees of the nominal ones.
+
+No operating point for two mismatch samples at slow after the amplifier repair
+   The repaired amplifier (cascoded booster loads, feedforward capacitors and
+   the CMFB replica) made the small-signal operating point hard to find under
+   mismatch at ss, 1.08 V, -40 C. Newton's method, gmin stepping and source
+   stepping all failed, and the transient fallback rested with the outputs at
+   the rails, so ``ota_ac`` read 15 to 45 dB in one sample. Four attempts, each
+   run on the same fixed-seed samples (``signoff sim ... --samples 5``):
+
+   1. A bounded differential servo of 0.1 V, then 0.02 V, with slopes of 10 to
+      100: some samples converged, others moved to a saturated state.
+   2. A linear differential servo of slope 10: every ``ota_ac`` sample
+      converged once ``rshunt`` was 1e10, which is the present bench.
+   3. In ``loops`` and ``noise``, a search over shunts of 1e9 to 1e11 for an
+      operating point with no transient fallback: 13 of 15 samples converge.
+   4. A ``.nodeset`` of 28 amplifier nodes at the nominal slow solution: samples
+      4 and 5 at slow still find no operating point within 90 s.
+
+   Samples 4 and 5 at slow therefore give no loop margins, and the mismatch
+   rows of ``loops`` stand in ``signoff/pending`` with the figures of the other
+   13 samples.
