@@ -19,16 +19,17 @@ LOOPS = {
     "boost_p_cm": (["boost_p_cm"], False),
 }
 
-# breaks inside the amplifier: (probe, gate net, device filter) where the filter names
-# the terminal that singles out the driven devices; their gate moves to a new net
+# breaks inside the amplifier: (probe, gate net, channel nets) where a channel net at
+# either end singles out the driven devices, because an extraction may give source and
+# drain of each finger in either order; their gate moves to a new net
 INNER_BREAKS = [
-    ("cm", "cmc", ("source", "vss")),
-    ("boost_n_p", "gnp", ("source", "fp")),
-    ("boost_n_n", "gnn", ("source", "fn")),
-    ("boost_p_p", "gpp", ("source", "up")),
-    ("boost_p_n", "gpn", ("source", "un")),
-    ("boost_n_cm", "bncm", ("drain", ("bnlp", "bnln"))),
-    ("boost_p_cm", "bpcm", ("drain", ("gpp", "gpn"))),
+    ("cm", "cmc", ("vss",)),
+    ("boost_n_p", "gnp", ("fp",)),
+    ("boost_n_n", "gnn", ("fn",)),
+    ("boost_p_p", "gpp", ("up",)),
+    ("boost_p_n", "gpn", ("un",)),
+    ("boost_n_cm", "bncm", ("bnlp", "bnln")),
+    ("boost_p_cm", "bpcm", ("gpp", "gpn")),
 ]
 
 # the hold-loop probes sit in the bench between the sampling capacitors and the amplifier
@@ -36,7 +37,7 @@ OUTER_PROBES = {"hold_p": "topp", "hold_n": "topn"}
 
 AMPLIFIER_PORTS = "xp xn outp outn p1 p1b p2 p2b vcm cmc vbp vbn vcp vcn avdd vss".split()
 
-TERMINALS = {"drain": 1, "gate": 2, "source": 3}
+DRAIN, GATE, SOURCE = 1, 2, 3
 
 # devices are found by model and terminal nets, because an extracted netlist renumbers them
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -150,15 +151,14 @@ def probe_copy(lines):
     out = list(lines)
     out[0] = re.sub(r"^(\.subckt\s+)\S+", r"\1ota_probe", out[0], flags=re.I)
     probes = []
-    for probe, net, (terminal, wanted) in INNER_BREAKS:
-        wanted = wanted if isinstance(wanted, tuple) else (wanted,)
+    for probe, net, channel in INNER_BREAKS:
         moved = 0
         for index, line in enumerate(out[1:-1], 1):
             words = line.split()
             if len(words) < 6 or words[5] not in MOS_MODELS:
                 continue
-            if words[TERMINALS["gate"]] == net and words[TERMINALS[terminal]] in wanted:
-                words[TERMINALS["gate"]] = f"{net}_gate"
+            if words[GATE] == net and (words[DRAIN] in channel or words[SOURCE] in channel):
+                words[GATE] = f"{net}_gate"
                 out[index] = " ".join(words)
                 moved += 1
         if moved == 0:

@@ -11,12 +11,12 @@ import loops  # noqa: E402
 EXTRACTED = """\
 .subckt ota xp xn outp outn p1 p1b p2 p2b vcm cmc vbp vbn vcp vcn avdd vss
 X0 outp gnp fp vss sg13_lv_nmos w=15u l=0.3u ng=1
-X1 outp gnp fp vss sg13_lv_nmos w=15u l=0.3u ng=1
+X1 fp gnp outp vss sg13_lv_nmos w=15u l=0.3u ng=1
 X2 outn gnn fn vss sg13_lv_nmos w=30u l=0.3u ng=3
 X3 outp gpp up avdd sg13_lv_pmos w=80u l=0.3u ng=8
 X4 outn gpn un avdd sg13_lv_pmos w=80u l=0.3u ng=8
 X5 fp cmc vss vss sg13_lv_nmos w=28u l=0.5u ng=4
-X6 fn cmc vss vss sg13_lv_nmos w=28u l=0.5u ng=4
+X6 vss cmc fn vss sg13_lv_nmos w=28u l=0.5u ng=4
 X7 bnlp bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1
 X8 bnln bncm avdd avdd sg13_lv_pmos w=10u l=0.5u ng=1
 X9 gpp bpcm vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1
@@ -33,12 +33,13 @@ def lines():
     return loops.subckt_lines(EXTRACTED, "ota")
 
 
-def test_breaks_find_renumbered_devices_and_every_finger():
+def test_breaks_find_renumbered_devices_and_every_finger_in_either_order():
     probed = "\n".join(loops.probe_copy(lines()))
     assert "X0 outp gnp_gate fp vss" in probed
-    assert "X1 outp gnp_gate fp vss" in probed
+    assert "X1 fp gnp_gate outp vss" in probed
     assert "X2 outn gnn_gate fn vss" in probed
     assert "X5 fp cmc_gate vss vss" in probed
+    assert "X6 vss cmc_gate fn vss" in probed
     assert "X7 bnlp bncm_gate avdd avdd" in probed
     assert "vprobe_boost_n_p gnp gnp_gate dc 0 ac 0" in probed
 
