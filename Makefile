@@ -32,7 +32,7 @@ build/layout/%.gds: layout/%.py design/%.cir
 bench: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-unit: netlist
+unit: netlist layout
 	python3 -m pytest -q tests
 
 test: unit layout
