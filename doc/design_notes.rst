@@ -348,8 +348,8 @@ Hold and booster loops read as positive feedback under mismatch
    mismatch that side carries a little common mode, and with a hold-loop gain
    near 400 the voltage at the break came out at 1.0024 instead of 0.9975, which
    Tian's formula reads as positive feedback. Differential loops are now read
-   from half the difference of both sides, and the margins of all 15 samples
-   lie within 1.5 degrees of the nominal ones.
+   from half the difference of both sides, and on the first-cut amplifier the
+   margins of all 15 samples lay within 1.5 degrees of the nominal ones.
 
 No operating point for two mismatch samples at slow after the amplifier repair
    The repaired amplifier (cascoded booster loads, feedforward capacitors and
@@ -371,3 +371,10 @@ No operating point for two mismatch samples at slow after the amplifier repair
    Samples 4 and 5 at slow therefore give no loop margins, and the mismatch
    rows of ``loops`` stand in ``signoff/pending`` with the figures of the other
    13 samples.
+
+Loop breaks found half the fingers on the extracted netlist
+   Magic gives source and drain of each finger in either order (``X0 vss cmc
+   fn vss`` for a finger of ``Mcmfb2``). The loop bench looked for the named
+   terminal alone, so it broke 4 of 8 ``cm`` fingers and the inner loop gains
+   read below one. A break now takes a device whose gate is the broken net
+   and whose channel touches the named net at either end.
