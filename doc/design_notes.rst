@@ -368,9 +368,11 @@ No operating point for two mismatch samples at slow after the amplifier repair
    4. A ``.nodeset`` of 28 amplifier nodes at the nominal slow solution: samples
       4 and 5 at slow still find no operating point within 90 s.
 
-   Samples 4 and 5 at slow therefore give no loop margins, and the mismatch
-   rows of ``loops`` stand in ``signoff/pending`` with the figures of the other
-   13 samples.
+   On the schematic, samples 4 and 5 at slow therefore gave no loop margins.
+   With the drawn amplifier extracted, every one of the 15 samples converges
+   (``.ci/run`` of 2026-12-25, 11:41), so the mismatch rows of ``loops`` are
+   judged in full. The search over shunts stays, because the next change of
+   the amplifier can move the samples again.
 
 Loop breaks found half the fingers on the extracted netlist
    Magic gives source and drain of each finger in either order (``X0 vss cmc
