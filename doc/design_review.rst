@@ -112,13 +112,14 @@ its item stands in ``signoff/pending``.
        transistors, but a configuration of kind models judges the schematic, and
        the CMFB control node that the servos drive was internal to ``ota``.
      - serious
-     - ``cmc`` is a port of ``ota``. A configuration of kind analog that runs
-       hold, ota_ac and the hold-loop margin on the extracted ``ota`` comes with
-       its layout.
+     - ``cmc`` is a port of ``ota``. The drawn ``ota`` has its own
+       configuration of kind analog, and its layout key in
+       ``signoff/furlock.toml`` puts the extracted block into every bench that
+       uses it.
      - ``signoff/ota.toml`` (DRC, LVS, extraction and ``ota_ac`` on the
-       extracted ``ota``). Hold and the hold-loop margin on the extracted
-       ``ota`` wait for its layout key in ``signoff/furlock.toml`` and stand in
-       ``signoff/pending``.
+       extracted ``ota``), and ``hold``, ``ota_ac``, ``loops``, ``noise``,
+       ``startup`` and ``ripple`` on the extracted ``ota`` in
+       ``signoff/furlock.toml`` (``.ci/run`` of 2026-12-25).
    * - C3
      - The start-up figure compared two readings of the same run, so a circuit
        that never starts gives 0 mV, and samples flagged ready before it
@@ -227,11 +228,13 @@ its item stands in ``signoff/pending``.
        instance name, would find nothing.
      - serious
      - Devices are found by model and terminal nets (loop breaks by gate net
-       and source or drain net, CMFB switches by gate phase and channel nets,
-       parallel fingers added), and ``ota_ac`` prints no device parameter.
-     - ``tests/test_device_selection.py`` on a netlist with renumbered and
-       split devices; ``loops``, ``noise``, ``ota_ac`` and ``cmfb_switches``
-       rows with the ``ota`` layout key set.
+       and a channel net at either end, because the extraction orders source
+       and drain freely, CMFB switches by gate phase and channel nets, parallel
+       fingers added), and ``ota_ac`` prints no device parameter.
+     - ``tests/test_device_selection.py`` on a netlist with renumbered, split
+       and reversed devices; ``loops``, ``noise``, ``ota_ac`` and
+       ``cmfb_switches`` rows met with the ``ota`` layout key set, first in
+       ``signoff sim`` at typical and then in the ``.ci/run`` of 2026-12-25.
    * - R21
      - A row kept with ``at`` on vdd leaves dvdd at the corner's value, so the
        clock generator runs at another supply than the switches.

@@ -38,7 +38,7 @@ def held_output(out):
     axis.plot([t * 1e9 for t in time], vout, linewidth=0.8)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voutp - voutn (V)")
-    axis.set_title("Held output, full-scale steps, typical (hold bench, schematic)", fontsize=9)
+    axis.set_title("Held output, full-scale steps, typical (hold bench, extracted OTA)", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
@@ -53,7 +53,7 @@ def open_loop(out):
     gain_axis.set_ylabel("gain (dB)")
     phase_axis.set_ylabel("phase (deg)")
     phase_axis.set_xlabel("frequency (Hz)")
-    gain_axis.set_title("OTA open-loop gain with 1 pF loads (ota_ac bench, schematic)", fontsize=9)
+    gain_axis.set_title("OTA open-loop gain with 1 pF loads (ota_ac bench, extracted OTA)", fontsize=9)
     gain_axis.legend(fontsize=8)
     for axis in (gain_axis, phase_axis):
         axis.grid(alpha=0.3, which="both")

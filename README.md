@@ -30,61 +30,98 @@ of Operational Transconductance Amplifier Design for a 16-bit Pipelined ADC
 
 ## Results
 
-Figures on the schematic with estimated wire loads (configuration of kind
-models), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow
+Figures at the corners of the specification: typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
-No figure comes from an extracted layout or from the model yet.
+Every figure comes from the `.ci/run` of 2026-12-25 at 11:41 in a fresh clone
+(`signoff run signoff/furlock.toml`, verdict SIGNOFF OPEN, and
+`signoff run signoff/ota.toml`, verdict SIGNOFF OPEN). In the column source,
+"extracted OTA" means that the bench ran the drawn `ota` as extracted by Magic
+(capacitance only) with every other block on its schematic. signoff's own table
+labels such mixed runs "on the schematic". No figure comes from the model yet.
 
-| row of the specification | limit | worst | where | status |
-|---|---|---|---|---|
-| settling, full-scale step against a tenfold hold, typical | at most 0.39 mV | 0.020 mV | typical | met |
-| settling, every corner | at most 0.39 mV | 0.025 mV | fast | met |
-| held output against the sampled input, both polarities (own row) | at most 0.39 mV | 0.066 mV | slow | met |
-| power at 20 MS/s | at most 2.5 mW | 0.874 mW | typical | met |
-| OTA DC gain at mid-swing | at least 74 dB | 76.6 dB | slow | met |
-| hold-loop phase margin | at least 60 deg | 85.3 deg | fast | met |
-| OTA common-mode loop margin | at least 45 deg | 92.3 deg | slow | met |
-| NMOS-cascode booster, differential / common mode | at least 45 deg | 61.4 / 49.3 deg | fast | met |
-| PMOS-cascode booster, differential / common mode | at least 45 deg | 69.0 / 85.6 deg | slow / fast | met |
-| held output 40 cycles after the supplies are in range | at most 0.39 mV | 0.0003 mV | typical | met |
-| ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.066 mV | slow, sample 5 | met |
-| offset, untrimmed, 5 mismatch samples (stretch) | none | -5.6 to 2.5 mV | typical, slow, fast | measured |
-| output noise, .noise plus kT/C estimate | at most 200 uV | 180 uV | fast | met |
-| bootstrapped-switch device stress, input steps in hold and in track | at most 1.4 V | 1.385 V | fast | met |
-| PMOS well forward bias, sampling | at most 0.1 V | 0.090 V | fast | met |
-| PMOS well forward bias, supply ramp (own rows) | at most 0.1 V | 0.067 V | fast | met |
-| model against the transistors | at most 0.1 mV | | | model not built |
-| model SNDR at 9.7 MHz (stretch) | at least 59 dB | | | model not built |
-| sequencer bench, reset test, slack and routing | | | | sequencer not built |
+| row of the specification | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| settling, full-scale step against a tenfold hold, typical | at most 0.39 mV | 0.021 mV | typical | extracted OTA | met |
+| settling, every corner | at most 0.39 mV | 0.023 mV | fast | extracted OTA | met |
+| held output against the sampled input, both polarities (own row) | at most 0.39 mV | 0.041 mV | fast | extracted OTA | met |
+| held output common mode against vcm (own row) | at most 10 mV | 3.0 mV | fast | extracted OTA | met |
+| power at 20 MS/s | at most 2.5 mW | 0.939 mW | typical | extracted OTA | met |
+| OTA DC gain at mid-swing | at least 74 dB | 83.0 dB | fast | extracted OTA | met |
+| OTA DC gain, 1.08 V at -40 C and 85 C on ss and ff (own row) | at least 74 dB | 78.5 dB | ss, 1.08 V, 85 C | extracted OTA | met |
+| OTA DC gain, 5 mismatch samples a corner (own row) | at least 74 dB | 81.5 dB | slow, sample 4 | extracted OTA | met |
+| hold-loop phase margin | at least 60 deg | 83.3 deg | fast | extracted OTA | met |
+| hold-loop phase margin, 5 mismatch samples a corner (own row) | at least 60 deg | 83.3 deg | fast, sample 1 | extracted OTA | met |
+| OTA common-mode loop margin | at least 45 deg | 93.2 deg | slow | extracted OTA | met |
+| NMOS-cascode booster, differential / common mode | at least 45 deg | 75.4 / 75.7 deg | fast | extracted OTA | met |
+| NMOS-cascode booster common mode, ff and ss at 1.32 V, -40 C (own row) | at least 45 deg | 69.3 deg | ff, 1.32 V, -40 C | extracted OTA | met |
+| PMOS-cascode booster, differential / common mode | at least 45 deg | 61.7 / 60.4 deg | slow / fast | extracted OTA | met |
+| booster margins, 5 mismatch samples a corner (own rows) | at least 45 deg | 59.3 deg | slow, sample 1 (PMOS booster) | extracted OTA | met |
+| held output 40 cycles after the supplies are in range | at most 0.39 mV | 0.0001 mV | typical | extracted OTA | met |
+| ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.025 mV | slow, sample 2 | extracted OTA | met |
+| offset, untrimmed, 5 mismatch samples (stretch) | none | -3.0 to 3.6 mV | typical, slow, fast | extracted OTA | measured |
+| output noise, .noise plus kT/C estimate | at most 200 uV | 170 uV | fast | extracted OTA | met |
+| bootstrapped-switch device stress, input steps in hold and in track | at most 1.4 V | 1.386 V | fast | extracted OTA | met |
+| PMOS well forward bias, sampling | at most 0.1 V | 0.090 V | fast | extracted OTA | met |
+| PMOS well forward bias, supply ramp (own rows) | at most 0.1 V | 0.049 V | fast | schematic, extracted OTA | met |
+| switch on-resistances against their budgets (own rows) | 100 ohm to 50 kohm | within each | slow | schematic | met |
+| clock phases, gaps and edges (own rows) | | within each | every corner | schematic | met |
+| model against the transistors | at most 0.1 mV | | | | model not built |
+| model SNDR at 9.7 MHz (stretch) | at least 59 dB | | | | model not built |
+| sequencer bench, reset test, slack and routing | | | | | sequencer not built |
 
-Every figure comes from the `.ci/run` of 2026-12-25 in a fresh clone (its
-`signoff run signoff/furlock.toml`, verdict SIGNOFF OPEN) and is a schematic
-figure, except the two bootstrapped-switch sampling rows and the noise. The
-switch was resized for stress after that run, and those three come from
-`signoff sim` runs of the resized circuit, in which the hold, start-up,
-supply-ramp and on-resistance rows that were rerun are still met. The noise
-figure is an estimate, because ngspice has no periodic noise analysis: the
-hold term is integrated from `.noise` and the sampled term is 2kT/(beta Cs).
-The full table with every own row (switch on-resistances, phase gaps,
-operating points) is written by each run to
+The noise figure is an estimate, because ngspice has no periodic noise
+analysis: the hold term is integrated from `.noise` and the sampled term is
+2kT/(beta Cs). The full table with every own row (switch on-resistances, phase
+gaps, operating points) is written by each run to
 `build/signoff/furlock/spec/table.md`.
+
+`make crossings` runs the shortest bench of each block at the sixteen crossings
+of ss and ff, 1.08 V and 1.32 V, -40 C and 85 C, and the corner's own and the
+opposite passives, on the schematic. Its table is `doc/crossings.rst`, and in
+the run of 2026-12-25 every row was met at every crossing.
 
 ![Held output](doc/plots/held_output.png)
 
 ![OTA open-loop gain](doc/plots/ota_open_loop.png)
 
 The curves are drawn by `make plots` (`tools/plots.py`) from the hold bench at
-typical and the open-loop bench at the three corners, on the schematic.
+typical and the open-loop bench at the three corners, with the extracted OTA.
+
+## Layout
+
+The OTA is drawn by `layout/ota.py`, a KLayout script that reads every device
+and size from `design/ota.cir` and places the kit's PCells in ten rows mirrored
+about the vertical centre line. The input pair is a two-row common-centroid
+array of twelve 10 um fingers with dummies at both ends. Each row has its own
+substrate or well ties, and the routing gives every net its own Metal3 track
+in each channel, with Metal2 risers and Metal4 between channels. The block is
+40.6 um by 138.9 um (5638 um2) with 649 fF of extracted wiring. `make layout`
+writes `build/layout/ota.gds`.
+
+| check (`signoff run signoff/ota.toml`) | result |
+|---|---|
+| DRC, the kit's KLayout deck | no errors |
+| LVS, Magic and netgen | match |
+| open-loop gain, extracted, typical / slow / fast | 83.4 / 83.1 / 83.0 dB |
+| LU.b, N+ to substrate tie, `tools/rule_lub.py` | 18.44 um, at most 20 um |
+| wide-line spacing margin, `tools/rule_widespace.py` | +0.905 um, M1.e closest |
+| planted fault, dummies' sources on the tail node | caught by LVS |
+
+signoff voids the two rule rows, because a command bench must read the
+netlist and these read the GDS. They stand in `signoff/pending` with a reason
+that starts with `tool:`, and `tests/test_ota_rules.py` holds the built GDS to
+both limits in their place.
+
+![OTA layout](doc/plots/ota_layout.png)
 
 ## Open items
 
 `signoff/pending` lists what is not built yet: the behavioural model and its
 agreement row, the start-up sequencer with its logic bench, reset test and
-flow, the drawn `ota` with the configuration of kind analog that reruns hold,
-open-loop gain and the hold-loop margin on the extracted netlist, and the three
-planted faults that wait for those parts. Until the sequencer exists, the
-start-up bench drives `run` from a bench source four cycles after the supplies
-are up and takes `ready` as 16 cycles later.
+flow, and the two planted faults that wait for those parts. It also holds the
+two layout rule rows that signoff cannot judge. Until the sequencer exists,
+the start-up bench drives `run` from a bench source four cycles after the
+supplies are up and takes `ready` as 16 cycles later.
 
 ## Commands
 
@@ -92,13 +129,14 @@ On a fresh machine with the kit tools, from the project folder:
 
 | command | what it does |
 |---|---|
-| `make` | netlists every schematic and runs the hold bench at typical, printing the held-output figures |
+| `make` | netlists every schematic, draws the OTA into `build/layout/ota.gds` and runs the hold bench at typical, printing the held-output figures |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `python3 tools/rule_lub.py GDS --top CELL` | prints `lub_distance_um`, the largest distance from N+ active outside NWell to a substrate tie (LU.b, at most 20 um) |
 | `python3 tools/rule_widespace.py GDS --top CELL` | prints `widespace_margin_um`, the smallest space beside a wide metal line less its rule (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), negative when violated |
 
-`make bench BENCH=noise CORNER=fast` runs one bench at one corner and
-`make plots` redraws the curves in `doc/plots`. `.ci/run` installs what the
+`make bench BENCH=noise CORNER=fast` runs one bench at one corner,
+`make plots` redraws the curves in `doc/plots` and `make crossings` rewrites
+`doc/crossings.rst`. `.ci/run` installs what the
 tests import and calls `make test`.
 
 `signoff` is a tool that the project needs: it is the project's sign-off
@@ -125,20 +163,20 @@ item stands in `signoff/pending` with its reason.
 One simulated microsecond of the whole circuit at typical costs 65 s on one
 core: the hold bench (700 ns, one transient) took 46 s in `signoff sim` at
 typical. The start-up bench is stiffer, 142 s a microsecond (355 s for its
-2.3 us ramp run and its 0.2 us reference run, `signoff sim` at typical). A whole
-`signoff run` simulates about 34 us of the whole circuit (hold 3 x 0.7 us,
-start-up 3 x 2.5 us, ripple 15 x 1.55 us, bootstrap 3 x 0.33 us with its
-planted fault). The bootstrap bench took 35 s in `signoff sim` at fast.
+2.3 us ramp run and its 0.2 us reference run, `signoff sim` at typical). These
+two were timed on the schematic before the OTA was drawn. A whole `signoff run`
+simulates about 34 us of the whole circuit (hold 3 x 0.7 us, start-up
+3 x 2.5 us, ripple 15 x 1.55 us, bootstrap 0.33 us and again with its planted
+fault).
 
-`.ci/run` in a fresh clone took 8 min 19 s of wall time on 8 cores and 58 CPU
-minutes, most of it in the ripple samples and the start-up runs. That is inside
-the architecture's budget of 110 CPU minutes. The model, the sequencer and its
-flow, the drawn `ota` with its extracted reruns and three more planted faults
-are still to come. An estimate of 30 to 40 CPU minutes for them puts the
-finished project near 90 to 100 CPU minutes, close to the budget. On a 2-core
-machine the present run would take about 30 minutes, the time that CI aims at,
-and the finished one about an hour, inside the 120-minute limit. A whole run on
-2 cores has not been timed.
+`.ci/run` in a fresh clone of 2026-12-25 at 11:41 took 18 min 41 s of wall time
+on 8 cores and 133 CPU minutes, with the extracted OTA in every whole-circuit
+and small-signal bench, the mismatch samples of the gain and margin rows, and
+the OTA's DRC, LVS, extraction and planted fault. That is over the
+architecture's budget of 110 CPU minutes, and the model, the sequencer and its
+flow are still to come. On a 2-core machine the present run would take more
+than an hour, inside the 120-minute limit but past the 30 minutes that CI aims
+at. A whole run on 2 cores has not been timed.
 
 ## Repository
 
@@ -147,8 +185,9 @@ and the finished one about an hour, inside the 120-minute limit. A whole run on
 | `design/` | hand-written SPICE source of each block, with the reason for each size |
 | `xschem/` | schematics and symbols typed out from `design/` by `tools/spice2sch.py` |
 | `spice/sha.spice` | hand-written top level, instances only |
+| `layout/` | the script that draws the OTA from the kit's PCells |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `tools/` | netlisting, schematic and plot scripts, and the layout measurements `rule_lub.py` (LU.b) and `rule_widespace.py` (wide-line spacing) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults and test cases |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | design review, design notes, crossings table and plots |
