@@ -82,11 +82,7 @@ def resistance_lines(lines, switches, figure):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist_path):
-        sys.exit("cmfb_switches: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder, header, netlist_path = loops.bench_environment("cmfb_switches")
     try:
         with open(netlist_path) as handle:
             amplifier = loops.subckt_lines(handle.read(), "ota")

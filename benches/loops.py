@@ -291,12 +291,17 @@ def run_ngspice(folder, name, deck):
     return output
 
 
+def bench_environment(bench, *extra):
+    """The values of SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the extra names; exits when one is unset."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") + extra
+    values = [os.environ.get(name) for name in names]
+    if not all(values):
+        sys.exit(f"{bench}: {', '.join(names[:-1])} and {names[-1]} must be set")
+    return values
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist_path):
-        sys.exit("loops: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder, header, netlist_path = bench_environment("loops")
     try:
         rshunt = converging_shunt(folder, header, netlist_path)
         deck = hold_deck("loop gains of the hold configuration", header, netlist_path, control(LOOPS), rshunt)

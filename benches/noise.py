@@ -97,12 +97,7 @@ print all
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    temperature = os.environ.get("SIGNOFF_TEMP")
-    if not (folder and header and netlist_path and temperature):
-        sys.exit("noise: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set")
+    folder, header, netlist_path, temperature = loops.bench_environment("noise", "SIGNOFF_TEMP")
     try:
         control = CONTROL.replace("{operating_point}", "\n".join(loops.OPERATING_POINT))
         rshunt = loops.converging_shunt(folder, header, netlist_path)

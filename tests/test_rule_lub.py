@@ -2,8 +2,8 @@ import os
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
+from script_output import figures, write_gds
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "tools", "rule_lub.py")
 
@@ -12,28 +12,13 @@ PSD = (14, 0)
 NWELL = (31, 0)
 
 
-def write_gds(path, shapes, top="TOP"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(top)
-    for layer, box in shapes:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    layout.write(str(path))
-    return path
-
-
 def tie(x1, y1, x2, y2):
     return [(ACTIV, (x1, y1, x2, y2)), (PSD, (x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1))]
 
 
 def run(path, *extra):
     done = subprocess.run([sys.executable, SCRIPT, str(path), *extra], capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return done.returncode, figures, done.stderr
+    return done.returncode, figures(done.stdout), done.stderr
 
 
 def test_far_edge_of_the_n_active(tmp_path):

@@ -2,8 +2,8 @@ import os
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
+from script_output import figures, write_gds
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "tools", "rule_widespace.py")
 
@@ -11,16 +11,6 @@ METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
 TOPMETAL2 = (134, 0)
-
-
-def write_gds(path, shapes, top="TOP"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(top)
-    for layer, box in shapes:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    layout.write(str(path))
-    return path
 
 
 def pair(layer, x, width, space, run, neighbour=0.2):
@@ -31,12 +21,7 @@ def pair(layer, x, width, space, run, neighbour=0.2):
 
 def run(path, *extra):
     done = subprocess.run([sys.executable, SCRIPT, str(path), *extra], capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return done.returncode, figures, done.stdout + done.stderr
+    return done.returncode, figures(done.stdout), done.stdout + done.stderr
 
 
 def test_metal2_space_beside_a_wide_line(tmp_path):

@@ -3,6 +3,7 @@ import subprocess
 import sys
 
 import pytest
+from script_output import figures
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "stress.py")
 
@@ -48,12 +49,7 @@ def run(folder, *extra):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     done = subprocess.run([sys.executable, SCRIPT, "waves.txt", "--cell", "boot", *extra],
                           env=env, capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return done.returncode, figures, done.stderr
+    return done.returncode, figures(done.stdout), done.stderr
 
 
 def with_spike(instance, gate, at=2e-9):

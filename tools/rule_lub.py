@@ -13,6 +13,8 @@ import sys
 
 import klayout.db as db
 
+from gds import LayoutError, load, region
+
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -20,33 +22,6 @@ NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 
 CIRCLE_POINTS = 64
-
-
-class LayoutError(Exception):
-    pass
-
-
-def load(path, top_name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {path}: {error}")
-    if top_name:
-        if not layout.has_cell(top_name):
-            raise LayoutError(f"{path}: no cell {top_name}")
-        return layout, layout.cell(top_name)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutError(f"{path}: {len(tops)} top cells, name one with --top")
-    return layout, tops[0]
-
-
-def region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def disk(radius):

@@ -9,6 +9,8 @@ import sys
 
 import klayout.db as db
 
+from gds import LayoutError, load, region
+
 SEARCH_UM = 10.0
 
 # rule, layer, wider than (um), parallel run more than (um), space (um)
@@ -27,26 +29,6 @@ RULES = [
 ]
 
 
-class LayoutError(Exception):
-    pass
-
-
-def load(path, top_name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {path}: {error}")
-    if top_name:
-        if not layout.has_cell(top_name):
-            raise LayoutError(f"{path}: no cell {top_name}")
-        return layout, layout.cell(top_name)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutError(f"{path}: {len(tops)} top cells, name one with --top")
-    return layout, tops[0]
-
-
 def closest_space(metal, width, run, reach):
     """Smallest space from the parts of metal wider than width to any metal, over a run above run."""
     # opening by half the width keeps what is strictly wider, as the kit's deck does
@@ -62,10 +44,7 @@ def widespace_margin(layout, top):
     dbu = layout.dbu
     worst = (SEARCH_UM, None)
     for rule, layer, width, run, space in RULES:
-        index = layout.find_layer(*layer)
-        if index is None:
-            continue
-        metal = db.Region(top.begin_shapes_rec(index)).merged()
+        metal = region(layout, top, layer)
         found = closest_space(metal, round(width / dbu), round(run / dbu),
                               round((space + SEARCH_UM) / dbu))
         if found is not None and found * dbu - space < worst[0]:
