@@ -3,7 +3,7 @@
 
 The hold term is integrated from .noise of the hold configuration.  ngspice has
 no periodic noise analysis, so the sampled term is the kT/C estimate 2kT/(beta Cs)
-with beta measured in the same configuration; the total is an estimate.
+with beta and Cs measured in the same configuration; the total is an estimate.
 """
 import math
 import os
@@ -15,7 +15,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loops  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-SAMPLING_CAPACITANCE = 2e-12
+PROBE_CURRENT = 1e-6
+PROBE_HZ = 1e6
 
 
 class NoiseError(Exception):
@@ -28,6 +29,36 @@ def sampled_noise_uv(capacitance, parasitic, temperature):
         raise NoiseError("capacitance and temperature must be positive")
     beta = capacitance / (capacitance + parasitic)
     return 1e6 * math.sqrt(2 * BOLTZMANN * temperature / (beta * capacitance))
+
+
+def top_plate_capacitance(current, frequency, beta, top, bottom):
+    """Sampling capacitance per side from an ac current into both top plates in hold.
+
+    current goes into the positive top plate and out of the negative one; top and bottom
+    are the complex differential voltages of the top plates and of the bottom plates. At
+    each top plate the current splits into Cs and the parasitics Cs (1/beta - 1), so
+    2 i = j w Cs (top/beta - bottom).
+    """
+    if not 0 < beta <= 1 or current == 0 or frequency <= 0:
+        raise NoiseError("probe current, frequency and beta must be valid")
+    across = top / beta - bottom
+    if across == 0:
+        raise NoiseError("no voltage across the sampling capacitors")
+    capacitance = 2 * current / (2j * math.pi * frequency * across)
+    if capacitance.real <= 0 or abs(capacitance.imag) > 0.05 * capacitance.real:
+        raise NoiseError(f"sampling capacitance {capacitance} is not a capacitance")
+    return capacitance.real
+
+
+def complex_value(text, name):
+    """A complex value that ngspice prints as 'name = re,im'."""
+    match = re.search(rf"^\s*{name}\s*=\s*(\S+?),\s*(\S+)\s*$", text, re.M)
+    if not match:
+        raise NoiseError(f"{name} missing from the ngspice output")
+    try:
+        return complex(float(match.group(1)), float(match.group(2)))
+    except ValueError:
+        raise NoiseError(f"unparsed value for {name}")
 
 
 def parse_values(text, prefix):
@@ -79,16 +110,23 @@ ibeta_n 0 outn dc 0 ac 0
 .control
 op
 {operating_point}
-alter @ibeta_p[acmag] = 1e-6
-alter @ibeta_n[acmag] = -1e-6
-ac lin 1 1meg 1meg
+alter @ibeta_p[acmag] = {current}
+alter @ibeta_n[acmag] = {minus_current}
+ac lin 1 {frequency} {frequency}
 let beta = real((v(xp)-v(xn))/(v(outp)-v(outn)))
 print beta
 alter @ibeta_p[acmag] = 0
 alter @ibeta_n[acmag] = 0
+alter @iprobe_hold_p[acmag] = {current}
+alter @iprobe_hold_n[acmag] = {minus_current}
+ac lin 1 {frequency} {frequency}
+let top = v(topp) - v(topn)
+let bottom = v(bp) - v(bn)
+print top bottom
+alter @iprobe_hold_p[acmag] = 0
+alter @iprobe_hold_n[acmag] = 0
 alter @vinp[acmag] = 1
 noise v(outp,outn) vinp dec 20 1k 100g 1
-setplot noise2
 print onoise_total
 print all
 .endc
@@ -100,6 +138,9 @@ def main():
     folder, header, netlist_path, temperature = loops.bench_environment("noise", "SIGNOFF_TEMP")
     try:
         control = CONTROL.replace("{operating_point}", "\n".join(loops.OPERATING_POINT))
+        control = control.replace("{current}", f"{PROBE_CURRENT:g}")
+        control = control.replace("{minus_current}", f"{-PROBE_CURRENT:g}")
+        control = control.replace("{frequency}", f"{PROBE_HZ:g}")
         rshunt = loops.converging_shunt(folder, header, netlist_path)
         deck = loops.hold_deck("noise of the hold configuration", header, netlist_path, [control], rshunt)
         output = loops.run_ngspice(folder, "noise", deck)
@@ -110,6 +151,8 @@ def main():
             raise NoiseError("beta or onoise_total missing from the ngspice output")
         if not 0.3 < beta < 1.0:
             raise NoiseError(f"feedback factor {beta:.3f} is out of range")
+        sampling = top_plate_capacitance(PROBE_CURRENT, PROBE_HZ, beta, complex_value(output, "top"),
+                                         complex_value(output, "bottom"))
         devices = device_powers(output)
         if abs(math.sqrt(sum(devices.values())) / total - 1) > 0.05:
             raise NoiseError("the device shares do not add up to the total noise")
@@ -117,10 +160,10 @@ def main():
         sys.exit(f"noise: {error}")
 
     kelvin = float(temperature) + 273.15
-    parasitic = SAMPLING_CAPACITANCE * (1 / beta - 1)
-    sampled = sampled_noise_uv(SAMPLING_CAPACITANCE, parasitic, kelvin)
+    sampled = sampled_noise_uv(sampling, sampling * (1 / beta - 1), kelvin)
     hold = 1e6 * total
     print(f"beta = {beta:.4f}")
+    print(f"cs_pf = {1e12 * sampling:.4f}")
     print(f"sampled_noise_uv = {sampled:.2f}")
     print(f"hold_noise_uv = {hold:.2f}")
     print(f"output_noise_uv = {math.hypot(sampled, hold):.2f}")

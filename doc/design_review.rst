@@ -235,6 +235,20 @@ its item stands in ``signoff/pending``.
        and reversed devices; ``loops``, ``noise``, ``ota_ac`` and
        ``cmfb_switches`` rows met with the ``ota`` layout key set, first in
        ``signoff sim`` at typical and then in the ``.ci/run`` of 2026-12-25.
+   * - R17
+     - The noise bench took Cs as a constant 2 pF, so sampling capacitors drawn
+       at half size would still be read as 2 pF.
+     - serious
+     - The noise bench drives an ac current into both top plates in hold and
+       takes Cs per side from the current and the top and bottom plate voltages
+       with the measured beta (2.004 pF at typical). With both capacitors at
+       half size the bench reads 199.2 uV at fast, inside the 200 uV row, so the
+       design's noise margin covers a half-size Cs and the noise row alone does
+       not catch it. A quarter-size Cs reads 257.1 uV at fast and 211.7 uV at
+       typical (``signoff sim`` of the noise bench, 2026-12-25).
+     - ``tests/test_noise.py``, in which halving Cs at a fixed beta raises the
+       sampled term by the square root of 2, and the planted fault
+       ``sampler_quarter_cs.patch``, which fails ``spec:noise``.
    * - R21
      - A row kept with ``at`` on vdd leaves dvdd at the corner's value, so the
        clock generator runs at another supply than the switches.
@@ -243,14 +257,3 @@ its item stands in ``signoff/pending``.
        ``make crossings`` carry ``params = {dvdd = ...}`` equal to vdd, and
        every kept crossing row gives ``dvdd`` beside ``vdd`` in its ``at``.
      - ``tests/test_crossings.py`` and the decks of the kept crossing rows.
-
-Review of the first whole circuit
----------------------------------
-
-The whole circuit was run at corners and crossings inside the specification's
-ranges, and its waveforms were read against the rows.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 30 8 27 30
-

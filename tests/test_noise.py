@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -57,3 +58,43 @@ def test_shares_reject_missing_and_garbled():
         noise.shares({})
     with pytest.raises(noise.NoiseError):
         noise.device_powers("onoise_total_n.xota.xm1.nsg13_lv_pmos_idid = nan?\n")
+
+
+def integrator_response(sampling, parasitic, gain=1e4, current=1e-6, frequency=1e6):
+    """Top and bottom plate voltages of an ideal flip-around hold driven by a top-plate current."""
+    omega = 2 * math.pi * frequency
+    top = 2 * current / (1j * omega * (sampling + parasitic + gain * sampling))
+    return top, -gain * top
+
+
+def test_top_plate_capacitance_known_answer():
+    top, bottom = integrator_response(2e-12, 0.45e-12)
+    beta = 2e-12 / 2.45e-12
+    value = noise.top_plate_capacitance(1e-6, 1e6, beta, top, bottom)
+    assert value == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_halving_cs_raises_the_sampled_term_by_root_two():
+    # beta held, so only the measured Cs moves the sampled term
+    full = noise.top_plate_capacitance(1e-6, 1e6, 0.8, *integrator_response(2e-12, 0.5e-12))
+    half = noise.top_plate_capacitance(1e-6, 1e6, 0.8, *integrator_response(1e-12, 0.25e-12))
+    assert half == pytest.approx(1e-12, rel=1e-6)
+    ratio = noise.sampled_noise_uv(half, half * 0.25, 358.0) / noise.sampled_noise_uv(full, full * 0.25, 358.0)
+    assert ratio == pytest.approx(math.sqrt(2), rel=1e-6)
+
+
+def test_top_plate_capacitance_rejects_a_swapped_sign():
+    top, bottom = integrator_response(2e-12, 0.45e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.top_plate_capacitance(-1e-6, 1e6, 0.8163, top, bottom)
+    with pytest.raises(noise.NoiseError):
+        noise.top_plate_capacitance(1e-6, 1e6, 0.8163, 0j, 0j)
+
+
+def test_complex_value_read_and_rejected():
+    text = "top = 2.494449e-03,-3.16125e-05\nbottom = 2.644762e-03,1.587862e-01\n"
+    assert noise.complex_value(text, "bottom") == complex(2.644762e-03, 1.587862e-01)
+    with pytest.raises(noise.NoiseError):
+        noise.complex_value(text, "middle")
+    with pytest.raises(noise.NoiseError):
+        noise.complex_value("top = 2.49e-03,garbled\n", "top")
