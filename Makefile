@@ -45,6 +45,7 @@ plots: netlist doc/plots/ota_layout.png
 	signoff sim $(CONFIG) hold --corner typical --out build/plots/hold
 	for corner in typical slow fast; do \
 	    signoff sim $(CONFIG) ota_ac --corner $$corner --out build/plots/ota_ac_$$corner || exit 1; \
+	    signoff sim $(CONFIG) noise --corner $$corner --out build/plots/noise_$$corner || exit 1; \
 	done
 	python3 tools/plots.py doc/plots
 

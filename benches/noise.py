@@ -127,6 +127,9 @@ alter @iprobe_hold_p[acmag] = 0
 alter @iprobe_hold_n[acmag] = 0
 alter @vinp[acmag] = 1
 noise v(outp,outn) vinp dec 20 1k 100g 1
+setplot previous
+wrdata noise_density.txt onoise_spectrum
+setplot next
 print onoise_total
 print all
 .endc

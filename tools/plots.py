@@ -61,11 +61,26 @@ def open_loop(out):
     figure.savefig(out)
 
 
+def noise_density(out):
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
+        freq, density = columns(os.path.join(RUNS, f"noise_{corner}", "spec", "noise", corner, "noise_density.txt"), 1)
+        axis.loglog(freq, [1e9 * value for value in density], label=corner, linewidth=0.9)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.set_title("Differential output noise density in hold (noise bench, extracted OTA)", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "doc/plots"
     try:
         held_output(os.path.join(out, "held_output.png"))
         open_loop(os.path.join(out, "ota_open_loop.png"))
+        noise_density(os.path.join(out, "noise_density.png"))
     except (OSError, ValueError) as error:
         sys.exit(f"plots: {error}")
 
