@@ -6,7 +6,7 @@ LAYOUTS := build/layout/ota.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER ?= typical
 
-.PHONY: all hold schematics netlist layout bench unit test plots crossings clean
+.PHONY: all hold schematics netlist layout bench unit test plots crossings sequencer clean
 .DELETE_ON_ERROR:
 
 all: hold layout
@@ -28,6 +28,14 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.py design/%.cir
 	$(KLAYOUT) -r $<
+
+sequencer: build/sequencer.spice
+
+# the flow runs in build/flow, and its routed netlist is typed out as kit cells
+build/sequencer.spice: logic/sequencer.sv $(wildcard logic/flow/*) benches/flow.py tools/verilog2spice.py
+	python3 benches/flow.py --work build/flow
+	python3 tools/verilog2spice.py build/flow/results/ihp-sg13g2/sequencer/base/6_final.v \
+	    --ports "clk rst_n run ready" -o $@
 
 bench: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
