@@ -186,8 +186,10 @@ at. A whole run on 2 cores has not been timed.
 | `xschem/` | schematics and symbols typed out from `design/` by `tools/spice2sch.py` |
 | `spice/sha.spice` | hand-written top level, instances only |
 | `layout/` | the script that draws the OTA from the kit's PCells |
+| `logic/` | the start-up sequencer in SystemVerilog, its testbench and reset test, and its OpenROAD flow configuration in `logic/flow/` |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `tools/` | netlisting, schematic and plot scripts, and the layout measurements `rule_lub.py` (LU.b) and `rule_widespace.py` (wide-line spacing) |
+| `tools/verilog2spice.py` | types the sequencer's routed netlist out as a SPICE subcircuit of the kit's standard cells |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults and test cases |
 | `doc/` | design review, design notes, crossings table and plots |
