@@ -257,7 +257,7 @@ Transistor-level edge deck stopped at 150 ns
    ``benches/sequencer_cells.sp`` on the flow netlist stopped with "timestep
    too small" at the dvdd source 150 ns into the run, with ngspice's default
    options and a 20 ps step. With gear integration and reltol=1e-4, as in the
-   other decks of kit cells, it runs through. A 1 ns step in ``.tran`` cut its
+   start-up bench, it runs through. A 1 ns step in ``.tran`` cut its
    cost from 208 to 28 CPU seconds a simulated microsecond at typical. The
    run and ready edges stayed on the same clock edges, and the reset-to-output
    delays moved by less than 1 ps.
