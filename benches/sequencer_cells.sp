@@ -16,7 +16,7 @@ xdut clk rst_n run ready dvdd 0 sequencer
 xlrun run 0 cap_cmim w=3.6u l=3.6u
 xlready ready 0 cap_cmim w=3.6u l=3.6u
 
-* the kit cells stall the default trapezoidal integration at some edges
+* the default options stop with timestep too small at 150 ns
 .options method=gear reltol=1e-4
 
 .save v(clk) v(rst_n) v(run) v(ready)
