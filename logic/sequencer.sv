@@ -6,6 +6,9 @@ module sequencer (
 );
 
     localparam int SyncStages = 2;
+
+    // Run rises on the fourth rising edge after rst_n rises, the synchroniser's edges
+    // included, which matches the start-up bench's run source.
     localparam int RunCycles = 4;
     localparam int ReadyCycles = 16;
 
