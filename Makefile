@@ -29,7 +29,7 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.py design/%.cir
 	$(KLAYOUT) -r $<
 
-sequencer: build/sequencer.spice
+sequencer: build/sequencer.spice build/logic/sequencer_cosim.vvp
 
 # the flow runs in build/flow, and its routed netlist is typed out as kit cells
 build/sequencer.spice: logic/sequencer.sv $(wildcard logic/flow/*) benches/flow.py tools/verilog2spice.py
@@ -37,10 +37,18 @@ build/sequencer.spice: logic/sequencer.sv $(wildcard logic/flow/*) benches/flow.
 	python3 tools/verilog2spice.py build/flow/results/ihp-sg13g2/sequencer/base/6_final.v \
 	    --ports "clk rst_n run ready" -o $@
 
+# the start-up bench runs the routed sequencer in Icarus on the kit's cell models
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+build/logic/sequencer_cosim.vvp: benches/sequencer_cosim.v build/sequencer.spice
+	mkdir -p build/logic
+	iverilog -g2012 -s sequencer_cosim -o $@ benches/sequencer_cosim.v \
+	    build/flow/results/ihp-sg13g2/sequencer/base/6_final.v \
+	    $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> build/logic/sequencer_cosim.log
+
 bench: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-unit: netlist layout
+unit: netlist layout sequencer
 	python3 -m pytest -q tests
 
 test: unit layout
