@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Model of errors and noise against the transistors at one corner.
-
-The block benches run first, each in its own folder of the run folder, and every
-parameter of the model comes from them. A transistor hold run of the whole
-circuit follows, and the model's held output is compared with it.
-"""
+"""Model of errors and noise against the transistors at one corner."""
 import math
 import os
 import re
@@ -63,16 +58,11 @@ class Bench:
         os.makedirs(path, exist_ok=True)
         return path
 
-    def deck(self, name, deck_path, control=None, extra=()):
-        """A deck bench as signoff runs it: title, corner header, netlist, then the deck's body.
-
-        control replaces the deck's own .control block; extra lines go before it.
-        """
+    def deck(self, name, deck_path):
+        """A deck bench as signoff runs it: title, corner header, netlist, then the deck's body."""
         with open(os.path.join(ROOT, deck_path)) as handle:
             title, _, body = handle.read().partition("\n")
         body = body.replace("$ROOT", ROOT)
-        if control is not None:
-            body = body[:body.index(".control")] + "\n".join(list(extra) + control)
         text = "\n".join([title, f".include {self.header}", f".include {self.netlist_path}", body])
         folder = self.subfolder(name)
         return folder, loops.run_ngspice(folder, name, text)
@@ -100,27 +90,37 @@ def open_loop(bench):
     return 10 ** (gain_db / 20), crossing / math.tan(math.radians(lag))
 
 
-def tail_probe(lines):
-    """The amplifier with a 0 V source in series with its input-pair tail.
+def probed_amplifier(lines, probes):
+    """The amplifier with a 0 V source between each probed channel net and its devices.
 
-    Tail devices are found by model, gate and channel net, because an extraction
-    renumbers them and orders source and drain freely.
+    probes holds (name, model, gate net, channel net). Devices are found by model, gate
+    and a channel terminal on the net, because an extraction renumbers them and orders
+    source and drain freely. The current of source vNAME is the current that the
+    devices deliver into the channel net.
     """
     out = list(lines)
     out[0] = re.sub(r"^(\.subckt\s+)\S+", r"\1ota_probe", out[0], flags=re.I)
-    moved = 0
-    for index, line in enumerate(out[1:-1], 1):
-        words = line.split()
-        if len(words) < 6 or words[5] != "sg13_lv_pmos" or words[loops.GATE] != "vbp":
-            continue
-        for terminal in (loops.DRAIN, loops.SOURCE):
-            if words[terminal] == "ts":
-                words[terminal] = "ts_tail"
-                out[index] = " ".join(words)
-                moved += 1
-    if moved == 0:
-        raise ModelError("no tail device on ts in the amplifier")
-    return out[:-1] + ["vtail ts_tail ts 0"] + [out[-1]]
+    sources = []
+    for name, model, gate, channel in probes:
+        moved = 0
+        for index, line in enumerate(out[1:-1], 1):
+            words = line.split()
+            if len(words) < 6 or words[5] != model or words[loops.GATE] != gate:
+                continue
+            for terminal in (loops.DRAIN, loops.SOURCE):
+                if words[terminal] == channel:
+                    words[terminal] = f"{channel}_{name}"
+                    out[index] = " ".join(words)
+                    moved += 1
+        if moved == 0:
+            raise ModelError(f"no {model} with its gate on {gate} and its channel on {channel}")
+        sources.append(f"v{name} {channel}_{name} {channel} 0")
+    return out[:-1] + sources + [out[-1]]
+
+
+def tail_probe(lines):
+    """The amplifier with a probe in series with its input-pair tail."""
+    return probed_amplifier(lines, [("tail", "sg13_lv_pmos", "vbp", "ts")])
 
 
 def transconductance(bench):
@@ -165,13 +165,12 @@ def transconductance(bench):
 def loop_gains(bench):
     """Loop figures, and the mid-band |T| f of the hold loop below the doublet."""
     folder, found = bench.command("loops", "loops.py")
-    names = ["hold_crossing_hz", "hold_pm_deg", "hold_low_gain", "boost_n_crossing_hz", "boost_n_low_gain"]
+    names = ["hold_crossing_hz", "boost_n_crossing_hz"]
     values = dict(zip(names, runs.require(found, names, "loops")))
     first = loops.read_columns(os.path.join(folder, "hold_1.txt"))
     second = loops.read_columns(os.path.join(folder, "hold_2.txt"))
     low, high = values["boost_n_crossing_hz"] / 100, values["boost_n_crossing_hz"] / 10
-    products = [row[0] * abs(loopgain.tian(a[1], a[2], b[1], b[2]))
-                for row, a, b in zip(first, first, second) if low <= row[0] <= high]
+    products = [a[0] * abs(loopgain.tian(a[1], a[2], b[1], b[2])) for a, b in zip(first, second) if low <= a[0] <= high]
     if len(products) < 3:
         raise ModelError("loops: too few points of the hold loop below the doublet")
     values["midband_product"] = sum(products) / len(products)
@@ -349,7 +348,7 @@ def main():
         turn_on = flip_turn_on(bench, vdd)
         coupling, common_coupling = supply_coupling(bench)
         transistors = transistor_hold(bench, vdd)
-    except (ModelError, loops.BenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (ModelError, loops.BenchError, loopgain.LoopError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"model: {error}")
 
     try:

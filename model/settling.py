@@ -3,8 +3,9 @@
 Symbols follow the gain-boosting analysis of Operational Transconductance
 Amplifier Design for a 16-bit Pipelined ADC (section II): the open-loop gain
 A_OL, the feedback factor beta and the unity-gain frequency f_u, with the
-closed-loop time constant tau = 1/(2 pi beta f_u). The booster adds a
-pole-zero doublet near its own unity-gain frequency (section III.D).
+closed-loop time constant tau = 1/(2 pi beta f_u). The booster of section
+III.D multiplies the output resistance only up to its own unity-gain
+frequency, which leaves a pole-zero doublet there.
 """
 import math
 
