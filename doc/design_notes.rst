@@ -380,3 +380,76 @@ Loop breaks found half the fingers on the extracted netlist
    terminal alone, so it broke 4 of 8 ``cm`` fingers and the inner loop gains
    read below one. A break now takes a device whose gate is the broken net
    and whose channel touches the named net at either end.
+
+Model
+-----
+
+Figures in this section come from ``signoff sim signoff/furlock.toml model``
+at the named corner (2026-12-25), with the drawn ``ota`` extracted and every
+other block on its schematic, unless a note says otherwise.
+
+Bench script in place of the model package
+   The first bench script was ``benches/model.py``. Python puts the script's
+   folder first on its path, so ``import model`` found the script itself and
+   stopped with an ImportError. The script is ``benches/model_bench.py``.
+
+Settled error read against a kicked input
+   The bench first took the sampled input at the falling edge of p1e. The edge
+   couples into the input pins through the still closed input switch, so the
+   differential input read 0.40008 V for a 0.4 V source, the transistors'
+   settled error read -0.135 mV and the agreement 0.105 mV at typical. The
+   input is now read when the clock falls, before any phase moves, and the
+   transistors' settled error is -0.055 mV.
+
+Doublet spacing read against f_u
+   The spacing compares the loop's mid-band |T| f, which is beta f_u, with the
+   crossing. The first bench divided it by beta once more, so the spacing read
+   0.186 at typical instead of 0.066. That model happened to meet the
+   shortened-hold row at typical (6.9 %). With the spacing corrected it misses
+   by 248 %, which is the entry below.
+
+Shortened hold 162 to 248 % away from the transistors
+   Read 8 ns after the flip switch turns on, the transistors overshoot after
+   slewing: +2.57 mV at typical, +10.04 mV at slow and +0.76 mV at fast. The
+   fast corner never reaches a millivolt after slewing, and 0.76 mV is the peak
+   of its overshoot. The hold bench's deck, run by hand at typical with the
+   amplifier's inner nodes saved, shows why. While the amplifier slews, the
+   folding node of the side whose cascode is cut off rises by 0.21 V, and the
+   NMOS-cascode booster, driven far out of its linear range, slews its outputs
+   apart by 0.28 V at about 0.09 V/ns. After slewing it needs about 4 ns to
+   return, and meanwhile the folding nodes sit 0.13 V apart in the opposite
+   sense and push extra current into the outputs. The small-signal doublet of
+   the same booster spaces its pole and zero by only 2 to 7 %.
+   Three attempts were made:
+
+   1. The model as built: a two-pole loop with the doublet at the booster's
+      crossing, its spacing from the hold-loop gain, and slewing at I_t/C_L,eff,
+      every parameter from the block runs. It gives -3.69 mV at typical,
+      -14.17 mV at slow and -0.46 mV at fast, so it still approaches from below
+      where the transistors have overshot (248, 244 and 162 %).
+   2. A half circuit of the folding node, the boosted cascode and the booster
+      with its output current limit, in a script outside the project. Its
+      parameters came from 0 V probes in the open-loop configuration at typical:
+      tail 250 uA, cascode 115 uA, input-pair gm 1.875 mS, cascode gm 2.16 mS,
+      folding-node conductance 274 uS and capacitance 135 fF, booster gm
+      123 uS and booster tail 20.8 uA, with the booster's output capacitance
+      from its loop crossing. Started from the transistors' own state at the
+      end of charge sharing, it gave -3.3 mV where the transistors give
+      +2.5 mV. Its folding node came back within 1 ns instead of staying up for
+      3 ns, so the booster hardly wound up.
+   3. The same with each side on its own, an exponential cascode and either a
+      tanh or a square-law input pair: -2.9 and -1.7 mV. The folding node fell
+      back to 0.07 V within 1 ns instead of staying near 0.21 V. At the
+      operating point the sinks sit near the edge of saturation and the node's
+      conductance is 274 uS, but once the node rises the sinks saturate and the
+      conductance falls far lower. The
+      swing, and the windup that it drives, follow from the large-signal I-V
+      curve of the sinks, which none of the block runs gives.
+
+   A half circuit fitted directly to the typical waveform matches it within
+   10 %, but with a cascode gm of 0.84 mS against the 2.16 mS probed, which
+   points the same way. The row ``model_short_hold`` stays in
+   ``signoff/pending`` with its best figure, 162 % at fast. An open-loop step of
+   the amplifier with its outputs held at vcm was tried as a direct measure of
+   the windup and dropped, because with held outputs the CMFB cannot act and
+   115 uA of common-mode current flowed into the output sources.

@@ -249,6 +249,25 @@ its item stands in ``signoff/pending``.
      - ``tests/test_noise.py``, in which halving Cs at a fixed beta raises the
        sampled term by the square root of 2, and the planted fault
        ``sampler_quarter_cs.patch``, which fails ``spec:noise``.
+   * - R19
+     - A model built from open-loop parameters cannot meet a 20 % bar at a
+       shortened hold. At about 5.3 time constants, 20 % needs tau within
+       3.4 % and the start of settling within 0.3 ns, while the open-loop
+       bench leaves out 8 % or more of the hold load and no block run gave the
+       p1 to p2 delay or the flip switch's turn-on.
+     - serious
+     - The model bench takes beta f_u and the doublet from the measured
+       hold-loop crossing of ``loops``, beta and Cs from ``noise``, the p2 delay
+       from ``clkgen`` and the flip switch's turn-on from ``bootstrap_block``,
+       all at its own corner. The start of settling is then within 0.14 ns of
+       the transistors' at every corner. Model and transistors are read 8 ns
+       after the measured turn-on. The model still misses, because the
+       transistors overshoot after slewing while the booster recovers, a
+       large-signal effect that no small-signal parameter carries (design
+       notes, three attempts).
+     - Own row ``model_short_hold`` (at most 20 %), unmet at 162 % (fast) to
+       248 % (typical) and listed in ``signoff/pending``; locked row
+       ``model_agreement`` met at every corner (0.032 mV at most).
    * - R21
      - A row kept with ``at`` on vdd leaves dvdd at the corner's value, so the
        clock generator runs at another supply than the switches.
