@@ -6,7 +6,7 @@ LAYOUTS := build/layout/ota.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER ?= typical
 
-.PHONY: all hold schematics netlist layout bench unit test plots crossings clean
+.PHONY: all hold schematics netlist layout bench unit test plots crossings spectrum clean
 .DELETE_ON_ERROR:
 
 all: hold layout
@@ -51,6 +51,10 @@ plots: netlist doc/plots/ota_layout.png
 
 doc/plots/ota_layout.png: build/layout/ota.gds tools/layout_png.py
 	$(KLAYOUT) -r tools/layout_png.py
+
+spectrum: netlist layout
+	signoff sim $(CONFIG) model --corner slow --out build/model
+	python3 -m model.spectrum build/model/spec/model/slow/parameters.json build/model/spectrum_slow.txt
 
 crossings: netlist
 	python3 tools/crossings.py --jobs $(or $(JOBS),4)

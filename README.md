@@ -37,7 +37,9 @@ Every figure comes from the `.ci/run` of 2026-12-25 at 11:41 in a fresh clone
 `signoff run signoff/ota.toml`, verdict SIGNOFF OPEN). In the column source,
 "extracted OTA" means that the bench ran the drawn `ota` as extracted by Magic
 (capacitance only) with every other block on its schematic. signoff's own table
-labels such mixed runs "on the schematic". No figure comes from the model yet.
+labels such mixed runs "on the schematic". The model's rows come instead from
+`signoff sim signoff/furlock.toml model --corner CORNER` of 2026-12-25 at
+12:52, one run at each corner, whose transistor hold run has the extracted OTA.
 
 | row of the specification | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -65,8 +67,9 @@ labels such mixed runs "on the schematic". No figure comes from the model yet.
 | PMOS well forward bias, supply ramp (own rows) | at most 0.1 V | 0.049 V | fast | schematic, extracted OTA | met |
 | switch on-resistances against their budgets (own rows) | 100 ohm to 50 kohm | within each | slow | schematic | met |
 | clock phases, gaps and edges (own rows) | | within each | every corner | schematic | met |
-| model against the transistors | at most 0.1 mV | | | | model not built |
-| model SNDR at 9.7 MHz (stretch) | at least 59 dB | | | | model not built |
+| model's settled error against the transistors' | at most 0.1 mV | 0.032 mV | fast | model, extracted OTA | met |
+| model against the transistors 8 ns after the flip switch turns on (own row) | within 20 % | 248 % | typical | model, extracted OTA | not met, pending |
+| model SNDR at 9.7 MHz (stretch) | at least 59 dB | 66.7 dB | slow | model | met |
 | sequencer bench, reset test, slack and routing | | | | | sequencer not built |
 
 The noise figure is an estimate, because ngspice has no periodic noise
@@ -114,12 +117,52 @@ both limits in their place.
 
 ![OTA layout](doc/plots/ota_layout.png)
 
+## Model
+
+`model/` holds a Python model of the held output. It combines the static
+error 1/(1 + beta A0), a two-pole loop with the booster's doublet, slewing at
+I_t/C_L,eff, the sampled noise 2kT/(beta Cs) and the hold noise, the tracking
+of the input through 50 ohm and the bootstrapped switch, and supply ripple. The `model`
+bench runs the block benches at its corner, each in its own folder, and takes
+every parameter from them. It then runs the whole circuit through two normal
+holds of opposite full scale and compares the settled error, which is the held
+output at the end of the hold less the input as the clock falls.
+
+| parameter | block run |
+|---|---|
+| open-loop gain A0, non-dominant pole | `ota_ac`, gain at 10 Hz and phase at the unity-gain frequency |
+| tail current I_t, input-pair gm | the open-loop configuration with a 0 V probe in the tail and the outputs shorted at 1 MHz |
+| beta f_u, doublet frequency and spacing | `loops`, hold-loop crossing and mid-band gain, NMOS-cascode booster crossing |
+| beta, Cs, hold noise | `noise` |
+| on-resistance against level, top-plate and reset switches | `switches` |
+| p2 delay after the clock, reset time | `clkgen` |
+| flip-switch turn-on after p2 | `bootstrap_block` |
+| supply coupling at 1 MHz | the hold configuration of `loops` with ac on avdd |
+
+The effective load is gm/(2 pi f_u), 2.81 pF at typical. The model's start of
+settling (p2 delay plus turn-on) lies within 0.14 ns of the transistors' at
+every corner.
+
+| corner | settled error, transistors / model | 8 ns after turn-on, transistors / model | SNDR |
+|---|---|---|---|
+| typical | -0.055 / -0.029 mV | +2.57 / -3.69 mV | 65.4 dB |
+| slow | -0.049 / -0.029 mV | +10.04 / -14.17 mV | 66.7 dB |
+| fast | -0.062 / -0.030 mV | +0.76 / -0.46 mV | 64.3 dB |
+
+The errors are those of the +0.4 V sample; the -0.4 V sample mirrors them
+within 0.22 mV. The transistors overshoot after slewing while the
+NMOS-cascode booster recovers from its windup, and the model, built from
+small-signal parameters, approaches from below. Three attempts at that row are
+in `doc/design_notes.rst`. The SNDR is set by the noise (131 uV at slow,
+an estimate from .noise plus kT/C). The differential supply coupling is
+-98 dB in these runs, which have no mismatch.
+
 ## Open items
 
-`signoff/pending` lists what is not built yet: the behavioural model and its
-agreement row, the start-up sequencer with its logic bench, reset test and
-flow, and the two planted faults that wait for those parts. It also holds the
-two layout rule rows that signoff cannot judge. Until the sequencer exists,
+`signoff/pending` lists what is not built yet: the start-up sequencer with its
+logic bench, reset test and flow, and the planted fault that waits for it. It
+also holds the model's shortened-hold row, which three attempts did not meet,
+and the two layout rule rows that signoff cannot judge. Until the sequencer exists,
 the start-up bench drives `run` from a bench source four cycles after the
 supplies are up and takes `ready` as 16 cycles later.
 
@@ -136,7 +179,12 @@ On a fresh machine with the kit tools, from the project folder:
 
 `make bench BENCH=noise CORNER=fast` runs one bench at one corner,
 `make plots` redraws the curves in `doc/plots` and `make crossings` rewrites
-`doc/crossings.rst`. `.ci/run` installs what the
+`doc/crossings.rst`. `make spectrum` runs the model bench at slow and writes
+the model's spectrum of a full-scale 9.7 MHz input, 16384 samples, to
+`build/model/spectrum_slow.txt` in two columns (frequency, and power in dB of
+full scale). Its second step, `python3 -m model.spectrum PARAMETERS OUTPUT`,
+reads the `parameters.json` that the bench leaves in its run folder.
+`.ci/run` installs what the
 tests import and calls `make test`.
 
 `signoff` is a tool that the project needs: it is the project's sign-off
@@ -169,11 +217,16 @@ simulates about 34 us of the whole circuit (hold 3 x 0.7 us, start-up
 3 x 2.5 us, ripple 15 x 1.55 us, bootstrap 0.33 us and again with its planted
 fault).
 
+The model bench took 149, 126 and 108 CPU seconds at typical, slow and fast
+(`signoff sim` of 2026-12-25, one core a run). Besides its block runs it
+simulates 0.25 us of the whole circuit.
+
 `.ci/run` in a fresh clone of 2026-12-25 at 11:41 took 18 min 41 s of wall time
 on 8 cores and 133 CPU minutes, with the extracted OTA in every whole-circuit
 and small-signal bench, the mismatch samples of the gain and margin rows, and
 the OTA's DRC, LVS, extraction and planted fault. That is over the
-architecture's budget of 110 CPU minutes, and the model, the sequencer and its
+architecture's budget of 110 CPU minutes, and that run had no model bench,
+which adds about 6.4 CPU minutes over its three corners. The sequencer and its
 flow are still to come. On a 2-core machine the present run would take more
 than an hour, inside the 120-minute limit but past the 30 minutes that CI aims
 at. A whole run on 2 cores has not been timed.
@@ -187,6 +240,7 @@ at. A whole run on 2 cores has not been timed.
 | `spice/sha.spice` | hand-written top level, instances only |
 | `layout/` | the script that draws the OTA from the kit's PCells |
 | `benches/` | ngspice decks and the scripts of the command benches |
+| `model/` | the Python model of errors and noise |
 | `tools/` | netlisting, schematic and plot scripts, and the layout measurements `rule_lub.py` (LU.b) and `rule_widespace.py` (wide-line spacing) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults and test cases |
