@@ -159,12 +159,11 @@ an estimate from .noise plus kT/C). The differential supply coupling is
 
 ## Open items
 
-`signoff/pending` lists what is not built yet: the start-up sequencer with its
-logic bench, reset test and flow, and the planted fault that waits for it. It
-also holds the model's shortened-hold row, which three attempts did not meet,
-and the two layout rule rows that signoff cannot judge. Until the sequencer exists,
-the start-up bench drives `run` from a bench source four cycles after the
-supplies are up and takes `ready` as 16 cycles later.
+`signoff/pending` lists what is open. The start-up bench still drives `run`
+from a bench source four cycles after the supplies are up and takes `ready` as
+16 cycles later, because the sequencer's flow netlist is not in it yet. The
+model's shortened-hold row was not met in three attempts. The two layout rule
+rows stand there because signoff cannot judge them.
 
 ## Commands
 
@@ -226,8 +225,8 @@ on 8 cores and 133 CPU minutes, with the extracted OTA in every whole-circuit
 and small-signal bench, the mismatch samples of the gain and margin rows, and
 the OTA's DRC, LVS, extraction and planted fault. That is over the
 architecture's budget of 110 CPU minutes, and that run had no model bench,
-which adds about 6.4 CPU minutes over its three corners. The sequencer and its
-flow are still to come. On a 2-core machine the present run would take more
+which adds about 6.4 CPU minutes over its three corners, and no sequencer
+benches or flow. On a 2-core machine the present run would take more
 than an hour, inside the 120-minute limit but past the 30 minutes that CI aims
 at. A whole run on 2 cores has not been timed.
 
@@ -239,9 +238,11 @@ at. A whole run on 2 cores has not been timed.
 | `xschem/` | schematics and symbols typed out from `design/` by `tools/spice2sch.py` |
 | `spice/sha.spice` | hand-written top level, instances only |
 | `layout/` | the script that draws the OTA from the kit's PCells |
+| `logic/` | the start-up sequencer in SystemVerilog, its testbench and reset test, and its OpenROAD flow configuration in `logic/flow/` |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `model/` | the Python model of errors and noise |
 | `tools/` | netlisting, schematic and plot scripts, and the layout measurements `rule_lub.py` (LU.b) and `rule_widespace.py` (wide-line spacing) |
+| `tools/verilog2spice.py` | types the sequencer's routed netlist out as a SPICE subcircuit of the kit's standard cells |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults and test cases |
 | `doc/` | design review, design notes, crossings table and plots |
