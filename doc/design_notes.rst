@@ -262,6 +262,28 @@ Transistor-level edge deck stopped at 150 ns
    run and ready edges stayed on the same clock edges, and the reset-to-output
    delays moved by less than 1 ps.
 
+Start-up deck at 282 s a microsecond with the sequencer at transistor level
+   With the routed sequencer as the kit's cells in the whole circuit, the
+   start-up bench took 677 CPU seconds for 2.4 us at typical, against 282 s for
+   2.5 us with a bench source for ``run``. The sequencer's edges cut the step of
+   the whole circuit. It now runs in Icarus through d_cosim, on the same routed
+   netlist and the kit's cell models, which took 403 s.
+
+Reset read as released while the supplies ramp
+   The first d_cosim deck read ``clk`` and ``rst_n`` through kit inverters into
+   bridges with fixed thresholds. While dvdd ramped, the inverter on ``rst_n``
+   put out less than the threshold, so the logic saw reset released from
+   100 ns, and ``run`` rose 0.45 cycles after the supplies were in range. The
+   bridges now read the pins themselves, which hold ``rst_n`` low, and the
+   inverters stay as pin loads.
+
+Outputs unknown after the first clock edge
+   With 0.45 and 0.55 dvdd as the bridge thresholds, the clock passed through
+   the unknown state for a few picoseconds at each edge. The kit's flip-flop
+   models take a 0 to x edge as a clock and went unknown, so ``run`` and
+   ``ready`` sat at the bridge's middle level. Both thresholds are now 0.5 dvdd,
+   which leaves no unknown band.
+
 Layout
 ------
 

@@ -126,10 +126,10 @@ its item stands in ``signoff/pending``.
        settles were not judged.
      - serious
      - The start-up bench applies 0.35 V, reads every held output from the
-       cycle where ready would rise to 40 cycles after the supplies are in
-       range, and compares each with a second run started with its supplies up.
-     - ``startup`` bench, ``start_error_mv``. Until the sequencer exists, run
-       is a bench source and ready is taken as 16 cycles later.
+       sequencer's ready to 40 cycles after the supplies are in range, and
+       compares each with settled cycles at the end of the run, which must lie
+       within 0.39 mV of the input (R18).
+     - ``startup`` bench, ``start_error_mv``, ``reference_error_mv``.
    * - C4
      - Half a ripple period started at its mean sees only the upper half of the
        supply, so the low supply at slow is never seen.
@@ -249,6 +249,19 @@ its item stands in ``signoff/pending``.
      - ``tests/test_noise.py``, in which halving Cs at a fixed beta raises the
        sampled term by the square root of 2, and the planted fault
        ``sampler_quarter_cs.patch``, which fails ``spec:noise``.
+   * - R18
+     - Once the sequencer drives ``run``, the start-up reference read at
+       200 ns of a run started with its supplies up would fall before ``run``
+       rises (about 300 ns), so ``start_error_mv`` would read about 350 mV.
+     - serious
+     - The start-up bench has no second run. Its reference is the mean of four
+       held outputs at the end of the ramp run (2250 to 2400 ns), which must
+       agree within 5 uV and lie within 0.39 mV of the differential input, so
+       that a circuit that never starts still fails. The held outputs are judged
+       from the first rising clock edge after the simulated ``ready`` to 40
+       cycles after the supplies enter their range.
+     - Locked row ``startup`` with the sequencer in the bench, own rows
+       ``startup_reference`` and ``startup_reference_input``.
    * - R19
      - A model built from open-loop parameters cannot meet a 20 % bar at a
        shortened hold. At about 5.3 time constants, 20 % needs tau within
@@ -268,6 +281,19 @@ its item stands in ``signoff/pending``.
      - Own row ``model_short_hold`` (at most 20 %), unmet at 162 % (fast) to
        248 % (typical) and listed in ``signoff/pending``; locked row
        ``model_agreement`` met at every corner (0.032 mV at most).
+   * - R20
+     - A transistor-level sequencer may push CI past its CPU budget.
+     - moderate
+     - The start-up bench was measured at typical in ``signoff sim`` on
+       2026-12-25. With the bench source for ``run`` it took 282 CPU seconds
+       for 2.5 us (113 s a microsecond). With the routed sequencer as the kit's
+       cells at transistor level it took 677 s for 2.4 us (282 s a
+       microsecond), well above 1.3 times the 142 s recorded earlier. The
+       sequencer's routed netlist therefore runs in Icarus through d_cosim, on
+       the kit's cell models, with kit inverters as its pin loads and drivers
+       and 100 ps bridges: 403 s for 2.4 us (168 s a microsecond). Other
+       simulations shared the machine during all three runs.
+     - The timings above, and the CI time in the README.
    * - R21
      - A row kept with ``at`` on vdd leaves dvdd at the corner's value, so the
        clock generator runs at another supply than the switches.
@@ -276,3 +302,19 @@ its item stands in ``signoff/pending``.
        ``make crossings`` carry ``params = {dvdd = ...}`` equal to vdd, and
        every kept crossing row gives ``dvdd`` beside ``vdd`` in its ``at``.
      - ``tests/test_crossings.py`` and the decks of the kept crossing rows.
+   * - R22
+     - While the amplifier slews, the NMOS cascode of one side is cut off,
+       because its sink carries I_b + I_t/2 = 245 uA against the 250 uA tail.
+       The hold bench's deck, run at typical with inner nodes saved, shows that
+       side's folding node rising from 0.195 to 0.40 V and the NMOS-cascode
+       booster's output falling from 0.57 to 0.43 V. The recovery overshoots
+       the held output by 2.6 mV at typical and 10 mV at slow 8 ns after the
+       flip switch turns on.
+     - minor
+     - None in this design. The overshoot has decayed to 0.02 mV by the end of
+       the hold, inside the settling row, and a larger sink current costs power
+       and headroom at the output bottom at 1.08 V. The model leaves the
+       windup out, so its shortened-hold comparison is unmet.
+     - ``hold`` rows ``settle`` and ``settle_typical``; own row
+       ``model_short_hold``, listed in ``signoff/pending`` with its three
+       attempts.

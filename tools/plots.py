@@ -4,6 +4,7 @@
 make plots runs the benches first; each curve names the run folder it was read from.
 """
 import os
+import re
 import sys
 
 import matplotlib
@@ -16,12 +17,12 @@ CORNERS = ("typical", "slow", "fast")
 
 
 def columns(path, count):
-    """wrdata rows: x y [x y ...]; the first x and every second column after it."""
+    """wrdata rows: x y [x y ...]; the first x and every second column after it, # lines skipped."""
     rows = []
     with open(path) as handle:
         for line in handle:
             words = line.split()
-            if not words:
+            if not words or words[0].startswith("#"):
                 continue
             if len(words) != 2 * count:
                 raise ValueError(f"{path}: expected {2 * count} columns, got {len(words)}")
@@ -75,12 +76,33 @@ def noise_density(out):
     figure.savefig(out)
 
 
+def model_spectrum(out):
+    path = os.path.join("build", "model", "spectrum_slow.txt")
+    with open(path) as handle:
+        header = handle.readline()
+    found = re.search(r"(\d+) samples, (\S+) Hz input, sndr (\S+) dB", header)
+    if not found:
+        raise ValueError(f"{path}: no sample count, input or SNDR in its first line")
+    count, frequency, sndr = found.groups()
+    freq, power = columns(path, 1)
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot([f / 1e6 for f in freq], power, linewidth=0.6)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power (dBFS)")
+    axis.set_title(f"Held output, {float(frequency) / 1e6:.2f} MHz input, slow corner, {count} samples, "
+                   f"SNDR {sndr} dB (model)", fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "doc/plots"
     try:
         held_output(os.path.join(out, "held_output.png"))
         open_loop(os.path.join(out, "ota_open_loop.png"))
         noise_density(os.path.join(out, "noise_density.png"))
+        model_spectrum(os.path.join(out, "model_spectrum.png"))
     except (OSError, ValueError) as error:
         sys.exit(f"plots: {error}")
 
