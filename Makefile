@@ -6,7 +6,7 @@ LAYOUTS := build/layout/ota.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER ?= typical
 
-.PHONY: all hold schematics netlist layout bench unit test plots crossings spectrum sequencer clean
+.PHONY: all hold schematics netlist layout bench unit test plots tables crossings spectrum sequencer clean
 .DELETE_ON_ERROR:
 
 all: hold layout
@@ -73,6 +73,12 @@ spectrum: netlist layout
 	rm -rf build/model
 	signoff sim $(CONFIG) model --corner slow --out build/model || test -f build/model/spec/model/slow/parameters.json
 	python3 -m model.spectrum build/model/spec/model/slow/parameters.json build/model/spectrum_slow.txt
+
+# datasheet tables from the last make test, named by RUN
+tables:
+	python3 tools/results_table.py build/signoff/furlock/spec/values.csv \
+	    --config signoff/furlock.limits.toml --config signoff/furlock.toml --run "$(RUN)" --out doc/results.rst
+	python3 tools/budget_table.py build/signoff/furlock/spec/model --run "$(RUN)" --out doc/error_budget.rst
 
 crossings: netlist
 	python3 tools/crossings.py --jobs $(or $(JOBS),4)

@@ -59,6 +59,10 @@ Blocks
 Ports
 -----
 
+The analog top level ``sha`` has the ports below. The sequencer is a block of
+its own beside it, whose ``run`` drives the port of the same name and whose
+``ready`` marks the held outputs as valid.
+
 .. list-table::
    :header-rows: 1
    :widths: 18 12 70
@@ -75,12 +79,9 @@ Ports
    * - clk
      - in
      - 20 MHz clock on dvdd, high for track
-   * - rst_n
+   * - run
      - in
-     - sequencer reset, active low, asynchronous
-   * - ready
-     - out
-     - held outputs are valid from the first rising clock edge after ready
+     - p1e stays high (top plates at vcmi, outputs shorted) while run is low
    * - iref
      - in
      - 20 uA reference current into the pin
@@ -97,7 +98,25 @@ Ports
      - supply
      - ground
 
-``run`` connects the sequencer to the clock generator inside the block.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Sequencer port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - the same clock
+   * - rst_n
+     - in
+     - reset, active low, asserted asynchronously
+   * - run
+     - out
+     - to ``sha``
+   * - ready
+     - out
+     - held outputs are valid from the first rising clock edge after ready
 
 Operating conditions
 --------------------
@@ -169,7 +188,172 @@ The clock is high for track. The clock generator derives three phases on dvdd.
 The held output is read at the rising clock edge that ends the hold. While
 ``run`` is low p1e stays high, so the top plates sit at vcmi and the outputs
 are shorted, while p1 and p2 keep the bootstrap and CMFB capacitors refreshed.
-The sequencer releases its reset through a two-stage synchroniser, raises
-``run`` four cycles later and ``ready`` sixteen cycles after ``run``, both on
+The sequencer releases its reset through a two-stage synchroniser and raises
+``run`` on the fourth rising clock edge after ``rst_n`` rises, the
+synchroniser's two included, and ``ready`` sixteen edges after ``run``, both on
 the rising clock edge that starts track. An asserted reset drops both at once
 and loses only the sample in progress.
+
+Performance
+-----------
+
+The table gives the worst value of each row at each corner, from the
+``.ci/run`` of 2026-12-25 at 13:30 in a fresh clone (``signoff run signoff/furlock.toml``).
+Rows with mismatch samples give the worst sample, and rows kept at crossings of
+the ranges (``at``) give the worst crossing. The source says what was
+simulated. "Extracted OTA" means the drawn ``ota`` as extracted by Magic
+(capacitance only) with every other block on its schematic, which signoff's own
+table labels "on the schematic". Noise is an estimate from ``.noise`` plus
+kT/C, because ngspice has no periodic noise analysis.
+
+.. include:: results.rst
+
+Error budget
+------------
+
+The model in ``model/`` follows the gain-boosting analysis of the paper named
+above: the static error 1/(1 + beta A0), two-pole settling with the booster's
+doublet, slewing at I_t/C_L,eff, the sampled noise 2kT/(beta Cs), the hold
+noise, the tracking of the input through 50 ohm and the bootstrapped switch's
+on-resistance against level, and the supply coupling of the held output. The
+``model`` bench takes every parameter from block runs at its own corner and
+compares the model with a transistor hold run of the whole circuit. The
+settled error is the held output at the end of the hold less the sampled
+input.
+
+.. include:: error_budget.rst
+
+The settled errors of model and transistors agree within 0.032 mV at every
+corner (row ``model_agreement``, at most 0.1 mV). Read 8 ns after the flip
+switch turns on, they do not agree. After slewing, the transistors overshoot by
+2.6 mV at typical and 10 mV at slow, because the NMOS cascode of one side is
+cut off while the amplifier slews and the NMOS-cascode booster winds up. The
+model has no large-signal state for the folding node and still approaches from
+below. That row is unmet and listed (see below).
+
+Curves
+------
+
+.. figure:: plots/held_output.png
+
+   Held differential output for full-scale steps of both polarities with
+   normal and tenfold holds, typical (``make plots``, hold bench, extracted
+   OTA).
+
+.. figure:: plots/ota_open_loop.png
+
+   OTA open-loop gain and phase with 1 pF loads at the three corners
+   (``make plots``, ``ota_ac`` bench, extracted OTA).
+
+.. figure:: plots/noise_density.png
+
+   Differential output noise density in hold at the three corners
+   (``make plots``, noise bench, extracted OTA).
+
+.. figure:: plots/model_spectrum.png
+
+   Spectrum of the model's held output for a full-scale 9.70 MHz input at the
+   slow corner, 16384 samples, with noise and every error term
+   (``make spectrum`` and ``make plots``, model).
+
+Layout
+------
+
+The OTA is drawn by ``layout/ota.py`` from the kit's PCells in ten rows
+mirrored about the vertical centre line. The input pair is a two-row
+common-centroid array of twelve 10 um fingers with dummies at both ends. Each
+row has its own substrate or well ties. It measures 40.6 um by 138.9 um
+(5638 um2) with 649 fF of extracted wiring.
+
+.. figure:: plots/ota_layout.png
+
+   The drawn OTA (``make layout``, ``tools/layout_png.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Check (``signoff run signoff/ota.toml``, 2026-12-25 at 13:30)
+     - Result
+   * - DRC, the kit's KLayout deck
+     - no errors
+   * - LVS, Magic and netgen
+     - match
+   * - Open-loop gain, extracted, typical / slow / fast
+     - 83.36 / 83.10 / 82.99 dB
+   * - LU.b, N+ to substrate tie (``tools/rule_lub.py``), at most 20 um
+     - 18.44 um
+   * - Wide-line spacing margin (``tools/rule_widespace.py``), at least 0
+     - +0.905 um, M1.e closest
+
+The two rule figures come from ``tests/test_ota_rules.py`` on the GDS built in
+the same run, because signoff voids a command bench that reads no netlist.
+
+Verification
+------------
+
+Every figure above is judged by ``signoff``, the project's sign-off command, at
+the corners of the specification with fixed-seed mismatch where the rows ask
+for it (5 samples a corner for gain, the hold-loop margin, the four booster
+margins, ripple and offset). The shortest bench of each block was also run at
+every crossing of 1.08 V and 1.32 V, -40 C and 85 C, ss and ff, with the
+corner's own and the opposite passives, and every row was met at each of them
+(``doc/crossings.rst``, run of 2026-12-25 on the schematic).
+
+Four faults are planted by ``signoff run`` on a copy of the project, and each
+must fail its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 30 25
+
+   * - Fault
+     - Caught by
+     - Result
+   * - Bootstrap transfer PMOS with its well on avdd
+     - ``switch_wells``
+     - caught
+   * - Sampling capacitors at a quarter of their area
+     - ``noise``
+     - caught
+   * - ``ready`` one clock cycle early
+     - ``logic_bench``
+     - caught
+   * - Input-pair dummies with their sources on the tail node
+     - LVS of ``signoff/ota.toml``
+     - caught
+
+Unmet and stretch rows
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 20 35
+
+   * - Row
+     - Limit
+     - Best figure
+     - Status
+   * - Model against the transistors 8 ns after the flip switch turns on
+       (``model_short_hold``, own row)
+     - at most 20 %
+     - 162 % (fast)
+     - unmet after three recorded attempts, listed in ``signoff/pending``
+   * - LU.b distance (``ota:spec:lub``)
+     - at most 20 um
+     - 18.44 um
+     - met by ``tests/test_ota_rules.py``, listed because signoff voids the
+       bench
+   * - Wide-line spacing margin (``ota:spec:widespace``)
+     - at least 0
+     - +0.905 um
+     - met by ``tests/test_ota_rules.py``, listed because signoff voids the
+       bench
+   * - Model SNDR at 9.7 MHz, slow (stretch)
+     - at least 59 dB
+     - 66.69 dB
+     - met
+   * - Offset, untrimmed (stretch)
+     - none
+     - -3.04 to 3.61 mV
+     - measured

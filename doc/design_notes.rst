@@ -436,8 +436,8 @@ Settled error read against a kicked input
    transistors' settled error is -0.055 mV.
 
 Doublet spacing read against f_u
-   The spacing compares the loop's mid-band |T| f, which is beta f_u, with the
-   crossing. The first bench divided it by beta once more, so the spacing read
+   The spacing compares the loop's mid-band loop gain times frequency, which
+   is beta f_u, with the crossing. The first bench divided it by beta once more, so the spacing read
    0.186 at typical instead of 0.066. That model happened to meet the
    shortened-hold row at typical (6.9 %). With the spacing corrected it misses
    by 248 %, which is the entry below.
@@ -454,31 +454,16 @@ Shortened hold 162 to 248 % away from the transistors
    return, and meanwhile the folding nodes sit 0.13 V apart in the opposite
    sense and push extra current into the outputs. The small-signal doublet of
    the same booster spaces its pole and zero by only 2 to 7 %.
-   Three attempts were made:
+   Three attempts were made, each recorded in
+   ``doc/attempts/model_short_hold_N.rst`` and named in the row's
+   ``out_of_reach``:
 
-   1. The model as built: a two-pole loop with the doublet at the booster's
-      crossing, its spacing from the hold-loop gain, and slewing at I_t/C_L,eff,
-      every parameter from the block runs. It gives -3.69 mV at typical,
-      -14.17 mV at slow and -0.46 mV at fast, so it still approaches from below
-      where the transistors have overshot (248, 244 and 162 %).
-   2. A half circuit of the folding node, the boosted cascode and the booster
-      with its output current limit, in a script outside the project. Its
-      parameters came from 0 V probes in the open-loop configuration at typical:
-      tail 250 uA, cascode 115 uA, input-pair gm 1.875 mS, cascode gm 2.16 mS,
-      folding-node conductance 274 uS and capacitance 135 fF, booster gm
-      123 uS and booster tail 20.8 uA, with the booster's output capacitance
-      from its loop crossing. Started from the transistors' own state at the
-      end of charge sharing, it gave -3.3 mV where the transistors give
-      +2.5 mV. Its folding node came back within 1 ns instead of staying up for
-      3 ns, so the booster hardly wound up.
-   3. The same with each side on its own, an exponential cascode and either a
-      tanh or a square-law input pair: -2.9 and -1.7 mV. The folding node fell
-      back to 0.07 V within 1 ns instead of staying near 0.21 V. At the
-      operating point the sinks sit near the edge of saturation and the node's
-      conductance is 274 uS, but once the node rises the sinks saturate and the
-      conductance falls far lower. The
-      swing, and the windup that it drives, follow from the large-signal I-V
-      curve of the sinks, which none of the block runs gives.
+   1. The model as built: 248, 244 and 162 % at typical, slow and fast.
+   2. A half circuit of the folding node, the boosted cascode and the booster,
+      with parameters from 0 V probes at typical: -3.3 mV against +2.5 mV.
+   3. The same with each side on its own: -2.9 and -1.7 mV against +2.5 mV.
+      The folding node's swing and the windup that it drives follow from the
+      large-signal I-V curve of the sinks, which no block run gives.
 
    A half circuit fitted directly to the typical waveform matches it within
    10 %, but with a cascode gm of 0.84 mS against the 2.16 mS probed, which

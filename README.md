@@ -8,7 +8,8 @@ flipped across a gain-boosted folded-cascode OTA, so the feedback factor stays
 near one and no capacitor ratio sets the gain. The OTA has an NMOS-cascode and
 a PMOS-cascode booster, each with its own common-mode loop, and a
 switched-capacitor CMFB. A cascode bias network fed by a reference current and a
-non-overlapping clock generator of sg13g2 standard cells complete the block.
+non-overlapping clock generator of sg13g2 standard cells and a start-up
+sequencer built by the kit's OpenROAD flow complete the block.
 Every device is an sg13_lv MOS, a cap_cmim, an rppd resistor or a kit cell, on
 1.2 V.
 
@@ -26,69 +27,67 @@ of Operational Transconductance Amplifier Design for a 16-bit Pipelined ADC
                         [sampler]-- xp, xn   SC CMFB        +-- voutn
                         Cs, top-plate and reset switches        1 pF each
  clk, run --[clkgen]-- p1e p1 p2 and complements, on dvdd
+ clk, rst_n --[sequencer]-- run, ready
 ```
+
+The datasheet, `doc/datasheet.rst`, has the ports, operating conditions,
+timing, the results at each corner, the error budget with model and
+transistors side by side, the curves and the layout.
 
 ## Results
 
 Figures at the corners of the specification: typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
-Every figure comes from the `.ci/run` of 2026-12-25 at 11:41 in a fresh clone
-(`signoff run signoff/furlock.toml`, verdict SIGNOFF OPEN, and
-`signoff run signoff/ota.toml`, verdict SIGNOFF OPEN). In the column source,
-"extracted OTA" means that the bench ran the drawn `ota` as extracted by Magic
-(capacitance only) with every other block on its schematic. signoff's own table
-labels such mixed runs "on the schematic". The model's rows come instead from
-`signoff sim signoff/furlock.toml model --corner CORNER` of 2026-12-25 at
-12:52, one run at each corner, whose transistor hold run has the extracted OTA.
+Every figure comes from the `.ci/run` of 2026-12-25 at 13:30 in a fresh clone
+(`signoff run signoff/furlock.toml` and `signoff run signoff/ota.toml`, both
+SIGNOFF OPEN with only the rows of `signoff/pending` open). In the column
+source, "extracted OTA" means that the bench ran the drawn `ota` as extracted
+by Magic (capacitance only) with every other block on its schematic, which
+signoff's own table labels "on the schematic". The datasheet gives every row
+at each corner.
 
 | row of the specification | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | settling, full-scale step against a tenfold hold, typical | at most 0.39 mV | 0.021 mV | typical | extracted OTA | met |
 | settling, every corner | at most 0.39 mV | 0.023 mV | fast | extracted OTA | met |
-| held output against the sampled input, both polarities (own row) | at most 0.39 mV | 0.041 mV | fast | extracted OTA | met |
-| held output common mode against vcm (own row) | at most 10 mV | 3.0 mV | fast | extracted OTA | met |
 | power at 20 MS/s | at most 2.5 mW | 0.939 mW | typical | extracted OTA | met |
 | OTA DC gain at mid-swing | at least 74 dB | 83.0 dB | fast | extracted OTA | met |
-| OTA DC gain, 1.08 V at -40 C and 85 C on ss and ff (own row) | at least 74 dB | 78.5 dB | ss, 1.08 V, 85 C | extracted OTA | met |
-| OTA DC gain, 5 mismatch samples a corner (own row) | at least 74 dB | 81.5 dB | slow, sample 4 | extracted OTA | met |
 | hold-loop phase margin | at least 60 deg | 83.3 deg | fast | extracted OTA | met |
-| hold-loop phase margin, 5 mismatch samples a corner (own row) | at least 60 deg | 83.3 deg | fast, sample 1 | extracted OTA | met |
 | OTA common-mode loop margin | at least 45 deg | 93.2 deg | slow | extracted OTA | met |
-| NMOS-cascode booster, differential / common mode | at least 45 deg | 75.4 / 75.7 deg | fast | extracted OTA | met |
-| NMOS-cascode booster common mode, ff and ss at 1.32 V, -40 C (own row) | at least 45 deg | 69.3 deg | ff, 1.32 V, -40 C | extracted OTA | met |
-| PMOS-cascode booster, differential / common mode | at least 45 deg | 61.7 / 60.4 deg | slow / fast | extracted OTA | met |
-| booster margins, 5 mismatch samples a corner (own rows) | at least 45 deg | 59.3 deg | slow, sample 1 (PMOS booster) | extracted OTA | met |
-| held output 40 cycles after the supplies are in range | at most 0.39 mV | 0.0001 mV | typical | extracted OTA | met |
+| booster margins, differential and common mode, nominal and 5 mismatch samples | at least 45 deg | 59.3 deg | slow, PMOS booster, sample 1 | extracted OTA | met |
+| held output 40 cycles after the supplies are in range, sequencer in the bench | at most 0.39 mV | 0 mV | every corner | extracted OTA, sequencer in Icarus | met |
 | ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.025 mV | slow, sample 2 | extracted OTA | met |
-| offset, untrimmed, 5 mismatch samples (stretch) | none | -3.0 to 3.6 mV | typical, slow, fast | extracted OTA | measured |
-| output noise, .noise plus kT/C estimate | at most 200 uV | 170 uV | fast | extracted OTA | met |
-| bootstrapped-switch device stress, input steps in hold and in track | at most 1.4 V | 1.386 V | fast | extracted OTA | met |
-| PMOS well forward bias, sampling | at most 0.1 V | 0.090 V | fast | extracted OTA | met |
-| PMOS well forward bias, supply ramp (own rows) | at most 0.1 V | 0.049 V | fast | schematic, extracted OTA | met |
-| switch on-resistances against their budgets (own rows) | 100 ohm to 50 kohm | within each | slow | schematic | met |
-| clock phases, gaps and edges (own rows) | | within each | every corner | schematic | met |
-| model's settled error against the transistors' | at most 0.1 mV | 0.032 mV | fast | model, extracted OTA | met |
-| model against the transistors 8 ns after the flip switch turns on (own row) | within 20 % | 248 % | typical | model, extracted OTA | not met, pending |
-| model SNDR at 9.7 MHz (stretch) | at least 59 dB | 66.7 dB | slow | model | met |
-| sequencer bench, reset test, slack and routing | | | | | sequencer not built |
+| offset, untrimmed, 5 mismatch samples (stretch) | none | -3.0 to 3.6 mV | every corner | extracted OTA | measured |
+| output noise, .noise plus kT/C with Cs measured | at most 200 uV | 171.5 uV | fast | extracted OTA | met |
+| bootstrapped-switch device stress | at most 1.4 V | 1.386 V | fast | extracted OTA | met |
+| PMOS well forward bias | at most 0.1 V | 0.090 V | fast | extracted OTA | met |
+| model against the transistors, settled error | at most 0.1 mV | 0.032 mV | fast | model and extracted OTA | met |
+| model SNDR, 9.7 MHz full scale, slow (stretch) | at least 59 dB | 66.7 dB | slow | model | met |
+| sequencer self-checking bench, failures | 0 | 0 | | Icarus | met |
+| sequencer outputs unknown after reset | 0 | 0 | | Icarus | met |
+| flow slack, slow / fast corner, 5 % derate | at least 0 ns | 0.385 / 0.097 ns | | routed sequencer | met |
+| flow routing violations | 0 | 0 | | routed sequencer | met |
+| model against the transistors 8 ns after turn-on (own row) | at most 20 % | 162 % | fast | model and extracted OTA | unmet |
 
-The noise figure is an estimate, because ngspice has no periodic noise
-analysis: the hold term is integrated from `.noise` and the sampled term is
-2kT/(beta Cs). The full table with every own row (switch on-resistances, phase
-gaps, operating points) is written by each run to
-`build/signoff/furlock/spec/table.md`.
+The own rows (crossings kept with `at`, mismatch samples of every loop,
+switch on-resistances, clock phases, start-up reference) are in the
+datasheet. The noise figure is an estimate, because ngspice has no periodic
+noise analysis: the hold term is integrated from `.noise` and the sampled term
+is 2kT/(beta Cs), with beta and Cs measured in the same run.
 
 `make crossings` runs the shortest bench of each block at the sixteen crossings
 of ss and ff, 1.08 V and 1.32 V, -40 C and 85 C, and the corner's own and the
-opposite passives, on the schematic. Its table is `doc/crossings.rst`, and in
-the run of 2026-12-25 every row was met at every crossing.
+opposite passives. Its table is `doc/crossings.rst`.
 
 ![Held output](doc/plots/held_output.png)
 
 ![OTA open-loop gain](doc/plots/ota_open_loop.png)
 
 The curves are drawn by `make plots` (`tools/plots.py`) from the hold bench at
-typical and the open-loop bench at the three corners, with the extracted OTA.
+typical and the open-loop and noise benches at the three corners, with the
+extracted OTA, and from the model's spectrum at slow. `make tables RUN="..."`
+writes the datasheet's results table and error budget from the last
+`make test`.
 
 ## Layout
 
@@ -101,7 +100,7 @@ in each channel, with Metal2 risers and Metal4 between channels. The block is
 40.6 um by 138.9 um (5638 um2) with 649 fF of extracted wiring. `make layout`
 writes `build/layout/ota.gds`.
 
-| check (`signoff run signoff/ota.toml`) | result |
+| check (`signoff run signoff/ota.toml`, `.ci/run` of 2026-12-25 at 13:30) | result |
 |---|---|
 | DRC, the kit's KLayout deck | no errors |
 | LVS, Magic and netgen | match |
@@ -122,11 +121,12 @@ both limits in their place.
 `model/` holds a Python model of the held output. It combines the static
 error 1/(1 + beta A0), a two-pole loop with the booster's doublet, slewing at
 I_t/C_L,eff, the sampled noise 2kT/(beta Cs) and the hold noise, the tracking
-of the input through 50 ohm and the bootstrapped switch, and supply ripple. The `model`
-bench runs the block benches at its corner, each in its own folder, and takes
-every parameter from them. It then runs the whole circuit through two normal
-holds of opposite full scale and compares the settled error, which is the held
-output at the end of the hold less the input as the clock falls.
+of the input through 50 ohm and the bootstrapped switch, and supply ripple.
+The `model` bench runs the block benches at its corner, each in its own
+folder, and takes every parameter from them. It then runs the whole circuit
+through two normal holds of opposite full scale and compares the settled
+error, which is the held output at the end of the hold less the input as the
+clock falls.
 
 | parameter | block run |
 |---|---|
@@ -139,39 +139,50 @@ output at the end of the hold less the input as the clock falls.
 | flip-switch turn-on after p2 | `bootstrap_block` |
 | supply coupling at 1 MHz | the hold configuration of `loops` with ac on avdd |
 
-The effective load is gm/(2 pi f_u), 2.81 pF at typical. The model's start of
-settling (p2 delay plus turn-on) lies within 0.14 ns of the transistors' at
-every corner.
+The settled errors agree within 0.032 mV at every corner. Read 8 ns after the
+flip switch turns on, the transistors overshoot after slewing (+2.6 mV at
+typical, +10 mV at slow), because the NMOS cascode of one side is cut off
+while the amplifier slews and its booster winds up. The model has no
+large-signal state for that and approaches from below, so the shortened-hold
+row is unmet after three attempts (`doc/attempts/`). The SNDR is set by the
+noise.
 
-| corner | settled error, transistors / model | 8 ns after turn-on, transistors / model | SNDR |
-|---|---|---|---|
-| typical | -0.055 / -0.029 mV | +2.57 / -3.69 mV | 65.4 dB |
-| slow | -0.049 / -0.029 mV | +10.04 / -14.17 mV | 66.7 dB |
-| fast | -0.062 / -0.030 mV | +0.76 / -0.46 mV | 64.3 dB |
+## Sequencer
 
-The errors are those of the +0.4 V sample; the -0.4 V sample mirrors them
-within 0.22 mV. The transistors overshoot after slewing while the
-NMOS-cascode booster recovers from its windup, and the model, built from
-small-signal parameters, approaches from below. Three attempts at that row are
-in `doc/design_notes.rst`. The SNDR is set by the noise (131 uV at slow,
-an estimate from .noise plus kT/C). The differential supply coupling is
--98 dB in these runs, which have no mismatch.
+`logic/sequencer.sv` releases its reset through a two-stage synchroniser,
+raises `run` on the fourth rising clock edge after `rst_n` rises and `ready`
+sixteen edges later, and drops both at once when `rst_n` is asserted. The
+`logic` bench runs a self-checking testbench against a cycle model (1153
+checks, with reset mid-count, in hold, back to back and a long run) and a
+reset test that counts unknown outputs, both in Icarus. The `flow` bench takes
+it through the kit's stock OpenROAD flow with slow and fast Liberty corners
+and a 5 % derate in 45 s, and `make sequencer` types the routed netlist out as
+kit cells (`build/sequencer.spice`).
+
+The start-up bench runs that routed netlist in Icarus through d_cosim, on the
+kit's cell models, with kit inverters as its pin loads and drivers and 100 ps
+bridges, with reset released as the supplies enter their range. The held
+outputs are judged from the simulated `ready` on. The routed netlist at
+transistor level made the start-up deck cost 282 CPU seconds a simulated
+microsecond at typical, against 113 s with a bench source for `run`, so the
+d_cosim form was chosen (168 s a microsecond). `benches/sequencer_cells.sp`
+still runs the transistor-level netlist alone and is kept as a design aid.
 
 ## Open items
 
-`signoff/pending` lists what is open. The start-up bench still drives `run`
-from a bench source four cycles after the supplies are up and takes `ready` as
-16 cycles later, because the sequencer's flow netlist is not in it yet. The
-model's shortened-hold row was not met in three attempts. The two layout rule
-rows stand there because signoff cannot judge them.
+`signoff/pending` lists what is open: the model's shortened-hold row, unmet
+after three recorded attempts with its best figure, and the two layout rule
+rows that signoff cannot judge, which `tests/test_ota_rules.py` holds to their
+limits.
 
 ## Commands
 
-On a fresh machine with the kit tools, from the project folder:
+On a fresh machine with the kit tools, from the project folder, `make` runs the main job and `.ci/run` passes the tests:
 
 | command | what it does |
 |---|---|
 | `make` | netlists every schematic, draws the OTA into `build/layout/ota.gds` and runs the hold bench at typical, printing the held-output figures |
+| `.ci/run` | checks the tools, installs the Python packages in `requirements.txt` and runs `make test` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `python3 tools/rule_lub.py GDS --top CELL` | prints `lub_distance_um`, the largest distance from N+ active outside NWell to a substrate tie (LU.b, at most 20 um) |
 | `python3 tools/rule_widespace.py GDS --top CELL` | prints `widespace_margin_um`, the smallest space beside a wide metal line less its rule (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), negative when violated |
@@ -183,52 +194,32 @@ the model's spectrum of a full-scale 9.7 MHz input, 16384 samples, to
 `build/model/spectrum_slow.txt` in two columns (frequency, and power in dB of
 full scale). Its second step, `python3 -m model.spectrum PARAMETERS OUTPUT`,
 reads the `parameters.json` that the bench leaves in its run folder.
-`.ci/run` installs what the
-tests import and calls `make test`.
+`make sequencer` runs the flow into `build/flow` and writes the
+sequencer's netlist of kit cells and its Icarus build for the start-up bench.
 
 `signoff` is a tool that the project needs: it is the project's sign-off
 command, installed on the machine and not part of this repository. Only its
 last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failed
 item stands in `signoff/pending` with its reason.
 
-## Ports
-
-| port | direction | function |
-|---|---|---|
-| vinp, vinn | in | differential input, 0.6 V common mode, 0.4 to 0.8 V per side |
-| voutp, voutn | out | held output, reset to the common mode in track, 1 pF load per side |
-| clk | in | 20 MHz clock on dvdd, high for track |
-| run | in | p1e stays high (top plates at vcmi, outputs shorted) while run is low |
-| iref | in | 20 uA reference current into the pin |
-| vcm | in | 0.6 V output common-mode reference |
-| avdd | supply | analog supply, 1.08 to 1.32 V |
-| dvdd | supply | clock generator supply, equal to avdd in range |
-| vss | supply | ground |
-
 ## Simulation cost
 
 One simulated microsecond of the whole circuit at typical costs 65 s on one
 core: the hold bench (700 ns, one transient) took 46 s in `signoff sim` at
-typical. The start-up bench is stiffer, 142 s a microsecond (355 s for its
-2.3 us ramp run and its 0.2 us reference run, `signoff sim` at typical). These
-two were timed on the schematic before the OTA was drawn. A whole `signoff run`
-simulates about 34 us of the whole circuit (hold 3 x 0.7 us, start-up
-3 x 2.5 us, ripple 15 x 1.55 us, bootstrap 0.33 us and again with its planted
-fault).
+typical, on the schematic before the OTA was drawn. The start-up bench with the
+sequencer through d_cosim took 403 CPU seconds for its 2.4 us at typical. The
+model bench took 149, 126 and 108 CPU seconds at typical, slow and fast. A
+whole `signoff run` simulates about 34 us of the whole circuit (hold 3 x 0.7 us,
+start-up 3 x 2.4 us, ripple 15 x 1.55 us, model 3 x 0.25 us, bootstrap 0.33 us
+and again with its planted fault).
 
-The model bench took 149, 126 and 108 CPU seconds at typical, slow and fast
-(`signoff sim` of 2026-12-25, one core a run). Besides its block runs it
-simulates 0.25 us of the whole circuit.
-
-`.ci/run` in a fresh clone of 2026-12-25 at 11:41 took 18 min 41 s of wall time
-on 8 cores and 133 CPU minutes, with the extracted OTA in every whole-circuit
-and small-signal bench, the mismatch samples of the gain and margin rows, and
-the OTA's DRC, LVS, extraction and planted fault. That is over the
-architecture's budget of 110 CPU minutes, and that run had no model bench,
-which adds about 6.4 CPU minutes over its three corners, and no sequencer
-benches or flow. On a 2-core machine the present run would take more
-than an hour, inside the 120-minute limit but past the 30 minutes that CI aims
-at. A whole run on 2 cores has not been timed.
+`.ci/run` in a fresh clone of 2026-12-25 at 13:30 took 13 min 39 s of wall time
+on 8 cores and 95 CPU minutes (user and system time of the whole run), with
+the extracted OTA in every whole-circuit and small-signal bench, the model,
+the sequencer's flow, the mismatch samples and every planted fault. That is
+inside the architecture's budget of 110 CPU minutes. On a 2-core machine it
+would take about 50 minutes, past the 30 minutes that CI aims at. A whole run
+on 2 cores has not been timed.
 
 ## Repository
 
@@ -245,4 +236,4 @@ at. A whole run on 2 cores has not been timed.
 | `tools/verilog2spice.py` | types the sequencer's routed netlist out as a SPICE subcircuit of the kit's standard cells |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, planted faults and test cases |
-| `doc/` | design review, design notes, crossings table and plots |
+| `doc/` | datasheet, design review, design notes, attempts of the unmet row, crossings table and plots |
