@@ -315,7 +315,7 @@ must fail its row.
      - caught
    * - Sampling capacitors at a quarter of their area
      - ``noise``
-     - caught
+     - caught, and the model's SNDR at slow falls from 66.69 to 63.99 dB
    * - ``ready`` one clock cycle early
      - ``logic_bench``
      - caught

@@ -248,7 +248,9 @@ its item stands in ``signoff/pending``.
        typical (``signoff sim`` of the noise bench, 2026-12-25).
      - ``tests/test_noise.py``, in which halving Cs at a fixed beta raises the
        sampled term by the square root of 2, and the planted fault
-       ``sampler_quarter_cs.patch``, which fails ``spec:noise``.
+       ``sampler_quarter_cs.patch``, which fails ``spec:noise`` and moves the
+       model's SNDR at slow from 66.69 to 63.99 dB (``signoff sim`` of the
+       model bench at slow with the patch applied, 2026-12-25).
    * - R18
      - Once the sequencer drives ``run``, the start-up reference read at
        200 ns of a run started with its supplies up would fall before ``run``
