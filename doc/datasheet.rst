@@ -316,6 +316,7 @@ must fail its row.
    * - Sampling capacitors at a quarter of their area
      - ``noise``
      - caught, and the model's SNDR at slow falls from 66.69 to 63.99 dB
+       (``signoff sim`` of the model bench with the patch applied)
    * - ``ready`` one clock cycle early
      - ``logic_bench``
      - caught
