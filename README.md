@@ -165,7 +165,9 @@ bridges, with reset released as the supplies enter their range. The held
 outputs are judged from the simulated `ready` on. The routed netlist at
 transistor level made the start-up deck cost 282 CPU seconds a simulated
 microsecond at typical, against 113 s with a bench source for `run`, so the
-d_cosim form was chosen (168 s a microsecond). `benches/sequencer_cells.sp`
+d_cosim form was chosen (168 s a microsecond). The three were timed in
+`signoff sim` at typical on 2026-12-25 while other simulations shared the
+machine. `benches/sequencer_cells.sp`
 still runs the transistor-level netlist alone and is kept as a design aid.
 
 ## Open items
@@ -207,8 +209,9 @@ item stands in `signoff/pending` with its reason.
 One simulated microsecond of the whole circuit at typical costs 65 s on one
 core: the hold bench (700 ns, one transient) took 46 s in `signoff sim` at
 typical, on the schematic before the OTA was drawn. The start-up bench with the
-sequencer through d_cosim took 403 CPU seconds for its 2.4 us at typical. The
-model bench took 149, 126 and 108 CPU seconds at typical, slow and fast. A
+sequencer through d_cosim took 403 CPU seconds for its 2.4 us at typical, and
+the model bench took 149, 126 and 108 CPU seconds at typical, slow and fast
+(`signoff sim` of 2026-12-25, one core a run). A
 whole `signoff run` simulates about 34 us of the whole circuit (hold 3 x 0.7 us,
 start-up 3 x 2.4 us, ripple 15 x 1.55 us, model 3 x 0.25 us, bootstrap 0.33 us
 and again with its planted fault).
