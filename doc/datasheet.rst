@@ -237,24 +237,24 @@ Curves
 .. figure:: plots/held_output.png
 
    Held differential output for full-scale steps of both polarities with
-   normal and tenfold holds, typical (``make plots``, hold bench, extracted
+   normal and tenfold holds, typical (``make plots`` of 2026-12-25, hold bench, extracted
    OTA).
 
 .. figure:: plots/ota_open_loop.png
 
    OTA open-loop gain and phase with 1 pF loads at the three corners
-   (``make plots``, ``ota_ac`` bench, extracted OTA).
+   (``make plots`` of 2026-12-25, ``ota_ac`` bench, extracted OTA).
 
 .. figure:: plots/noise_density.png
 
    Differential output noise density in hold at the three corners
-   (``make plots``, noise bench, extracted OTA).
+   (``make plots`` of 2026-12-25, noise bench, extracted OTA).
 
 .. figure:: plots/model_spectrum.png
 
    Spectrum of the model's held output for a full-scale 9.70 MHz input at the
    slow corner, 16384 samples, with noise and every error term
-   (``make spectrum`` and ``make plots``, model).
+   (``make spectrum`` and ``make plots`` of 2026-12-25, model).
 
 Layout
 ------
