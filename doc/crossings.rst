@@ -5,9 +5,10 @@ The shortest bench of each block was run once at every crossing of the specifica
 ranges: ss and ff, each at 1.08 V and 1.32 V, each at -40 C and 85 C, with the corner's own
 passives and with the opposite ones, dvdd equal to avdd. Every row of the configuration that
 these benches feed is judged by signoff at each crossing alone, without mismatch samples.
-Figures are from the schematic unless the row says extracted.
+Benches whose circuit holds the ota ran its extracted netlist, which signoff's status
+still labels "on the schematic". Every other block is simulated from its schematic.
 
-Run of 2026-12-25, by ``make crossings (python3 tools/crossings.py --jobs 3)``.
+Run of 2026-12-25, by ``make crossings (python3 tools/crossings.py --jobs 6)``.
 
 Benches
 -------
@@ -30,28 +31,28 @@ ss, wcs passives, 1.08 V, -40 C
 ====================================================================================================================  =============  ===========  ====================
 Row                                                                                                                   Limit          Value        Status
 ====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0149 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0149 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.67848 mW   met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    83.098 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    84.073 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    92.879 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    77.089 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    69.147 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    92.43 deg    met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    77.765 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    132.33 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.03 mV      met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.9821 mV    met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.543 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    80.905 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.070724 mV  met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.07072 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.07072 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0218 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0218 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.67863 mW   met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    83.095 dB    met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    83.909 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    93.222 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    76.148 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    61.706 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    90.045 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    69.133 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    130.61 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0311 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     2.1173 mV    met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.541 dB    met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    78.965 deg   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.070839 mV  met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.07084 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.07084 mV   met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    58.551 ohm   met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    205.19 ohm   met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  5468 ohm     met on the schematic
-CMFB refresh switch on-resistance in place, from the channel conductance                                              at most 50000  35184 ohm    met on the schematic
+CMFB refresh switch on-resistance in place, from the channel conductance                                              at most 50000  35191 ohm    met on the schematic
 CMFB share switch on-resistance in place, from the channel conductance                                                at most 50000  35130 ohm    met on the schematic
 Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                         at least 0.3   0.80216 ns   met on the schematic
 Largest delay from p1 falling to p2 rising                                                                            at most 1      0.80322 ns   met on the schematic
@@ -75,28 +76,28 @@ ss, wcs passives, 1.08 V, 85 C
 ====================================================================================================================  =============  ==========  ====================
 Row                                                                                                                   Limit          Value       Status
 ====================================================================================================================  =============  ==========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0049 mV   met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0049 mV   met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.78612 mW  met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    78.543 dB   met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    84.591 deg  met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    96.748 deg  met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    78.195 deg  met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    72.244 deg  met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    93.243 deg  met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    77.401 deg  met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    163.21 uV   met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0715 mV   met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.2938 mV   met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.543 dB   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    80.905 deg  met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.10594 mV  met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1059 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1059 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0036 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0036 mV   met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.78632 mW  met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    78.541 dB   met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    84.506 deg  met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    97.228 deg  met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    77.354 deg  met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    65.23 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    90.618 deg  met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    68.967 deg  met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    160.99 uV   met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0703 mV   met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     2.3701 mV   met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.541 dB   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    78.965 deg  met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.10611 mV  met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1061 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1061 mV   met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    58.551 ohm  met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    205.19 ohm  met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  5468 ohm    met on the schematic
-CMFB refresh switch on-resistance in place, from the channel conductance                                              at most 50000  35184 ohm   met on the schematic
+CMFB refresh switch on-resistance in place, from the channel conductance                                              at most 50000  35191 ohm   met on the schematic
 CMFB share switch on-resistance in place, from the channel conductance                                                at most 50000  35130 ohm   met on the schematic
 Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                         at least 0.3   0.8126 ns   met on the schematic
 Largest delay from p1 falling to p2 rising                                                                            at most 1      0.81323 ns  met on the schematic
@@ -120,24 +121,24 @@ ss, wcs passives, 1.32 V, -40 C
 ====================================================================================================================  =============  ===========  ====================
 Row                                                                                                                   Limit          Value        Status
 ====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0211 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0211 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.96037 mW   met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    87.915 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    84.451 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    93.177 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    76.373 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    67.187 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    80.905 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    70.926 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    127.79 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0262 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     2.2819 mV    met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.543 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    80.905 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.17028 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1703 mV    met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1703 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0207 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0207 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.96043 mW   met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    87.912 dB    met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    84.294 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    93.739 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    75.064 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    59.611 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    78.965 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    61.715 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    126.01 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0261 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     2.673 mV     met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.541 dB    met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    78.965 deg   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.17043 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1704 mV    met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1704 mV    met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    37.103 ohm   met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    101.37 ohm   met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  1287.8 ohm   met on the schematic
@@ -165,24 +166,24 @@ ss, wcs passives, 1.32 V, 85 C
 ====================================================================================================================  =============  ==========  ====================
 Row                                                                                                                   Limit          Value       Status
 ====================================================================================================================  =============  ==========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0282 mV   met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0282 mV   met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    1.0847 mW   met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    82.484 dB   met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    84.357 deg  met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    95.275 deg  met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    77.648 deg  met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    70.092 deg  met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    85.778 deg  met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    71.222 deg  met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    159.17 uV   met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0407 mV   met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.4778 mV   met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.543 dB   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    80.905 deg  met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.22403 mV  met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.224 mV    met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.224 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0268 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0268 mV   met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    1.0849 mW   met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    82.482 dB   met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    84.203 deg  met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    95.874 deg  met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    76.57 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    62.898 deg  met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    83.417 deg  met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    62.342 deg  met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    156.9 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0401 mV   met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.8746 mV   met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.541 dB   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    78.965 deg  met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.22425 mV  met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.2242 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.2242 mV   met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    37.103 ohm  met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    101.37 ohm  met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  1287.8 ohm  met on the schematic
@@ -210,29 +211,29 @@ ss, bcs passives, 1.08 V, -40 C
 ====================================================================================================================  =============  ===========  ====================
 Row                                                                                                                   Limit          Value        Status
 ====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0046 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0046 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.67108 mW   met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    83.067 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    83.354 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    94.548 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    76.035 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    69.463 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    88.406 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    78.123 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    142.33 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0281 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.0721 mV    met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.502 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    77.191 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.059959 mV  met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.05996 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.05996 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0066 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0066 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.67124 mW   met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    83.064 dB    met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    83.104 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    95.035 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    75.068 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    61.794 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    85.878 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    69.495 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    143.05 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0284 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     2.4089 mV    met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.5 dB      met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    75.172 deg   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.060073 mV  met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.06007 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.06007 mV   met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    60.316 ohm   met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    205.19 ohm   met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  5468 ohm     met on the schematic
-CMFB refresh switch on-resistance in place, from the channel conductance                                              at most 50000  35172 ohm    met on the schematic
-CMFB share switch on-resistance in place, from the channel conductance                                                at most 50000  35139 ohm    met on the schematic
+CMFB refresh switch on-resistance in place, from the channel conductance                                              at most 50000  35191 ohm    met on the schematic
+CMFB share switch on-resistance in place, from the channel conductance                                                at most 50000  35140 ohm    met on the schematic
 Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                         at least 0.3   0.78806 ns   met on the schematic
 Largest delay from p1 falling to p2 rising                                                                            at most 1      0.78905 ns   met on the schematic
 Smallest delay from p2 falling to p1 rising                                                                           at least 0.3   0.93984 ns   met on the schematic
@@ -252,47 +253,47 @@ Slowest 10 to 90 % edge of any phase at its load                                
 ss, bcs passives, 1.08 V, 85 C
 ------------------------------
 
-====================================================================================================================  =============  ===========  ====================
-Row                                                                                                                   Limit          Value        Status
-====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0049 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0049 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.7776 mW    met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    78.502 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    83.933 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    100.65 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    77.24 deg    met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    72.522 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    89.487 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    77.61 deg    met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    175.53 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0712 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     3.994 mV     met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.502 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    77.191 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.087233 mV  met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.08723 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.08723 mV   met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    60.316 ohm   met on the schematic
-Top-plate switch on-resistance at vcmi                                                                                at most 300    205.19 ohm   met on the schematic
-Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  5468 ohm     met on the schematic
-CMFB refresh switch on-resistance in place, from the channel conductance                                              at most 50000  35172 ohm    met on the schematic
-CMFB share switch on-resistance in place, from the channel conductance                                                at most 50000  35139 ohm    met on the schematic
-Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                         at least 0.3   0.79785 ns   met on the schematic
-Largest delay from p1 falling to p2 rising                                                                            at most 1      0.79888 ns   met on the schematic
-Smallest delay from p2 falling to p1 rising                                                                           at least 0.3   0.94407 ns   met on the schematic
-Smallest delay from p1e falling to p2 rising, cycles with run high                                                    at least 0.3   1.2375 ns    met on the schematic
-Smallest delay from p2 falling to p1e rising, cycles with run high                                                    at least 0.3   0.88897 ns   met on the schematic
-Smallest lead of the p1e fall over the p1 fall                                                                        at least 0.15  0.43963 ns   met on the schematic
-Time with p1 and p2 both above 10 % of dvdd                                                                           at most 0      0 ns         met on the schematic
-Time with p1e and p2 both above 10 % of dvdd in cycles with run high                                                  at most 0      0 ns         met on the schematic
-Time p1e is still low after p1 rises                                                                                  at most 0      0 ns         met on the schematic
-Cycles whose p1e does not follow run at the falling clock edge                                                        at most 0      0            met on the schematic
-Run edges that landed inside a p1 to p2 gap, so the gap case was exercised                                            at least 2     5            met on the schematic
-Run edges inside a p1 to p2 gap, ff at 1.08 V                                                                         at least 2     5            met on the schematic
-Run edges inside a p1 to p2 gap, ss at 1.32 V                                                                         at least 2     3            met on the schematic
-Slowest 10 to 90 % edge of any phase at its load                                                                      at most 0.2    0.13476 ns   met on the schematic
-====================================================================================================================  =============  ===========  ====================
+====================================================================================================================  =============  ==========  ====================
+Row                                                                                                                   Limit          Value       Status
+====================================================================================================================  =============  ==========  ====================
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0052 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0052 mV   met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.77783 mW  met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    78.5 dB     met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    83.775 deg  met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    101.38 deg  met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    76.376 deg  met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    65.295 deg  met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    86.532 deg  met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    69.143 deg  met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    176.35 uV   met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0702 mV   met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     5.3832 mV   met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.5 dB     met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    75.172 deg  met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.0874 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.0874 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.0874 mV   met on the schematic
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    60.316 ohm  met on the schematic
+Top-plate switch on-resistance at vcmi                                                                                at most 300    205.19 ohm  met on the schematic
+Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  5468 ohm    met on the schematic
+CMFB refresh switch on-resistance in place, from the channel conductance                                              at most 50000  35191 ohm   met on the schematic
+CMFB share switch on-resistance in place, from the channel conductance                                                at most 50000  35140 ohm   met on the schematic
+Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                         at least 0.3   0.79785 ns  met on the schematic
+Largest delay from p1 falling to p2 rising                                                                            at most 1      0.79888 ns  met on the schematic
+Smallest delay from p2 falling to p1 rising                                                                           at least 0.3   0.94407 ns  met on the schematic
+Smallest delay from p1e falling to p2 rising, cycles with run high                                                    at least 0.3   1.2375 ns   met on the schematic
+Smallest delay from p2 falling to p1e rising, cycles with run high                                                    at least 0.3   0.88897 ns  met on the schematic
+Smallest lead of the p1e fall over the p1 fall                                                                        at least 0.15  0.43963 ns  met on the schematic
+Time with p1 and p2 both above 10 % of dvdd                                                                           at most 0      0 ns        met on the schematic
+Time with p1e and p2 both above 10 % of dvdd in cycles with run high                                                  at most 0      0 ns        met on the schematic
+Time p1e is still low after p1 rises                                                                                  at most 0      0 ns        met on the schematic
+Cycles whose p1e does not follow run at the falling clock edge                                                        at most 0      0           met on the schematic
+Run edges that landed inside a p1 to p2 gap, so the gap case was exercised                                            at least 2     5           met on the schematic
+Run edges inside a p1 to p2 gap, ff at 1.08 V                                                                         at least 2     5           met on the schematic
+Run edges inside a p1 to p2 gap, ss at 1.32 V                                                                         at least 2     3           met on the schematic
+Slowest 10 to 90 % edge of any phase at its load                                                                      at most 0.2    0.13476 ns  met on the schematic
+====================================================================================================================  =============  ==========  ====================
 
 ss, bcs passives, 1.32 V, -40 C
 -------------------------------
@@ -300,24 +301,24 @@ ss, bcs passives, 1.32 V, -40 C
 ====================================================================================================================  =============  ===========  ====================
 Row                                                                                                                   Limit          Value        Status
 ====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0135 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0135 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.94967 mW   met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    87.894 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    83.687 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    94.379 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    75.167 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    67.506 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    77.191 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    71.374 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    137.38 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0229 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     0.63965 mV   met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.502 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    77.191 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.16057 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1606 mV    met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1606 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0131 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0131 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.94975 mW   met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    87.891 dB    met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    83.435 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    95.1 deg     met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    73.821 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    59.681 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    75.172 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    62.135 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    138.14 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0246 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.0659 mV    met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.5 dB      met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    75.172 deg   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.16073 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1607 mV    met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1607 mV    met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    37.861 ohm   met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    101.37 ohm   met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  1287.8 ohm   met on the schematic
@@ -345,24 +346,24 @@ ss, bcs passives, 1.32 V, 85 C
 ====================================================================================================================  =============  ===========  ====================
 Row                                                                                                                   Limit          Value        Status
 ====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0224 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0224 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    1.0734 mW    met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    82.468 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    83.656 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    97.964 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    76.59 deg    met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    70.377 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    82.198 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    71.565 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    171.13 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0411 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.5971 mV    met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.502 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    77.191 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.20882 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.2088 mV    met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.2088 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0215 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0215 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    1.0736 mW    met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    82.466 dB    met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    83.413 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    98.765 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    75.481 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    62.95 deg    met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    79.564 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    62.64 deg    met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    171.97 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0402 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     2.7358 mV    met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    78.5 dB      met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    75.172 deg   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.20904 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.209 mV     met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.209 mV     met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    37.861 ohm   met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    101.37 ohm   met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  1287.8 ohm   met on the schematic
@@ -390,24 +391,24 @@ ff, bcs passives, 1.08 V, -40 C
 ====================================================================================================================  =============  ===========  ====================
 Row                                                                                                                   Limit          Value        Status
 ====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0077 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0077 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.78903 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0078 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0078 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.78912 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                 at least 74    83.988 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    83.669 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    95.375 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    75.874 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    70.418 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    78.21 deg    met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    75.186 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    140.35 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.034 mV     met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     0.35795 mV   met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.537 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    70.718 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.12792 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1279 mV    met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1279 mV    met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    83.538 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    95.999 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    74.852 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    62.759 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    76.535 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    66.151 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    140.78 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0337 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.333 mV     met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.541 dB    met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    69.338 deg   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.12805 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1281 mV    met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1281 mV    met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    48.695 ohm   met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    139.48 ohm   met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  877.87 ohm   met on the schematic
@@ -435,24 +436,24 @@ ff, bcs passives, 1.08 V, 85 C
 ====================================================================================================================  =============  ===========  ====================
 Row                                                                                                                   Limit          Value        Status
 ====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.024 mV     met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.024 mV     met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.90174 mW   met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    79.537 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    83.676 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    98.698 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    77.128 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    73.403 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    83.408 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    74.789 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    173.55 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0764 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     3.1622 mV    met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.537 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    70.718 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.15997 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.16 mV      met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.16 mV      met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0233 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0233 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.90192 mW   met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    79.541 dB    met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    83.535 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    99.393 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    76.237 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    66.191 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    80.95 deg    met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    66.023 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    173.89 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0754 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     4.6046 mV    met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.541 dB    met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    69.338 deg   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.16016 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1601 mV    met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1601 mV    met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    48.695 ohm   met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    139.48 ohm   met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  877.87 ohm   met on the schematic
@@ -480,24 +481,24 @@ ff, bcs passives, 1.32 V, -40 C
 ====================================================================================================================  =============  ===========  ====================
 Row                                                                                                                   Limit          Value        Status
 ====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0163 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0163 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0162 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0162 mV    met on the schematic
 Total supply power while sampling at 20 MS/s                                                                          at most 2.5    1.0996 mW    met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    87.964 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    83.394 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    94.1 deg     met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    74.736 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    68.591 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    70.718 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    69.467 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    138.06 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.022 mV     met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.4395 mV    met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.537 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    70.718 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.22069 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.2207 mV    met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.2207 mV    met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    87.965 dB    met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    83.165 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    95.006 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    73.363 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    60.82 deg    met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    69.338 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    60.033 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    138.41 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0225 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.8462 mV    met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.541 dB    met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    69.338 deg   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.22084 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.2208 mV    met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.2208 mV    met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    34.739 ohm   met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    88.783 ohm   met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  441.82 ohm   met on the schematic
@@ -525,24 +526,24 @@ ff, bcs passives, 1.32 V, 85 C
 ====================================================================================================================  =============  ===========  ====================
 Row                                                                                                                   Limit          Value        Status
 ====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.024 mV     met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.024 mV     met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    1.2297 mW    met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    82.982 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    83.52 deg    met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    96.656 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    76.516 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    71.314 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    78 deg       met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    69.5 deg     met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    171.29 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0422 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.6756 mV    met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.537 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    70.718 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.26982 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.2698 mV    met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.2698 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0229 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0229 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    1.2299 mW    met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    82.989 dB    met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    83.319 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    97.409 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    75.4 deg     met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    63.922 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    75.743 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    60.404 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    171.52 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0412 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     3.0002 mV    met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.541 dB    met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    69.338 deg   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.27006 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.2701 mV    met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.2701 mV    met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    34.739 ohm   met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    88.783 ohm   met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  441.82 ohm   met on the schematic
@@ -570,24 +571,24 @@ ff, wcs passives, 1.08 V, -40 C
 ====================================================================================================================  =============  ===========  ====================
 Row                                                                                                                   Limit          Value        Status
 ====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0138 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0138 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.79692 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0142 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0142 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.797 mW     met on the schematic
 OTA differential DC gain at mid-swing                                                                                 at least 74    84.009 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    84.401 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    94.04 deg    met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    76.971 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    70.115 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    81.945 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    74.791 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    130.28 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0356 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.8324 mV    met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.552 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    74.304 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.13775 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1378 mV    met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1378 mV    met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    84.344 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    94.532 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    75.978 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    62.685 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    80.36 deg    met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    65.766 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    128.31 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0359 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     2.1935 mV    met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.555 dB    met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    72.958 deg   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.13788 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1379 mV    met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1379 mV    met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    47.569 ohm   met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    139.48 ohm   met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  877.87 ohm   met on the schematic
@@ -615,24 +616,24 @@ ff, wcs passives, 1.08 V, 85 C
 ====================================================================================================================  =============  ==========  ====================
 Row                                                                                                                   Limit          Value       Status
 ====================================================================================================================  =============  ==========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0312 mV   met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0312 mV   met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.91024 mW  met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    79.552 dB   met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    84.351 deg  met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    95.919 deg  met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    78.094 deg  met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    73.138 deg  met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    87.074 deg  met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    74.493 deg  met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    161.04 uV   met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0773 mV   met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     0.92337 mV  met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.552 dB   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    74.304 deg  met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.17521 mV  met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1752 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1752 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0298 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0298 mV   met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    0.91039 mW  met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    79.555 dB   met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    84.285 deg  met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    96.44 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    77.229 deg  met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    66.136 deg  met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    84.818 deg  met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    65.755 deg  met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    158.46 uV   met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0763 mV   met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     2.0511 mV   met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.555 dB   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    72.958 deg  met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.1754 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.1754 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.1754 mV   met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    47.569 ohm  met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    139.48 ohm  met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  877.87 ohm  met on the schematic
@@ -660,24 +661,24 @@ ff, wcs passives, 1.32 V, -40 C
 ====================================================================================================================  =============  ===========  ====================
 Row                                                                                                                   Limit          Value        Status
 ====================================================================================================================  =============  ===========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0196 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0196 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    1.1109 mW    met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    87.972 dB    met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    84.159 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    93.115 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    75.966 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    68.282 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    74.304 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    69.01 deg    met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    128.1 uV     met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.022 mV     met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     2.864 mV     met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.552 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    74.304 deg   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.22994 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.2299 mV    met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.2299 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0189 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0189 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    1.111 mW     met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    87.973 dB    met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    84.022 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    93.848 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    74.625 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    60.755 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    72.958 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    59.604 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    126.04 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0249 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     3.2504 mV    met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.555 dB    met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    72.958 deg   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.2301 mV    met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.2301 mV    met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.2301 mV    met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    34.182 ohm   met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    88.783 ohm   met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  441.82 ohm   met on the schematic
@@ -705,24 +706,24 @@ ff, wcs passives, 1.32 V, 85 C
 ====================================================================================================================  =============  ==========  ====================
 Row                                                                                                                   Limit          Value       Status
 ====================================================================================================================  =============  ==========  ====================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0267 mV   met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0267 mV   met on the schematic
-Total supply power while sampling at 20 MS/s                                                                          at most 2.5    1.2412 mW   met on the schematic
-OTA differential DC gain at mid-swing                                                                                 at least 74    82.978 dB   met on the schematic
-Phase margin of the differential hold loop                                                                            at least 60    84.231 deg  met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    94.688 deg  met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    77.552 deg  met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    71.04 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    81.552 deg  met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    69.11 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    158.83 uV   met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0417 mV   met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.1508 mV   met on the schematic
-OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.552 dB   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    74.304 deg  met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.28294 mV  met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.2829 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.2829 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                           at most 0.39   0.0246 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                    at most 0.39   0.0246 mV   met on the schematic
+Total supply power while sampling at 20 MS/s                                                                          at most 2.5    1.2413 mW   met on the schematic
+OTA differential DC gain at mid-swing                                                                                 at least 74    82.984 dB   met on the schematic
+Phase margin of the differential hold loop                                                                            at least 60    84.117 deg  met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                      at least 45    95.284 deg  met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                     at least 45    76.473 deg  met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                     at least 45    63.877 deg  met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                      at least 45    79.431 deg  met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                      at least 45    60.057 deg  met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                     at most 200    156.12 uV   met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities          at most 0.39   0.0407 mV   met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold  at most 10     1.2967 mV   met on the schematic
+OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                               at least 74    79.555 dB   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                at least 45    72.958 deg  met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the open-loop bench                     at most 10     0.28318 mV  met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the loop bench                          at most 10     0.2832 mV   met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                         at most 10     0.2832 mV   met on the schematic
 Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                            at most 100    34.182 ohm  met on the schematic
 Top-plate switch on-resistance at vcmi                                                                                at most 300    88.783 ohm  met on the schematic
 Output reset transmission gate on-resistance at 0.6 V                                                                 at most 10000  441.82 ohm  met on the schematic

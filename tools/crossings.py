@@ -106,7 +106,8 @@ def document(points, tables, command, day):
              "ranges: ss and ff, each at 1.08 V and 1.32 V, each at -40 C and 85 C, with the corner's own",
              "passives and with the opposite ones, dvdd equal to avdd. Every row of the configuration that",
              "these benches feed is judged by signoff at each crossing alone, without mismatch samples.",
-             "Figures are from the schematic unless the row says extracted.", "",
+             "Benches whose circuit holds the ota ran its extracted netlist, which signoff's status",
+             "still labels \"on the schematic\". Every other block is simulated from its schematic.", "",
              f"Run of {day}, by ``{command}``.", ""]
     lines += ["Benches", "-------", ""]
     lines += rst_table(("Bench", "Block"), sorted(BENCHES.items())) + [""]
