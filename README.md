@@ -139,10 +139,11 @@ clock falls.
 | flip-switch turn-on after p2 | `bootstrap_block` |
 | supply coupling at 1 MHz | the hold configuration of `loops` with ac on avdd |
 
-The settled errors agree within 0.032 mV at every corner. Read 8 ns after the
-flip switch turns on, the transistors overshoot after slewing (+2.6 mV at
-typical, +10 mV at slow), because the NMOS cascode of one side is cut off
-while the amplifier slews and its booster winds up. The model has no
+The settled errors agree within 0.032 mV at every corner (`.ci/run` of
+2026-12-25 at 13:30). Read 8 ns after the flip switch turns on, the
+transistors overshoot after slewing (+2.6 mV at typical, +10 mV at slow),
+because the NMOS cascode of one side is cut off while the amplifier slews and
+its booster winds up. The model has no
 large-signal state for that and approaches from below, so the shortened-hold
 row is unmet after three attempts (`doc/attempts/`). The SNDR is set by the
 noise.
@@ -156,8 +157,8 @@ sixteen edges later, and drops both at once when `rst_n` is asserted. The
 checks, with reset mid-count, in hold, back to back and a long run) and a
 reset test that counts unknown outputs, both in Icarus. The `flow` bench takes
 it through the kit's stock OpenROAD flow with slow and fast Liberty corners
-and a 5 % derate in 45 s, and `make sequencer` types the routed netlist out as
-kit cells (`build/sequencer.spice`).
+and a 5 % derate in 45 s (`signoff sim` of 2026-12-25), and `make sequencer`
+types the routed netlist out as kit cells (`build/sequencer.spice`).
 
 The start-up bench runs that routed netlist in Icarus through d_cosim, on the
 kit's cell models, with kit inverters as its pin loads and drivers and 100 ps
@@ -167,8 +168,8 @@ transistor level made the start-up deck cost 282 CPU seconds a simulated
 microsecond at typical, against 113 s with a bench source for `run`, so the
 d_cosim form was chosen (168 s a microsecond). The three were timed in
 `signoff sim` at typical on 2026-12-25 while other simulations shared the
-machine. `benches/sequencer_cells.sp`
-still runs the transistor-level netlist alone and is kept as a design aid.
+machine. `benches/sequencer_cells.sp` still runs the transistor-level netlist
+alone and is kept as a design aid.
 
 ## Open items
 
