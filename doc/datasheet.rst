@@ -292,9 +292,9 @@ the same run, because signoff voids a command bench that reads no netlist.
 Verification
 ------------
 
-Every figure above is judged by ``signoff``, the project's sign-off command, at
-the corners of the specification with fixed-seed mismatch where the rows ask
-for it (5 samples a corner for gain, the hold-loop margin, the four booster
+Every row of the results table is judged by ``signoff``, the project's
+sign-off command, at the corners of the specification with fixed-seed mismatch
+where the rows ask for it (5 samples a corner for gain, the hold-loop margin, the four booster
 margins, ripple and offset). The shortest bench of each block was also run at
 every crossing of 1.08 V and 1.32 V, -40 C and 85 C, ss and ff, with the
 corner's own and the opposite passives, and every row was met at each of them
