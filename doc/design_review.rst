@@ -88,7 +88,8 @@ its item stands in ``signoff/pending``.
      - One transient each for hold and ripple, cost per simulated microsecond
        measured first.
      - The cost per microsecond and the CI wall time are recorded in the
-       README. A whole run on 2 cores has not been timed yet.
+       README. A whole ``.ci/run``, faults included, held to two cores with
+       ``taskset`` took 44 min 57 s and 88 CPU minutes (2026-12-25).
    * - R8
      - The phase table and the ports disagreed, so the top level could not be
        written from both.

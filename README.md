@@ -221,9 +221,11 @@ and again with its planted fault).
 on 8 cores and 95 CPU minutes (user and system time of the whole run), with
 the extracted OTA in every whole-circuit and small-signal bench, the model,
 the sequencer's flow, the mismatch samples and every planted fault. That is
-inside the architecture's budget of 110 CPU minutes. On a 2-core machine it
-would take about 50 minutes, past the 30 minutes that CI aims at. A whole run
-on 2 cores has not been timed.
+inside the architecture's budget of 110 CPU minutes. The same `.ci/run` in a
+fresh clone of the commit after it, held to two of the eight cores with
+`taskset -c 0,1` (2026-12-25 at 14:19), took 44 min 57 s of wall time and
+88 CPU minutes, with the same verdicts. That is past the 30 minutes that CI
+aims at on a 2-core machine, and inside its 120-minute limit.
 
 ## Repository
 
