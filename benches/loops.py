@@ -146,23 +146,35 @@ def subckt_lines(netlist, name):
     raise BenchError(f"no subcircuit {name} in the netlist")
 
 
+def devices_on(lines, models, gate, channels):
+    """(index, words) of each device line of a subcircuit with its gate on gate and a channel
+    terminal on one of channels.
+
+    Devices are found by model and nets, because an extraction renumbers them and orders
+    source and drain freely.
+    """
+    found = []
+    for index, line in enumerate(lines[1:-1], 1):
+        words = line.split()
+        if len(words) < 6 or words[5] not in models or words[GATE] != gate:
+            continue
+        if words[DRAIN] in channels or words[SOURCE] in channels:
+            found.append((index, words))
+    return found
+
+
 def probe_copy(lines):
     """The amplifier with every inner break opened and its probe sources placed."""
     out = list(lines)
     out[0] = re.sub(r"^(\.subckt\s+)\S+", r"\1ota_probe", out[0], flags=re.I)
     probes = []
     for probe, net, channel in INNER_BREAKS:
-        moved = 0
-        for index, line in enumerate(out[1:-1], 1):
-            words = line.split()
-            if len(words) < 6 or words[5] not in MOS_MODELS:
-                continue
-            if words[GATE] == net and (words[DRAIN] in channel or words[SOURCE] in channel):
-                words[GATE] = f"{net}_gate"
-                out[index] = " ".join(words)
-                moved += 1
-        if moved == 0:
+        found = devices_on(out, MOS_MODELS, net, channel)
+        if not found:
             raise BenchError(f"no device driven by {net} to break for {probe}")
+        for index, words in found:
+            words[GATE] = f"{net}_gate"
+            out[index] = " ".join(words)
         probes.append(f"vprobe_{probe} {net} {net}_gate dc 0 ac 0")
         probes.append(f"iprobe_{probe} 0 {net} dc 0 ac 0")
     return out[:-1] + probes + [out[-1]]

@@ -93,27 +93,20 @@ def open_loop(bench):
 def probed_amplifier(lines, probes):
     """The amplifier with a 0 V source between each probed channel net and its devices.
 
-    probes holds (name, model, gate net, channel net). Devices are found by model, gate
-    and a channel terminal on the net, because an extraction renumbers them and orders
-    source and drain freely. The current of source vNAME is the current that the
-    devices deliver into the channel net.
+    probes holds (name, model, gate net, channel net). The current of source vNAME is
+    the current that the devices deliver into the channel net.
     """
     out = list(lines)
     out[0] = re.sub(r"^(\.subckt\s+)\S+", r"\1ota_probe", out[0], flags=re.I)
     sources = []
     for name, model, gate, channel in probes:
-        moved = 0
-        for index, line in enumerate(out[1:-1], 1):
-            words = line.split()
-            if len(words) < 6 or words[5] != model or words[loops.GATE] != gate:
-                continue
-            for terminal in (loops.DRAIN, loops.SOURCE):
-                if words[terminal] == channel:
-                    words[terminal] = f"{channel}_{name}"
-                    out[index] = " ".join(words)
-                    moved += 1
-        if moved == 0:
+        found = loops.devices_on(out, (model,), gate, (channel,))
+        if not found:
             raise ModelError(f"no {model} with its gate on {gate} and its channel on {channel}")
+        for index, words in found:
+            terminal = loops.DRAIN if words[loops.DRAIN] == channel else loops.SOURCE
+            words[terminal] = f"{channel}_{name}"
+            out[index] = " ".join(words)
         sources.append(f"v{name} {channel}_{name} {channel} 0")
     return out[:-1] + sources + [out[-1]]
 
