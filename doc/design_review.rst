@@ -264,7 +264,9 @@ its item stands in ``signoff/pending``.
        from the first rising clock edge after the simulated ``ready`` to 40
        cycles after the supplies enter their range.
      - Locked row ``startup`` with the sequencer in the bench, own rows
-       ``startup_reference`` and ``startup_reference_input``.
+       ``startup_reference``, ``startup_reference_input`` and
+       ``startup_judged_cycles``, so that a late ``ready`` cannot leave the
+       row with nothing to judge.
    * - R19
      - A model built from open-loop parameters cannot meet a 20 % bar at a
        shortened hold. At about 5.3 time constants, 20 % needs tau within
