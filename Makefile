@@ -9,9 +9,10 @@ CORNER ?= typical
 .PHONY: all hold schematics netlist layout bench unit test plots tables crossings spectrum sequencer clean
 .DELETE_ON_ERROR:
 
-all: hold layout
+# every target that simulates takes the drawn blocks, whose layout keys the benches use
+all: hold
 
-hold: netlist
+hold: netlist layout
 	signoff sim $(CONFIG) hold --corner $(CORNER)
 
 schematics: $(SCHEMATICS)
@@ -45,7 +46,7 @@ build/logic/sequencer_cosim.vvp: benches/sequencer_cosim.v build/sequencer.spice
 	    build/flow/results/ihp-sg13g2/sequencer/base/6_final.v \
 	    $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> build/logic/sequencer_cosim.log
 
-bench: netlist
+bench: netlist layout $(if $(filter startup,$(BENCH)),sequencer)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit: netlist layout sequencer
@@ -57,7 +58,7 @@ test: unit layout
 	done; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
-plots: netlist doc/plots/ota_layout.png spectrum
+plots: netlist layout doc/plots/ota_layout.png spectrum
 	signoff sim $(CONFIG) hold --corner typical --out build/plots/hold
 	for corner in typical slow fast; do \
 	    signoff sim $(CONFIG) ota_ac --corner $$corner --out build/plots/ota_ac_$$corner || exit 1; \
@@ -80,7 +81,7 @@ tables:
 	    --config signoff/furlock.limits.toml --config signoff/furlock.toml --run "$(RUN)" --out doc/results.rst
 	python3 tools/budget_table.py build/signoff/furlock/spec/model --run "$(RUN)" --out doc/error_budget.rst
 
-crossings: netlist
+crossings: netlist layout
 	python3 tools/crossings.py --jobs $(or $(JOBS),4)
 
 clean:
