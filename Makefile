@@ -2,7 +2,7 @@ BLOCKS := ota bootstrap sampler bias clkgen
 CONFIG := signoff/furlock.toml
 SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
 NETLISTS := $(BLOCKS:%=build/%.spice)
-LAYOUTS := build/layout/ota.gds
+LAYOUTS := build/layout/ota.gds build/layout/sampler.gds build/layout/bootstrap.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER ?= typical
 

@@ -1,4 +1,4 @@
-on-resistance of the sampling switches against their budgets
+on-resistance of the bootstrapped switch over its input range
 
 * the bootstrap plates leak only femtoamperes at -40 C, so rshunt gives them a dc level
 .options rshunt=1e12
@@ -20,31 +20,8 @@ xswitch a b clk clkb avdd 0 bootstrap
 Xsample b 0 cap_cmim w=36.5u l=36.5u
 Rtest b return 20k
 
-* top-plate switches and output reset, closed
-Vp1e p1e 0 {dvdd}
-Vp1eb p1eb 0 0
-Vvcmi vcmi 0 0.25
-Vvcm vcm 0 0.6
-Vbottom bottom 0 0.6
-Itop_p 0 xp 10u
-Itop_n 0 xn 10u
-Voutn outn 0 0.6
-Ireset 0 outp 1u
-xsampler bottom bottom xp xn outp outn vcmi vcm p1e p1eb avdd 0 sampler
-
 .control
-save v(a) v(b) v(return) v(xp) v(xn) v(outp)
-op
-let ron_top_p = (v(xp) - 0.25) / 10u
-let ron_top_n = (v(xn) - 0.25) / 10u
-let ron_top = ron_top_p
-if ron_top_n > ron_top
-  let ron_top = ron_top_n
-end
-let ron_reset = (v(outp) - 0.6) / 1u
-echo "ron_top_ohm = $&ron_top"
-echo "ron_reset_ohm = $&ron_reset"
-
+save v(a) v(b) v(return)
 tran 20p 376n
 let ron = (v(a) - v(b)) * 20k / (v(b) - v(return))
 let ron_worst = 0

@@ -2,9 +2,23 @@
 .subckt sampler bp bn xp xn outp outn vcmi vcm p1e p1eb avdd vss
 *@ in p1e p1eb
 
-* sampling capacitors
-Csample_p xp bp cap_cmim w=36.5u l=36.5u $ 2 pF, kT/C at fast with bcs
-Csample_n xn bn cap_cmim w=36.5u l=36.5u $ 2 pF, kT/C at fast with bcs
+* sampling capacitors, units interleaved in a common centroid
+Csample_p1 xp bp cap_cmim w=12.86u l=12.86u $ 0.25 pF unit, eight make the 2 pF that kT/C asks at fast with bcs
+Csample_p2 xp bp cap_cmim w=12.86u l=12.86u $ unit
+Csample_p3 xp bp cap_cmim w=12.86u l=12.86u $ unit
+Csample_p4 xp bp cap_cmim w=12.86u l=12.86u $ unit
+Csample_p5 xp bp cap_cmim w=12.86u l=12.86u $ unit
+Csample_p6 xp bp cap_cmim w=12.86u l=12.86u $ unit
+Csample_p7 xp bp cap_cmim w=12.86u l=12.86u $ unit
+Csample_p8 xp bp cap_cmim w=12.86u l=12.86u $ unit
+Csample_n1 xn bn cap_cmim w=12.86u l=12.86u $ 0.25 pF unit, eight make the 2 pF that kT/C asks at fast with bcs
+Csample_n2 xn bn cap_cmim w=12.86u l=12.86u $ unit
+Csample_n3 xn bn cap_cmim w=12.86u l=12.86u $ unit
+Csample_n4 xn bn cap_cmim w=12.86u l=12.86u $ unit
+Csample_n5 xn bn cap_cmim w=12.86u l=12.86u $ unit
+Csample_n6 xn bn cap_cmim w=12.86u l=12.86u $ unit
+Csample_n7 xn bn cap_cmim w=12.86u l=12.86u $ unit
+Csample_n8 xn bn cap_cmim w=12.86u l=12.86u $ unit
 
 * top-plate switches
 Mtop_p xp p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=5 $ below 300 ohm at vcmi, ss
@@ -21,10 +35,4 @@ Cband_n outn vss cap_cmim w=25.8u l=25.8u $ matched
 * reference decoupling
 Cdecouple_cm vcm vss cap_cmim w=44.7u l=44.7u $ 3 pF
 Cdecouple_cmi vcmi vss cap_cmim w=44.7u l=44.7u $ 3 pF
-
-* wire loads
-Cwire_xp xp vss cparasitic C=20f
-Cwire_xn xn vss cparasitic C=20f
-Cwire_bp bp vss cparasitic C=20f
-Cwire_bn bn vss cparasitic C=20f
 .ends

@@ -10,6 +10,9 @@ TRACK_PITCH = 0.42
 SPINE_PITCH = 0.5
 WIRE = 0.2
 GATE_DROP = 0.66
+STRAP_REACH = 2.12
+PLATE_INSET = 0.73
+TM1_SPACE = 1.64
 
 LABEL_LAYER = (30, 25)
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -225,7 +228,7 @@ class Cap:
 
         # top plate strap
         drawing.via("Metal2", "TopMetal1", strap, place(-1.3))
-        drawing.box("TopMetal1", strap - 0.82, place(-2.12), strap + 0.82, place(1.6))
+        drawing.box("TopMetal1", strap - 0.82, place(-STRAP_REACH), strap + 0.82, place(1.6))
         for layer in ("Metal3", "Metal4"):
             drawing.box(layer, strap - 0.15, place(-1.6), strap + 0.15, place(-1.0))
 
@@ -290,6 +293,16 @@ def row_parts(text, devices, placed, centroid=None):
             parts.extend(centroid_parts(devices, int(name[3:]), centroid))
             for device in centroid:
                 placed[device] = placed.get(device, 0) + 0.5
+        elif name.startswith("dummy:"):
+            # a copy of a device with every terminal on one net, drawn but not in the source
+            model, net = (name.split(":") + [""])[1:3]
+            if model not in devices or not net:
+                raise LayoutError(f"{name} names no device of the source and net")
+            device = dict(devices[model])
+            for terminal in ("d", "g", "s", "top", "bottom"):
+                if terminal in device:
+                    device[terminal] = net
+            parts.append({"cmim": Cap, "rppd": Res}.get(device["kind"], Mos)("dummy", device))
         elif name in devices:
             device = dict(devices[name])
             pieces = int(pieces)
@@ -506,6 +519,14 @@ def draw(ports, devices, texts, cell, centroid=None):
         for index, (zone, net) in enumerate(order):
             tracks[(gap, zone, net)] = snap(y + index * TRACK_PITCH)
         y += max(len(order) - 1, 0) * TRACK_PITCH
+        if 0 < gap < len(rows) and rows[gap - 1][0] == rows[gap][0] == "cmim":
+            # a top plate strap reaches into its channel, and the plate of a capacitor row
+            # facing away stops short of its edge, so two capacitor rows may need more room
+            below = STRAP_REACH if flips[gap - 1] else -PLATE_INSET
+            above = -PLATE_INSET if flips[gap] else STRAP_REACH
+            room = (2.2 if flips[gap - 1] else 0.4) + max(len(order) - 1, 0) * TRACK_PITCH \
+                + (0.4 if flips[gap] else 2.2)
+            y += max(0.0, snap(below + above + TM1_SPACE - room))
         if gap < len(rows):
             kind = rows[gap][0]
             y += 0.4 if flips[gap] else 2.2 if kind == "cmim" else 1.0

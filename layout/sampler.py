@@ -1,0 +1,55 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rows  # noqa: E402
+
+SOURCE = "design/sampler.cir"
+OUTPUT = "build/layout/sampler.gds"
+CELL = "sampler"
+
+# the sampling capacitors as a four by four common centroid of units, p and n
+# alternating along rows and columns, inside a ring of dummy units on vss
+ARRAY = ["pnnp", "nppn", "nppn", "pnnp"]
+UNIT = "Csample_p1"
+DUMMY = f"dummy:{UNIT}:vss"
+
+
+def array_rows(pattern=ARRAY):
+    count = {"p": 0, "n": 0}
+    texts = []
+    for line in pattern:
+        names = []
+        for side in line:
+            count[side] += 1
+            names.append(f"Csample_{side}{count[side]}")
+        texts.append(" ".join([DUMMY] + names + [DUMMY]))
+    ring = " ".join([DUMMY] * (len(pattern[0]) + 2))
+    return [ring] + texts + [ring]
+
+
+# rows from the bottom up; the top-plate switches sit next to the array, on the
+# summing nodes, and the reset switch between them joins the OUTPUTs
+ROWS = [
+    "Cdecouple_cm Cdecouple_cmi",
+    "Cband_p Cband_n",
+    "tap Mreset_p tap",
+    "tap Mtop_p Mreset_n Mtop_n tap",
+] + array_rows()
+
+
+def read_source(path):
+    return rows.read_source(path, CELL)
+
+
+def plan(devices, texts=ROWS):
+    return rows.plan(devices, texts)
+
+
+if __name__ == "__main__":
+    ports, devices = read_source(SOURCE)
+    drawing = rows.draw(ports, devices, ROWS, CELL)
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    drawing.layout.write(OUTPUT)
+    box = drawing.top.dbbox()
+    print(f"sampler.py: {OUTPUT}, {box.width():.1f} x {box.height():.1f} um")
