@@ -36,8 +36,4 @@ Mprotect gate avdd middle vss sg13_lv_nmos w=9u l=0.13u ng=3 $ keeps the boosted
 Mdischarge middle clkb vss vss sg13_lv_nmos w=1.08u l=0.13u ng=1 $ gate falls no faster than the bottom plate
 Cmiddle middle vss cap_cmim w=3.65u l=3.65u $ 20 fF, holds middle above vss as clkb falls
 
-* wire loads
-Cwgate gate vss cparasitic C=10f $ boost network to the switch gate
-Cwtop top vss cparasitic C=5f
-Cwbottom bottom vss cparasitic C=5f
 .ends

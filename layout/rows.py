@@ -12,6 +12,7 @@ WIRE = 0.2
 GATE_DROP = 0.66
 STRAP_REACH = 2.12
 PLATE_INSET = 0.73
+SMALL_CAP = 6.0
 TM1_SPACE = 1.64
 
 LABEL_LAYER = (30, 25)
@@ -228,7 +229,12 @@ class Cap:
 
         # top plate strap
         drawing.via("Metal2", "TopMetal1", strap, place(-1.3))
-        drawing.box("TopMetal1", strap - 0.82, place(-STRAP_REACH), strap + 0.82, place(1.6))
+        left, right = strap - 0.82, strap + 0.82
+        if self.w < SMALL_CAP:
+            # the plate of a small capacitor is set in from its edge by more than on a large one, and a
+            # strap that ends near that edge leaves a sliver (TM1.a), so it covers the whole width
+            left, right = min(left, x0 + 0.6), max(right, x0 + 0.6 + self.w)
+        drawing.box("TopMetal1", left, place(-STRAP_REACH), right, place(1.6))
         for layer in ("Metal3", "Metal4"):
             drawing.box(layer, strap - 0.15, place(-1.6), strap + 0.15, place(-1.0))
 

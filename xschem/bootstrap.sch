@@ -124,13 +124,3 @@ C {sg13g2_pr/cap_cmim.sym} 1400 750 0 0 {name=Cmiddle model=cap_cmim w=3.65u l=3
 C {lab_pin.sym} 1400 720 0 0 {name=lCmiddle_0 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 1400 780 0 0 {name=lCmiddle_1 sig_type=std_logic lab=vss}
 T {20 fF, holds middle above vss as clkb falls} 1340 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 750 0 0 {name=Cwgate model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 720 0 0 {name=lCwgate_0 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1800 780 0 0 {name=lCwgate_1 sig_type=std_logic lab=vss}
-T {boost network to the switch gate} 1740 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 750 0 0 {name=Cwtop model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2200 720 0 0 {name=lCwtop_0 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2200 780 0 0 {name=lCwtop_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=Cwbottom model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 970 0 0 {name=lCwbottom_0 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 200 1030 0 0 {name=lCwbottom_1 sig_type=std_logic lab=vss}
