@@ -57,7 +57,7 @@ test: unit layout
 	done; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
-plots: netlist doc/plots/ota_layout.png spectrum
+plots: netlist $(LAYOUTS:build/layout/%.gds=doc/plots/%_layout.png) spectrum
 	signoff sim $(CONFIG) hold --corner typical --out build/plots/hold
 	for corner in typical slow fast; do \
 	    signoff sim $(CONFIG) ota_ac --corner $$corner --out build/plots/ota_ac_$$corner || exit 1; \
@@ -65,8 +65,8 @@ plots: netlist doc/plots/ota_layout.png spectrum
 	done
 	python3 tools/plots.py doc/plots
 
-doc/plots/ota_layout.png: build/layout/ota.gds tools/layout_png.py
-	$(KLAYOUT) -r tools/layout_png.py
+doc/plots/%_layout.png: build/layout/%.gds tools/layout_png.py
+	$(KLAYOUT) -rd block=$* -r tools/layout_png.py
 
 spectrum: netlist layout
 	# the shortened-hold row is still missed, so the run's status is taken from its parameters

@@ -1,7 +1,9 @@
 import pya
 
-GDS = "build/layout/ota.gds"
-PNG = "doc/plots/ota_layout.png"
+# the block comes from klayout's -rd block=NAME, the OTA when none is given
+BLOCK = globals().get("block", "ota")
+GDS = f"build/layout/{BLOCK}.gds"
+PNG = f"doc/plots/{BLOCK}_layout.png"
 HEIGHT = 1000
 
 # layer, datatype, fill colour, from the bottom up
