@@ -287,8 +287,9 @@ Outputs unknown after the first clock edge
 Layout
 ------
 
-Figures in this section come from ``signoff run signoff/ota.toml`` on the
-drawn ``ota`` after extraction.
+Figures in this section come from ``signoff run`` of the block's own
+configuration (``signoff/ota.toml``, ``signoff/sampler.toml`` or
+``signoff/bootstrap.toml``) on the drawn block after extraction.
 
 pSD space of 0.24 um between PMOS transistors
    Every pmos PCell draws its own pSD 0.18 um around its diffusion, so two
@@ -322,6 +323,21 @@ Layout script stopping with exit code 0
    ``klayout -zz -r`` swallows a Python ``SystemExit`` and exits 0, so a
    placement error left no GDS and no failure. The script raises its own
    exception, which KLayout reports with exit code 1.
+
+Top plate straps of stacked capacitor rows 1.21 um apart
+   The sampling capacitor array stacks rows of unit capacitors. Where a row's
+   top plate straps reach down into a channel that holds only one track, they
+   came 1.21 um from the plate of the row below (TM1.b wants 1.64 um), because
+   the channel had been sized for transistor rows. A channel between two
+   capacitor rows is now widened until a strap clears the facing plate or
+   strap by 1.64 um.
+
+TopMetal1 slivers beside small capacitors
+   On capacitors of 3.2 to 5.5 um the kit's PCell sets the top plate 0.34 um in
+   from the MIM edge instead of 0.13 um, so the 1.64 um strap ended 0.2 um past
+   the plate and left a notch of TopMetal1 narrower than 1.64 um (TM1.a) in the
+   bootstrap's small capacitors. Below 6 um the strap now covers the whole
+   capacitor width.
 
 Simulation
 ----------
