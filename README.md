@@ -116,6 +116,30 @@ both limits in their place.
 
 ![OTA layout](doc/plots/ota_layout.png)
 
+The sampler and the bootstrapped switch are drawn the same way, by
+`layout/sampler.py` and `layout/bootstrap.py`, with the row placer of
+`layout/rows.py`. Each script takes every device's size and terminals, body
+included, from its source and stops on a device that it does not place. The
+sampler holds each Cs as eight 0.25 pF units in a four by four common centroid
+inside a ring of dummy units on vss, with the top-plate switches and the reset
+switch next to the array and the noise-bandwidth and decoupling capacitors
+below it. The bootstrap is drawn once and placed four times; the boost
+capacitor, the gate-transfer PMOS in its own well tied to `top`, and the switch
+row are stacked, so the gate and top-plate wires each cross one channel.
+
+| check (`signoff run` of the block's configuration, 2026-12-25) | sampler | bootstrap |
+|---|---|---|
+| size | 93.0 um by 195.9 um | 76.2 um by 66.3 um |
+| DRC, the kit's KLayout deck | no errors | no errors |
+| LVS, Magic and netgen | match | match |
+| extracted wiring | 338 fF | 128 fF |
+| on-resistance, extracted, worst corner | top-plate switch 205 ohm, at most 300 | 56.2 ohm, at most 100 |
+| LU.b, `tools/rule_lub.py` | 4.91 um | 7.14 um |
+| wide-line spacing margin, `tools/rule_widespace.py` | +0.905 um | +0.905 um |
+
+![sampler layout](doc/plots/sampler_layout.png)
+![bootstrap layout](doc/plots/bootstrap_layout.png)
+
 ## Model
 
 `model/` holds a Python model of the held output. It combines the static
@@ -184,7 +208,7 @@ On a fresh machine with the kit tools, from the project folder, `make` runs the 
 
 | command | what it does |
 |---|---|
-| `make` | netlists every schematic, draws the OTA into `build/layout/ota.gds` and runs the hold bench at typical, printing the held-output figures |
+| `make` | netlists every schematic, draws the OTA, the sampler and the bootstrap into `build/layout/` and runs the hold bench at typical, printing the held-output figures |
 | `.ci/run` | checks the tools, installs the Python packages in `requirements.txt` and runs `make test` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `python3 tools/rule_lub.py GDS --top CELL` | prints `lub_distance_um`, the largest distance from N+ active outside NWell to a substrate tie (LU.b, at most 20 um) |
