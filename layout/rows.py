@@ -68,6 +68,8 @@ def read_source(path, cell):
         if name[0] in "Mm" and len(nodes) == 5 and nodes[4] in MOS_MODELS:
             device = {"kind": MOS_MODELS[nodes[4]], "d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3],
                       "w": microns(params["w"]), "l": microns(params["l"]), "ng": int(params.get("ng", 1))}
+            if device["kind"] == "nmos" and device["b"] != "vss":
+                raise LayoutError(f"{name} has its body on {device['b']}, but an nmos sits on the substrate, vss")
         elif name[0] in "Cc" and len(nodes) == 3 and nodes[2] == "cap_cmim":
             device = {"kind": "cmim", "top": nodes[0], "bottom": nodes[1],
                       "w": microns(params["w"]), "l": microns(params["l"])}

@@ -100,10 +100,19 @@ def test_resistor_off_the_substrate_refused(tmp_path):
         read(bootstrap, tmp_path, text)
 
 
-def test_row_of_two_bodies_refused(tmp_path):
+def test_nmos_off_the_substrate_refused(tmp_path):
     text = source_of("bootstrap").replace("Mground bottom clkb vss vss", "Mground bottom clkb vss a")
-    with pytest.raises(rows.LayoutError, match="mixes the bodies a vss"):
-        bootstrap.plan(read(bootstrap, tmp_path, text))
+    with pytest.raises(rows.LayoutError, match="Mground has its body on a"):
+        read(bootstrap, tmp_path, text)
+
+
+def test_row_of_two_bodies_refused(tmp_path):
+    text = source_of("sampler").replace("Mreset_p outp p1eb outn avdd sg13_lv_pmos",
+                                        "Mreset_p outp p1eb outn vcm sg13_lv_pmos")
+    texts = [row.replace("tap Mreset_p tap", "tap Mreset_p Mreset_p2 tap") for row in sampler.ROWS]
+    text = text.replace(".ends", "Mreset_p2 outp p1eb outn avdd sg13_lv_pmos w=1u l=0.13u ng=1 $ extra\n.ends")
+    with pytest.raises(rows.LayoutError, match="mixes the bodies avdd vcm"):
+        sampler.plan(read(sampler, tmp_path, text), texts)
 
 
 def test_continued_line_read(tmp_path):
