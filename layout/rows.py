@@ -503,10 +503,12 @@ def channel(lower, upper, partners):
             + [(2, net) for net in track_order(above - shared, partners)])
 
 
-def draw(ports, devices, texts, cell, centroid=None):
+def draw(ports, devices, texts, cell, centroid=None, pairs=()):
     rows = plan(devices, texts, centroid)
     flips = row_flips(rows)
     partners = mirror_partners(rows)
+    for first, second in pairs:
+        partners[first], partners[second] = second, first
     ends = [risers(row, flipped) for row, flipped in zip(rows, flips)]
 
     # one channel below each row and one above the last, shared by the rows on either side

@@ -37,6 +37,9 @@ ROWS = [
     "tap Mtop_p Mreset_n Mtop_n tap",
 ] + array_rows()
 
+# differential nets get tracks mirrored about the centre of their channel
+PAIRS = [("xp", "xn"), ("bp", "bn"), ("outp", "outn")]
+
 
 def read_source(path):
     return rows.read_source(path, CELL)
@@ -48,7 +51,7 @@ def plan(devices, texts=ROWS):
 
 if __name__ == "__main__":
     ports, devices = read_source(SOURCE)
-    drawing = rows.draw(ports, devices, ROWS, CELL)
+    drawing = rows.draw(ports, devices, ROWS, CELL, pairs=PAIRS)
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     drawing.layout.write(OUTPUT)
     box = drawing.top.dbbox()

@@ -129,10 +129,10 @@ row are stacked, so the gate and top-plate wires each cross one channel.
 
 | check (`signoff run` of the block's configuration, 2026-12-25) | sampler | bootstrap |
 |---|---|---|
-| size | 93.0 um by 195.9 um | 76.2 um by 66.3 um |
+| size | 93.0 um by 197.6 um | 76.2 um by 66.3 um |
 | DRC, the kit's KLayout deck | no errors | no errors |
 | LVS, Magic and netgen | match | match |
-| extracted wiring | 338 fF | 128 fF |
+| extracted wiring | 347 fF, of it 90 fF on each summing node | 128 fF, of it 11 fF on the gate and 15 fF on the top plate |
 | on-resistance, extracted, worst corner | top-plate switch 205 ohm, at most 300 | 56.2 ohm, at most 100 |
 | LU.b, `tools/rule_lub.py` | 4.91 um | 7.14 um |
 | wide-line spacing margin, `tools/rule_widespace.py` | +0.905 um | +0.905 um |
