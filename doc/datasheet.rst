@@ -289,6 +289,55 @@ row has its own substrate or well ties. It measures 40.6 um by 138.9 um
 The two rule figures come from ``tests/test_ota_rules.py`` on the GDS built in
 the same run, because signoff voids a command bench that reads no netlist.
 
+The sampler and the bootstrapped switch are drawn by ``layout/sampler.py`` and
+``layout/bootstrap.py`` with the same row placer (``layout/rows.py``). Every
+device's size and terminals, body included, are read from the block's source,
+and a device that the script does not place stops it. Each Cs is eight 0.25 pF
+units in a four by four common centroid, inside a ring of dummy units on vss.
+The top-plate switches sit beside the array on the summing nodes, the reset
+switch between them, and the noise-bandwidth and decoupling capacitors below.
+The bootstrap is drawn once and placed four times. Its boost capacitor, the
+gate-transfer PMOS in its own well tied to ``top``, and the switch row are
+stacked, so the gate and top-plate wires each cross one channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Check (``signoff run`` of ``signoff/sampler.toml`` and
+       ``signoff/bootstrap.toml``, 2026-12-25)
+     - Sampler
+     - Bootstrap
+   * - Size
+     - 93.0 um by 197.6 um
+     - 76.2 um by 66.3 um
+   * - DRC, the kit's KLayout deck
+     - no errors
+     - no errors
+   * - LVS, Magic and netgen
+     - match
+     - match
+   * - Extracted wiring
+     - 347 fF, 90 fF of it on each summing node
+     - 128 fF, 11 fF of it on the gate and 15 fF on the top plate
+   * - On-resistance, extracted, worst corner
+     - 205 ohm (top-plate switch), at most 300 ohm
+     - 56.2 ohm, at most 100 ohm
+   * - LU.b (``tools/rule_lub.py``), at most 20 um
+     - 4.91 um
+     - 7.14 um
+   * - Wide-line spacing margin (``tools/rule_widespace.py``), at least 0
+     - +0.905 um
+     - +0.905 um
+
+.. figure:: plots/sampler_layout.png
+
+   The drawn sampler (``make layout``, ``tools/layout_png.py``).
+
+.. figure:: plots/bootstrap_layout.png
+
+   The drawn bootstrapped switch (``make layout``, ``tools/layout_png.py``).
+
 Verification
 ------------
 
