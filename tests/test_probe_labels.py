@@ -13,19 +13,28 @@ DRAWN = ["ota", "bootstrap", "sampler"]
 # every inner net that a whole-circuit bench probes or starts must be labelled
 
 
-def instances():
+def instances(path):
     cells = {}
-    for line in open(os.path.join(ROOT, "spice", "sha.spice")):
-        words = line.split()
-        if words and words[0].lower().startswith("x"):
+    for line in open(path):
+        words = line.split("$")[0].split()
+        if len(words) > 2 and words[0].lower().startswith("x") and "=" not in words[-1]:
             cells[words[0].lower()] = words[-1]
     return cells
 
 
 def probes():
+    """(instance, cell, net) of every inner net probed or started in a bench, in the top level or a deck"""
+    top = instances(os.path.join(ROOT, "spice", "sha.spice"))
     found = set()
     for path in glob.glob(os.path.join(ROOT, "benches", "*.sp")) + glob.glob(os.path.join(ROOT, "benches", "*.py")):
-        found.update(re.findall(r"xdut\.(x\w+)\.(\w+)", open(path).read().lower()))
+        text = open(path).read().lower()
+        for instance, net in re.findall(r"xdut\.(x\w+)\.(\w+)", text):
+            found.add((f"xdut.{instance}", top.get(instance), net))
+        if path.endswith(".sp"):
+            own = instances(path)
+            for instance, net in re.findall(r"v\((x\w+)\.(\w+)\)", text):
+                if instance != "xdut":
+                    found.add((instance, own.get(instance), net))
     return found
 
 
@@ -40,15 +49,14 @@ def labels(cell):
 
 
 def test_probed_inner_nets_are_labelled():
-    cells = instances()
     drawn = {cell: labels(cell) for cell in DRAWN}
     checked = 0
-    for instance, net in sorted(probes()):
-        assert instance in cells, f"xdut.{instance} is no instance of sha"
-        if cells[instance] in drawn:
-            assert net in drawn[cells[instance]], f"{net} is probed in xdut.{instance} but not labelled"
+    for instance, cell, net in sorted(probes(), key=str):
+        assert cell is not None, f"{instance} is placed nowhere"
+        if cell in drawn:
+            assert net in drawn[cell], f"{net} is probed in {instance} but not labelled on {cell}"
             checked += 1
-    assert checked > 20
+    assert checked > 40
 
 
 def test_missing_label_is_seen():
