@@ -11,11 +11,13 @@ CELL = "bootstrap"
 # rows from the bottom up. The boost capacitor, the gate-transfer PMOS in its own
 # well on the body net and the switch row are stacked, so the gate and top-plate
 # wires cross one channel each, because their capacitance lowers the boost ratio.
+# NAME? is the strong tracking path, drawn where the source has it.
 ROWS = [
     "Rdelay",
-    "Cdelay Cmiddle Cdouble1 Cdouble2 Ccouple",
-    "tap Mdouble1 Mdouble2 Mrelease Mpulse_clock Mpulse_delay Mdischarge Mground tap",
-    "tap Mfloor Mcharge Mtrack Mswitch Mprotect tap",
+    "Rdrive?",
+    "Cdelay Cmiddle Cdouble1 Cdouble2 Ccouple Cdrive?",
+    "tap Mdouble1 Mdouble2 Mrelease Mpulse_clock Mpulse_delay Mdischarge Mdrive_release? Mground tap",
+    "tap Mfloor Mcharge Mtrack Mtrack_strong? Mswitch Mprotect tap",
     "tap Mtransfer tap",
     "Cfollow Cboost Cbottom",
 ]

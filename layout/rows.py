@@ -295,6 +295,11 @@ def row_parts(text, devices, placed, centroid=None):
     parts = []
     for name in text.split():
         name, pieces = (name.split("/") + ["1"])[:2]
+        if name.endswith("?"):
+            # placed where the source has it, so one script draws the block with or without it
+            name = name[:-1]
+            if name not in devices:
+                continue
         if name == "tap":
             parts.append(None)
         elif name == "cc:0" or name == "cc:1":
@@ -325,6 +330,8 @@ def row_parts(text, devices, placed, centroid=None):
         else:
             raise LayoutError(f"{name} is placed but is no device of the source")
     kinds = {part.kind for part in parts if part is not None}
+    if not parts:
+        return None
     if len(kinds) != 1:
         raise LayoutError(f"row '{text}' mixes {sorted(kinds)}")
     kind = kinds.pop()
@@ -429,7 +436,10 @@ def plan(devices, texts, centroid=None):
     placed = {}
     rows = []
     for text in texts:
-        kind, height, parts = row_parts(text, devices, placed, centroid)
+        found = row_parts(text, devices, placed, centroid)
+        if found is None:
+            continue
+        kind, height, parts = found
         placement, width = place_row(parts)
         rows.append((kind, height, placement, width))
     missing = sorted(set(devices) - set(placed))

@@ -60,9 +60,27 @@ def test_sampling_units_inside_a_dummy_ring():
         assert sampler.DUMMY not in words[1:-1]
 
 
+def placed_names(planned):
+    return [part.name for kind, height, placement, width in planned for part, x in placement
+            if not isinstance(part, rows.Tap)]
+
+
 def test_bootstrap_places_every_device():
     devices = bootstrap.read_source(os.path.join(ROOT, bootstrap.SOURCE))[1]
-    assert len(bootstrap.plan(devices)) == len(bootstrap.ROWS)
+    assert sorted(placed_names(bootstrap.plan(devices))) == sorted(devices)
+
+
+def test_tracking_path_placed_where_the_source_has_it(tmp_path):
+    path = "\n".join([
+        "Mtrack_strong bottom drive a vss sg13_lv_nmos w=4u l=0.13u ng=2 $ strong path",
+        "Rdrive drive gate vss rppd w=0.5u l=75u $ delay",
+        "Cdrive drive top cap_cmim w=4.5u l=4.5u $ delay",
+        "Mdrive_release drive avdd middle vss sg13_lv_nmos w=1u l=0.13u ng=1 $ release",
+    ])
+    devices = read(bootstrap, tmp_path, source_of("bootstrap").replace(".ends", path + "\n.ends"))
+    names = placed_names(bootstrap.plan(devices))
+    assert sorted(names) == sorted(devices)
+    assert {"Mtrack_strong", "Rdrive", "Cdrive", "Mdrive_release"} <= set(names)
 
 
 def test_transfer_well_follows_its_body(tmp_path):
