@@ -192,8 +192,9 @@ def pwl_level(deck_text, source, time):
 
 def switch_sweep(bench):
     """Bootstrapped switch on-resistance against level, and the top-plate and reset switches."""
+    _, output = bench.deck("sampler_switches", "benches/sampler_switches.sp")
+    top, reset = runs.require(runs.figures(output), ["ron_top_ohm", "ron_reset_ohm"], "sampler_switches")
     _, output = bench.deck("switches", "benches/switches.sp")
-    top, reset = runs.require(runs.figures(output), ["ron_top_ohm", "ron_reset_ohm"], "switches")
     with open(os.path.join(ROOT, "benches/switches.sp")) as handle:
         deck_text = handle.read()
     points = []

@@ -43,7 +43,7 @@ def test_worst_value_in_either_order(tmp_path, order):
               "gain,fast,83.0,dB,schematic", "gain,fast temp=85 vdd=1.08,78.5,dB,schematic"]
     config, table = write(tmp_path, values[::order])
     text = results_table.table(results_table.read_rows([config]), results_table.read_values(table), "a run")
-    assert cells(text, "Settling") == ["at most 0.39 mV", "", "0.05", "", "extracted OTA"]
+    assert cells(text, "Settling") == ["at most 0.39 mV", "", "0.05", "", "extracted blocks"]
     assert cells(text, "Gain") == ["at least 74 dB", "", "", "78.5", "extracted OTA"]
 
 
