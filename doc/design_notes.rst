@@ -339,6 +339,22 @@ TopMetal1 slivers beside small capacitors
    bootstrap's small capacitors. Below 6 um the strap now covers the whole
    capacitor width.
 
+Summing nodes with unequal wiring
+   In the first sampler layout each unit row faced a row of the other side,
+   column by column, so the risers of ``xp`` and ``xn`` crossed in both
+   directions and the channel router gave only one of the two a shared track.
+   ``xn`` then carried 93 fF of wiring against 83 fF on ``xp``, 53 fF of it
+   to vss against 22 fF, and ``xp`` coupled 22 fF to ``bn``. The script now
+   names the differential pairs, which get mirrored tracks or none shared.
+   Each summing node carries 90 fF, 31 fF of it to vss and 39 fF across its
+   own capacitor, and the coupling to the other side's bottom plate is 3 fF.
+
+Layout fault left behind by the shared placer
+   The OTA's planted fault patched the dummy fingers in ``layout/ota.py``.
+   Once the row placer moved to ``layout/rows.py`` the patch no longer
+   applied and the faults check failed. The patch now changes the dummies in
+   the placer, which only the OTA's common-centroid rows use.
+
 Simulation
 ----------
 
@@ -437,6 +453,12 @@ Model
 Figures in this section come from ``signoff sim signoff/furlock.toml model``
 at the named corner (2026-12-25), with the drawn ``ota`` extracted and every
 other block on its schematic, unless a note says otherwise.
+
+Top-plate and reset figures lost when the switch bench was split
+   The switch bench was split so that the bootstrap and the sampler each have
+   a bench of their own for their layout checks. The model bench still read
+   ``ron_top_ohm`` and ``ron_reset_ohm`` from the bootstrap's deck and stopped
+   at typical. It now runs both decks.
 
 Bench script in place of the model package
    The first bench script was ``benches/model.py``. Python puts the script's
