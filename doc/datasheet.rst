@@ -294,8 +294,8 @@ The sampler and the bootstrapped switch are drawn by ``layout/sampler.py`` and
 device's size and terminals, body included, are read from the block's source,
 and a device that the script does not place stops it. Each Cs is eight 0.25 pF
 units in a four by four common centroid, inside a ring of dummy units on vss.
-The top-plate switches sit beside the array on the summing nodes, the reset
-switch between them, and the noise-bandwidth and decoupling capacitors below.
+The top-plate switches sit beside the array on the summing nodes, with the
+reset switch and the noise-bandwidth and decoupling capacitors below them.
 The bootstrap is drawn once and placed four times. Its boost capacitor, the
 gate-transfer PMOS in its own well tied to ``top``, and the switch row are
 stacked, so the gate and top-plate wires each cross one channel.
@@ -309,7 +309,7 @@ stacked, so the gate and top-plate wires each cross one channel.
      - Sampler
      - Bootstrap
    * - Size
-     - 93.0 um by 197.6 um
+     - 93.0 um by 200.5 um
      - 76.2 um by 66.3 um
    * - DRC, the kit's KLayout deck
      - no errors
@@ -318,13 +318,13 @@ stacked, so the gate and top-plate wires each cross one channel.
      - match
      - match
    * - Extracted wiring
-     - 347 fF, 90 fF of it on each summing node
+     - 348 fF, 91 fF of it on each summing node
      - 128 fF, 11 fF of it on the gate and 15 fF on the top plate
    * - On-resistance, extracted, worst corner
      - 205 ohm (top-plate switch), at most 300 ohm
      - 56.2 ohm, at most 100 ohm
    * - LU.b (``tools/rule_lub.py``), at most 20 um
-     - 4.91 um
+     - 3.85 um
      - 7.14 um
    * - Wide-line spacing margin (``tools/rule_widespace.py``), at least 0
      - +0.905 um

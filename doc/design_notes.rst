@@ -349,6 +349,18 @@ Summing nodes with unequal wiring
    Each summing node carries 90 fF, 31 fF of it to vss and 39 fF across its
    own capacitor, and the coupling to the other side's bottom plate is 3 fF.
 
+Held output 0.1 mV short with the drawn sampler
+   With the reset switch in the row of the top-plate switches, the output
+   tracks ran beside the summing-node tracks, and each summing node coupled 0.3
+   to 0.6 fF to the outputs. Those capacitors see the output swing in hold but
+   held no charge in track, so the held output came out 1.6e-4 short: the hold
+   bench's sample error at typical rose from 0.035 mV with the sampler's
+   schematic to 0.102 mV with it drawn (``signoff sim`` of the hold bench,
+   2026-12-25, other blocks extracted), and a run at reltol 2e-5 with a 25 ps
+   step gave the same. The reset switch now has rows of its own below the
+   top-plate switches, the coupling is below 0.01 fF and the sample error
+   0.040 mV.
+
 Layout fault left behind by the shared placer
    The OTA's planted fault patched the dummy fingers in ``layout/ota.py``.
    Once the row placer moved to ``layout/rows.py`` the patch no longer

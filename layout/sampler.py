@@ -28,13 +28,16 @@ def array_rows(pattern=ARRAY):
     return [ring] + texts + [ring]
 
 
-# rows from the bottom up; the top-plate switches sit next to the array, on the
-# summing nodes, and the reset switch between them joins the OUTPUTs
+# rows from the bottom up. The top-plate switches sit next to the array, on the
+# summing nodes, and the reset switch rows lie below them, so that no output track
+# runs beside a summing node, because a fraction of a femtofarad from a summing node
+# to an output is already a gain error of 1e-4 in the held output.
 ROWS = [
     "Cdecouple_cm Cdecouple_cmi",
     "Cband_p Cband_n",
     "tap Mreset_p tap",
-    "tap Mtop_p Mreset_n Mtop_n tap",
+    "tap Mreset_n tap",
+    "tap Mtop_p Mtop_n tap",
 ] + array_rows()
 
 # differential nets get tracks mirrored about the centre of their channel

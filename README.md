@@ -121,20 +121,20 @@ The sampler and the bootstrapped switch are drawn the same way, by
 `layout/rows.py`. Each script takes every device's size and terminals, body
 included, from its source and stops on a device that it does not place. The
 sampler holds each Cs as eight 0.25 pF units in a four by four common centroid
-inside a ring of dummy units on vss, with the top-plate switches and the reset
-switch next to the array and the noise-bandwidth and decoupling capacitors
-below it. The bootstrap is drawn once and placed four times; the boost
+inside a ring of dummy units on vss, with the top-plate switches next to the
+array and the reset switch and the noise-bandwidth and decoupling capacitors
+below them. The bootstrap is drawn once and placed four times; the boost
 capacitor, the gate-transfer PMOS in its own well tied to `top`, and the switch
 row are stacked, so the gate and top-plate wires each cross one channel.
 
 | check (`signoff run` of the block's configuration, 2026-12-25) | sampler | bootstrap |
 |---|---|---|
-| size | 93.0 um by 197.6 um | 76.2 um by 66.3 um |
+| size | 93.0 um by 200.5 um | 76.2 um by 66.3 um |
 | DRC, the kit's KLayout deck | no errors | no errors |
 | LVS, Magic and netgen | match | match |
-| extracted wiring | 347 fF, of it 90 fF on each summing node | 128 fF, of it 11 fF on the gate and 15 fF on the top plate |
+| extracted wiring | 348 fF, of it 91 fF on each summing node | 128 fF, of it 11 fF on the gate and 15 fF on the top plate |
 | on-resistance, extracted, worst corner | top-plate switch 205 ohm, at most 300 | 56.2 ohm, at most 100 |
-| LU.b, `tools/rule_lub.py` | 4.91 um | 7.14 um |
+| LU.b, `tools/rule_lub.py` | 3.85 um | 7.14 um |
 | wide-line spacing margin, `tools/rule_widespace.py` | +0.905 um | +0.905 um |
 
 ![sampler layout](doc/plots/sampler_layout.png)
@@ -158,7 +158,7 @@ clock falls.
 | tail current I_t, input-pair gm | the open-loop configuration with a 0 V probe in the tail and the outputs shorted at 1 MHz |
 | beta f_u, doublet frequency and spacing | `loops`, hold-loop crossing and mid-band gain, NMOS-cascode booster crossing |
 | beta, Cs, hold noise | `noise` |
-| on-resistance against level, top-plate and reset switches | `switches` |
+| on-resistance against level, top-plate and reset switches | `switches`, `sampler_switches` |
 | p2 delay after the clock, reset time | `clkgen` |
 | flip-switch turn-on after p2 | `bootstrap_block` |
 | supply coupling at 1 MHz | the hold configuration of `loops` with ac on avdd |
