@@ -2,7 +2,7 @@ BLOCKS := ota bootstrap sampler bias clkgen
 CONFIG := signoff/furlock.toml
 SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
 NETLISTS := $(BLOCKS:%=build/%.spice)
-LAYOUTS := build/layout/ota.gds
+LAYOUTS := build/layout/ota.gds build/layout/sampler.gds build/layout/bootstrap.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER ?= typical
 
@@ -58,7 +58,7 @@ test: unit layout
 	done; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
-plots: netlist layout doc/plots/ota_layout.png spectrum
+plots: netlist layout $(LAYOUTS:build/layout/%.gds=doc/plots/%_layout.png) spectrum
 	signoff sim $(CONFIG) hold --corner typical --out build/plots/hold
 	for corner in typical slow fast; do \
 	    signoff sim $(CONFIG) ota_ac --corner $$corner --out build/plots/ota_ac_$$corner || exit 1; \
@@ -66,8 +66,8 @@ plots: netlist layout doc/plots/ota_layout.png spectrum
 	done
 	python3 tools/plots.py doc/plots
 
-doc/plots/ota_layout.png: build/layout/ota.gds tools/layout_png.py
-	$(KLAYOUT) -r tools/layout_png.py
+doc/plots/%_layout.png: build/layout/%.gds tools/layout_png.py
+	$(KLAYOUT) -rd block=$* -r tools/layout_png.py
 
 spectrum: netlist layout
 	# the shortened-hold row is still missed, so the run's status is taken from its parameters

@@ -287,8 +287,9 @@ Outputs unknown after the first clock edge
 Layout
 ------
 
-Figures in this section come from ``signoff run signoff/ota.toml`` on the
-drawn ``ota`` after extraction.
+Figures in this section come from ``signoff run`` of the block's own
+configuration (``signoff/ota.toml``, ``signoff/sampler.toml`` or
+``signoff/bootstrap.toml``) on the drawn block after extraction.
 
 pSD space of 0.24 um between PMOS transistors
    Every pmos PCell draws its own pSD 0.18 um around its diffusion, so two
@@ -322,6 +323,49 @@ Layout script stopping with exit code 0
    ``klayout -zz -r`` swallows a Python ``SystemExit`` and exits 0, so a
    placement error left no GDS and no failure. The script raises its own
    exception, which KLayout reports with exit code 1.
+
+Top plate straps of stacked capacitor rows 1.21 um apart
+   The sampling capacitor array stacks rows of unit capacitors. Where a row's
+   top plate straps reach down into a channel that holds only one track, they
+   came 1.21 um from the plate of the row below (TM1.b wants 1.64 um), because
+   the channel had been sized for transistor rows. A channel between two
+   capacitor rows is now widened until a strap clears the facing plate or
+   strap by 1.64 um.
+
+TopMetal1 slivers beside small capacitors
+   On capacitors of 3.2 to 5.5 um the kit's PCell sets the top plate 0.34 um in
+   from the MIM edge instead of 0.13 um, so the 1.64 um strap ended 0.2 um past
+   the plate and left a notch of TopMetal1 narrower than 1.64 um (TM1.a) in the
+   bootstrap's small capacitors. Below 6 um the strap now covers the whole
+   capacitor width.
+
+Summing nodes with unequal wiring
+   In the first sampler layout each unit row faced a row of the other side,
+   column by column, so the risers of ``xp`` and ``xn`` crossed in both
+   directions and the channel router gave only one of the two a shared track.
+   ``xn`` then carried 93 fF of wiring against 83 fF on ``xp``, 53 fF of it
+   to vss against 22 fF, and ``xp`` coupled 22 fF to ``bn``. The script now
+   names the differential pairs, which get mirrored tracks or none shared.
+   Each summing node carries 90 fF, 31 fF of it to vss and 39 fF across its
+   own capacitor, and the coupling to the other side's bottom plate is 3 fF.
+
+Held output 0.1 mV short with the drawn sampler
+   With the reset switch in the row of the top-plate switches, the output
+   tracks ran beside the summing-node tracks, and each summing node coupled 0.3
+   to 0.6 fF to the outputs. Those capacitors see the output swing in hold but
+   held no charge in track, so the held output came out 1.6e-4 short: the hold
+   bench's sample error at typical rose from 0.035 mV with the sampler's
+   schematic to 0.102 mV with it drawn (``signoff sim`` of the hold bench,
+   2026-12-25, other blocks extracted), and a run at reltol 2e-5 with a 25 ps
+   step gave the same. The reset switch now has rows of its own below the
+   top-plate switches, the coupling is below 0.01 fF and the sample error
+   0.040 mV.
+
+Layout fault left behind by the shared placer
+   The OTA's planted fault patched the dummy fingers in ``layout/ota.py``.
+   Once the row placer moved to ``layout/rows.py`` the patch no longer
+   applied and the faults check failed. The patch now changes the dummies in
+   the placer, which only the OTA's common-centroid rows use.
 
 Simulation
 ----------
@@ -421,6 +465,12 @@ Model
 Figures in this section come from ``signoff sim signoff/furlock.toml model``
 at the named corner (2026-12-25), with the drawn ``ota`` extracted and every
 other block on its schematic, unless a note says otherwise.
+
+Top-plate and reset figures lost when the switch bench was split
+   The switch bench was split so that the bootstrap and the sampler each have
+   a bench of their own for their layout checks. The model bench still read
+   ``ron_top_ohm`` and ``ron_reset_ohm`` from the bootstrap's deck and stopped
+   at typical. It now runs both decks.
 
 Bench script in place of the model package
    The first bench script was ``benches/model.py``. Python puts the script's
