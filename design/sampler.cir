@@ -21,8 +21,8 @@ Csample_n7 xn bn cap_cmim w=12.86u l=12.86u $ unit
 Csample_n8 xn bn cap_cmim w=12.86u l=12.86u $ unit
 
 * top-plate switches
-Mtop_p xp p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=5 $ below 300 ohm at vcmi, ss
-Mtop_n xn p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=5 $ below 300 ohm at vcmi, ss
+Mtop_p xp p1e vcmi vss sg13_lv_nmos w=30u l=0.13u ng=15 $ top plate stays near vcmi under a full-scale 9.7 MHz input, whose drop otherwise adds a third harmonic at the sampling instant
+Mtop_n xn p1e vcmi vss sg13_lv_nmos w=30u l=0.13u ng=15 $ matched to Mtop_p
 
 * output reset
 Mreset_n outp p1e outn vss sg13_lv_nmos w=4u l=0.13u ng=2 $ below 10 kohm at 0.6 V, ss

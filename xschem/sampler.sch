@@ -81,18 +81,18 @@ C {sg13g2_pr/cap_cmim.sym} 1400 500 0 0 {name=Csample_n8 model=cap_cmim w=12.86u
 C {lab_pin.sym} 1400 470 0 0 {name=lCsample_n8_0 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1400 530 0 0 {name=lCsample_n8_1 sig_type=std_logic lab=bn}
 T {unit} 1340 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=Mtop_p model=sg13_lv_nmos w=10u l=0.13u ng=5 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=Mtop_p model=sg13_lv_nmos w=30u l=0.13u ng=15 spiceprefix=X m=1}
 C {lab_pin.sym} 1820 470 0 1 {name=lMtop_p_0 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1780 500 0 0 {name=lMtop_p_1 sig_type=std_logic lab=p1e}
 C {lab_pin.sym} 1820 530 0 1 {name=lMtop_p_2 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1820 500 0 1 {name=lMtop_p_3 sig_type=std_logic lab=vss}
-T {below 300 ohm at vcmi, ss} 1740 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=Mtop_n model=sg13_lv_nmos w=10u l=0.13u ng=5 spiceprefix=X m=1}
+T {top plate stays near vcmi under a full-scale 9.7 MHz input, whose drop otherwise adds a third harmonic at the sampling instant} 1740 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=Mtop_n model=sg13_lv_nmos w=30u l=0.13u ng=15 spiceprefix=X m=1}
 C {lab_pin.sym} 2220 470 0 1 {name=lMtop_n_0 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2180 500 0 0 {name=lMtop_n_1 sig_type=std_logic lab=p1e}
 C {lab_pin.sym} 2220 530 0 1 {name=lMtop_n_2 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2220 500 0 1 {name=lMtop_n_3 sig_type=std_logic lab=vss}
-T {below 300 ohm at vcmi, ss} 2140 550 0 0 0.2 0.2 {}
+T {matched to Mtop_p} 2140 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 750 0 0 {name=Mreset_n model=sg13_lv_nmos w=4u l=0.13u ng=2 spiceprefix=X m=1}
 C {lab_pin.sym} 220 720 0 1 {name=lMreset_n_0 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 750 0 0 {name=lMreset_n_1 sig_type=std_logic lab=p1e}
