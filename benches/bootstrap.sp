@@ -61,25 +61,25 @@ xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 save v(inpsource) v(vinp) v(vinn) v(voutp) v(voutn) v(avdd) v(xdut.bp) v(xdut.bn) v(xdut.p1) v(xdut.p1b)
 + v(xdut.p2) v(xdut.p2b) v(xdut.xinp.n1) v(xdut.xinp.n2) v(xdut.xinp.top)
 + v(xdut.xinp.bottom) v(xdut.xinp.gate) v(xdut.xinp.control) v(xdut.xinp.middle)
-+ v(xdut.xinp.delayed) v(xdut.xinp.pulse) v(xdut.xinn.n1) v(xdut.xinn.n2) v(xdut.xinn.top)
++ v(xdut.xinp.delayed) v(xdut.xinp.pulse) v(xdut.xinp.drive) v(xdut.xinn.n1) v(xdut.xinn.n2) v(xdut.xinn.top)
 + v(xdut.xinn.bottom) v(xdut.xinn.gate) v(xdut.xinn.control) v(xdut.xinn.middle)
-+ v(xdut.xinn.delayed) v(xdut.xinn.pulse) v(xdut.xflipp.n1) v(xdut.xflipp.n2)
++ v(xdut.xinn.delayed) v(xdut.xinn.pulse) v(xdut.xinn.drive) v(xdut.xflipp.n1) v(xdut.xflipp.n2)
 + v(xdut.xflipp.top) v(xdut.xflipp.bottom) v(xdut.xflipp.gate) v(xdut.xflipp.control)
-+ v(xdut.xflipp.middle) v(xdut.xflipp.delayed) v(xdut.xflipp.pulse) v(xdut.xflipn.n1)
++ v(xdut.xflipp.middle) v(xdut.xflipp.delayed) v(xdut.xflipp.pulse) v(xdut.xflipp.drive) v(xdut.xflipn.n1)
 + v(xdut.xflipn.n2) v(xdut.xflipn.top) v(xdut.xflipn.bottom) v(xdut.xflipn.gate)
-+ v(xdut.xflipn.control) v(xdut.xflipn.middle) v(xdut.xflipn.delayed) v(xdut.xflipn.pulse)
++ v(xdut.xflipn.control) v(xdut.xflipn.middle) v(xdut.xflipn.delayed) v(xdut.xflipn.pulse) v(xdut.xflipn.drive)
 tran 50p 330n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata stress.txt v(inpsource) v(vinp) v(vinn) v(voutp) v(voutn) v(avdd) v(xdut.bp) v(xdut.bn) v(xdut.p1) v(xdut.p1b)
 + v(xdut.p2) v(xdut.p2b) v(xdut.xinp.n1) v(xdut.xinp.n2) v(xdut.xinp.top)
 + v(xdut.xinp.bottom) v(xdut.xinp.gate) v(xdut.xinp.control) v(xdut.xinp.middle)
-+ v(xdut.xinp.delayed) v(xdut.xinp.pulse) v(xdut.xinn.n1) v(xdut.xinn.n2) v(xdut.xinn.top)
++ v(xdut.xinp.delayed) v(xdut.xinp.pulse) v(xdut.xinp.drive) v(xdut.xinn.n1) v(xdut.xinn.n2) v(xdut.xinn.top)
 + v(xdut.xinn.bottom) v(xdut.xinn.gate) v(xdut.xinn.control) v(xdut.xinn.middle)
-+ v(xdut.xinn.delayed) v(xdut.xinn.pulse) v(xdut.xflipp.n1) v(xdut.xflipp.n2)
++ v(xdut.xinn.delayed) v(xdut.xinn.pulse) v(xdut.xinn.drive) v(xdut.xflipp.n1) v(xdut.xflipp.n2)
 + v(xdut.xflipp.top) v(xdut.xflipp.bottom) v(xdut.xflipp.gate) v(xdut.xflipp.control)
-+ v(xdut.xflipp.middle) v(xdut.xflipp.delayed) v(xdut.xflipp.pulse) v(xdut.xflipn.n1)
++ v(xdut.xflipp.middle) v(xdut.xflipp.delayed) v(xdut.xflipp.pulse) v(xdut.xflipp.drive) v(xdut.xflipn.n1)
 + v(xdut.xflipn.n2) v(xdut.xflipn.top) v(xdut.xflipn.bottom) v(xdut.xflipn.gate)
-+ v(xdut.xflipn.control) v(xdut.xflipn.middle) v(xdut.xflipn.delayed) v(xdut.xflipn.pulse)
++ v(xdut.xflipn.control) v(xdut.xflipn.middle) v(xdut.xflipn.delayed) v(xdut.xflipn.pulse) v(xdut.xflipn.drive)
 .endc
 .end

@@ -53,14 +53,14 @@ xsampler bp bn xp xn outp outn vcmi vcm p1e p1eb avdd 0 sampler
 * the first period starts from the operating point with the boost and doubler
 * capacitors uncharged, so stress.py judges from 50 ns on
 save v(p1) v(vin) v(bp) v(outp) v(avdd)
-+ v(xin.n1) v(xin.n2) v(xin.top) v(xin.bottom) v(xin.gate) v(xin.control) v(xin.middle) v(xin.delayed) v(xin.pulse)
-+ v(xflip.n1) v(xflip.n2) v(xflip.top) v(xflip.bottom) v(xflip.gate) v(xflip.control) v(xflip.middle) v(xflip.delayed) v(xflip.pulse)
++ v(xin.n1) v(xin.n2) v(xin.top) v(xin.bottom) v(xin.gate) v(xin.control) v(xin.middle) v(xin.delayed) v(xin.pulse) v(xin.drive)
++ v(xflip.n1) v(xflip.n2) v(xflip.top) v(xflip.bottom) v(xflip.gate) v(xflip.control) v(xflip.middle) v(xflip.delayed) v(xflip.pulse) v(xflip.drive)
 + v(p1b) v(p2) v(p2b)
 tran 10p 300n
 set wr_singlescale
 set wr_vecnames
 wrdata stress.txt v(p1) v(vin) v(bp) v(outp) v(avdd) v(p1b) v(p2) v(p2b)
-+ v(xin.n1) v(xin.n2) v(xin.top) v(xin.bottom) v(xin.gate) v(xin.control) v(xin.middle) v(xin.delayed) v(xin.pulse)
-+ v(xflip.n1) v(xflip.n2) v(xflip.top) v(xflip.bottom) v(xflip.gate) v(xflip.control) v(xflip.middle) v(xflip.delayed) v(xflip.pulse)
++ v(xin.n1) v(xin.n2) v(xin.top) v(xin.bottom) v(xin.gate) v(xin.control) v(xin.middle) v(xin.delayed) v(xin.pulse) v(xin.drive)
++ v(xflip.n1) v(xflip.n2) v(xflip.top) v(xflip.bottom) v(xflip.gate) v(xflip.control) v(xflip.middle) v(xflip.delayed) v(xflip.pulse) v(xflip.drive)
 .endc
 .end

@@ -42,9 +42,9 @@ HOLD_COLUMNS = ["time", "v(clk)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", 
                 "v(xdut.xflipp.gate)", "v(xdut.xflipn.gate)"]
 BLOCK_COLUMNS = ["time", "v(p1)", "v(vin)", "v(bp)", "v(outp)", "v(avdd)", "v(p1b)", "v(p2)", "v(p2b)",
                  "v(xin.n1)", "v(xin.n2)", "v(xin.top)", "v(xin.bottom)", "v(xin.gate)", "v(xin.control)",
-                 "v(xin.middle)", "v(xin.delayed)", "v(xin.pulse)", "v(xflip.n1)", "v(xflip.n2)",
+                 "v(xin.middle)", "v(xin.delayed)", "v(xin.pulse)", "v(xin.drive)", "v(xflip.n1)", "v(xflip.n2)",
                  "v(xflip.top)", "v(xflip.bottom)", "v(xflip.gate)", "v(xflip.control)", "v(xflip.middle)",
-                 "v(xflip.delayed)", "v(xflip.pulse)"]
+                 "v(xflip.delayed)", "v(xflip.pulse)", "v(xflip.drive)"]
 
 
 class Bench:
