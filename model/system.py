@@ -27,6 +27,7 @@ class SampleAndHold:
     ripple_frequency: float
     sample_rate: float
     sources: dict = field(default_factory=dict)
+    tracking_delay: list = None
 
     def sampled_noise(self):
         return noise.sampled_noise(self.temperature, self.loop.feedback_factor, self.loop.sampling_capacitance)
@@ -82,7 +83,7 @@ def held_record(system, amplitude, frequency, count, seed=1, include_noise=True)
     times = np.arange(count) / system.sample_rate
     sampled = switch.sampled_input(times, amplitude, frequency, system.common_mode, system.switch_levels,
                                    system.switch_resistances, system.source_resistance, system.top_resistance,
-                                   system.loop.sampling_capacitance)
+                                   system.loop.sampling_capacitance, system.tracking_delay)
     previous = np.concatenate(([sampled[-1]], sampled[:-1]))
     held = held_output(system, sampled, previous)
     held = held + supply.held_ripple(system.supply_coupling, system.ripple_amplitude, system.ripple_frequency, times)
