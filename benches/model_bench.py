@@ -14,6 +14,7 @@ sys.path.insert(0, ROOT)
 import clkgen_gaps  # noqa: E402
 import loopgain  # noqa: E402
 import loops  # noqa: E402
+import tracking  # noqa: E402
 from model import hold, noise, runs, spectrum, supply  # noqa: E402
 from model.settling import (ModelError, doublet_spacing, slew_rate,  # noqa: E402
                             unity_gain_frequency)
@@ -341,6 +342,7 @@ def main():
         turn_on = flip_turn_on(bench, vdd)
         coupling, common_coupling = supply_coupling(bench)
         transistors = transistor_hold(bench, vdd)
+        tracked, delay = tracking.tracking_run(bench)
     except (ModelError, loops.BenchError, loopgain.LoopError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"model: {error}")
 
@@ -364,7 +366,8 @@ def main():
             switch_levels=levels, switch_resistances=resistances, common_mode=COMMON_MODE, temperature=kelvin,
             hold_noise=1e-6 * terms["hold_noise_uv"], supply_coupling=coupling, ripple_amplitude=RIPPLE_AMPLITUDE,
             ripple_frequency=RIPPLE_HZ, sample_rate=SAMPLE_RATE,
-            sources={"corner": os.environ.get("SIGNOFF_CORNER", ""), "figures": "block runs of the model bench"})
+            sources={"corner": os.environ.get("SIGNOFF_CORNER", ""), "figures": "block runs of the model bench"},
+            tracking_delay=delay)
         system.save(os.path.join(folder, "parameters.json"))
 
         # settled and shortened-hold errors, both polarities
@@ -410,6 +413,7 @@ def main():
         print(f"model_short_{name}_mv = {1e3 * model_short:.4f}")
     print(f"agreement_mv = {1e3 * settled:.4f}")
     print(f"short_agreement_pct = {100 * short:.1f}")
+    print(f"tracking_hd3_dbc = {tracked['tracking_hd3_dbc']:.2f}")
     print(f"sndr_db = {sndr:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulation_cpu_s = {used.ru_utime + used.ru_stime:.0f}")
