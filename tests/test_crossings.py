@@ -47,3 +47,15 @@ def test_garbled_or_missing_table_fails(tmp_path, content):
         crossings.read_table(str(path))
     with pytest.raises(crossings.CrossingError):
         crossings.read_table(str(tmp_path / "absent.md"))
+
+
+def test_tracking_run_at_the_slow_hot_low_crossing_alone():
+    points = crossings.crossings()
+    assert crossings.TRACKING_POINT in {p[0] for p in points}
+    assert crossings.TRACKING_POINT == "ss_wcs_1v08_85"
+    assert "tracking" in crossings.benches_at("ss_wcs_1v08_85")
+    assert "tracking" not in crossings.benches_at("ff_bcs_1v32_m40")
+    text = crossings.config_text(points)
+    assert text.count('name = "tracking"') == 1
+    assert 'corners = ["ss_wcs_1v08_85"]' in text
+    assert "max = -76" in text

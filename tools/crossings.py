@@ -28,6 +28,24 @@ BENCHES = {
     "hold": "whole circuit",
 }
 
+# the tracking run goes where the input switch's on-resistance is highest
+TRACKING_POINT = "ss_wcs_1v08_85"
+TRACKING = """\
+[[bench]]
+name = "tracking"
+deck = "benches/tracking.sp"
+post = "python3 benches/tracking.py tracking.txt"
+
+[[spec]]
+name = "tracking_hd3_crossing"
+figure = "tracking.tracking_hd3_dbc"
+max = -76
+unit = "dBc"
+corners = ["{point}"]
+reason = "the input switch's on-resistance is highest on the slow process, hot, at the low supply"
+about = "Third harmonic of the tracked input, full-scale 9.6875 MHz sine, clock stopped in track"
+"""
+
 PROCESSES = {"ss": "wcs", "ff": "bcs"}
 SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-40, 85)
@@ -52,11 +70,17 @@ def crossings():
 
 def config_text(points):
     lines = ['include = "signoff/furlock.toml"', ""]
+    if any(point[0] == TRACKING_POINT for point in points):
+        lines.append(TRACKING.format(point=TRACKING_POINT))
     for name, process, passives, vdd, temp in points:
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
                   f"temp = {temp}", f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"',
                   f"params = {{dvdd = {vdd}}}", ""]
     return "\n".join(lines)
+
+
+def benches_at(name):
+    return list(BENCHES) + (["tracking"] if name == TRACKING_POINT else [])
 
 
 def run_point(name, benches):
@@ -110,7 +134,8 @@ def document(points, tables, command, day):
              "still labels \"on the schematic\". Every other block is simulated from its schematic.", "",
              f"Run of {day}, by ``{command}``.", ""]
     lines += ["Benches", "-------", ""]
-    lines += rst_table(("Bench", "Block"), sorted(BENCHES.items())) + [""]
+    lines += rst_table(("Bench", "Block"), sorted(BENCHES.items()) + [
+        ("tracking", f"whole circuit, clock stopped in track, at {TRACKING_POINT} alone")]) + [""]
     misses = []
     for name, process, passives, vdd, temp in points:
         title = f"{process}, {passives} passives, {vdd:.2f} V, {temp} C"
@@ -140,7 +165,7 @@ def main():
     with open(os.path.join(ROOT, CONFIG), "w") as handle:
         handle.write(config_text(points))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda point: run_point(point[0], list(BENCHES)), points))
+        results = list(pool.map(lambda point: run_point(point[0], benches_at(point[0])), points))
 
     tables = {}
     failed = []
