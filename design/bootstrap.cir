@@ -18,7 +18,7 @@ Cfollow bottom a cap_cmim w=5.1u l=5.1u $ 40 fF, the bottom plate follows input 
 Mtrack bottom gate a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ weak, the gate rises over about 1 ns at fast, past three bottom-plate time constants
 Mtrack_strong bottom drive a vss sg13_lv_nmos w=4u l=0.13u ng=2 $ bottom follows the input in track once drive is up
 Rdrive drive gate vss rppd w=0.5u l=75u $ 40 kohm, with Cdrive delays the strong path past the gate's rise
-Cdrive drive bottom cap_cmim w=4.5u l=4.5u $ 30 fF, to the bottom plate so that the boost ratio keeps no extra load
+Cdrive drive top cap_cmim w=4.5u l=4.5u $ 30 fF, to the top plate, which it follows in track, so it draws nothing from the boost capacitor
 
 * gate transfer
 Mtransfer gate control top top sg13_lv_pmos w=6u l=0.13u ng=3 $ keeps the gate on the top plate

@@ -79,8 +79,8 @@ C {lab_pin.sym} 200 530 0 0 {name=lRdrive_1 sig_type=std_logic lab=gate}
 T {40 kohm, with Cdrive delays the strong path past the gate's rise} 140 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=Cdrive model=cap_cmim w=4.5u l=4.5u spiceprefix=X m=1}
 C {lab_pin.sym} 600 470 0 0 {name=lCdrive_0 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 600 530 0 0 {name=lCdrive_1 sig_type=std_logic lab=bottom}
-T {30 fF, to the bottom plate so that the boost ratio keeps no extra load} 540 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 530 0 0 {name=lCdrive_1 sig_type=std_logic lab=top}
+T {30 fF, to the top plate, which it follows in track, so it draws nothing from the boost capacitor} 540 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=Mtransfer model=sg13_lv_pmos w=6u l=0.13u ng=3 spiceprefix=X m=1}
 C {lab_pin.sym} 1020 530 0 1 {name=lMtransfer_0 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 980 500 0 0 {name=lMtransfer_1 sig_type=std_logic lab=control}
