@@ -43,10 +43,10 @@ C {lab_pin.sym} 2180 0 0 0 {name=lMfloor_1 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2220 30 0 1 {name=lMfloor_2 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2220 0 0 1 {name=lMfloor_3 sig_type=std_logic lab=vss}
 T {holds top near the input while the supply is down, off once top is charged} 2140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 250 0 0 {name=Cboost model=cap_cmim w=29u l=29u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 250 0 0 {name=Cboost model=cap_cmim w=30.5u l=30.5u spiceprefix=X m=1}
 C {lab_pin.sym} 200 220 0 0 {name=lCboost_0 sig_type=std_logic lab=top}
 C {lab_pin.sym} 200 280 0 0 {name=lCboost_1 sig_type=std_logic lab=bottom}
-T {1.29 pF, k near 0.9 against the gate, its wire load and Mprotect} 140 300 0 0 0.2 0.2 {}
+T {1.43 pF, k near 0.9 against the gate, its wire load, Mprotect and the strong tracking path} 140 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mground model=sg13_lv_nmos w=2.5u l=0.13u ng=2 spiceprefix=X m=1}
 C {lab_pin.sym} 620 220 0 1 {name=lMground_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 580 250 0 0 {name=lMground_1 sig_type=std_logic lab=clkb}
@@ -67,12 +67,12 @@ C {lab_pin.sym} 1780 250 0 0 {name=lMtrack_1 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1820 280 0 1 {name=lMtrack_2 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1820 250 0 1 {name=lMtrack_3 sig_type=std_logic lab=vss}
 T {weak, the gate rises over about 1 ns at fast, past three bottom-plate time constants} 1740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=Mtrack_strong model=sg13_lv_nmos w=4u l=0.13u ng=2 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=Mtrack_strong model=sg13_lv_nmos w=2u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 2220 220 0 1 {name=lMtrack_strong_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 2180 250 0 0 {name=lMtrack_strong_1 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 2220 280 0 1 {name=lMtrack_strong_2 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2220 250 0 1 {name=lMtrack_strong_3 sig_type=std_logic lab=vss}
-T {bottom follows the input in track once drive is up} 2140 300 0 0 0.2 0.2 {}
+T {bottom follows the input in track once drive is up, gate lag near 0.15 ns at slow} 2140 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=Rdrive model=rppd w=0.5u l=75u spiceprefix=X body=vss m=1 b=0}
 C {lab_pin.sym} 200 470 0 0 {name=lRdrive_0 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 200 530 0 0 {name=lRdrive_1 sig_type=std_logic lab=gate}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1780 750 0 0 {name=lMprotect_1 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1820 780 0 1 {name=lMprotect_2 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 1820 750 0 1 {name=lMprotect_3 sig_type=std_logic lab=vss}
 T {keeps the boosted gate off the discharge device, wide enough that middle stays up at ff, -40 C} 1740 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 750 0 0 {name=Mdrive_release model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 750 0 0 {name=Mdrive_release model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 2220 720 0 1 {name=lMdrive_release_0 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 2180 750 0 0 {name=lMdrive_release_1 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 2220 780 0 1 {name=lMdrive_release_2 sig_type=std_logic lab=middle}
