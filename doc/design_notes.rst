@@ -216,6 +216,53 @@ Gate drive read during input steps
    after each step of the input source (``--source``). Stress and well bias are
    read over the whole run.
 
+Held output third harmonic of -66 dBc at 9.4 MHz
+   A coherent full-scale 9.375 MHz sine (15 cycles in 32 samples) through the
+   whole circuit gave -66.2 dBc HD3 of the held output at slow. The cause was
+   taken to be the boosted gate lagging the input through the weak ``Mtrack``.
+   The tracking run (``benches/tracking.sp``, the clock stopped in track after
+   three cycles) disagrees: the voltage across the sampling capacitors has
+   -83.5 dBc HD3 at slow and -89.9 dBc at ss, 1.08 V, 85 C, with the gate
+   0.61 ns behind the input. In the sine run the bottom plates at the sampling
+   instants carry -108 dBc, and the third harmonic sits on the top plates,
+   3 ns before p1e falls as much as at the edge. A hand run of the sine deck
+   with the top-plate switches at 30 um instead of 10 um gave -78.8 dBc, so
+   the harmonic comes from the top-plate switches in clocked operation. Their
+   on-resistance at slow is about 530 ohm, because vcmi sits at 0.37 V there
+   while the ``switches`` bench reads them at 0.25 V. The sampler is not
+   changed here, so the held-output row stays missed at -67.6 dBc (``model_sine``
+   at slow, 2026-12-25, with the strong tracking path below).
+
+Switch stress of 1.386 V at fast against the 1.35 V budget
+   Steps arriving in track left 1.386 V gate-source on ``Mfloor``, because
+   the bottom plate followed a falling input through the weak ``Mtrack``. A
+   strong path, ``Mtrack_strong`` (2 um), now ties the bottom plate to the
+   input in track. Its gate, ``drive``, follows the switch gate through
+   ``Rdrive`` (40 kohm) and ``Cdrive`` (30 fF), so it conducts about a
+   nanosecond after the gate has risen and the turn-on keeps its slow rise.
+   ``Mdrive_release`` discharges ``drive`` into the middle node when the hold
+   starts. Without it the strong path held the bottom plate up at the start of
+   the hold and put 1.398 V drain-source on ``Mtransfer``. ``Cdrive`` first
+   returned to the bottom plate, where it took its charge from the boost
+   capacitor and lowered the gate drive at fast from 1.201 to 1.152 V. It
+   returns to the top plate now, which it follows in track. ``Cfollow`` went
+   from 110 to 40 fF, because the strong path carries steps in track, and
+   with 110 fF a step in hold pulled the grounded bottom plate below vss and
+   left 1.384 V gate-drain on ``Mground``. The gate lags the input by 0.10 to
+   0.12 ns in track at slow (0.61 ns before). The bootstrap bench at fast now
+   gives 1.3627 V, which is the overshoot of p1b above avdd on the gates of
+   ``Mground`` and ``Mdischarge``, and no device of the switch sees more. The
+   budget row stays missed until the clock generator's overshoot is lower.
+
+Gate drive at 0.903 avdd in the init cycles at fast with the strong path
+   The gate of ``Mtrack_strong``, ``Rdrive`` and ``Mdrive_release`` add
+   load to the boosted node. With a 2 um ``Mtrack_strong`` and 1.38 pF of
+   boost capacitor the start-up bench gave 0.903 avdd at fast against the 0.9
+   row, where the switch before this change gave 0.910. ``Cboost`` is 1.43 pF
+   now. The drawn switch's wiring will lower the boost ratio again, which
+   lowers the stress and the gate drive together, so ``Cboost`` is to be set
+   again from the extracted cell.
+
 Clock generator
 ---------------
 
@@ -472,3 +519,18 @@ Shortened hold 162 to 248 % away from the transistors
    the amplifier with its outputs held at vcm was tried as a direct measure of
    the windup and dropped, because with held outputs the CMFB cannot act and
    115 uA of common-mode current flowed into the output sources.
+
+Tracking term from a static on-resistance sweep
+   The model took each side's delay as (R_s + R_on(v) + R_top) Cs, with R_on
+   from the static sweep of the ``switches`` bench. The delay is now fitted to
+   the tracking run as d0 + d1 u + d2 u^2 + ds s, with u the side's level from
+   the common mode and s its slope, by least squares on both sides over two
+   periods. The fitted model gives -83.9 dBc tracking HD3 against -84.0 dBc
+   from the run at slow. The slope term, which is the lagging gate, cancels
+   between the two sides to first order and moves the differential HD3 by
+   less than 0.1 dB, so a gate drive that moves with the slope cannot give a
+   third harmonic near -64 dBc. The model's SNDR without noise is 84.3 dB
+   against the transistors' 67.4 dB for the same 32-sample sine at slow, and
+   the difference is the top-plate harmonic of the entry on the held output
+   third harmonic, for which the model has no term.
+

@@ -323,3 +323,49 @@ its item stands in ``signoff/pending``.
      - ``hold`` rows ``settle`` and ``settle_typical``; own row
        ``model_short_hold``, listed in ``signoff/pending`` with its three
        attempts.
+   * - R23
+     - A coherent full-scale sine near 9.7 MHz gives a held-output HD3 of
+       -64.0 dBc at slow (64 samples), growing with frequency, and the model,
+       whose switch term came from a static on-resistance sweep, predicts
+       distortion below -100 dBc. The lag of the boosted gate behind the input
+       through the weak ``Mtrack`` was named as the cause.
+     - serious
+     - The tracking run places the harmonic elsewhere: the tracking alone
+       reads -83.5 dBc at slow with the gate 0.61 ns behind, and in the
+       32-sample sine run (-66.2 dBc) the harmonic sits on the top plates
+       before they float, while the bottom plates are clean. A hand run with
+       30 um top-plate switches gives -78.8 dBc. The switch gained a strong
+       tracking path that conducts once the gate has risen (gate lag 0.1 ns),
+       which moves the held HD3 to -67.6 dBc. The top-plate switches are the
+       open part. The model's tracking delay is fitted to the tracking run
+       against level and slope; it has no term for the top-plate harmonic,
+       so its SNDR without noise stays 17 dB above the transistors'.
+     - Own rows on ``model_sine`` at slow: ``sine_hd3`` (at most -70 dBc,
+       missed), ``tracking_hd3`` (at most -76 dBc) and ``model_sine_sndr``
+       (within 3 dB, missed). ``python3 tools/sines.py`` records typical and
+       fast in ``doc/sines.rst``. ``tests/test_harmonics.py`` and
+       ``tests/test_tracking_model.py``.
+   * - R24
+     - The whole circuit gives 1.386 V switch stress at fast against the
+       plan's budget of 1.35 V, and the drawn switch's wiring will move the
+       boost ratio.
+     - moderate
+     - The strong tracking path carries input steps in track, ``Cfollow``
+       went from 110 to 40 fF, and the strong path is discharged with the gate
+       when the hold starts. Every device of the switch now stays below the
+       1.3627 V that p1b itself reaches at fast, 43 mV above avdd, on the
+       gates of ``Mground`` and ``Mdischarge``. Meeting 1.35 V needs a lower
+       overshoot of the clock generator's complement phases.
+     - Own row ``switch_stress_budget`` (at most 1.35 V at fast on
+       ``bootstrap.max_stress_v``), missed at 1.3627 V on the schematic.
+   * - R29
+     - The plan named a -70 dBc budget for the held output and -76 dBc for the
+       tracking alone without a change known to reach them, and misstated the
+       SNDR cost of the budget.
+     - serious
+     - The tracking run came first. The tracking alone meets -76 dBc with
+       margin at slow and at ss, 1.08 V, 85 C, so the sampling path's
+       switch is not what limits the held output at 9.7 MHz. The held output
+       stays at -67.6 dBc at slow until the top-plate switches are repaired.
+     - ``tracking_hd3`` at slow in ``model_sine``, and the tracking row of
+       ``make crossings`` at ss, 1.08 V, 85 C in ``doc/crossings.rst``.

@@ -80,7 +80,7 @@ def main():
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         list(pool.map(run_corner, CORNERS))
     try:
-        values = {corner: read_figures(os.path.join(ROOT, OUT, corner, "spec", "model_sine", corner, "run.log"))
+        values = {corner: read_figures(os.path.join(ROOT, OUT, corner, "spec", "model_sine", corner, "command.log"))
                   for corner in CORNERS}
     except SineError as error:
         sys.exit(f"sines: {error} (see {OUT}/*.log)")

@@ -135,6 +135,7 @@ clock falls.
 | beta f_u, doublet frequency and spacing | `loops`, hold-loop crossing and mid-band gain, NMOS-cascode booster crossing |
 | beta, Cs, hold noise | `noise` |
 | on-resistance against level, top-plate and reset switches | `switches` |
+| tracking delay against level and slope | the tracking deck (`benches/tracking.sp`), the whole circuit tracking a full-scale 9.6875 MHz sine with the clock stopped in track |
 | p2 delay after the clock, reset time | `clkgen` |
 | flip-switch turn-on after p2 | `bootstrap_block` |
 | supply coupling at 1 MHz | the hold configuration of `loops` with ac on avdd |
@@ -147,6 +148,14 @@ its booster winds up. The model has no
 large-signal state for that and approaches from below, so the shortened-hold
 row is unmet after three attempts (`doc/attempts/`). The SNDR is set by the
 noise.
+
+The `model_sine` bench runs at slow in CI. It builds the model from the same
+block runs and the tracking deck, then runs a coherent full-scale 9.375 MHz
+sine (15 cycles in 32 samples at 20 MS/s) through the whole circuit and
+prints the held output's HD3, SFDR and SNDR, the tracking run's HD3, and the
+model's SNDR for the same record, all without noise. The tracking deck costs
+the model bench about a minute of CPU at slow. `python3 tools/sines.py` runs
+the bench at typical and fast and writes `doc/sines.rst`.
 
 ## Sequencer
 
