@@ -80,8 +80,9 @@ def main():
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         list(pool.map(run_corner, CORNERS))
     try:
-        values = {corner: read_figures(os.path.join(ROOT, OUT, corner, "spec", "model_sine", corner, "command.log"))
-                  for corner in CORNERS}
+        values = {}
+        for corner in CORNERS:
+            values[corner] = read_figures(os.path.join(ROOT, OUT, corner, "spec", "model_sine", corner, "command.log"))
     except SineError as error:
         sys.exit(f"sines: {error} (see {OUT}/*.log)")
     command = f"python3 tools/sines.py --jobs {args.jobs}"
