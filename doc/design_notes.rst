@@ -226,11 +226,12 @@ Held output third harmonic of -66 dBc at 9.4 MHz
    0.61 ns behind the input. In the sine run the bottom plates at the sampling
    instants carry -108 dBc, and the third harmonic sits on the top plates,
    3 ns before p1e falls as much as at the edge. A hand run of the sine deck
-   with the top-plate switches at 30 um instead of 10 um gave -78.8 dBc, so
+   with the top-plate switches at 30 um instead of 10 um, and an earlier
+   sizing of the strong tracking path below, gave -78.8 dBc against -67.6 dBc, so
    the harmonic comes from the top-plate switches in clocked operation. Their
    on-resistance at slow is about 530 ohm, because vcmi sits at 0.37 V there
    while the ``switches`` bench reads them at 0.25 V. The sampler is not
-   changed here, so the held-output row stays missed at -67.6 dBc (``model_sine``
+   changed here, so the held-output row stays missed at -67.3 dBc (``model_sine``
    at slow, 2026-12-25, with the strong tracking path below).
 
 Switch stress of 1.386 V at fast against the 1.35 V budget
@@ -248,8 +249,8 @@ Switch stress of 1.386 V at fast against the 1.35 V budget
    returns to the top plate now, which it follows in track. ``Cfollow`` went
    from 110 to 40 fF, because the strong path carries steps in track, and
    with 110 fF a step in hold pulled the grounded bottom plate below vss and
-   left 1.384 V gate-drain on ``Mground``. The gate lags the input by 0.10 to
-   0.12 ns in track at slow (0.61 ns before). The bootstrap bench at fast now
+   left 1.384 V gate-drain on ``Mground``. The gate lags the input by 0.15 to
+   0.16 ns in track at slow (0.61 ns before). The bootstrap bench at fast now
    gives 1.3627 V, which is the overshoot of p1b above avdd on the gates of
    ``Mground`` and ``Mdischarge``, and no device of the switch sees more. The
    budget row stays missed until the clock generator's overshoot is lower.
@@ -525,12 +526,12 @@ Tracking term from a static on-resistance sweep
    from the static sweep of the ``switches`` bench. The delay is now fitted to
    the tracking run as d0 + d1 u + d2 u^2 + ds s, with u the side's level from
    the common mode and s its slope, by least squares on both sides over two
-   periods. The fitted model gives -83.9 dBc tracking HD3 against -84.0 dBc
+   periods. The fitted model gives -83.7 dBc tracking HD3 against -83.6 dBc
    from the run at slow. The slope term, which is the lagging gate, cancels
    between the two sides to first order and moves the differential HD3 by
    less than 0.1 dB, so a gate drive that moves with the slope cannot give a
-   third harmonic near -64 dBc. The model's SNDR without noise is 84.3 dB
-   against the transistors' 67.4 dB for the same 32-sample sine at slow, and
+   third harmonic near -64 dBc. The model's SNDR without noise is 84.0 dB
+   against the transistors' 67.1 dB for the same 32-sample sine at slow, and
    the difference is the top-plate harmonic of the entry on the held output
    third harmonic, for which the model has no term.
 

@@ -335,11 +335,11 @@ its item stands in ``signoff/pending``.
        32-sample sine run (-66.2 dBc) the harmonic sits on the top plates
        before they float, while the bottom plates are clean. A hand run with
        30 um top-plate switches gives -78.8 dBc. The switch gained a strong
-       tracking path that conducts once the gate has risen (gate lag 0.1 ns),
-       which moves the held HD3 to -67.6 dBc. The top-plate switches are the
+       tracking path that conducts once the gate has risen (gate lag 0.15 ns),
+       which moves the held HD3 to -67.3 dBc. The top-plate switches are the
        open part. The model's tracking delay is fitted to the tracking run
        against level and slope; it has no term for the top-plate harmonic,
-       so its SNDR without noise stays 17 dB above the transistors'.
+       so its SNDR without noise stays 16.8 dB above the transistors'.
      - Own rows on ``model_sine`` at slow: ``sine_hd3`` (at most -70 dBc,
        missed), ``tracking_hd3`` (at most -76 dBc) and ``model_sine_sndr``
        (within 3 dB, missed). ``python3 tools/sines.py`` records typical and
@@ -366,6 +366,6 @@ its item stands in ``signoff/pending``.
      - The tracking run came first. The tracking alone meets -76 dBc with
        margin at slow and at ss, 1.08 V, 85 C, so the sampling path's
        switch is not what limits the held output at 9.7 MHz. The held output
-       stays at -67.6 dBc at slow until the top-plate switches are repaired.
+       stays at -67.3 dBc at slow until the top-plate switches are repaired.
      - ``tracking_hd3`` at slow in ``model_sine``, and the tracking row of
        ``make crossings`` at ss, 1.08 V, 85 C in ``doc/crossings.rst``.

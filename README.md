@@ -77,7 +77,9 @@ is 2kT/(beta Cs), with beta and Cs measured in the same run.
 
 `make crossings` runs the shortest bench of each block at the sixteen crossings
 of ss and ff, 1.08 V and 1.32 V, -40 C and 85 C, and the corner's own and the
-opposite passives. Its table is `doc/crossings.rst`.
+opposite passives, and the tracking deck at ss, 1.08 V, 85 C with wcs
+passives, where the input switch's on-resistance is highest. Its table is
+`doc/crossings.rst`.
 
 ![Held output](doc/plots/held_output.png)
 
