@@ -18,7 +18,7 @@ vrun run 0 {dvdd}
 vclock clocksource 0 pulse({dvdd} 0 25n 100p 100p 24.9n 50n)
 rclock clocksource clk 50
 
-* input, 9.375 MHz; the holds ending at 250 ns to 1800 ns make the record
+* input, 9.375 MHz, with the holds ending at 250 ns to 1800 ns as the record
 vinp inpsource 0 sin(0.6 0.2 9.375meg)
 vinn innsource 0 sin(0.6 -0.2 9.375meg)
 rinp inpsource vinp 50

@@ -14,7 +14,7 @@ Mfloor a a top vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds top near the input w
 Cboost top bottom cap_cmim w=30.5u l=30.5u $ 1.43 pF, k near 0.9 against the gate, its wire load, Mprotect and the strong tracking path
 Mground bottom clkb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ bottom plate falls with the gate, keeping the transfer drain below its well also when the input steps up as the switch opens
 Cbottom bottom avdd cap_cmim w=11.4u l=11.4u $ 200 fF, with Cfollow limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp
-Cfollow bottom a cap_cmim w=5.1u l=5.1u $ 40 fF, the bottom plate follows input steps in track at once; more lifts it off vss under steps in hold
+Cfollow bottom a cap_cmim w=5.1u l=5.1u $ 40 fF, the bottom plate follows input steps in track at once, and more lifts it off vss under steps in hold
 Mtrack bottom gate a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ weak, the gate rises over about 1 ns at fast, past three bottom-plate time constants
 Mtrack_strong bottom drive a vss sg13_lv_nmos w=2u l=0.13u ng=1 $ bottom follows the input in track once drive is up, gate lag near 0.15 ns at slow
 Rdrive drive gate vss rppd w=0.5u l=75u $ 40 kohm, with Cdrive delays the strong path past the gate's rise

@@ -60,7 +60,7 @@ T {200 fF, with Cfollow limits the bottom-plate dip as the gate charges, lifts b
 C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=Cfollow model=cap_cmim w=5.1u l=5.1u spiceprefix=X m=1}
 C {lab_pin.sym} 1400 220 0 0 {name=lCfollow_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 1400 280 0 0 {name=lCfollow_1 sig_type=std_logic lab=a}
-T {40 fF, the bottom plate follows input steps in track at once; more lifts it off vss under steps in hold} 1340 300 0 0 0.2 0.2 {}
+T {40 fF, the bottom plate follows input steps in track at once, and more lifts it off vss under steps in hold} 1340 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=Mtrack model=sg13_lv_nmos w=0.6u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1820 220 0 1 {name=lMtrack_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 1780 250 0 0 {name=lMtrack_1 sig_type=std_logic lab=gate}
