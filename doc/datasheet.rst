@@ -256,6 +256,12 @@ Curves
    slow corner, 16384 samples, with noise and every error term
    (``make spectrum`` and ``make plots`` of 2026-12-25, model).
 
+The held output of the transistors for a coherent full-scale 9.375 MHz sine
+(32 samples, no noise) is given at slow by the rows of the ``model_sine``
+bench and at typical and fast by the table of Sine runs
+(``python3 tools/sines.py``), with the drawn OTA extracted and every other
+block on its schematic.
+
 Layout
 ------
 

@@ -343,7 +343,7 @@ its item stands in ``signoff/pending``.
      - Own rows on ``model_sine`` at slow: ``sine_hd3`` (at most -70 dBc,
        missed), ``tracking_hd3`` (at most -76 dBc) and ``model_sine_sndr``
        (within 3 dB, missed). ``python3 tools/sines.py`` records typical and
-       fast in ``doc/sines.rst``. ``tests/test_harmonics.py`` and
+       fast in the table of Sine runs. ``tests/test_harmonics.py`` and
        ``tests/test_tracking_model.py``.
    * - R24
      - The whole circuit gives 1.386 V switch stress at fast against the
@@ -368,4 +368,4 @@ its item stands in ``signoff/pending``.
        switch is not what limits the held output at 9.7 MHz. The held output
        stays at -67.3 dBc at slow until the top-plate switches are repaired.
      - ``tracking_hd3`` at slow in ``model_sine``, and the tracking row of
-       ``make crossings`` at ss, 1.08 V, 85 C in ``doc/crossings.rst``.
+       ``make crossings`` at ss, 1.08 V, 85 C, in the Crossings table.
