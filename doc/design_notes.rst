@@ -232,7 +232,8 @@ Held output third harmonic of -66 dBc at 9.4 MHz
    on-resistance at slow is about 530 ohm, because vcmi sits at 0.37 V there
    while the ``switches`` bench reads them at 0.25 V. The sampler is not
    changed here, so the held-output row stays missed at -67.3 dBc (``model_sine``
-   at slow, 2026-12-25, with the strong tracking path below).
+   at slow, 2026-12-25, with the strong tracking path below). Typical and fast
+   give -76.2 and -81.0 dBc.
 
 Switch stress of 1.386 V at fast against the 1.35 V budget
    Steps arriving in track left 1.386 V gate-source on ``Mfloor``, because

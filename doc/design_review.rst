@@ -336,8 +336,8 @@ its item stands in ``signoff/pending``.
        before they float, while the bottom plates are clean. A hand run with
        30 um top-plate switches gives -78.8 dBc. The switch gained a strong
        tracking path that conducts once the gate has risen (gate lag 0.15 ns),
-       which moves the held HD3 to -67.3 dBc. The top-plate switches are the
-       open part. The model's tracking delay is fitted to the tracking run
+       which moves the held HD3 to -67.3 dBc at slow (-76.2 dBc at typical,
+       -81.0 dBc at fast). The top-plate switches are the open part. The model's tracking delay is fitted to the tracking run
        against level and slope; it has no term for the top-plate harmonic,
        so its SNDR without noise stays 16.8 dB above the transistors'.
      - Own rows on ``model_sine`` at slow: ``sine_hd3`` (at most -70 dBc,
