@@ -53,6 +53,7 @@ set cmc_level = $&refresh_level
 alterparam cmc_start = $cmc_level
 reset
 save v(voutp) v(voutn) v(vcm) i(vavdd) i(vdvdd) v(avsource) v(dvsource) v(xdut.cmc)
++ v(xdut.p2) v(xdut.xota.fp) v(xdut.xota.fn)
 tran 50p 700n 0 50p
 
 let vout = v(voutp) - v(voutn)
@@ -82,6 +83,40 @@ let cm_rise = max(abs(cm_rise_normal), abs(cm_rise_long))
 let cm_fall = max(abs(cm_fall_normal), abs(cm_fall_long))
 let held_cm_error_mv = 1000*max(cm_rise, cm_fall)
 
+* folding nodes against their level at the end of each tenfold hold, from the p2 rise on
+* Each measure starts at -1, because a failed one keeps its old value.
+let p2_drive = v(xdut.p2) - 0.5*v(dvsource)
+let p2_rise_first = -1
+let p2_rise_second = -1
+meas tran p2_rise_first when p2_drive=0 rise=1 td=175n
+meas tran p2_rise_second when p2_drive=0 rise=1 td=450n
+let fp_end_rise = -1
+let fn_end_rise = -1
+let fp_end_fall = -1
+let fn_end_fall = -1
+meas tran fp_end_rise find v(xdut.xota.fp) at=425n
+meas tran fn_end_rise find v(xdut.xota.fn) at=425n
+meas tran fp_end_fall find v(xdut.xota.fp) at=700n
+meas tran fn_end_fall find v(xdut.xota.fn) at=700n
+let fp_swing_rise = abs(v(xdut.xota.fp) - fp_end_rise)
+let fn_swing_rise = abs(v(xdut.xota.fn) - fn_end_rise)
+let fp_swing_fall = abs(v(xdut.xota.fp) - fp_end_fall)
+let fn_swing_fall = abs(v(xdut.xota.fn) - fn_end_fall)
+let fp_peak_rise = -1
+let fn_peak_rise = -1
+let fp_peak_fall = -1
+let fn_peak_fall = -1
+meas tran fp_peak_rise max fp_swing_rise from=$&p2_rise_first to=425n
+meas tran fn_peak_rise max fn_swing_rise from=$&p2_rise_first to=425n
+meas tran fp_peak_fall max fp_swing_fall from=$&p2_rise_second to=700n
+meas tran fn_peak_fall max fn_swing_fall from=$&p2_rise_second to=700n
+let fold_found = (p2_rise_first gt 175n) + (p2_rise_second gt 450n)
+let fold_found = fold_found + (fp_end_rise gt 0) + (fn_end_rise gt 0) + (fp_end_fall gt 0) + (fn_end_fall gt 0)
+let fold_found = fold_found + (fp_peak_rise ge 0) + (fn_peak_rise ge 0) + (fp_peak_fall ge 0) + (fn_peak_fall ge 0)
+let fold_rise = max(fp_peak_rise, fn_peak_rise)
+let fold_fall = max(fp_peak_fall, fn_peak_fall)
+let fold_excursion_mv = 1000*max(fold_rise, fold_fall)
+
 echo "held_rise_normal_v = $&rise_normal"
 echo "held_rise_long_v = $&rise_long"
 echo "held_fall_normal_v = $&fall_normal"
@@ -91,5 +126,10 @@ echo "sample_error_mv = $&sample_error_mv"
 echo "power_mw = $&power_mw"
 echo "cmc_start_v = $cmc_level"
 echo "held_cm_error_mv = $&held_cm_error_mv"
+if fold_found = 10
+  echo "fold_excursion_mv = $&fold_excursion_mv"
+else
+  echo "error: $&fold_found of 10 folding-node measures found"
+end
 .endc
 .end

@@ -12,6 +12,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
 import clkgen_gaps  # noqa: E402
+import numpy as np  # noqa: E402
 import loopgain  # noqa: E402
 import loops  # noqa: E402
 from model import hold, noise, runs, spectrum, supply  # noqa: E402
@@ -40,6 +41,7 @@ PROBE_HZ = 1e6
 
 HOLD_COLUMNS = ["time", "v(clk)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(xdut.bp)", "v(xdut.bn)",
                 "v(xdut.xflipp.gate)", "v(xdut.xflipn.gate)"]
+CASCODE_COLUMNS = ["time", "i(v.xdut.xota.vcasn_p)", "i(v.xdut.xota.vcasn_n)"]
 BLOCK_COLUMNS = ["time", "v(p1)", "v(vin)", "v(bp)", "v(outp)", "v(avdd)", "v(p1b)", "v(p2)", "v(p2b)",
                  "v(xin.n1)", "v(xin.n2)", "v(xin.top)", "v(xin.bottom)", "v(xin.gate)", "v(xin.control)",
                  "v(xin.middle)", "v(xin.delayed)", "v(xin.pulse)", "v(xflip.n1)", "v(xflip.n2)",
@@ -58,12 +60,12 @@ class Bench:
         os.makedirs(path, exist_ok=True)
         return path
 
-    def deck(self, name, deck_path):
+    def deck(self, name, deck_path, netlist_path=None):
         """A deck bench as signoff runs it: title, corner header, netlist, then the deck's body."""
         with open(os.path.join(ROOT, deck_path)) as handle:
             title, _, body = handle.read().partition("\n")
         body = body.replace("$ROOT", ROOT)
-        text = "\n".join([title, f".include {self.header}", f".include {self.netlist_path}", body])
+        text = "\n".join([title, f".include {self.header}", f".include {netlist_path or self.netlist_path}", body])
         folder = self.subfolder(name)
         return folder, loops.run_ngspice(folder, name, text)
 
@@ -114,6 +116,40 @@ def probed_amplifier(lines, probes):
 def tail_probe(lines):
     """The amplifier with a probe in series with its input-pair tail."""
     return probed_amplifier(lines, [("tail", "sg13_lv_pmos", "vbp", "ts")])
+
+
+def cascode_probe(lines):
+    """The amplifier under its own name, with a probe between each NMOS cascode and its folding node."""
+    out = probed_amplifier(lines, [("casn_p", "sg13_lv_nmos", "gnp", "fp"), ("casn_n", "sg13_lv_nmos", "gnn", "fn")])
+    out[0] = lines[0]
+    return out
+
+
+def with_cascode_probe(netlist):
+    """The whole netlist with the probed amplifier in place of the amplifier."""
+    lines = netlist.splitlines()
+    amplifier = loops.subckt_lines(netlist, "ota")
+    start = lines.index(amplifier[0])
+    return "\n".join(lines[:start] + cascode_probe(amplifier) + lines[start + len(amplifier):]) + "\n"
+
+
+def smallest_share(time, currents, quiescent_at, start, length):
+    """(share, current) of the device whose current from start over length falls lowest against its own
+    current at quiescent_at."""
+    if not currents:
+        raise ModelError("no currents to judge")
+    time = np.asarray(time)
+    end = start + length
+    shares = []
+    for current in currents:
+        current = np.asarray(current)
+        quiescent = runs.interpolate(time, current, quiescent_at)
+        if quiescent <= 0:
+            raise ModelError(f"quiescent current {quiescent:g} A is not positive")
+        inside = current[(time > start) & (time < end)]
+        smallest = min([runs.interpolate(time, current, start), runs.interpolate(time, current, end), *inside])
+        shares.append((smallest / quiescent, smallest))
+    return min(shares)
 
 
 def transconductance(bench):
@@ -288,9 +324,16 @@ def supply_coupling(bench):
 
 
 def transistor_hold(bench, vdd):
-    """Sampled inputs, flip-switch turn-on, and held outputs of the whole circuit."""
-    folder, _ = bench.deck("hold", "benches/model_hold.sp")
+    """Sampled inputs, flip-switch turn-on, held outputs and NMOS-cascode currents of the whole circuit."""
+    folder = bench.subfolder("hold")
+    probed = os.path.join(folder, "probed_netlist.spice")
+    with open(bench.netlist_path) as handle:
+        netlist = with_cascode_probe(handle.read())
+    with open(probed, "w") as handle:
+        handle.write(netlist)
+    folder, _ = bench.deck("hold", "benches/model_hold.sp", probed)
     waves = runs.columns(os.path.join(folder, "model_hold.txt"), HOLD_COLUMNS)
+    cascodes = runs.columns(os.path.join(folder, "cascode.txt"), CASCODE_COLUMNS)
     time = waves["time"]
     half = 0.5 * vdd
     output = waves["v(voutp)"] - waves["v(voutn)"]
@@ -307,8 +350,12 @@ def transistor_hold(bench, vdd):
         on = 0.5 * (on_p + on_n)
         held = runs.interpolate(time, output, end)
         short = runs.interpolate(time, output, on + SHORT_HOLD)
+        # cascode current against its level when the clock falls, before the slew
+        cascode = smallest_share(cascodes["time"], [cascodes[name] for name in CASCODE_COLUMNS[1:]], fall, on,
+                                 SHORT_HOLD)
         holds.append({"polarity": polarity, "sampled": sampled, "turn_on": on - fall, "window": end - fall,
-                      "settled_error": held - sampled, "short_error": short - sampled})
+                      "settled_error": held - sampled, "short_error": short - sampled,
+                      "cascode_share": cascode[0], "cascode_current": cascode[1]})
     return holds
 
 
@@ -408,6 +455,9 @@ def main():
         print(f"model_settled_{name}_mv = {1e3 * model_settled:.4f}")
         print(f"transistor_short_{name}_mv = {1e3 * measured['short_error']:.4f}")
         print(f"model_short_{name}_mv = {1e3 * model_short:.4f}")
+    cascode = min((measured["cascode_share"], measured["cascode_current"]) for measured, _, _ in rows)
+    print(f"cascode_min_share = {cascode[0]:.3f}")
+    print(f"cascode_min_ua = {1e6 * cascode[1]:.1f}")
     print(f"agreement_mv = {1e3 * settled:.4f}")
     print(f"short_agreement_pct = {100 * short:.1f}")
     print(f"sndr_db = {sndr:.2f}")

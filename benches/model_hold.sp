@@ -26,6 +26,7 @@ vinn innsource 0 pwl(0 0.8 130n 0.8 130.1n 0.4 180n 0.4 180.1n 0.8)
 rinp inpsource vinp 50
 rinn innsource vinn 50
 
+* the model bench puts the probes vcasn_p and vcasn_n between the NMOS cascodes and the folding nodes
 xdut vinp vinn voutp voutn clk run iref vcm avdd dvdd 0 sha
 xloadp voutp 0 cap_cmim w=25.8u l=25.8u
 xloadn voutn 0 cap_cmim w=25.8u l=25.8u
@@ -46,11 +47,12 @@ set cmc_level = $&refresh_level
 alterparam cmc_start = $cmc_level
 reset
 save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.bp) v(xdut.bn)
-+ v(xdut.xflipp.gate) v(xdut.xflipn.gate)
++ v(xdut.xflipp.gate) v(xdut.xflipn.gate) i(v.xdut.xota.vcasn_p) i(v.xdut.xota.vcasn_n)
 tran 50p 250.5n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata model_hold.txt v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.bp) v(xdut.bn)
 + v(xdut.xflipp.gate) v(xdut.xflipn.gate)
+wrdata cascode.txt i(v.xdut.xota.vcasn_p) i(v.xdut.xota.vcasn_n)
 .endc
 .end

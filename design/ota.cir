@@ -6,16 +6,16 @@
 Mtail ts vbp avdd avdd sg13_lv_pmos w=260u l=0.5u ng=26 $ 260 uA at 1 uA/um, more input gm against the sink and top noise
 M1 fp xp ts avdd sg13_lv_pmos w=60u l=0.2u ng=6 $ gm above 1.04 mS at slow, short l keeps Cin small
 M2 fn xn ts avdd sg13_lv_pmos w=60u l=0.2u ng=6 $ matched to M1
-Msink1 fp vbn vss vss sg13_lv_nmos w=35u l=0.5u ng=5 $ fixed part of the 250 uA sink, 4 uA/um as the vbn diode
-Msink2 fn vbn vss vss sg13_lv_nmos w=35u l=0.5u ng=5 $ matched to Msink1
-Mcmfb1 fp cmc vss vss sg13_lv_nmos w=28u l=0.5u ng=4 $ sink part steered by the CMFB, large so cmc moves little
-Mcmfb2 fn cmc vss vss sg13_lv_nmos w=28u l=0.5u ng=4 $ matched to Mcmfb1
-Mcasn1 outp gnp fp vss sg13_lv_nmos w=30u l=0.3u ng=3 $ 120 uA at 4 uA/um, boosted gate
-Mcasn2 outn gnn fn vss sg13_lv_nmos w=30u l=0.3u ng=3 $ matched to Mcasn1
-Mcasp1 outp gpp up avdd sg13_lv_pmos w=80u l=0.3u ng=8 $ 1.5 uA/um keeps vsd near 0.13 V at slow
-Mcasp2 outn gpn un avdd sg13_lv_pmos w=80u l=0.3u ng=8 $ matched to Mcasp1
-Mtop1 up vbp avdd avdd sg13_lv_pmos w=120u l=0.5u ng=12 $ 120 uA from the vbp mirror
-Mtop2 un vbp avdd avdd sg13_lv_pmos w=120u l=0.5u ng=12 $ matched to Mtop1
+Msink1 fp vbn vss vss sg13_lv_nmos w=42u l=0.5u ng=6 $ fixed part of the 310 uA sink, 4 uA/um as the vbn diode
+Msink2 fn vbn vss vss sg13_lv_nmos w=42u l=0.5u ng=6 $ matched to Msink1
+Mcmfb1 fp cmc vss vss sg13_lv_nmos w=35u l=0.5u ng=5 $ sink part steered by the CMFB, large so cmc moves little
+Mcmfb2 fn cmc vss vss sg13_lv_nmos w=35u l=0.5u ng=5 $ matched to Mcmfb1
+Mcasn1 outp gnp fp vss sg13_lv_nmos w=45u l=0.3u ng=5 $ 180 uA at 4 uA/um, boosted gate. Over 2/3 of the tail, so it keeps 50 uA in a full-scale slew
+Mcasn2 outn gnn fn vss sg13_lv_nmos w=45u l=0.3u ng=5 $ matched to Mcasn1
+Mcasp1 outp gpp up avdd sg13_lv_pmos w=120u l=0.3u ng=12 $ 1.5 uA/um keeps vsd near 0.13 V at slow
+Mcasp2 outn gpn un avdd sg13_lv_pmos w=120u l=0.3u ng=12 $ matched to Mcasp1
+Mtop1 up vbp avdd avdd sg13_lv_pmos w=180u l=0.5u ng=18 $ 180 uA from the vbp mirror, the cascode current
+Mtop2 un vbp avdd avdd sg13_lv_pmos w=180u l=0.5u ng=18 $ matched to Mtop1
 
 * nmos-cascode booster
 Mbntail bnts vbp avdd avdd sg13_lv_pmos w=20u l=0.5u ng=2 $ 20 uA tail
@@ -62,12 +62,12 @@ Mbpcm4 bpcm vcp bpcs2 avdd sg13_lv_pmos w=4u l=0.3u ng=1 $ reference side
 Mbpcmd bpcm bpcm vss vss sg13_lv_nmos w=5u l=1u ng=1 $ sets the load gates, sized as Mbpload1
 
 * cmfb reference, a fifth of one folded half with its cmfb device diode-connected
-Mrtop rup vbp avdd avdd sg13_lv_pmos w=50u l=0.5u ng=5 $ 50 uA, a fifth of the tail half and Mtop1, same fingers
-Mrcasp cmref vcp rup avdd sg13_lv_pmos w=34u l=0.3u ng=4 $ density of Mcasp1, so rup sits at the up level
-Mrcasn1 cmref gnp rs vss sg13_lv_nmos w=8u l=0.3u ng=1 $ half on each boosted gate, so rs tracks the folding node
-Mrcasn2 cmref gnn rs vss sg13_lv_nmos w=8u l=0.3u ng=1 $ matched to Mrcasn1
-Mrsink rs vbn vss vss sg13_lv_nmos w=7u l=0.5u ng=1 $ one finger of Msink1
-Mrcmfb rs cmref vss vss sg13_lv_nmos w=6u l=0.5u ng=1 $ a fifth of Mcmfb1 and 0.4 um more, centres the held cm on vcm
+Mrtop rup vbp avdd avdd sg13_lv_pmos w=62u l=0.5u ng=6 $ 62 uA, a fifth of the tail half and Mtop1, same density
+Mrcasp cmref vcp rup avdd sg13_lv_pmos w=42u l=0.3u ng=4 $ density of Mcasp1, so rup sits at the up level
+Mrcasn1 cmref gnp rs vss sg13_lv_nmos w=10u l=0.3u ng=1 $ half on each boosted gate, so rs tracks the folding node
+Mrcasn2 cmref gnn rs vss sg13_lv_nmos w=10u l=0.3u ng=1 $ matched to Mrcasn1
+Mrsink rs vbn vss vss sg13_lv_nmos w=8.4u l=0.5u ng=1 $ a fifth of Msink1
+Mrcmfb rs cmref vss vss sg13_lv_nmos w=6.7u l=0.5u ng=1 $ a fifth of Mcmfb1 less 0.3 um, centres the held cm on vcm
 Ccmref cmref vss cap_cmim w=10u l=10u $ 150 fF against the refresh charge
 
 * switched-capacitor cmfb

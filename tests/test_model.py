@@ -8,6 +8,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loops  # noqa: E402
 import model_bench  # noqa: E402
 from model import hold, noise, runs, spectrum, supply, switch  # noqa: E402
 from model.settling import (ModelError, amplifier_gain, doublet_spacing, linear_step_error,  # noqa: E402
@@ -283,6 +284,60 @@ def test_tail_probe_finds_renumbered_and_reversed_devices():
     assert "vtail ts_tail ts 0" in probe
     with pytest.raises(ModelError):
         model_bench.tail_probe([lines[0], lines[3], lines[5]])
+
+
+def test_cascode_probe_finds_both_sides_and_keeps_the_name():
+    lines = [".subckt ota xp xn outp outn avdd vss",
+             "X2 outp gnp fp vss sg13_lv_nmos w=9u l=0.3u",
+             "X5 fp gnp outp vss sg13_lv_nmos w=9u l=0.3u",
+             "X6 fn gnn outn vss sg13_lv_nmos w=18u l=0.3u",
+             "X8 cmref gnp rs vss sg13_lv_nmos w=10u l=0.3u",
+             "X9 fp vbn vss vss sg13_lv_nmos w=7u l=0.5u",
+             ".ends"]
+    probe = model_bench.cascode_probe(lines)
+    assert probe[0] == lines[0]
+    assert probe[1].split()[3] == "fp_casn_p" and probe[2].split()[1] == "fp_casn_p"
+    assert probe[3].split()[1] == "fn_casn_n"
+    assert probe[4] == lines[4] and probe[5] == lines[5]
+    assert "vcasn_p fp_casn_p fp 0" in probe and "vcasn_n fn_casn_n fn 0" in probe
+    with pytest.raises(ModelError, match="gnn"):
+        model_bench.cascode_probe([line for line in lines if not line.startswith("X6")])
+
+
+def test_probed_netlist_replaces_the_amplifier_alone():
+    netlist = "\n".join([".subckt bias vbn avdd vss", "X1 vbn vbn vss vss sg13_lv_nmos w=1u l=1u", ".ends",
+                         ".subckt ota outp fp gnp gnn fn outn vss",
+                         "X1 outp gnp fp vss sg13_lv_nmos w=9u l=0.3u",
+                         "X2 outn gnn fn vss sg13_lv_nmos w=9u l=0.3u", ".ends"])
+    probed = model_bench.with_cascode_probe(netlist).splitlines()
+    assert probed[:4] == netlist.splitlines()[:4]
+    assert probed[4] == "X1 outp gnp fp_casn_p vss sg13_lv_nmos w=9u l=0.3u"
+    assert probed[-1] == ".ends" and "vcasn_n fn_casn_n fn 0" in probed
+    with pytest.raises(loops.BenchError):
+        model_bench.with_cascode_probe(netlist.replace("subckt ota", "subckt other"))
+
+
+def test_smallest_cascode_share_takes_the_worse_side_in_both_orders():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    low = np.array([180e-6, 180e-6, 90e-6, 45e-6, 120e-6, 180e-6])
+    high = np.array([200e-6, 200e-6, 150e-6, 100e-6, 180e-6, 200e-6])
+    first = model_bench.smallest_share(time, [low, high], 0.0, 1.5, 2.0)
+    assert first == model_bench.smallest_share(time, [high, low], 0.0, 1.5, 2.0)
+    assert first[0] == pytest.approx(0.25) and first[1] == pytest.approx(45e-6)
+    # the window ends between samples, so its end is interpolated, and a negative current stays negative
+    cut = np.array([180e-6, 180e-6, 90e-6, -18e-6, 120e-6, 180e-6])
+    assert model_bench.smallest_share(time, [cut], 0.0, 1.0, 1.5)[0] == pytest.approx(36e-6 / 180e-6)
+    assert model_bench.smallest_share(time, [cut], 0.0, 1.0, 3.0)[0] == pytest.approx(-0.1)
+
+
+def test_smallest_cascode_share_rejects_bad_records():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(ModelError):
+        model_bench.smallest_share(time, [np.array([0.0, 1e-6, 1e-6])], 0.0, 1.0, 0.5)
+    with pytest.raises(ModelError):
+        model_bench.smallest_share(time, [np.array([1e-6, 1e-6, 1e-6])], 0.0, 1.5, 1.0)
+    with pytest.raises(ModelError):
+        model_bench.smallest_share(time, [], 0.0, 1.0, 0.5)
 
 
 def test_switch_turn_on_reads_the_lower_terminal():

@@ -39,61 +39,61 @@ C {lab_pin.sym} 980 0 0 0 {name=lM2_1 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1020 -30 0 1 {name=lM2_2 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 1020 0 0 1 {name=lM2_3 sig_type=std_logic lab=avdd}
 T {matched to M1} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=Msink1 model=sg13_lv_nmos w=35u l=0.5u ng=5 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=Msink1 model=sg13_lv_nmos w=42u l=0.5u ng=6 spiceprefix=X m=1}
 C {lab_pin.sym} 1420 -30 0 1 {name=lMsink1_0 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1380 0 0 0 {name=lMsink1_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 30 0 1 {name=lMsink1_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=lMsink1_3 sig_type=std_logic lab=vss}
-T {fixed part of the 250 uA sink, 4 uA/um as the vbn diode} 1340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Msink2 model=sg13_lv_nmos w=35u l=0.5u ng=5 spiceprefix=X m=1}
+T {fixed part of the 310 uA sink, 4 uA/um as the vbn diode} 1340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Msink2 model=sg13_lv_nmos w=42u l=0.5u ng=6 spiceprefix=X m=1}
 C {lab_pin.sym} 1820 -30 0 1 {name=lMsink2_0 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1780 0 0 0 {name=lMsink2_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1820 30 0 1 {name=lMsink2_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=lMsink2_3 sig_type=std_logic lab=vss}
 T {matched to Msink1} 1740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Mcmfb1 model=sg13_lv_nmos w=28u l=0.5u ng=4 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Mcmfb1 model=sg13_lv_nmos w=35u l=0.5u ng=5 spiceprefix=X m=1}
 C {lab_pin.sym} 2220 -30 0 1 {name=lMcmfb1_0 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2180 0 0 0 {name=lMcmfb1_1 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2220 30 0 1 {name=lMcmfb1_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 0 0 1 {name=lMcmfb1_3 sig_type=std_logic lab=vss}
 T {sink part steered by the CMFB, large so cmc moves little} 2140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=Mcmfb2 model=sg13_lv_nmos w=28u l=0.5u ng=4 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=Mcmfb2 model=sg13_lv_nmos w=35u l=0.5u ng=5 spiceprefix=X m=1}
 C {lab_pin.sym} 220 220 0 1 {name=lMcmfb2_0 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 180 250 0 0 {name=lMcmfb2_1 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 220 280 0 1 {name=lMcmfb2_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 250 0 1 {name=lMcmfb2_3 sig_type=std_logic lab=vss}
 T {matched to Mcmfb1} 140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mcasn1 model=sg13_lv_nmos w=30u l=0.3u ng=3 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mcasn1 model=sg13_lv_nmos w=45u l=0.3u ng=5 spiceprefix=X m=1}
 C {lab_pin.sym} 620 220 0 1 {name=lMcasn1_0 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 580 250 0 0 {name=lMcasn1_1 sig_type=std_logic lab=gnp}
 C {lab_pin.sym} 620 280 0 1 {name=lMcasn1_2 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 620 250 0 1 {name=lMcasn1_3 sig_type=std_logic lab=vss}
-T {120 uA at 4 uA/um, boosted gate} 540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=Mcasn2 model=sg13_lv_nmos w=30u l=0.3u ng=3 spiceprefix=X m=1}
+T {180 uA at 4 uA/um, boosted gate. Over 2/3 of the tail, so it keeps 50 uA in a full-scale slew} 540 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=Mcasn2 model=sg13_lv_nmos w=45u l=0.3u ng=5 spiceprefix=X m=1}
 C {lab_pin.sym} 1020 220 0 1 {name=lMcasn2_0 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 980 250 0 0 {name=lMcasn2_1 sig_type=std_logic lab=gnn}
 C {lab_pin.sym} 1020 280 0 1 {name=lMcasn2_2 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1020 250 0 1 {name=lMcasn2_3 sig_type=std_logic lab=vss}
 T {matched to Mcasn1} 940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 250 0 0 {name=Mcasp1 model=sg13_lv_pmos w=80u l=0.3u ng=8 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 250 0 0 {name=Mcasp1 model=sg13_lv_pmos w=120u l=0.3u ng=12 spiceprefix=X m=1}
 C {lab_pin.sym} 1420 280 0 1 {name=lMcasp1_0 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1380 250 0 0 {name=lMcasp1_1 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 1420 220 0 1 {name=lMcasp1_2 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1420 250 0 1 {name=lMcasp1_3 sig_type=std_logic lab=avdd}
 T {1.5 uA/um keeps vsd near 0.13 V at slow} 1340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=Mcasp2 model=sg13_lv_pmos w=80u l=0.3u ng=8 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=Mcasp2 model=sg13_lv_pmos w=120u l=0.3u ng=12 spiceprefix=X m=1}
 C {lab_pin.sym} 1820 280 0 1 {name=lMcasp2_0 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1780 250 0 0 {name=lMcasp2_1 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 1820 220 0 1 {name=lMcasp2_2 sig_type=std_logic lab=un}
 C {lab_pin.sym} 1820 250 0 1 {name=lMcasp2_3 sig_type=std_logic lab=avdd}
 T {matched to Mcasp1} 1740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 250 0 0 {name=Mtop1 model=sg13_lv_pmos w=120u l=0.5u ng=12 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 250 0 0 {name=Mtop1 model=sg13_lv_pmos w=180u l=0.5u ng=18 spiceprefix=X m=1}
 C {lab_pin.sym} 2220 280 0 1 {name=lMtop1_0 sig_type=std_logic lab=up}
 C {lab_pin.sym} 2180 250 0 0 {name=lMtop1_1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2220 220 0 1 {name=lMtop1_2 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 2220 250 0 1 {name=lMtop1_3 sig_type=std_logic lab=avdd}
-T {120 uA from the vbp mirror} 2140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=Mtop2 model=sg13_lv_pmos w=120u l=0.5u ng=12 spiceprefix=X m=1}
+T {180 uA from the vbp mirror, the cascode current} 2140 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=Mtop2 model=sg13_lv_pmos w=180u l=0.5u ng=18 spiceprefix=X m=1}
 C {lab_pin.sym} 220 530 0 1 {name=lMtop2_0 sig_type=std_logic lab=un}
 C {lab_pin.sym} 180 500 0 0 {name=lMtop2_1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 470 0 1 {name=lMtop2_2 sig_type=std_logic lab=avdd}
@@ -311,42 +311,42 @@ C {lab_pin.sym} 180 2000 0 0 {name=lMbpcmd_1 sig_type=std_logic lab=bpcm}
 C {lab_pin.sym} 220 2030 0 1 {name=lMbpcmd_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2000 0 1 {name=lMbpcmd_3 sig_type=std_logic lab=vss}
 T {sets the load gates, sized as Mbpload1} 140 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=Mrtop model=sg13_lv_pmos w=50u l=0.5u ng=5 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=Mrtop model=sg13_lv_pmos w=62u l=0.5u ng=6 spiceprefix=X m=1}
 C {lab_pin.sym} 620 2030 0 1 {name=lMrtop_0 sig_type=std_logic lab=rup}
 C {lab_pin.sym} 580 2000 0 0 {name=lMrtop_1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 1970 0 1 {name=lMrtop_2 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 620 2000 0 1 {name=lMrtop_3 sig_type=std_logic lab=avdd}
-T {50 uA, a fifth of the tail half and Mtop1, same fingers} 540 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=Mrcasp model=sg13_lv_pmos w=34u l=0.3u ng=4 spiceprefix=X m=1}
+T {62 uA, a fifth of the tail half and Mtop1, same density} 540 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=Mrcasp model=sg13_lv_pmos w=42u l=0.3u ng=4 spiceprefix=X m=1}
 C {lab_pin.sym} 1020 2030 0 1 {name=lMrcasp_0 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 980 2000 0 0 {name=lMrcasp_1 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1020 1970 0 1 {name=lMrcasp_2 sig_type=std_logic lab=rup}
 C {lab_pin.sym} 1020 2000 0 1 {name=lMrcasp_3 sig_type=std_logic lab=avdd}
 T {density of Mcasp1, so rup sits at the up level} 940 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=Mrcasn1 model=sg13_lv_nmos w=8u l=0.3u ng=1 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=Mrcasn1 model=sg13_lv_nmos w=10u l=0.3u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1420 1970 0 1 {name=lMrcasn1_0 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 1380 2000 0 0 {name=lMrcasn1_1 sig_type=std_logic lab=gnp}
 C {lab_pin.sym} 1420 2030 0 1 {name=lMrcasn1_2 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1420 2000 0 1 {name=lMrcasn1_3 sig_type=std_logic lab=vss}
 T {half on each boosted gate, so rs tracks the folding node} 1340 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=Mrcasn2 model=sg13_lv_nmos w=8u l=0.3u ng=1 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=Mrcasn2 model=sg13_lv_nmos w=10u l=0.3u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1820 1970 0 1 {name=lMrcasn2_0 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 1780 2000 0 0 {name=lMrcasn2_1 sig_type=std_logic lab=gnn}
 C {lab_pin.sym} 1820 2030 0 1 {name=lMrcasn2_2 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1820 2000 0 1 {name=lMrcasn2_3 sig_type=std_logic lab=vss}
 T {matched to Mrcasn1} 1740 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2000 0 0 {name=Mrsink model=sg13_lv_nmos w=7u l=0.5u ng=1 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2000 0 0 {name=Mrsink model=sg13_lv_nmos w=8.4u l=0.5u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 2220 1970 0 1 {name=lMrsink_0 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 2180 2000 0 0 {name=lMrsink_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2220 2030 0 1 {name=lMrsink_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 2000 0 1 {name=lMrsink_3 sig_type=std_logic lab=vss}
-T {one finger of Msink1} 2140 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2250 0 0 {name=Mrcmfb model=sg13_lv_nmos w=6u l=0.5u ng=1 spiceprefix=X m=1}
+T {a fifth of Msink1} 2140 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2250 0 0 {name=Mrcmfb model=sg13_lv_nmos w=6.7u l=0.5u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 220 2220 0 1 {name=lMrcmfb_0 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 180 2250 0 0 {name=lMrcmfb_1 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 220 2280 0 1 {name=lMrcmfb_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2250 0 1 {name=lMrcmfb_3 sig_type=std_logic lab=vss}
-T {a fifth of Mcmfb1 and 0.4 um more, centres the held cm on vcm} 140 2300 0 0 0.2 0.2 {}
+T {a fifth of Mcmfb1 less 0.3 um, centres the held cm on vcm} 140 2300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 2250 0 0 {name=Ccmref model=cap_cmim w=10u l=10u spiceprefix=X m=1}
 C {lab_pin.sym} 600 2220 0 0 {name=lCcmref_0 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 600 2280 0 0 {name=lCcmref_1 sig_type=std_logic lab=vss}
