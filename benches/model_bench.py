@@ -35,6 +35,10 @@ SHORT_HOLD = 8e-9
 # the flip switch counts as on once its gate is this share of avdd above its lower terminal
 TURN_ON_SHARE = 0.5
 
+# Charge sharing, and so the slew, starts before that, once the gate reaches the lower
+# terminal, and the model starts there.
+ONSET_SHARE = 0.0
+
 # transconductance probe: loads large enough that the outputs are an ac short at 1 MHz
 SHORT_LOAD = 1e-9
 PROBE_HZ = 1e6
@@ -191,6 +195,72 @@ def transconductance(bench):
     return tail, gm
 
 
+# full-scale step at the amplifier inputs of the hold configuration, read between these
+# shares of the output swing, where both sides are still slewing
+STEP = 0.2
+SLEW_SHARES = (0.2, 0.6)
+
+
+def step_deck(lines, rshunt):
+    """The hold configuration with a differential step at the loop break instead of 0 V."""
+    # Servo inductors of 1e12 H stop the transient at its first point. 1 kH still leaves the
+    # servos open above a few kilohertz.
+    bench = re.sub(r"^(lservo\S* \S+ \S+) 1e12$", r"\1 1e3", loops.BENCH.format(boost="0.9", rshunt=rshunt),
+                   flags=re.M)
+    for side, sign in (("p", 1), ("n", -1)):
+        source = f"vprobe_hold_{side} top{side} x{side} dc 0 ac 0"
+        if source not in bench:
+            raise ModelError(f"no loop break {source} in the hold configuration")
+        bench = bench.replace(source, f"vprobe_hold_{side} top{side} x{side} pulse(0 {sign * STEP:g} 1n 20p 20p 1 2)")
+    low, high = SLEW_SHARES
+    control = [
+        ".control",
+        "option method=gear reltol=1e-4 maxord=2",
+        "tran 10p 12n 0 10p",
+        "let swing_out = v(outp) - v(outn)",
+        "let start_level = 0",
+        "let end_level = 0",
+        "meas tran start_level find swing_out at=1n",
+        "meas tran end_level find swing_out at=12n",
+        "let swing = end_level - start_level",
+        f"let low_level = start_level + {low:g}*swing",
+        f"let high_level = start_level + {high:g}*swing",
+        "let low_time = -1",
+        "let high_time = -1",
+        "meas tran low_time when swing_out=$&low_level cross=1 td=1n",
+        "meas tran high_time when swing_out=$&high_level cross=1 td=1n",
+        'echo "step_swing = $&swing"',
+        'echo "step_low_time = $&low_time"',
+        'echo "step_high_time = $&high_time"',
+        ".endc",
+        ".end",
+    ]
+    return lines + [bench] + control
+
+
+def step_slew_rate(found):
+    """Slew rate between the two shares of the swing, from the step run's figures."""
+    swing, low_time, high_time = runs.require(found, ["step_swing", "step_low_time", "step_high_time"], "step")
+    low, high = SLEW_SHARES
+    if abs(swing) < STEP or not 1e-9 < low_time < high_time:
+        raise ModelError(f"step: swing {swing:g} V from {low_time:g} to {high_time:g} s is no full-scale slew")
+    return (high - low) * abs(swing) / (high_time - low_time)
+
+
+def step_slew(bench):
+    """Differential slew rate of the hold configuration after a full-scale step at the amplifier inputs."""
+    folder = bench.subfolder("step")
+    try:
+        rshunt = loops.converging_shunt(folder, bench.header, bench.netlist_path)
+        with open(bench.netlist_path) as handle:
+            probe = loops.probe_copy(loops.subckt_lines(handle.read(), "ota"))
+        lines = ["slew of the hold configuration", f".include {bench.header}", f".include {bench.netlist_path}"]
+        output = loops.run_ngspice(folder, "step", "\n".join(step_deck(lines + probe, rshunt)))
+    except loops.BenchError as error:
+        raise ModelError(f"step: {error}")
+    return step_slew_rate(runs.figures(output))
+
+
 def loop_gains(bench):
     """Loop figures, and the mid-band |T| f of the hold loop below the doublet."""
     folder, found = bench.command("loops", "loops.py")
@@ -275,7 +345,7 @@ def switch_turn_on(time, gate, terminal_a, terminal_b, level, after):
 
 
 def flip_turn_on(bench, vdd):
-    """Delay from p2 to the flip switch turning on, in the switch's block bench."""
+    """Delays from p2 to the flip switch turning on and to its onset, in the switch's block bench."""
     folder, _ = bench.deck("bootstrap_block", "benches/bootstrap_block.sp")
     waves = runs.columns(os.path.join(folder, "stress.txt"), BLOCK_COLUMNS)
     time = waves["time"]
@@ -285,15 +355,15 @@ def flip_turn_on(bench, vdd):
         if rise < 50e-9:
             continue
         try:
-            on = switch_turn_on(time, waves["v(xflip.gate)"], waves["v(outp)"], waves["v(bp)"],
-                                TURN_ON_SHARE * vdd, rise)
+            on, onset = (switch_turn_on(time, waves["v(xflip.gate)"], waves["v(outp)"], waves["v(bp)"],
+                                        share * vdd, rise) for share in (TURN_ON_SHARE, ONSET_SHARE))
         except ModelError:
             continue
-        if on - rise < 5e-9:
-            delays.append(on - rise)
+        if onset <= on and on - rise < 5e-9:
+            delays.append((on - rise, onset - rise))
     if len(delays) < 2:
         raise ModelError("bootstrap_block: the flip switch turned on in fewer than two cycles")
-    return sum(delays) / len(delays)
+    return tuple(sum(column) / len(delays) for column in zip(*delays))
 
 
 SUPPLY_CONTROL = [
@@ -385,7 +455,7 @@ def main():
         terms = noise_terms(bench)
         levels, resistances, top_resistance, reset_resistance = switch_sweep(bench)
         timing = phase_timing(bench)
-        turn_on = flip_turn_on(bench, vdd)
+        turn_on, onset = flip_turn_on(bench, vdd)
         coupling, common_coupling = supply_coupling(bench)
         transistors = transistor_hold(bench, vdd)
     except (ModelError, loops.BenchError, loopgain.LoopError, OSError, subprocess.TimeoutExpired) as error:
@@ -404,7 +474,7 @@ def main():
             feedback_factor=beta, unity_gain_frequency=unity, open_loop_gain=open_loop_gain,
             nondominant_pole=nondominant_pole, doublet_frequency=doublet, doublet_spacing=spacing,
             slew_rate=slew_rate(tail, load), load_capacitance=load, sampling_capacitance=sampling_capacitance)
-        start = timing["p2_delay"] + turn_on
+        start = timing["p2_delay"] + onset
         system = SampleAndHold(
             loop=hold_loop, settling_time=0.5 / SAMPLE_RATE - start, reset_time=timing["reset_time"],
             reset_resistance=reset_resistance, source_resistance=SOURCE_RESISTANCE, top_resistance=top_resistance,
@@ -420,7 +490,7 @@ def main():
             sign = 1 if measured["polarity"] == "rise" else -1
             model_settled = float(held_output(system, sign * FULL_SCALE, -sign * FULL_SCALE)[0]) - sign * FULL_SCALE
             model_short = float(held_output(system, sign * FULL_SCALE, -sign * FULL_SCALE,
-                                            after_turn_on=SHORT_HOLD)[0]) - sign * FULL_SCALE
+                                            after_turn_on=SHORT_HOLD + turn_on - onset)[0]) - sign * FULL_SCALE
             rows.append((measured, model_settled, model_short))
         sndr = spectrum.write_spectrum(os.path.join(folder, "spectrum.txt"), system)
         settled, short = comparison([(r[0]["settled_error"], r[1]) for r in rows],
@@ -441,6 +511,7 @@ def main():
     print(f"slew_v_per_us = {1e-6 * hold_loop.slew_rate:.1f}")
     print(f"p2_delay_ns = {1e9 * timing['p2_delay']:.3f}")
     print(f"turn_on_ns = {1e9 * turn_on:.3f}")
+    print(f"onset_ns = {1e9 * onset:.3f}")
     print(f"settling_ns = {1e9 * system.settling_time:.2f}")
     print(f"sampled_noise_uv = {1e6 * system.sampled_noise():.2f}")
     print(f"hold_noise_uv = {terms['hold_noise_uv']:.2f}")
