@@ -67,7 +67,7 @@ Mrcasp cmref vcp rup avdd sg13_lv_pmos w=42u l=0.3u ng=4 $ density of Mcasp1, so
 Mrcasn1 cmref gnp rs vss sg13_lv_nmos w=10u l=0.3u ng=1 $ half on each boosted gate, so rs tracks the folding node
 Mrcasn2 cmref gnn rs vss sg13_lv_nmos w=10u l=0.3u ng=1 $ matched to Mrcasn1
 Mrsink rs vbn vss vss sg13_lv_nmos w=8.4u l=0.5u ng=1 $ a fifth of Msink1
-Mrcmfb rs cmref vss vss sg13_lv_nmos w=6.7u l=0.5u ng=1 $ a fifth of Mcmfb1 less 0.3 um, centres the held cm on vcm
+Mrcmfb rs cmref vss vss sg13_lv_nmos w=6.9u l=0.5u ng=1 $ a fifth of Mcmfb1 less 0.1 um, centres the held cm on vcm over the corners
 Ccmref cmref vss cap_cmim w=10u l=10u $ 150 fF against the refresh charge
 
 * switched-capacitor cmfb

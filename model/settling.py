@@ -67,6 +67,9 @@ def unity_gain_frequency(crossing, feedback_factor, open_loop_gain, nondominant_
     return estimate
 
 
+SPACING_RESOLUTION = 0.01
+
+
 def doublet_spacing(midband_product, crossing, nondominant_pole, doublet_frequency):
     """Spacing e of the doublet from the measured loop gain.
 
@@ -82,7 +85,14 @@ def doublet_spacing(midband_product, crossing, nondominant_pole, doublet_frequen
     share = (magnitude ** 2 * (crossing ** 2 + doublet_frequency ** 2) - doublet_frequency ** 2) / crossing ** 2
     if share <= 0:
         raise ModelError("the loop gain at the crossing allows no doublet")
-    return 1 - math.sqrt(share)
+    spacing = 1 - math.sqrt(share)
+    # The loop gains are good to about 1 % (the shunts of the loop bench move them by less),
+    # so a slightly negative spacing is a doublet too small to resolve.
+    if -SPACING_RESOLUTION < spacing < 0:
+        return 0.0
+    if spacing < 0:
+        raise ModelError(f"doublet spacing {spacing:.4f} is below zero by more than the loop gain's accuracy")
+    return spacing
 
 
 def slew_rate(tail_current, load_capacitance):

@@ -83,6 +83,15 @@ def test_doublet_spacing_round_trip():
         assert doublet_spacing(beta * 110e6, crossing, pole, doublet) == pytest.approx(spacing, abs=2e-3)
 
 
+def test_doublet_spacing_below_resolution_is_none_and_far_below_fails():
+    beta, pole, doublet, crossing = 0.94, 900e6, 100e6, 100e6
+    flat = crossing * math.sqrt(1 + (crossing / pole) ** 2)
+    assert doublet_spacing(flat / 1.002, crossing, pole, doublet) == 0.0
+    assert doublet_spacing(flat * 1.002, crossing, pole, doublet) == pytest.approx(0.004, abs=1e-3)
+    with pytest.raises(ModelError):
+        doublet_spacing(flat / 1.05, crossing, pole, doublet)
+
+
 def test_slew_rate_is_tail_current_over_load():
     assert slew_rate(250e-6, 2.5e-12) == pytest.approx(100e6)
     with pytest.raises(ModelError):

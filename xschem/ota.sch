@@ -341,12 +341,12 @@ C {lab_pin.sym} 2180 2000 0 0 {name=lMrsink_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2220 2030 0 1 {name=lMrsink_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 2000 0 1 {name=lMrsink_3 sig_type=std_logic lab=vss}
 T {a fifth of Msink1} 2140 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2250 0 0 {name=Mrcmfb model=sg13_lv_nmos w=6.7u l=0.5u ng=1 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2250 0 0 {name=Mrcmfb model=sg13_lv_nmos w=6.9u l=0.5u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 220 2220 0 1 {name=lMrcmfb_0 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 180 2250 0 0 {name=lMrcmfb_1 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 220 2280 0 1 {name=lMrcmfb_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2250 0 1 {name=lMrcmfb_3 sig_type=std_logic lab=vss}
-T {a fifth of Mcmfb1 less 0.3 um, centres the held cm on vcm} 140 2300 0 0 0.2 0.2 {}
+T {a fifth of Mcmfb1 less 0.1 um, centres the held cm on vcm over the corners} 140 2300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 2250 0 0 {name=Ccmref model=cap_cmim w=10u l=10u spiceprefix=X m=1}
 C {lab_pin.sym} 600 2220 0 0 {name=lCcmref_0 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 600 2280 0 0 {name=lCcmref_1 sig_type=std_logic lab=vss}
