@@ -99,6 +99,54 @@ Held output common mode 11 to 42 mV above vcm
    now within 3 mV of the needed cmc at every crossing, and the held CM error
    is 4.2 mV at slow, 0.8 mV at typical and 1.7 mV at fast.
 
+NMOS cascode cut off while slewing
+   The sinks carried I_t/2 + I_b = 130 + 120 uA, so in a full-scale slew the
+   side whose input device takes the whole 260 uA tail left its NMOS cascode at
+   about -10 uA. Its folding node rose from 0.195 to 0.40 V, the NMOS-cascode
+   booster wound up, and the held output overshot by 2.6 mV at typical and
+   10 mV at slow 8 ns after the flip switch turned on. The cascodes and tops
+   now carry 180 uA (I_b over 2/3 of I_t) and the sinks 310 uA. The sinks, tops
+   and PMOS cascodes keep their former current density, so their nodes keep
+   their levels. The NMOS cascodes went to 3 uA/um (entry below). The CMFB
+   replica follows as a fifth of the new half (62 uA). ``Mrcmfb``, 0.4 um
+   wider than a fifth before, held the CM 14 mV high with the new replica and
+   is now 0.3 um narrower than a fifth. Power at typical rose
+   from 0.94 to 1.09 mW (``signoff sim`` of the hold bench at typical,
+   2026-12-25, extracted OTA), and the slow open-loop gain at 1.08 V and 85 C
+   fell from 78.5 to 76.1 dB. The held output now approaches its final value
+   from below with no overshoot.
+
+   The repair does not meet its own rows. The hold bench reads a folding-node
+   excursion of 102.9, 98.1 and 95.2 mV at typical, slow and fast (at most
+   50 mV), and the model bench's transistor run reads a smallest cascode current
+   of 16.4, 1.2 and 46.5 uA in the first 8 ns after turn-on, 0.095, 0.009 and
+   0.223 of the current before the step (at least 0.25). Both come from
+   ``signoff sim`` of the bench at each corner, 2026-12-25, extracted OTA. The input pair
+   delivers 10 to 30 uA more than its tail current for about a nanosecond after
+   turn-on, because the tail node, loaded by 260 um of tail device and both
+   input devices, discharges as the amplifier inputs move. The tail and the
+   tops scale together over the corners (199 and 131 uA at slow), so the share
+   left is smallest where the tail is weakest. The
+   folding node's rise follows the cascode's gate-source voltage at a sixth of
+   its current, about 100 mV in moderate inversion, before the booster can pull
+   its gate down (about 3 ns). A trial with 220 uA in the cascodes and tops
+   gave 85 mV and a smallest share of 0.22 at typical, and lowered the slow
+   gain at 1.08 V and 85 C to 75.0 dB (74.7 dB in the worst mismatch sample),
+   so that sizing was not kept. An excursion of 50 mV needs the cascode to keep
+   about 40 % of its current, that is I_b near I_t, which the gain at the low
+   supply does not allow with the present sinks and boosters.
+
+Hold loop with positive feedback in a mismatch sample at slow
+   With the cascodes at 45 um (4 uA/um, as before the repair) the loop bench at
+   slow lost the hold loop in mismatch sample 1: its loop gain started at
+   -174 degrees, so no margin could be read. The operating point of that sample
+   held ``fn`` at 0.099 V and ``fp`` at 0.117 V, against 0.115 and 0.120 V in
+   the same sample before the repair, which leaves the sinks at the edge of
+   saturation at -40 C. The cascodes are now 60 um (3 uA/um). Their smaller
+   gate-source voltage lifts both folding nodes, and every sample holds the
+   hold loop above 85 deg at slow (``signoff sim`` of the loop bench at slow,
+   2026-12-25, extracted OTA).
+
 Start of the CMFB control node chosen by the supply
    The hold, ripple and start-up benches started ``cmc`` from a value picked by
    vdd alone (vbn at the three corners), so a crossing at 1.08 V on ff started
@@ -318,6 +366,13 @@ Folding-node wiring of 56 fF
    (10 fF), the nets on the other diffusion of the input fingers and of the
    sinks.
 
+Rows of the folded cascode too wide for LU.b
+   With the cascodes, tops and sinks 1.2 to 1.5 times wider, the script
+   refused the rows: ``Mrsink`` lay 20.6 um and ``Mcasp1`` 26.5 um from the
+   nearest tie of its row. The sinks and their replica now have a row of their
+   own below the NMOS cascodes, and the tops a row of their own beside the PMOS
+   cascodes. The largest LU.b distance of the drawn OTA is 13.4 um.
+
 Layout script stopping with exit code 0
    ``klayout -zz -r`` swallows a Python ``SystemExit`` and exits 0, so a
    placement error left no GDS and no failure. The script raises its own
@@ -472,3 +527,16 @@ Shortened hold 162 to 248 % away from the transistors
    the amplifier with its outputs held at vcm was tried as a direct measure of
    the windup and dropped, because with held outputs the CMFB cannot act and
    115 uA of common-mode current flowed into the output sources.
+
+   The overshoot was a circuit fault, the NMOS cascode cut off while slewing
+   (entry under the amplifier). With the cascodes at 180 uA the transistors
+   approach from below as the model does, and the row was judged again
+   (attempts 4 and later in ``doc/attempts``).
+
+Doublet spacing below zero at slow
+   With the NMOS cascodes at 60 um the loop run at slow gave a mid-band loop
+   gain that put the doublet spacing at -0.002, and the model bench stopped,
+   because a negative spacing is out of the model's range. The loop gains are
+   good to about 1 % (the loop bench's shunts move them by less), so a spacing
+   between -0.01 and 0 is a doublet too small to resolve, and the model takes
+   none. A spacing further below zero still stops the bench.

@@ -309,17 +309,40 @@ its item stands in ``signoff/pending``.
      - ``tests/test_crossings.py`` and the decks of the kept crossing rows.
    * - R22
      - While the amplifier slews, the NMOS cascode of one side is cut off,
-       because its sink carries I_b + I_t/2 = 245 uA against the 250 uA tail.
-       The hold bench's deck, run at typical with inner nodes saved, shows that
-       side's folding node rising from 0.195 to 0.40 V and the NMOS-cascode
-       booster's output falling from 0.57 to 0.43 V. The recovery overshoots
-       the held output by 2.6 mV at typical and 10 mV at slow 8 ns after the
-       flip switch turns on.
-     - minor
-     - None in this design. The overshoot has decayed to 0.02 mV by the end of
-       the hold, inside the settling row, and a larger sink current costs power
-       and headroom at the output bottom at 1.08 V. The model leaves the
-       windup out, so its shortened-hold comparison is unmet.
-     - ``hold`` rows ``settle`` and ``settle_typical``; own row
-       ``model_short_hold``, listed in ``signoff/pending`` with its three
-       attempts.
+       because its sink carries I_t/2 + I_b = 130 + 120 uA against the
+       260 uA tail, which leaves the cascode at about -10 uA. The folding node
+       rises from 0.195 to 0.40 V, the NMOS-cascode booster winds up, and the
+       held output overshoots by 2.6 mV at typical and 10 mV at slow 8 ns after
+       the flip switch turns on. This is a circuit fault, not a limit of the
+       model, and it kept the shortened-hold row 162 to 248 % from the model.
+     - serious
+     - The cascodes and tops carry 180 uA and the sinks 310 uA, so I_b is over
+       2/3 of I_t (0.15 mW more at typical). The NMOS cascodes are at 3 uA/um,
+       which keeps the folding nodes clear of the sinks' saturation edge under
+       mismatch at slow. The windup is gone and the held output approaches its
+       final value from below. The folding node still jumps by about 100 mV,
+       because the input pair briefly delivers up to 30 uA more than its tail
+       and the cascode's gate-source voltage drops with its current before the
+       booster responds. Meeting 50 mV needs I_b near I_t, which the gain at
+       1.08 V and 85 C does not allow with the present sinks and boosters.
+     - Own rows ``fold_excursion`` (hold bench, at most 50 mV) and
+       ``cascode_current`` (model bench, at least 0.25), both missed and listed
+       in ``signoff/pending`` with their figures; ``model_short_hold`` judged
+       again without ``out_of_reach``, met at slow only (attempts 4 and 5 in
+       ``doc/attempts``); gain, margin, noise and headroom rows in
+       ``signoff sim`` at the three corners and in ``make crossings``.
+   * - R31
+     - The cascode current in slewing has no probe in the hold bench. The
+       extracted benches renumber devices, so a plain deck has no instance name
+       for a current probe and no place for a 0 V source in the cascode's
+       channel, and a row on the current could not run.
+     - moderate
+     - The row on the hold bench is the folding-node excursion, read on
+       ``xdut.xota.fp`` and ``xdut.xota.fn``, which keep their schematic names
+       after extraction. The model bench's transistor run finds the NMOS
+       cascodes by model, gate net and channel net, as it finds the tail, puts
+       a 0 V source between them and their folding node, and prints the
+       smallest current in the first 8 ns after turn-on.
+     - Row ``fold_excursion`` at every corner; ``model.cascode_min_share`` and
+       ``model.cascode_min_ua`` at every corner (row ``cascode_current``);
+       ``tests/test_model.py`` (cascode probe, probed netlist, smallest share).

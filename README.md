@@ -140,12 +140,13 @@ clock falls.
 | supply coupling at 1 MHz | the hold configuration of `loops` with ac on avdd |
 
 The settled errors agree within 0.032 mV at every corner (`.ci/run` of
-2026-12-25 at 13:30). Read 8 ns after the flip switch turns on, the
-transistors overshoot after slewing (+2.6 mV at typical, +10 mV at slow),
-because the NMOS cascode of one side is cut off while the amplifier slews and
-its booster winds up. The model has no
-large-signal state for that and approaches from below, so the shortened-hold
-row is unmet after three attempts (`doc/attempts/`). The SNDR is set by the
+2026-12-25 at 13:30). Read 8 ns after the flip switch turns on, model and
+transistors now both approach from below, since the cascodes carry 180 uA and
+no longer cut off while the amplifier slews. The model starts at the flip
+switch's conduction onset and meets the shortened-hold row at slow (16.1 %)
+but not at typical (56.3 %) or fast (25.4 %), because the transistors slew
+faster than I_t/C_L,eff in the first nanosecond (`signoff sim` of the model
+bench at each corner, 2026-12-25, and `doc/attempts/`). The SNDR is set by the
 noise.
 
 ## Sequencer
@@ -173,8 +174,9 @@ alone and is kept as a design aid.
 
 ## Open items
 
-`signoff/pending` lists what is open: the model's shortened-hold row, unmet
-after three recorded attempts with its best figure, and the two layout rule
+`signoff/pending` lists what is open: the model's shortened-hold row at
+typical and fast, the folding-node excursion and the cascode current in a
+full-scale slew, each with its best figure, and the two layout rule
 rows that signoff cannot judge, which `tests/test_ota_rules.py` holds to their
 limits.
 
