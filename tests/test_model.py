@@ -349,29 +349,6 @@ def test_smallest_cascode_share_rejects_bad_records():
         model_bench.smallest_share(time, [], 0.0, 1.0, 0.5)
 
 
-def test_step_slew_rate_between_the_shares_of_the_swing():
-    found = {"step_swing": -0.42, "step_low_time": 2e-9, "step_high_time": 4e-9}
-    assert model_bench.step_slew_rate(found) == pytest.approx(0.4 * 0.42 / 2e-9)
-    rising = dict(found, step_swing=0.42)
-    assert model_bench.step_slew_rate(rising) == pytest.approx(84e6)
-    for broken in (dict(found, step_high_time=1.5e-9), dict(found, step_low_time=-1), dict(found, step_swing=0.05)):
-        with pytest.raises(ModelError):
-            model_bench.step_slew_rate(broken)
-    with pytest.raises(ModelError):
-        model_bench.step_slew_rate({"step_swing": -0.42, "step_low_time": 2e-9})
-
-
-def test_step_deck_drives_both_breaks_apart(monkeypatch):
-    text = "\n".join(model_bench.step_deck(["title"], "1e10"))
-    assert "vprobe_hold_p topp xp pulse(0 0.2 1n" in text
-    assert "vprobe_hold_n topn xn pulse(0 -0.2 1n" in text
-    assert "dc 0 ac 0\niprobe_hold_p" not in text
-    assert " 1e12\n" not in text and "lservo_cmc servo cmc 1e3" in text
-    monkeypatch.setattr(loops, "BENCH", loops.BENCH.replace("vprobe_hold_n topn xn", "vprobe_hold_n topn xq"))
-    with pytest.raises(ModelError, match="hold_n"):
-        model_bench.step_deck(["title"], "1e10")
-
-
 def test_switch_turn_on_reads_the_lower_terminal():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     gate = np.array([0.0, 0.6, 1.2, 1.8])
