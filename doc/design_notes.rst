@@ -112,8 +112,8 @@ NMOS cascode cut off while slewing
    wider than a fifth before, held the CM 14 mV high with the new replica and
    is now 0.3 um narrower than a fifth. Power at typical rose
    from 0.94 to 1.09 mW (``signoff sim`` of the hold bench at typical,
-   2026-12-25, extracted OTA), and the slow open-loop gain at 1.08 V and 85 C
-   fell from 78.5 to 76.1 dB. The held output now approaches its final value
+   2026-12-25, extracted OTA), and the open-loop gain at ss, 1.08 V and 85 C
+   fell from 78.5 to 76.3 dB. The held output now approaches its final value
    from below with no overshoot.
 
    The repair does not meet its own rows. The hold bench reads a folding-node
