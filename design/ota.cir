@@ -10,7 +10,7 @@ Msink1 fp vbn vss vss sg13_lv_nmos w=42u l=0.5u ng=6 $ fixed part of the 310 uA 
 Msink2 fn vbn vss vss sg13_lv_nmos w=42u l=0.5u ng=6 $ matched to Msink1
 Mcmfb1 fp cmc vss vss sg13_lv_nmos w=35u l=0.5u ng=5 $ sink part steered by the CMFB, large so cmc moves little
 Mcmfb2 fn cmc vss vss sg13_lv_nmos w=35u l=0.5u ng=5 $ matched to Mcmfb1
-Mcasn1 outp gnp fp vss sg13_lv_nmos w=60u l=0.3u ng=6 $ 180 uA, over 2/3 of the tail so it keeps current in a full-scale slew. 3 uA/um lifts the folding node, which mismatch took to 0.10 V at slow at 4 uA/um
+Mcasn1 outp gnp fp vss sg13_lv_nmos w=60u l=0.3u ng=6 $ 180 uA, over 2/3 of the tail so it keeps current in a full-scale slew. 3 uA/um keeps the folding nodes clear of sink saturation under mismatch at slow
 Mcasn2 outn gnn fn vss sg13_lv_nmos w=60u l=0.3u ng=6 $ matched to Mcasn1
 Mcasp1 outp gpp up avdd sg13_lv_pmos w=120u l=0.3u ng=12 $ 1.5 uA/um keeps vsd near 0.13 V at slow
 Mcasp2 outn gpn un avdd sg13_lv_pmos w=120u l=0.3u ng=12 $ matched to Mcasp1

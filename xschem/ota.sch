@@ -68,7 +68,7 @@ C {lab_pin.sym} 620 220 0 1 {name=lMcasn1_0 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 580 250 0 0 {name=lMcasn1_1 sig_type=std_logic lab=gnp}
 C {lab_pin.sym} 620 280 0 1 {name=lMcasn1_2 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 620 250 0 1 {name=lMcasn1_3 sig_type=std_logic lab=vss}
-T {180 uA, over 2/3 of the tail so it keeps current in a full-scale slew. 3 uA/um lifts the folding node, which mismatch took to 0.10 V at slow at 4 uA/um} 540 300 0 0 0.2 0.2 {}
+T {180 uA, over 2/3 of the tail so it keeps current in a full-scale slew. 3 uA/um keeps the folding nodes clear of sink saturation under mismatch at slow} 540 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=Mcasn2 model=sg13_lv_nmos w=60u l=0.3u ng=6 spiceprefix=X m=1}
 C {lab_pin.sym} 1020 220 0 1 {name=lMcasn2_0 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 980 250 0 0 {name=lMcasn2_1 sig_type=std_logic lab=gnn}
