@@ -226,8 +226,8 @@ input.
 The settled errors of model and transistors agree within 0.032 mV at every
 corner (row ``model_agreement``, at most 0.1 mV). Read 8 ns after the flip
 switch turns on, both approach the held value from below, and the model,
-which starts at the flip switch's conduction onset, is within 16.1 % of the
-transistors at slow but 56.3 % at typical and 25.4 % at fast (``signoff sim``
+which starts at the flip switch's conduction onset, is within 17.9 % of the
+transistors at slow but 54.9 % at typical and 25.9 % at fast (``signoff sim``
 of the model bench, 2026-12-25, extracted OTA). The transistors slew faster
 than I_t/C_L,eff in the first nanosecond, while the input pair delivers more
 than its tail current. That row is unmet at typical and fast and listed (see
@@ -340,7 +340,7 @@ Unmet and stretch rows
    * - Model against the transistors 8 ns after the flip switch turns on
        (``model_short_hold``, own row)
      - at most 20 %
-     - 16.1 % (slow), 56.3 % typical, 25.4 % fast
+     - 17.9 % (slow), 54.9 % typical, 25.9 % fast
      - met at slow only, listed in ``signoff/pending``
    * - Folding-node excursion during the full-scale holds
        (``fold_excursion``, own row)
@@ -350,7 +350,7 @@ Unmet and stretch rows
    * - Smallest NMOS-cascode current in the first 8 ns after turn-on, as a
        share of its current before the step (``cascode_current``, own row)
      - at least 0.25
-     - 0.223 (fast), 0.095 typical, 0.009 slow
+     - 0.230 (fast), 0.099 typical, 0.013 slow
      - unmet, listed in ``signoff/pending``
    * - LU.b distance (``ota:spec:lub``)
      - at most 20 um

@@ -119,8 +119,8 @@ NMOS cascode cut off while slewing
    The repair does not meet its own rows. The hold bench reads a folding-node
    excursion of 102.9, 98.1 and 95.2 mV at typical, slow and fast (at most
    50 mV), and the model bench's transistor run reads a smallest cascode current
-   of 16.4, 1.2 and 46.5 uA in the first 8 ns after turn-on, 0.095, 0.009 and
-   0.223 of the current before the step (at least 0.25). Both come from
+   of 17.0, 1.7 and 48.0 uA in the first 8 ns after turn-on, 0.099, 0.013 and
+   0.230 of the current before the step (at least 0.25). Both come from
    ``signoff sim`` of the bench at each corner, 2026-12-25, extracted OTA. The input pair
    delivers 10 to 30 uA more than its tail current for about a nanosecond after
    turn-on, because the tail node, loaded by 260 um of tail device and both

@@ -28,3 +28,6 @@ first nanosecond the transistors' output moves 97 mV against the model's
 from the input pair, which delivers up to 30 uA more than its tail current
 while the tail node discharges, and which the model's constant slew rate
 I_t/C_L,eff leaves out.
+
+With the CMFB replica trimmed afterwards (``Mrcmfb`` 6.9 um) the same bench gave
+54.9 % at typical, 17.9 % at slow and 25.9 % at fast.

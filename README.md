@@ -143,8 +143,8 @@ The settled errors agree within 0.032 mV at every corner (`.ci/run` of
 2026-12-25 at 13:30). Read 8 ns after the flip switch turns on, model and
 transistors now both approach from below, since the cascodes carry 180 uA and
 no longer cut off while the amplifier slews. The model starts at the flip
-switch's conduction onset and meets the shortened-hold row at slow (16.1 %)
-but not at typical (56.3 %) or fast (25.4 %), because the transistors slew
+switch's conduction onset and meets the shortened-hold row at slow (17.9 %)
+but not at typical (54.9 %) or fast (25.9 %), because the transistors slew
 faster than I_t/C_L,eff in the first nanosecond (`signoff sim` of the model
 bench at each corner, 2026-12-25, and `doc/attempts/`). The SNDR is set by the
 noise.
