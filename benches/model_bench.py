@@ -12,6 +12,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
 import clkgen_gaps  # noqa: E402
+import numpy as np  # noqa: E402
 import loopgain  # noqa: E402
 import loops  # noqa: E402
 import tracking  # noqa: E402
@@ -35,12 +36,17 @@ SHORT_HOLD = 8e-9
 # the flip switch counts as on once its gate is this share of avdd above its lower terminal
 TURN_ON_SHARE = 0.5
 
+# Charge sharing, and so the slew, starts before that, once the gate reaches the lower
+# terminal, and the model starts there.
+ONSET_SHARE = 0.0
+
 # transconductance probe: loads large enough that the outputs are an ac short at 1 MHz
 SHORT_LOAD = 1e-9
 PROBE_HZ = 1e6
 
 HOLD_COLUMNS = ["time", "v(clk)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(xdut.bp)", "v(xdut.bn)",
                 "v(xdut.xflipp.gate)", "v(xdut.xflipn.gate)"]
+CASCODE_COLUMNS = ["time", "i(v.xdut.xota.vcasn_p)", "i(v.xdut.xota.vcasn_n)"]
 BLOCK_COLUMNS = ["time", "v(p1)", "v(vin)", "v(bp)", "v(outp)", "v(avdd)", "v(p1b)", "v(p2)", "v(p2b)",
                  "v(xin.n1)", "v(xin.n2)", "v(xin.top)", "v(xin.bottom)", "v(xin.gate)", "v(xin.control)",
                  "v(xin.middle)", "v(xin.delayed)", "v(xin.pulse)", "v(xin.drive)", "v(xflip.n1)", "v(xflip.n2)",
@@ -59,12 +65,12 @@ class Bench:
         os.makedirs(path, exist_ok=True)
         return path
 
-    def deck(self, name, deck_path):
+    def deck(self, name, deck_path, netlist_path=None):
         """A deck bench as signoff runs it: title, corner header, netlist, then the deck's body."""
         with open(os.path.join(ROOT, deck_path)) as handle:
             title, _, body = handle.read().partition("\n")
         body = body.replace("$ROOT", ROOT)
-        text = "\n".join([title, f".include {self.header}", f".include {self.netlist_path}", body])
+        text = "\n".join([title, f".include {self.header}", f".include {netlist_path or self.netlist_path}", body])
         folder = self.subfolder(name)
         return folder, loops.run_ngspice(folder, name, text)
 
@@ -115,6 +121,40 @@ def probed_amplifier(lines, probes):
 def tail_probe(lines):
     """The amplifier with a probe in series with its input-pair tail."""
     return probed_amplifier(lines, [("tail", "sg13_lv_pmos", "vbp", "ts")])
+
+
+def cascode_probe(lines):
+    """The amplifier under its own name, with a probe between each NMOS cascode and its folding node."""
+    out = probed_amplifier(lines, [("casn_p", "sg13_lv_nmos", "gnp", "fp"), ("casn_n", "sg13_lv_nmos", "gnn", "fn")])
+    out[0] = lines[0]
+    return out
+
+
+def with_cascode_probe(netlist):
+    """The whole netlist with the probed amplifier in place of the amplifier."""
+    lines = netlist.splitlines()
+    amplifier = loops.subckt_lines(netlist, "ota")
+    start = lines.index(amplifier[0])
+    return "\n".join(lines[:start] + cascode_probe(amplifier) + lines[start + len(amplifier):]) + "\n"
+
+
+def smallest_share(time, currents, quiescent_at, start, length):
+    """(share, current) of the device whose current from start over length falls lowest against its own
+    current at quiescent_at."""
+    if not currents:
+        raise ModelError("no currents to judge")
+    time = np.asarray(time)
+    end = start + length
+    shares = []
+    for current in currents:
+        current = np.asarray(current)
+        quiescent = runs.interpolate(time, current, quiescent_at)
+        if quiescent <= 0:
+            raise ModelError(f"quiescent current {quiescent:g} A is not positive")
+        inside = current[(time > start) & (time < end)]
+        smallest = min([runs.interpolate(time, current, start), runs.interpolate(time, current, end), *inside])
+        shares.append((smallest / quiescent, smallest))
+    return min(shares)
 
 
 def transconductance(bench):
@@ -241,7 +281,7 @@ def switch_turn_on(time, gate, terminal_a, terminal_b, level, after):
 
 
 def flip_turn_on(bench, vdd):
-    """Delay from p2 to the flip switch turning on, in the switch's block bench."""
+    """Delays from p2 to the flip switch turning on and to its onset, in the switch's block bench."""
     folder, _ = bench.deck("bootstrap_block", "benches/bootstrap_block.sp")
     waves = runs.columns(os.path.join(folder, "stress.txt"), BLOCK_COLUMNS)
     time = waves["time"]
@@ -251,15 +291,15 @@ def flip_turn_on(bench, vdd):
         if rise < 50e-9:
             continue
         try:
-            on = switch_turn_on(time, waves["v(xflip.gate)"], waves["v(outp)"], waves["v(bp)"],
-                                TURN_ON_SHARE * vdd, rise)
+            on, onset = (switch_turn_on(time, waves["v(xflip.gate)"], waves["v(outp)"], waves["v(bp)"],
+                                        share * vdd, rise) for share in (TURN_ON_SHARE, ONSET_SHARE))
         except ModelError:
             continue
-        if on - rise < 5e-9:
-            delays.append(on - rise)
+        if onset <= on and on - rise < 5e-9:
+            delays.append((on - rise, onset - rise))
     if len(delays) < 2:
         raise ModelError("bootstrap_block: the flip switch turned on in fewer than two cycles")
-    return sum(delays) / len(delays)
+    return tuple(sum(column) / len(delays) for column in zip(*delays))
 
 
 SUPPLY_CONTROL = [
@@ -290,9 +330,16 @@ def supply_coupling(bench):
 
 
 def transistor_hold(bench, vdd):
-    """Sampled inputs, flip-switch turn-on, and held outputs of the whole circuit."""
-    folder, _ = bench.deck("hold", "benches/model_hold.sp")
+    """Sampled inputs, flip-switch turn-on, held outputs and NMOS-cascode currents of the whole circuit."""
+    folder = bench.subfolder("hold")
+    probed = os.path.join(folder, "probed_netlist.spice")
+    with open(bench.netlist_path) as handle:
+        netlist = with_cascode_probe(handle.read())
+    with open(probed, "w") as handle:
+        handle.write(netlist)
+    folder, _ = bench.deck("hold", "benches/model_hold.sp", probed)
     waves = runs.columns(os.path.join(folder, "model_hold.txt"), HOLD_COLUMNS)
+    cascodes = runs.columns(os.path.join(folder, "cascode.txt"), CASCODE_COLUMNS)
     time = waves["time"]
     half = 0.5 * vdd
     output = waves["v(voutp)"] - waves["v(voutn)"]
@@ -309,8 +356,12 @@ def transistor_hold(bench, vdd):
         on = 0.5 * (on_p + on_n)
         held = runs.interpolate(time, output, end)
         short = runs.interpolate(time, output, on + SHORT_HOLD)
+        # cascode current against its level when the clock falls, before the slew
+        cascode = smallest_share(cascodes["time"], [cascodes[name] for name in CASCODE_COLUMNS[1:]], fall, on,
+                                 SHORT_HOLD)
         holds.append({"polarity": polarity, "sampled": sampled, "turn_on": on - fall, "window": end - fall,
-                      "settled_error": held - sampled, "short_error": short - sampled})
+                      "settled_error": held - sampled, "short_error": short - sampled,
+                      "cascode_share": cascode[0], "cascode_current": cascode[1]})
     return holds
 
 
@@ -340,7 +391,7 @@ def main():
         terms = noise_terms(bench)
         levels, resistances, top_resistance, reset_resistance = switch_sweep(bench)
         timing = phase_timing(bench)
-        turn_on = flip_turn_on(bench, vdd)
+        turn_on, onset = flip_turn_on(bench, vdd)
         coupling, common_coupling = supply_coupling(bench)
         transistors = transistor_hold(bench, vdd)
         tracked, delay = tracking.tracking_run(bench)
@@ -360,7 +411,7 @@ def main():
             feedback_factor=beta, unity_gain_frequency=unity, open_loop_gain=open_loop_gain,
             nondominant_pole=nondominant_pole, doublet_frequency=doublet, doublet_spacing=spacing,
             slew_rate=slew_rate(tail, load), load_capacitance=load, sampling_capacitance=sampling_capacitance)
-        start = timing["p2_delay"] + turn_on
+        start = timing["p2_delay"] + onset
         system = SampleAndHold(
             loop=hold_loop, settling_time=0.5 / SAMPLE_RATE - start, reset_time=timing["reset_time"],
             reset_resistance=reset_resistance, source_resistance=SOURCE_RESISTANCE, top_resistance=top_resistance,
@@ -377,7 +428,7 @@ def main():
             sign = 1 if measured["polarity"] == "rise" else -1
             model_settled = float(held_output(system, sign * FULL_SCALE, -sign * FULL_SCALE)[0]) - sign * FULL_SCALE
             model_short = float(held_output(system, sign * FULL_SCALE, -sign * FULL_SCALE,
-                                            after_turn_on=SHORT_HOLD)[0]) - sign * FULL_SCALE
+                                            after_turn_on=SHORT_HOLD + turn_on - onset)[0]) - sign * FULL_SCALE
             rows.append((measured, model_settled, model_short))
         sndr = spectrum.write_spectrum(os.path.join(folder, "spectrum.txt"), system)
         settled, short = comparison([(r[0]["settled_error"], r[1]) for r in rows],
@@ -398,6 +449,7 @@ def main():
     print(f"slew_v_per_us = {1e-6 * hold_loop.slew_rate:.1f}")
     print(f"p2_delay_ns = {1e9 * timing['p2_delay']:.3f}")
     print(f"turn_on_ns = {1e9 * turn_on:.3f}")
+    print(f"onset_ns = {1e9 * onset:.3f}")
     print(f"settling_ns = {1e9 * system.settling_time:.2f}")
     print(f"sampled_noise_uv = {1e6 * system.sampled_noise():.2f}")
     print(f"hold_noise_uv = {terms['hold_noise_uv']:.2f}")
@@ -412,6 +464,9 @@ def main():
         print(f"model_settled_{name}_mv = {1e3 * model_settled:.4f}")
         print(f"transistor_short_{name}_mv = {1e3 * measured['short_error']:.4f}")
         print(f"model_short_{name}_mv = {1e3 * model_short:.4f}")
+    cascode = min((measured["cascode_share"], measured["cascode_current"]) for measured, _, _ in rows)
+    print(f"cascode_min_share = {cascode[0]:.3f}")
+    print(f"cascode_min_ua = {1e6 * cascode[1]:.1f}")
     print(f"agreement_mv = {1e3 * settled:.4f}")
     print(f"short_agreement_pct = {100 * short:.1f}")
     print(f"tracking_hd3_dbc = {tracked['tracking_hd3_dbc']:.2f}")
