@@ -6,7 +6,7 @@ LAYOUTS := build/layout/ota.gds build/layout/sampler.gds build/layout/bootstrap.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER ?= typical
 
-.PHONY: all hold schematics netlist layout bench unit test plots tables crossings spectrum sequencer clean
+.PHONY: all hold schematics netlist layout bench unit test plots tables crossings sines spectrum sequencer clean
 .DELETE_ON_ERROR:
 
 # every target that simulates takes the drawn blocks, whose layout keys the benches use
@@ -83,6 +83,10 @@ tables:
 
 crossings: netlist layout
 	python3 tools/crossings.py --jobs $(or $(JOBS),4)
+
+# the sine bench at typical and fast, which CI runs at slow alone
+sines: netlist layout
+	python3 tools/sines.py --jobs $(or $(JOBS),1)
 
 clean:
 	rm -rf build

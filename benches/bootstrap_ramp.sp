@@ -53,15 +53,15 @@ xsampler bp bn xp xn outp outn vcmi vcm p1e p1eb avdd 0 sampler
 
 .control
 save v(p1) v(p1b) v(p2) v(p2b) v(vin) v(bp) v(outp) v(avdd)
-+ v(xin.n1) v(xin.n2) v(xin.top) v(xin.bottom) v(xin.gate) v(xin.control) v(xin.middle) v(xin.delayed) v(xin.pulse)
-+ v(xflip.n1) v(xflip.n2) v(xflip.top) v(xflip.bottom) v(xflip.gate) v(xflip.control) v(xflip.middle) v(xflip.delayed) v(xflip.pulse)
++ v(xin.n1) v(xin.n2) v(xin.top) v(xin.bottom) v(xin.gate) v(xin.control) v(xin.middle) v(xin.delayed) v(xin.pulse) v(xin.drive)
++ v(xflip.n1) v(xflip.n2) v(xflip.top) v(xflip.bottom) v(xflip.gate) v(xflip.control) v(xflip.middle) v(xflip.delayed) v(xflip.pulse) v(xflip.drive)
 * Every node starts at 0 V with the supplies off. The dead circuit has no operating point at slow,
 * and ngspice's transient fallback would leave the floating plates at an arbitrary charge.
 tran 10p 400n uic
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(p1) v(p1b) v(p2) v(p2b) v(vin) v(bp) v(outp) v(avdd)
-+ v(xin.n1) v(xin.n2) v(xin.top) v(xin.bottom) v(xin.gate) v(xin.control) v(xin.middle) v(xin.delayed) v(xin.pulse)
-+ v(xflip.n1) v(xflip.n2) v(xflip.top) v(xflip.bottom) v(xflip.gate) v(xflip.control) v(xflip.middle) v(xflip.delayed) v(xflip.pulse)
++ v(xin.n1) v(xin.n2) v(xin.top) v(xin.bottom) v(xin.gate) v(xin.control) v(xin.middle) v(xin.delayed) v(xin.pulse) v(xin.drive)
++ v(xflip.n1) v(xflip.n2) v(xflip.top) v(xflip.bottom) v(xflip.gate) v(xflip.control) v(xflip.middle) v(xflip.delayed) v(xflip.pulse) v(xflip.drive)
 .endc
 .end
