@@ -28,7 +28,8 @@ def probes():
     found = set()
     for path in glob.glob(os.path.join(ROOT, "benches", "*.sp")) + glob.glob(os.path.join(ROOT, "benches", "*.py")):
         text = open(path).read().lower()
-        for instance, net in re.findall(r"xdut\.(x\w+)\.(\w+)", text):
+        # i(v.xdut.x...) reads a source that a command bench inserts, which is no net of the layout
+        for instance, net in re.findall(r"(?<!v\.)xdut\.(x\w+)\.(\w+)", text):
             found.add((f"xdut.{instance}", top.get(instance), net))
         if path.endswith(".sp"):
             own = instances(path)
