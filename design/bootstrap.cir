@@ -5,8 +5,8 @@
 * clock doubler
 Mdouble1 avdd n2 n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ restores n1 to avdd
 Mdouble2 avdd n1 n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ restores n2 to avdd
-Cdouble1 n1 clk cap_cmim w=4.5u l=4.5u $ 30 fF
-Cdouble2 n2 clkb cap_cmim w=4.5u l=4.5u $ 30 fF, n2 near 1.8 avdd while open
+Cdouble1 n1 clk cap_cmim w=5.5u l=5.5u $ 45 fF, pumps n1 near 1.9 avdd against its wiring at slow
+Cdouble2 n2 clkb cap_cmim w=5.5u l=5.5u $ 45 fF, n2 near 1.8 avdd while open, so Mcharge fills top to avdd at slow
 
 * boost capacitor
 Mcharge avdd n2 top vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gate near 1.8 avdd charges top fully
@@ -27,7 +27,7 @@ Ccouple control bottom cap_cmim w=3.2u l=3.2u $ 15 fF, control follows the botto
 
 * turn-on pulse
 Rdelay delayed clkb vss rppd w=0.5u l=75u $ 40 kohm
-Cdelay delayed vss cap_cmim w=5.5u l=5.5u $ 45 fF, pulse near 1.5 ns
+Cdelay delayed vss cap_cmim w=7.8u l=7.8u $ 90 fF, pulse near 3 ns keeps control on the bottom plate until the drawn switch's gate has risen at slow
 Mpulse_clock control clk pulse vss sg13_lv_nmos w=1u l=0.13u ng=1
 Mpulse_delay pulse delayed bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 $ control on the bottom plate until the delayed clkb falls
 

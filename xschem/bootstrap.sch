@@ -23,14 +23,14 @@ C {lab_pin.sym} 580 0 0 0 {name=lMdouble2_1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 620 30 0 1 {name=lMdouble2_2 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 620 0 0 1 {name=lMdouble2_3 sig_type=std_logic lab=vss}
 T {restores n2 to avdd} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Cdouble1 model=cap_cmim w=4.5u l=4.5u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=Cdouble1 model=cap_cmim w=5.5u l=5.5u spiceprefix=X m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=lCdouble1_0 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1000 30 0 0 {name=lCdouble1_1 sig_type=std_logic lab=clk}
-T {30 fF} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cdouble2 model=cap_cmim w=4.5u l=4.5u spiceprefix=X m=1}
+T {45 fF, pumps n1 near 1.9 avdd against its wiring at slow} 940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cdouble2 model=cap_cmim w=5.5u l=5.5u spiceprefix=X m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=lCdouble2_0 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1400 30 0 0 {name=lCdouble2_1 sig_type=std_logic lab=clkb}
-T {30 fF, n2 near 1.8 avdd while open} 1340 50 0 0 0.2 0.2 {}
+T {45 fF, n2 near 1.8 avdd while open, so Mcharge fills top to avdd at slow} 1340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mcharge model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1820 -30 0 1 {name=lMcharge_0 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1780 0 0 0 {name=lMcharge_1 sig_type=std_logic lab=n2}
@@ -101,10 +101,10 @@ C {sg13g2_pr/rppd.sym} 2200 500 0 0 {name=Rdelay model=rppd w=0.5u l=75u spicepr
 C {lab_pin.sym} 2200 470 0 0 {name=lRdelay_0 sig_type=std_logic lab=delayed}
 C {lab_pin.sym} 2200 530 0 0 {name=lRdelay_1 sig_type=std_logic lab=clkb}
 T {40 kohm} 2140 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 750 0 0 {name=Cdelay model=cap_cmim w=5.5u l=5.5u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 750 0 0 {name=Cdelay model=cap_cmim w=7.8u l=7.8u spiceprefix=X m=1}
 C {lab_pin.sym} 200 720 0 0 {name=lCdelay_0 sig_type=std_logic lab=delayed}
 C {lab_pin.sym} 200 780 0 0 {name=lCdelay_1 sig_type=std_logic lab=vss}
-T {45 fF, pulse near 1.5 ns} 140 800 0 0 0.2 0.2 {}
+T {90 fF, pulse near 3 ns keeps control on the bottom plate until the drawn switch's gate has risen at slow} 140 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=Mpulse_clock model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 620 720 0 1 {name=lMpulse_clock_0 sig_type=std_logic lab=control}
 C {lab_pin.sym} 580 750 0 0 {name=lMpulse_clock_1 sig_type=std_logic lab=clk}
