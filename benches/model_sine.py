@@ -33,7 +33,7 @@ def model_system(bench, kelvin, vdd, delay):
     terms = model_bench.noise_terms(bench)
     levels, resistances, top_resistance, reset_resistance = model_bench.switch_sweep(bench)
     timing = model_bench.phase_timing(bench)
-    turn_on = model_bench.flip_turn_on(bench, vdd)
+    _, onset = model_bench.flip_turn_on(bench, vdd)
 
     beta = terms["beta"]
     doublet = loop["boost_n_crossing_hz"]
@@ -45,7 +45,7 @@ def model_system(bench, kelvin, vdd, delay):
         nondominant_pole=nondominant_pole, doublet_frequency=doublet, doublet_spacing=spacing,
         slew_rate=slew_rate(tail, load), load_capacitance=load, sampling_capacitance=1e-12 * terms["cs_pf"])
     return SampleAndHold(
-        loop=hold_loop, settling_time=0.5 / model_bench.SAMPLE_RATE - timing["p2_delay"] - turn_on,
+        loop=hold_loop, settling_time=0.5 / model_bench.SAMPLE_RATE - timing["p2_delay"] - onset,
         reset_time=timing["reset_time"], reset_resistance=reset_resistance,
         source_resistance=model_bench.SOURCE_RESISTANCE, top_resistance=top_resistance, switch_levels=levels,
         switch_resistances=resistances, common_mode=model_bench.COMMON_MODE, temperature=kelvin,
@@ -87,6 +87,7 @@ def main():
     print(f"model_sndr_db = {model_sndr:.2f}")
     print(f"sndr_gap_db = {abs(model_sndr - measured['sndr_db']):.2f}")
     print("held samples: " + " ".join(f"{value:.6f}" for value in held))
+    print("model samples: " + " ".join(f"{value:.6f}" for value in modelled))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulation_cpu_s = {used.ru_utime + used.ru_stime:.0f}")
 

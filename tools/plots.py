@@ -96,6 +96,44 @@ def model_spectrum(out):
     figure.savefig(out)
 
 
+def sine_records(path):
+    """The transistors' and the model's held samples from the log of the model_sine bench."""
+    records = {}
+    with open(path) as handle:
+        for line in handle:
+            for name in ("held", "model"):
+                if line.startswith(f"{name} samples:"):
+                    records[name] = [float(word) for word in line.split(":", 1)[1].split()]
+    if set(records) != {"held", "model"} or len(records["held"]) != len(records["model"]):
+        raise ValueError(f"{path}: no pair of held and model records of one length")
+    return records["held"], records["model"]
+
+
+def sine_spectrum(out):
+    import numpy as np
+
+    path = os.path.join(RUNS, "model_sine", "spec", "model_sine", "slow", "command.log")
+    held, modelled = sine_records(path)
+    count = len(held)
+    bins = np.arange(count // 2 + 1) * 20.0 / count
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for record, label, shift in ((held, "transistors", -0.06), (modelled, "model", 0.06)):
+        power = np.abs(np.fft.rfft(record)) ** 2
+        power[1:-1] *= 2
+        level = 10 * np.log10(np.maximum(power / power.max(), 1e-14))
+        axis.vlines(bins + shift, -140, level, label=label, linewidth=2)
+    axis.set_ylim(-140, 5)
+    axis.set_xlabel("frequency (MHz), 20 MS/s")
+    axis.set_ylabel("power (dBc)")
+    signal = bins[int(np.argmax(np.abs(np.fft.rfft(held))[1:])) + 1]
+    axis.set_title(f"Held output, {signal:.3f} MHz full scale, slow, {count} samples, no noise "
+                   "(model_sine bench)", fontsize=8)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "doc/plots"
     try:
@@ -103,6 +141,7 @@ def main():
         open_loop(os.path.join(out, "ota_open_loop.png"))
         noise_density(os.path.join(out, "noise_density.png"))
         model_spectrum(os.path.join(out, "model_spectrum.png"))
+        sine_spectrum(os.path.join(out, "sine_spectrum.png"))
     except (OSError, ValueError) as error:
         sys.exit(f"plots: {error}")
 
