@@ -313,6 +313,31 @@ Gate drive at 0.903 avdd in the init cycles at fast with the strong path
    lowers the stress and the gate drive together, so ``Cboost`` is to be set
    again from the extracted cell.
 
+Drawn flip switch slow to turn on at slow
+   With the switch drawn and extracted, the flip switch's gate rose to 0.45 V
+   in the first nanosecond at slow and stalled near 0.63 V in the block run of
+   the model bench, whose block run then found fewer than two turn-ons and
+   stopped. The hold bench's settled error at slow rose from 0.004 mV with the
+   switch's schematic to 0.177 mV. The doubler nodes carry 5 and 10 fF of
+   wiring against 30 fF doubler capacitors, so n2 no longer cleared avdd by the
+   charge device's threshold and the boost capacitor stopped near 1.04 V. The
+   turn-on pulse (about 1.5 ns) then ended before the gate had risen, and
+   ``Mrelease`` pulled ``control`` back towards avdd and turned the transfer
+   PMOS off. The doubler capacitors are 45 fF and ``Cdelay`` is 90 fF (pulse
+   near 3 ns), and the hold bench gives 0.015 mV at slow (``signoff sim`` of
+   the block and hold benches at slow, 2026-12-25, every drawn block
+   extracted). A 12 um transfer PMOS helped a little more and was left out,
+   and a longer ``Mrelease`` made the stall worse.
+
+Gate drive of 0.968 V at slow with the drawn switch
+   The drawn gate and top plate carry 11 and 15 fF of wiring, and with the
+   1.43 pF boost capacitor the input switch's gate drive at slow fell to
+   0.9676 V against 0.97 (bootstrap bench, 2026-12-25). ``Cboost`` is 1.67 pF
+   now, which gives 0.980 V at slow and raises the stress at fast from 1.362
+   to 1.371 V, still inside 1.4 V. The worst device is now ``Mtrack_strong``,
+   whose gate follows the boosted gate while its source sits on the bottom
+   plate.
+
 Clock generator
 ---------------
 
@@ -346,6 +371,17 @@ Run changes outside the gap at the crossings
 Operating point stalls in the p1-p2 loop
    The loop latches while both NOR gates are enabled, and gmin stepping stalls
    there. The benches give it a ``.nodeset`` for the state they start in.
+
+Complement phases 40 mV above dvdd at fast
+   As p1 rises, p1b overshoots dvdd by 40 to 43 mV before it falls, and p2b
+   likewise, which puts 1.36 V gate-source on ``Mground`` and ``Mdischarge``
+   of every bootstrapped switch at fast. With the 1.43 pF boost capacitor the
+   overshoot set the switch stress budget row while the boosted devices stayed
+   below it. Halving the complement
+   pre-drivers (``sg13g2_inv_8`` in place of ``sg13g2_inv_16``) in a hand run
+   of the bootstrap bench at fast moved it only from 1.363 to 1.359 V, so the
+   kick is not mainly the output stage's own gate-drain coupling, and the
+   change was not kept. The budget row stays open.
 
 Sequencer
 ---------
