@@ -3,7 +3,9 @@ CONFIG := signoff/furlock.toml
 SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
 NETLISTS := $(BLOCKS:%=build/%.spice)
 LAYOUTS := build/layout/ota.gds build/layout/sampler.gds build/layout/bootstrap.gds
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# the kit's PCell library writes fixed names into the temporary folder, so each checkout gets its own
+KLAYOUT := mkdir -p $(CURDIR)/build/klayout && TMPDIR=$(CURDIR)/build/klayout \
+    KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER ?= typical
 
 .PHONY: all hold schematics netlist layout bench unit test plots tables crossings sines spectrum sequencer clean

@@ -11,7 +11,7 @@ Cdouble2 n2 clkb cap_cmim w=5.5u l=5.5u $ 45 fF, n2 near 1.8 avdd while open, so
 * boost capacitor
 Mcharge avdd n2 top vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gate near 1.8 avdd charges top fully
 Mfloor a a top vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds top near the input while the supply is down, off once top is charged
-Cboost top bottom cap_cmim w=33u l=33u $ 1.67 pF, k near 0.9 against the drawn gate and top wiring, Mprotect and the strong tracking path
+Cboost top bottom cap_cmim w=35u l=35u $ 1.88 pF, k near 0.9 against the drawn gate and top wiring with bcs capacitors at fast, Mprotect and the strong tracking path
 Mground bottom clkb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ bottom plate falls with the gate, keeping the transfer drain below its well also when the input steps up as the switch opens
 Cbottom bottom avdd cap_cmim w=11.4u l=11.4u $ 200 fF, with Cfollow limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp
 Cfollow bottom a cap_cmim w=5.1u l=5.1u $ 40 fF, the bottom plate follows input steps in track at once, and more lifts it off vss under steps in hold

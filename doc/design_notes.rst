@@ -336,7 +336,12 @@ Gate drive of 0.968 V at slow with the drawn switch
    now, which gives 0.980 V at slow and raises the stress at fast from 1.362
    to 1.371 V, still inside 1.4 V. The worst device is now ``Mtrack_strong``,
    whose gate follows the boosted gate while its source sits on the bottom
-   plate.
+   plate. The ``.ci/run`` of 2026-12-25 at 20:51 then read 0.896 avdd of gate
+   drive in the init cycles at fast, against 0.9, because the bcs capacitors
+   there are 10 % below nominal while the gate's load is not. ``Cboost`` is
+   1.88 pF now: 0.907 avdd at fast in the start-up bench, with 1.385 V of
+   stress at fast in the bootstrap bench (``signoff sim`` at fast,
+   2026-12-25).
 
 Clock generator
 ---------------

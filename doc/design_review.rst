@@ -341,16 +341,19 @@ its item stands in ``signoff/pending``.
      - The tracking run places the harmonic elsewhere: the tracking alone
        reads -83.5 dBc at slow with the gate 0.61 ns behind, and in the
        32-sample sine run (-66.2 dBc) the harmonic sits on the top plates
-       before they float, while the bottom plates are clean. A hand run with
-       30 um top-plate switches gives -78.8 dBc. The switch gained a strong
-       tracking path that conducts once the gate has risen (gate lag 0.15 ns),
-       which moves the held HD3 to -67.3 dBc at slow (-76.2 dBc at typical,
-       -81.0 dBc at fast). The top-plate switches are the open part. The model's tracking delay is fitted to the tracking run
-       against level and slope; it has no term for the top-plate harmonic,
-       so its SNDR without noise stays 16.8 dB above the transistors'.
-     - Own rows on ``model_sine`` at slow: ``sine_hd3`` (at most -70 dBc,
-       missed), ``tracking_hd3`` (at most -76 dBc) and ``model_sine_sndr``
-       (within 3 dB, missed). ``python3 tools/sines.py`` records typical and
+       before they float, while the bottom plates are clean. The switch gained
+       a strong tracking path that conducts once the gate has risen (gate lag
+       0.15 to 0.19 ns), and the top-plate switches went from 10 to 30 um.
+       The held output's HD3 at slow is -78.3 dBc and the tracking's
+       -93.0 dBc (``model_sine`` at slow, 2026-12-25, every drawn block
+       extracted). The model's tracking delay is fitted to the tracking run
+       against level and slope. The harmonic that is left arises as the
+       top-plate switches open (-76.4 dBc across Cs at the sampling instants),
+       for which the model has no term, so its SNDR without noise stays
+       16.6 dB above the transistors'.
+     - Own rows on ``model_sine`` at slow: ``sine_hd3`` (at most -70 dBc),
+       ``tracking_hd3`` (at most -76 dBc) and ``model_sine_sndr`` (within
+       3 dB, missed and listed in ``signoff/pending``). ``python3 tools/sines.py`` records typical and
        fast in the table of Sine runs. ``tests/test_harmonics.py`` and
        ``tests/test_tracking_model.py``.
    * - R24
@@ -360,12 +363,14 @@ its item stands in ``signoff/pending``.
      - moderate
      - The strong tracking path carries input steps in track, ``Cfollow``
        went from 110 to 40 fF, and the strong path is discharged with the gate
-       when the hold starts. Every device of the switch now stays below the
-       1.3627 V that p1b itself reaches at fast, 43 mV above avdd, on the
-       gates of ``Mground`` and ``Mdischarge``. Meeting 1.35 V needs a lower
-       overshoot of the clock generator's complement phases.
+       when the hold starts. Once drawn, the switch needed a 1.67 pF boost
+       capacitor for 0.98 V of gate drive at slow, and at fast the strong
+       tracking device then sees 1.371 V gate-source. The complement phases
+       p1b and p2b overshoot dvdd by 40 to 43 mV at fast, which alone puts
+       1.36 V on ``Mground`` and ``Mdischarge``. The budget is not met.
      - Own row ``switch_stress_budget`` (at most 1.35 V at fast on
-       ``bootstrap.max_stress_v``), missed at 1.3627 V on the schematic.
+       ``bootstrap.max_stress_v``, drawn switch), missed at 1.371 V and
+       listed in ``signoff/pending``; locked row ``switch_stress`` met.
    * - R25
      - The supply-ramp bench ``bootstrap_ramp`` started from an operating
        point that converged at slow only by ngspice's transient fallback
@@ -385,15 +390,37 @@ its item stands in ``signoff/pending``.
      - None needed. Benches that tighten the tolerance do it after the
        operating point.
      - Recorded here.
+   * - R28
+     - Drawing a block stops its circuit fault from being caught: the two
+       circuit faults patched ``design/*.cir`` and built with ``make netlist``,
+       while every bench simulates the extracted GDS, which that build did not
+       redraw, and the drawing scripts took sizes but no body nets from the
+       source.
+     - serious
+     - Both circuit faults build with ``make netlist layout``. The row placer
+       (``layout/rows.py``) takes every device's terminals, body included, and
+       its size from the source, gives each PMOS body net its own well and
+       refuses a device it does not place. The quarter-Cs patch is written
+       against the unit capacitors of the sampler. Each fault was run in a
+       patched copy with its block drawn before the layout keys went in: noise
+       at fast 254.3 uV under the quarter-Cs patch (171.5 uV without) and well
+       bias at fast 0.684 V under the well patch (``signoff sim``,
+       2026-12-25).
+     - The faults check of ``signoff run signoff/furlock.toml`` in
+       ``.ci/run``; ``tests/test_layout_blocks.py`` (the well tie follows the
+       body net, a device left unplaced is refused).
    * - R29
      - The plan named a -70 dBc budget for the held output and -76 dBc for the
        tracking alone without a change known to reach them, and misstated the
        SNDR cost of the budget.
      - serious
      - The tracking run came first. The tracking alone meets -76 dBc with
-       margin at slow and at ss, 1.08 V, 85 C, so the sampling path's
-       switch is not what limits the held output at 9.7 MHz. The held output
-       stays at -67.3 dBc at slow until the top-plate switches are repaired.
+       margin at slow and at ss, 1.08 V, 85 C, so the bootstrapped switch was
+       not what limited the held output at 9.7 MHz. The top-plate switches
+       were, and at 30 um the held output meets -70 dBc at slow (-78.3 dBc).
+       With 130 uV of noise and -78.3 dBc of distortion (34 uV rms) a 10-bit
+       quantiser (225.5 uV rms) loses 1.32 dB of SNDR, 1.25 dB of it to the
+       noise.
      - ``tracking_hd3`` at slow in ``model_sine``, and the tracking row of
        ``make crossings`` at ss, 1.08 V, 85 C, in the Crossings table.
    * - R31
@@ -419,6 +446,8 @@ its item stands in ``signoff/pending``.
      - ``hold``, ``bench``, ``plots`` and ``crossings`` depend on the drawn
        layouts, and ``bench`` on the sequencer's build when it runs the
        start-up bench. ``.ci/run`` runs ``make`` in its clean clone before
-       ``make test``.
+       ``make test``. Because own rows of ``signoff/pending`` are missed on the
+       hold bench, ``make`` counts the hold run once it has measured the
+       settling row, and ``make test`` judges every row.
      - ``make`` in a fresh clone with an empty HOME on 2026-12-25 (73 s), and
        in every ``.ci/run``.

@@ -43,10 +43,10 @@ C {lab_pin.sym} 2180 0 0 0 {name=lMfloor_1 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2220 30 0 1 {name=lMfloor_2 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2220 0 0 1 {name=lMfloor_3 sig_type=std_logic lab=vss}
 T {holds top near the input while the supply is down, off once top is charged} 2140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 250 0 0 {name=Cboost model=cap_cmim w=33u l=33u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 250 0 0 {name=Cboost model=cap_cmim w=35u l=35u spiceprefix=X m=1}
 C {lab_pin.sym} 200 220 0 0 {name=lCboost_0 sig_type=std_logic lab=top}
 C {lab_pin.sym} 200 280 0 0 {name=lCboost_1 sig_type=std_logic lab=bottom}
-T {1.67 pF, k near 0.9 against the drawn gate and top wiring, Mprotect and the strong tracking path} 140 300 0 0 0.2 0.2 {}
+T {1.88 pF, k near 0.9 against the drawn gate and top wiring with bcs capacitors at fast, Mprotect and the strong tracking path} 140 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mground model=sg13_lv_nmos w=2.5u l=0.13u ng=2 spiceprefix=X m=1}
 C {lab_pin.sym} 620 220 0 1 {name=lMground_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 580 250 0 0 {name=lMground_1 sig_type=std_logic lab=clkb}

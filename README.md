@@ -38,36 +38,50 @@ transistors side by side, the curves and the layout.
 
 Figures at the corners of the specification: typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
-Every figure comes from the `.ci/run` of 2026-12-25 at 13:30 in a fresh clone
-(`signoff run signoff/furlock.toml` and `signoff run signoff/ota.toml`, both
-SIGNOFF OPEN with only the rows of `signoff/pending` open). In the column
-source, "extracted OTA" means that the bench ran the drawn `ota` as extracted
-by Magic (capacitance only) with every other block on its schematic, which
-signoff's own table labels "on the schematic". The datasheet gives every row
-at each corner.
+Every figure comes from the `.ci/run` of 2026-12-25 at 20:51 in a fresh clone
+(commit 3798f90, `signoff run` of each configuration in `signoff/`). The drawn
+`ota`, `bootstrap` and `sampler` ran as extracted by Magic (capacitance only)
+in every bench, with `bias` and `clkgen` on their schematics, which signoff's
+own table labels "on the schematic". That run was followed by one change, a
+1.88 pF boost capacitor for the gate drive at fast (see the design notes), and
+the last `.ci/run` is named under Simulation cost. The datasheet gives every
+row at each corner.
 
-| row of the specification | limit | worst | where | source | status |
+| row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| settling, full-scale step against a tenfold hold, typical | at most 0.39 mV | 0.021 mV | typical | extracted OTA | met |
-| settling, every corner | at most 0.39 mV | 0.023 mV | fast | extracted OTA | met |
-| power at 20 MS/s | at most 2.5 mW | 0.939 mW | typical | extracted OTA | met |
-| OTA DC gain at mid-swing | at least 74 dB | 83.0 dB | fast | extracted OTA | met |
-| hold-loop phase margin | at least 60 deg | 83.3 deg | fast | extracted OTA | met |
-| OTA common-mode loop margin | at least 45 deg | 93.2 deg | slow | extracted OTA | met |
-| booster margins, differential and common mode, nominal and 5 mismatch samples | at least 45 deg | 59.3 deg | slow, PMOS booster, sample 1 | extracted OTA | met |
-| held output 40 cycles after the supplies are in range, sequencer in the bench | at most 0.39 mV | 0 mV | every corner | extracted OTA, sequencer in Icarus | met |
-| ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.025 mV | slow, sample 2 | extracted OTA | met |
-| offset, untrimmed, 5 mismatch samples (stretch) | none | -3.0 to 3.6 mV | every corner | extracted OTA | measured |
-| output noise, .noise plus kT/C with Cs measured | at most 200 uV | 171.5 uV | fast | extracted OTA | met |
-| bootstrapped-switch device stress | at most 1.4 V | 1.386 V | fast | extracted OTA | met |
-| PMOS well forward bias | at most 0.1 V | 0.090 V | fast | extracted OTA | met |
-| model against the transistors, settled error | at most 0.1 mV | 0.032 mV | fast | model and extracted OTA | met |
-| model SNDR, 9.7 MHz full scale, slow (stretch) | at least 59 dB | 66.7 dB | slow | model | met |
+| settling, full-scale step against a tenfold hold, typical | at most 0.39 mV | 0.015 mV | typical | extracted blocks | met |
+| settling, every corner | at most 0.39 mV | 0.015 mV | typical | extracted blocks | met |
+| power at 20 MS/s | at most 2.5 mW | 1.116 mW | typical | extracted blocks | met |
+| OTA DC gain at mid-swing | at least 74 dB | 80.8 dB | slow | extracted OTA | met |
+| hold-loop phase margin | at least 60 deg | 84.7 deg | fast | extracted OTA | met |
+| OTA common-mode loop margin | at least 45 deg | 92.5 deg | slow | extracted OTA | met |
+| booster margins, nominal and 5 mismatch samples | at least 45 deg | 64.3 deg | slow, PMOS booster, sample 1 | extracted OTA | met |
+| held output 40 cycles after the supplies are in range | at most 0.39 mV | 0.0003 mV | fast | extracted blocks, sequencer in Icarus | met |
+| ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.066 mV | slow, sample 4 | extracted blocks | met |
+| offset, untrimmed, 5 mismatch samples (stretch) | none | -11.0 to 3.2 mV | slow, sample 4 | extracted blocks | measured |
+| output noise, .noise plus kT/C with Cs measured | at most 200 uV | 181.8 uV | fast | extracted blocks | met |
+| bootstrapped-switch device stress | at most 1.4 V | 1.371 V | fast | extracted blocks | met |
+| PMOS well forward bias | at most 0.1 V | 0.063 V | fast | extracted blocks | met |
+| model against the transistors, settled error | at most 0.1 mV | 0.027 mV | typical | model and extracted blocks | met |
+| model SNDR, 9.7 MHz full scale, slow (stretch) | at least 59 dB | 66.2 dB | slow | model | met |
+| held-output HD3, 9.375 MHz full scale, no noise (own row) | at most -70 dBc | -78.3 dBc | slow | extracted blocks | met |
+| tracking HD3, 9.6875 MHz, clock stopped in track (own row) | at most -76 dBc | -93.0 dBc | slow | extracted blocks | met |
+| model SNDR against the transistors' for that sine (own row) | within 3 dB | 16.6 dB | slow | model and extracted blocks | unmet |
+| switch stress against the plan's budget (own row) | at most 1.35 V | 1.371 V | fast | extracted blocks | unmet |
+| folding-node excursion in full-scale holds (own row) | at most 50 mV | 116.0 mV | typical | extracted blocks | unmet |
+| NMOS-cascode current in the slew, share (own row) | at least 0.25 | 0.003 | slow | extracted blocks | unmet |
+| model against the transistors 8 ns after turn-on (own row) | at most 20 % | 53.1 % | typical | model and extracted blocks | unmet |
+| input switch gate drive in the init cycles (own row) | at least 0.9 avdd | 0.896 avdd | fast | extracted blocks | unmet in that run, repaired since |
 | sequencer self-checking bench, failures | 0 | 0 | | Icarus | met |
 | sequencer outputs unknown after reset | 0 | 0 | | Icarus | met |
 | flow slack, slow / fast corner, 5 % derate | at least 0 ns | 0.385 / 0.097 ns | | routed sequencer | met |
 | flow routing violations | 0 | 0 | | routed sequencer | met |
-| model against the transistors 8 ns after turn-on (own row) | at most 20 % | 162 % | fast | model and extracted OTA | unmet |
+
+The four planted faults were caught in that run: the bootstrap's transfer PMOS
+with its well on avdd, the sampling capacitors at a quarter of their area
+(both built with `make netlist layout`, so their block is redrawn), `ready`
+one cycle early, and the OTA's input-pair dummies with their sources on the
+tail node.
 
 The own rows (crossings kept with `at`, mismatch samples of every loop,
 switch on-resistances, clock phases, start-up reference) are in the
