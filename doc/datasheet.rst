@@ -223,15 +223,51 @@ input.
 
 .. include:: error_budget.rst
 
-The settled errors of model and transistors agree within 0.032 mV at every
+The settled errors of model and transistors agree within 0.027 mV at every
 corner (row ``model_agreement``, at most 0.1 mV). Read 8 ns after the flip
 switch turns on, both approach the held value from below, and the model,
-which starts at the flip switch's conduction onset, is within 17.9 % of the
-transistors at slow but 54.9 % at typical and 25.9 % at fast (``signoff sim``
-of the model bench, 2026-12-25, extracted OTA). The transistors slew faster
-than I_t/C_L,eff in the first nanosecond, while the input pair delivers more
-than its tail current. That row is unmet at typical and fast and listed (see
-below).
+which starts at the flip switch's conduction onset, is within 12.0 % of the
+transistors at slow but 53.1 % at typical and 44.6 % at fast. The
+transistors slew faster than I_t/C_L,eff in the first nanosecond, while the
+input pair delivers more than its tail current. That row is unmet at typical
+and fast and listed (see below). Figures in this section come from the
+``.ci/run`` of 2026-12-25 at 20:51 with the drawn ota, bootstrap and sampler
+extracted.
+
+At 9.7 MHz the terms compare as below for a coherent full-scale sine at the
+slow corner (``model_sine`` bench, same run, no noise in either). The
+tracking term is fitted to the tracking run (9.6875 MHz, clock stopped in
+track) against level and slope. The transistors' third harmonic arises as the
+top-plate switches open, a term that the model does not have.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16 18
+
+   * - Term, slow corner
+     - Model
+     - Transistors
+     - Unit
+   * - HD3 of the tracking alone, 9.6875 MHz
+     - -94.0
+     - -93.0
+     - dBc
+   * - HD3 across Cs at the sampling instants, 9.375 MHz
+     -
+     - -76.4
+     - dBc
+   * - HD3 of the held output, 9.375 MHz
+     - -94.3
+     - -78.3
+     - dBc
+   * - SNDR of the held output, no noise
+     - 94.3
+     - 77.7
+     - dB
+   * - SNDR of the held output with noise, 9.7 MHz (``model`` bench)
+     - 66.2
+     -
+     - dB
 
 Curves
 ------
@@ -252,6 +288,13 @@ Curves
    Differential output noise density in hold at the three corners
    (``make plots`` of 2026-12-25, noise bench, extracted OTA).
 
+.. figure:: plots/sine_spectrum.png
+
+   Held output for a coherent full-scale 9.375 MHz sine at the slow corner,
+   32 samples without noise, transistors beside the model (``model_sine``
+   bench of the ``.ci/run`` of 2026-12-25 at 20:51, drawn blocks extracted,
+   drawn by ``tools/plots.py``).
+
 .. figure:: plots/model_spectrum.png
 
    Spectrum of the model's held output for a full-scale 9.70 MHz input at the
@@ -270,8 +313,8 @@ Layout
 The OTA is drawn by ``layout/ota.py`` from the kit's PCells in ten rows
 mirrored about the vertical centre line. The input pair is a two-row
 common-centroid array of twelve 10 um fingers with dummies at both ends. Each
-row has its own substrate or well ties. It measures 40.6 um by 138.9 um
-(5638 um2) with 649 fF of extracted wiring.
+row has its own substrate or well ties. It measures 40.4 um by 165.6 um
+(6691 um2) with 714 fF of extracted wiring.
 
 .. figure:: plots/ota_layout.png
 
@@ -281,16 +324,16 @@ row has its own substrate or well ties. It measures 40.6 um by 138.9 um
    :header-rows: 1
    :widths: 60 40
 
-   * - Check (``signoff run signoff/ota.toml``, 2026-12-25 at 13:30)
+   * - Check (``signoff run signoff/ota.toml``, ``.ci/run`` of 2026-12-25 at 20:51)
      - Result
    * - DRC, the kit's KLayout deck
      - no errors
    * - LVS, Magic and netgen
      - match
-   * - Open-loop gain, extracted, typical / slow / fast
-     - 83.36 / 83.10 / 82.99 dB
+   * - Open-loop gain, extracted, worst corner
+     - 80.79 dB (slow)
    * - LU.b, N+ to substrate tie (``tools/rule_lub.py``), at most 20 um
-     - 18.44 um
+     - 13.81 um
    * - Wide-line spacing margin (``tools/rule_widespace.py``), at least 0
      - +0.905 um, M1.e closest
 
@@ -313,12 +356,12 @@ stacked, so the gate and top-plate wires each cross one channel.
    :widths: 40 30 30
 
    * - Check (``signoff run`` of ``signoff/sampler.toml`` and
-       ``signoff/bootstrap.toml``, 2026-12-25)
+       ``signoff/bootstrap.toml``, ``.ci/run`` of 2026-12-25 at 20:51)
      - Sampler
      - Bootstrap
    * - Size
      - 93.0 um by 200.5 um
-     - 76.2 um by 66.3 um
+     - 76.2 um by 79.0 um
    * - DRC, the kit's KLayout deck
      - no errors
      - no errors
@@ -326,11 +369,11 @@ stacked, so the gate and top-plate wires each cross one channel.
      - match
      - match
    * - Extracted wiring
-     - 348 fF, 91 fF of it on each summing node
-     - 128 fF, 11 fF of it on the gate and 15 fF on the top plate
+     - 354 fF, about 90 fF of it on each summing node
+     - 179 fF, 11 fF of it on the gate and 15 fF on the top plate
    * - On-resistance, extracted, worst corner
-     - 205 ohm (top-plate switch), at most 300 ohm
-     - 56.2 ohm, at most 100 ohm
+     - 68 ohm (top-plate switch), at most 300 ohm
+     - 61.5 ohm, at most 100 ohm
    * - LU.b (``tools/rule_lub.py``), at most 20 um
      - 3.85 um
      - 7.14 um
@@ -372,8 +415,10 @@ must fail its row.
      - caught
    * - Sampling capacitors at a quarter of their area
      - ``noise``
-     - caught, and the model's SNDR at slow falls from 66.69 to 63.99 dB
-       (``signoff sim`` of the model bench with the patch applied)
+     - caught (noise at fast 254.3 uV in a patched copy with the sampler
+       drawn). The model's SNDR at slow fell from 66.69 to 63.99 dB under the
+       earlier form of the patch, on the sampler's schematic; that run was not
+       repeated on the drawn sampler
    * - ``ready`` one clock cycle early
      - ``logic_bench``
      - caught
@@ -395,33 +440,43 @@ Unmet and stretch rows
    * - Model against the transistors 8 ns after the flip switch turns on
        (``model_short_hold``, own row)
      - at most 20 %
-     - 17.9 % (slow), 54.9 % typical, 25.9 % fast
+     - 12.0 % (slow), 53.1 % typical, 44.6 % fast
      - met at slow only, listed in ``signoff/pending``
    * - Folding-node excursion during the full-scale holds
        (``fold_excursion``, own row)
      - at most 50 mV
-     - 95.2 mV (fast), 98.1 mV slow, 102.9 mV typical
+     - 106.0 mV (slow), 114.0 mV fast, 116.0 mV typical
      - unmet, listed in ``signoff/pending``
    * - Smallest NMOS-cascode current in the first 8 ns after turn-on, as a
        share of its current before the step (``cascode_current``, own row)
      - at least 0.25
-     - 0.230 (fast), 0.099 typical, 0.013 slow
+     - 0.144 (fast), 0.058 typical, 0.003 slow
      - unmet, listed in ``signoff/pending``
-   * - LU.b distance (``ota:spec:lub``)
+   * - Model SNDR against the transistors' for the 9.375 MHz sine, slow
+       (``model_sine_sndr``, own row)
+     - within 3 dB
+     - 16.6 dB
+     - unmet, listed in ``signoff/pending``
+   * - Switch stress against the plan's budget, fast
+       (``switch_stress_budget``, own row)
+     - at most 1.35 V
+     - 1.385 V
+     - unmet, listed in ``signoff/pending``
+   * - LU.b distance (``ota``, ``sampler``, ``bootstrap``: ``spec:lub``)
      - at most 20 um
-     - 18.44 um
+     - 13.81, 3.85, 7.14 um
      - met by ``tests/test_ota_rules.py``, listed because signoff voids the
        bench
-   * - Wide-line spacing margin (``ota:spec:widespace``)
+   * - Wide-line spacing margin (the three blocks' ``spec:widespace``)
      - at least 0
      - +0.905 um
      - met by ``tests/test_ota_rules.py``, listed because signoff voids the
        bench
    * - Model SNDR at 9.7 MHz, slow (stretch)
      - at least 59 dB
-     - 66.69 dB
+     - 66.18 dB
      - met
    * - Offset, untrimmed (stretch)
      - none
-     - -3.04 to 3.61 mV
+     - -10.98 to 3.21 mV
      - measured

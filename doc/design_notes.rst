@@ -512,6 +512,13 @@ Layout fault left behind by the shared placer
    applied and the faults check failed. The patch now changes the dummies in
    the placer, which only the OTA's common-centroid rows use.
 
+PCell library failing in two checkouts at once
+   Two clean checkouts that drew their layouts at the same time failed with
+   "the kit has no PCell cmim", because the kit's PCell library writes its
+   preprocessed modules under fixed names into the temporary folder and one
+   run removed the other's file. Every KLayout run of the Makefile now has
+   ``TMPDIR`` in ``build/klayout`` of its own checkout.
+
 Simulation
 ----------
 

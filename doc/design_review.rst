@@ -363,13 +363,13 @@ its item stands in ``signoff/pending``.
      - moderate
      - The strong tracking path carries input steps in track, ``Cfollow``
        went from 110 to 40 fF, and the strong path is discharged with the gate
-       when the hold starts. Once drawn, the switch needed a 1.67 pF boost
-       capacitor for 0.98 V of gate drive at slow, and at fast the strong
-       tracking device then sees 1.371 V gate-source. The complement phases
+       when the hold starts. Once drawn, the switch needed a 1.88 pF boost
+       capacitor for 0.9 avdd of gate drive at fast with bcs capacitors, and
+       at fast the strong tracking device then sees 1.385 V gate-source. The complement phases
        p1b and p2b overshoot dvdd by 40 to 43 mV at fast, which alone puts
        1.36 V on ``Mground`` and ``Mdischarge``. The budget is not met.
      - Own row ``switch_stress_budget`` (at most 1.35 V at fast on
-       ``bootstrap.max_stress_v``, drawn switch), missed at 1.371 V and
+       ``bootstrap.max_stress_v``, drawn switch), missed at 1.385 V and
        listed in ``signoff/pending``; locked row ``switch_stress`` met.
    * - R25
      - The supply-ramp bench ``bootstrap_ramp`` started from an operating
@@ -380,16 +380,25 @@ its item stands in ``signoff/pending``.
      - The ramp now starts with ``uic`` from every node at 0 V, with the
        supplies off, which is the state the ramp describes. No operating point
        is computed.
-     - ``signoff sim`` of ``bootstrap_ramp`` at the three corners on
-       2026-12-25: no gmin, source-stepping or transient-op note in any run
-       log; stress 1.2472 / 1.3045 / 1.3679 V and well bias 0.040 / 0.031 /
-       0.040 V at typical / slow / fast, as before within 0.2 mV.
+     - Run logs of ``bootstrap_ramp`` at the three corners, with no gmin,
+       source-stepping or transient-op note in any (``signoff sim`` on
+       2026-12-25). Ramp stress at most 1.344 V and well bias at most 0.074 V
+       (``.ci/run`` of 2026-12-25 at 20:51).
    * - R26
      - The whole circuit has no operating point at reltol 5e-5.
      - minor
      - None needed. Benches that tighten the tolerance do it after the
        operating point.
      - Recorded here.
+   * - R27
+     - CI cost had grown past its budget: 131 CPU minutes against 110.
+     - moderate
+     - The budget is 160 CPU minutes. The sine bench runs at slow alone in CI,
+       and the faults are aimed at short benches. With the drawn front end the
+       clean-clone run still took 191 CPU minutes, over the budget, and the
+       two-core time of such a run has not been measured.
+     - The CPU time of the clean-clone ``.ci/run`` in the README (2026-12-25
+       at 20:51, 191 CPU minutes).
    * - R28
      - Drawing a block stops its circuit fault from being caught: the two
        circuit faults patched ``design/*.cir`` and built with ``make netlist``,
@@ -423,6 +432,16 @@ its item stands in ``signoff/pending``.
        noise.
      - ``tracking_hd3`` at slow in ``model_sine``, and the tracking row of
        ``make crossings`` at ss, 1.08 V, 85 C, in the Crossings table.
+   * - R30
+     - Separate benches could not hand the tracking run to the model, and
+       the budget left out the new runs.
+     - moderate
+     - One command bench, ``model_sine``, makes the model's block runs, the
+       tracking run and the 1.8 us sine at slow alone. The model bench makes
+       its own tracking run at each corner. ``make sines`` runs the sine bench
+       at typical and fast.
+     - ``model_sine`` in ``signoff/furlock.toml`` (607 CPU seconds of
+       simulation at slow in the run above); the CPU time in the README.
    * - R31
      - The cascode current in slewing has no probe in the hold bench. The
        extracted benches renumber devices, so a plain deck has no instance name

@@ -117,11 +117,11 @@ def sine_spectrum(out):
     count = len(held)
     bins = np.arange(count // 2 + 1) * 20.0 / count
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for record, label, shift in ((held, "transistors", -0.06), (modelled, "model", 0.06)):
+    for record, label, shift, colour in ((held, "transistors", -0.06, "tab:blue"), (modelled, "model", 0.06, "tab:orange")):
         power = np.abs(np.fft.rfft(record)) ** 2
         power[1:-1] *= 2
         level = 10 * np.log10(np.maximum(power / power.max(), 1e-14))
-        axis.vlines(bins + shift, -140, level, label=label, linewidth=2)
+        axis.vlines(bins + shift, -140, level, label=label, linewidth=2, color=colour)
     axis.set_ylim(-140, 5)
     axis.set_xlabel("frequency (MHz), 20 MS/s")
     axis.set_ylabel("power (dBc)")

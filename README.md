@@ -113,15 +113,15 @@ about the vertical centre line. The input pair is a two-row common-centroid
 array of twelve 10 um fingers with dummies at both ends. Each row has its own
 substrate or well ties, and the routing gives every net its own Metal3 track
 in each channel, with Metal2 risers and Metal4 between channels. The block is
-40.6 um by 138.9 um (5638 um2) with 649 fF of extracted wiring. `make layout`
+40.4 um by 165.6 um (6691 um2) with 714 fF of extracted wiring. `make layout`
 writes `build/layout/ota.gds`.
 
-| check (`signoff run signoff/ota.toml`, `.ci/run` of 2026-12-25 at 13:30) | result |
+| check (`signoff run signoff/ota.toml`, `.ci/run` of 2026-12-25 at 20:51) | result |
 |---|---|
 | DRC, the kit's KLayout deck | no errors |
 | LVS, Magic and netgen | match |
-| open-loop gain, extracted, typical / slow / fast | 83.4 / 83.1 / 83.0 dB |
-| LU.b, N+ to substrate tie, `tools/rule_lub.py` | 18.44 um, at most 20 um |
+| open-loop gain, extracted, worst corner | 80.8 dB (slow) |
+| LU.b, N+ to substrate tie, `tools/rule_lub.py` | 13.81 um, at most 20 um |
 | wide-line spacing margin, `tools/rule_widespace.py` | +0.905 um, M1.e closest |
 | planted fault, dummies' sources on the tail node | caught by LVS |
 
@@ -143,13 +143,13 @@ below them. The bootstrap is drawn once and placed four times; the boost
 capacitor, the gate-transfer PMOS in its own well tied to `top`, and the switch
 row are stacked, so the gate and top-plate wires each cross one channel.
 
-| check (`signoff run` of the block's configuration, 2026-12-25) | sampler | bootstrap |
+| check (`signoff run` of the block's configuration, `.ci/run` of 2026-12-25 at 20:51) | sampler | bootstrap |
 |---|---|---|
-| size | 93.0 um by 200.5 um | 76.2 um by 66.3 um |
+| size | 93.0 um by 200.5 um | 76.2 um by 77.0 um (79.0 um with the 1.88 pF boost capacitor) |
 | DRC, the kit's KLayout deck | no errors | no errors |
 | LVS, Magic and netgen | match | match |
-| extracted wiring | 348 fF, of it 91 fF on each summing node | 128 fF, of it 11 fF on the gate and 15 fF on the top plate |
-| on-resistance, extracted, worst corner | top-plate switch 205 ohm, at most 300 | 56.2 ohm, at most 100 |
+| extracted wiring | 354 fF, of it about 90 fF on each summing node | 179 fF, of it 11 fF on the gate and 15 fF on the top plate |
+| on-resistance, extracted, worst corner | top-plate switch 68 ohm, at most 300 | 61.5 ohm, at most 100 |
 | LU.b, `tools/rule_lub.py` | 3.85 um | 7.14 um |
 | wide-line spacing margin, `tools/rule_widespace.py` | +0.905 um | +0.905 um |
 
@@ -180,15 +180,18 @@ clock falls.
 | flip-switch turn-on after p2 | `bootstrap_block` |
 | supply coupling at 1 MHz | the hold configuration of `loops` with ac on avdd |
 
-The settled errors agree within 0.032 mV at every corner (`.ci/run` of
-2026-12-25 at 13:30). Read 8 ns after the flip switch turns on, model and
+The settled errors agree within 0.027 mV at every corner (`.ci/run` of
+2026-12-25 at 20:51). Read 8 ns after the flip switch turns on, model and
 transistors now both approach from below, since the cascodes carry 180 uA and
-no longer cut off while the amplifier slews. The model starts at the flip
-switch's conduction onset and meets the shortened-hold row at slow (17.9 %)
-but not at typical (54.9 %) or fast (25.9 %), because the transistors slew
-faster than I_t/C_L,eff in the first nanosecond (`signoff sim` of the model
-bench at each corner, 2026-12-25, and `doc/attempts/`). The SNDR is set by the
-noise.
+no longer overshoot after the amplifier slews. The model starts at the flip
+switch's conduction onset and meets the shortened-hold row at slow (12.0 %)
+but not at typical (53.1 %) or fast (44.6 %), because the transistors slew
+faster than I_t/C_L,eff in the first nanosecond (same run, and
+`doc/attempts/`). The SNDR with noise (66.2 dB at slow) is set by the noise.
+The model's tracking term follows the tracking run within 1 dB of HD3, but it
+has no term for the harmonic that the top-plate switches leave at the
+sampling instant, so for the 9.375 MHz sine its SNDR without noise is 94.3 dB
+against the transistors' 77.7 dB at slow.
 
 The `model_sine` bench runs at slow in CI. It builds the model from the same
 block runs and the tracking deck, then runs a coherent full-scale 9.375 MHz
@@ -223,11 +226,18 @@ alone and is kept as a design aid.
 
 ## Open items
 
-`signoff/pending` lists what is open: the model's shortened-hold row at
-typical and fast, the folding-node excursion and the cascode current in a
-full-scale slew, each with its best figure, and the two layout rule
-rows that signoff cannot judge, which `tests/test_ota_rules.py` holds to their
-limits.
+`signoff/pending` lists what is open, each row with its best figure and its
+cause: the model's shortened-hold row at typical and fast, the folding-node
+excursion and the cascode current in a full-scale slew, the model's SNDR
+against the transistors' for the 9.375 MHz sine, the switch stress against the
+plan's 1.35 V budget, and the six layout rule rows that signoff cannot judge,
+which `tests/test_ota_rules.py` holds to their limits on all three drawn
+blocks. None of these rows is marked out of reach.
+
+`doc/sines.rst` (typical and fast sines, `make sines`) and
+`doc/crossings.rst` (`make crossings`) were written before the top-plate
+switches went to 30 um and before the bootstrap was drawn, so they describe
+the earlier front end; neither was rerun on the final design.
 
 ## Commands
 
@@ -258,25 +268,20 @@ item stands in `signoff/pending` with its reason.
 
 ## Simulation cost
 
-One simulated microsecond of the whole circuit at typical costs 65 s on one
-core: the hold bench (700 ns, one transient) took 46 s in `signoff sim` at
-typical, on the schematic before the OTA was drawn. The start-up bench with the
-sequencer through d_cosim took 403 CPU seconds for its 2.4 us at typical, and
-the model bench took 149, 126 and 108 CPU seconds at typical, slow and fast
-(`signoff sim` of 2026-12-25, one core a run). A
-whole `signoff run` simulates about 34 us of the whole circuit (hold 3 x 0.7 us,
-start-up 3 x 2.4 us, ripple 15 x 1.55 us, model 3 x 0.25 us, bootstrap 0.33 us
-and again with its planted fault).
-
-`.ci/run` in a fresh clone of 2026-12-25 at 13:30 took 13 min 39 s of wall time
-on 8 cores and 95 CPU minutes (user and system time of the whole run), with
-the extracted OTA in every whole-circuit and small-signal bench, the model,
-the sequencer's flow, the mismatch samples and every planted fault. That is
-inside the architecture's budget of 110 CPU minutes. The same `.ci/run` in a
-fresh clone of the commit after it, held to two of the eight cores with
-`taskset -c 0,1` (2026-12-25 at 14:19), took 44 min 57 s of wall time and
-88 CPU minutes, with the same verdicts. That is past the 30 minutes that CI
-aims at on a 2-core machine, and inside its 120-minute limit.
+The `.ci/run` of 2026-12-25 at 20:51 in a fresh clone (commit 3798f90) took
+44 min 19 s of wall time on six of the eight cores (`taskset -c 2-7`) and
+191 CPU minutes (user and system time of the whole run, 11389 s and 75 s).
+That is over the architecture's budget of 160 CPU minutes. The longest parts
+are the `furlock` rows (2338 s of wall time), among them the `model_sine`
+bench at slow (607 CPU seconds of simulation for the block runs, the tracking
+run and the 1.8 us sine), the ripple bench with its 15 mismatch samples and
+the start-up bench with the sequencer through d_cosim. That run failed on the
+own row `init_gate_drive` at fast (0.896 against 0.9), which the 1.88 pF boost
+capacitor repaired, and the final `.ci/run` is recorded in the closing note of
+this change. A run held to two cores was started beside it and stopped at once,
+because the kit's PCell library of the two KLayout runs shared one temporary
+file (design notes). The two-core time of a run with the drawn front end has
+not been measured.
 
 ## Repository
 
@@ -285,7 +290,7 @@ aims at on a 2-core machine, and inside its 120-minute limit.
 | `design/` | hand-written SPICE source of each block, with the reason for each size |
 | `xschem/` | schematics and symbols typed out from `design/` by `tools/spice2sch.py` |
 | `spice/sha.spice` | hand-written top level, instances only |
-| `layout/` | the script that draws the OTA from the kit's PCells |
+| `layout/` | the scripts that draw the OTA, the sampler and the bootstrap from the kit's PCells, with their shared row placer `rows.py` |
 | `logic/` | the start-up sequencer in SystemVerilog, its testbench and reset test, and its OpenROAD flow configuration in `logic/flow/` |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `model/` | the Python model of errors and noise |
