@@ -44,7 +44,7 @@ Every figure comes from the `.ci/run` of 2026-12-25 at 20:51 in a fresh clone
 in every bench, with `bias` and `clkgen` on their schematics, which signoff's
 own table labels "on the schematic". That run was followed by one change, a
 1.88 pF boost capacitor for the gate drive at fast (see the design notes), and
-the last `.ci/run` is named under Simulation cost. The datasheet gives every
+the last `.ci/run`, named under Simulation cost, was run after it. The datasheet gives every
 row at each corner.
 
 | row | limit | worst | where | source | status |
@@ -60,18 +60,18 @@ row at each corner.
 | ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.066 mV | slow, sample 4 | extracted blocks | met |
 | offset, untrimmed, 5 mismatch samples (stretch) | none | -11.0 to 3.2 mV | slow, sample 4 | extracted blocks | measured |
 | output noise, .noise plus kT/C with Cs measured | at most 200 uV | 181.8 uV | fast | extracted blocks | met |
-| bootstrapped-switch device stress | at most 1.4 V | 1.371 V | fast | extracted blocks | met |
+| bootstrapped-switch device stress | at most 1.4 V | 1.371 V (1.385 V in the last run) | fast | extracted blocks | met |
 | PMOS well forward bias | at most 0.1 V | 0.063 V | fast | extracted blocks | met |
 | model against the transistors, settled error | at most 0.1 mV | 0.027 mV | typical | model and extracted blocks | met |
 | model SNDR, 9.7 MHz full scale, slow (stretch) | at least 59 dB | 66.2 dB | slow | model | met |
 | held-output HD3, 9.375 MHz full scale, no noise (own row) | at most -70 dBc | -78.3 dBc | slow | extracted blocks | met |
 | tracking HD3, 9.6875 MHz, clock stopped in track (own row) | at most -76 dBc | -93.0 dBc | slow | extracted blocks | met |
 | model SNDR against the transistors' for that sine (own row) | within 3 dB | 16.6 dB | slow | model and extracted blocks | unmet |
-| switch stress against the plan's budget (own row) | at most 1.35 V | 1.371 V | fast | extracted blocks | unmet |
+| switch stress against the plan's budget (own row) | at most 1.35 V | 1.371 V (1.385 V in the last run) | fast | extracted blocks | unmet |
 | folding-node excursion in full-scale holds (own row) | at most 50 mV | 116.0 mV | typical | extracted blocks | unmet |
 | NMOS-cascode current in the slew, share (own row) | at least 0.25 | 0.003 | slow | extracted blocks | unmet |
 | model against the transistors 8 ns after turn-on (own row) | at most 20 % | 53.1 % | typical | model and extracted blocks | unmet |
-| input switch gate drive in the init cycles (own row) | at least 0.9 avdd | 0.896 avdd | fast | extracted blocks | unmet in that run, repaired since |
+| input switch gate drive in the init cycles (own row) | at least 0.9 avdd | 0.896 avdd (0.907 in the last run) | fast | extracted blocks | met in the last run |
 | sequencer self-checking bench, failures | 0 | 0 | | Icarus | met |
 | sequencer outputs unknown after reset | 0 | 0 | | Icarus | met |
 | flow slack, slow / fast corner, 5 % derate | at least 0 ns | 0.385 / 0.097 ns | | routed sequencer | met |
@@ -268,20 +268,22 @@ item stands in `signoff/pending` with its reason.
 
 ## Simulation cost
 
-The `.ci/run` of 2026-12-25 at 20:51 in a fresh clone (commit 3798f90) took
-44 min 19 s of wall time on six of the eight cores (`taskset -c 2-7`) and
-191 CPU minutes (user and system time of the whole run, 11389 s and 75 s).
-That is over the architecture's budget of 160 CPU minutes. The longest parts
-are the `furlock` rows (2338 s of wall time), among them the `model_sine`
-bench at slow (607 CPU seconds of simulation for the block runs, the tracking
-run and the 1.8 us sine), the ripple bench with its 15 mismatch samples and
-the start-up bench with the sequencer through d_cosim. That run failed on the
-own row `init_gate_drive` at fast (0.896 against 0.9), which the 1.88 pF boost
-capacitor repaired, and the final `.ci/run` is recorded in the closing note of
-this change. A run held to two cores was started beside it and stopped at once,
-because the kit's PCell library of the two KLayout runs shared one temporary
-file (design notes). The two-core time of a run with the drawn front end has
-not been measured.
+The last `.ci/run`, in a fresh clone of commit 4bdf43e on 2026-12-25 at 21:56,
+exited 0 after 32 min 3 s of wall time on 8 cores and 161.5 CPU minutes (user
+and system time of the whole run, 9621 s and 68 s), with every configuration
+SIGNOFF OPEN and only the rows of `signoff/pending` open. That is just over
+the architecture's budget of 160 CPU minutes. Its figures differ from the
+table above (run of 20:51) only by the 1.88 pF boost capacitor: switch stress
+1.385 V at fast, init gate drive 0.907 avdd at fast, held-output HD3
+-78.7 dBc at slow. The longest parts are the `furlock` rows (1633 s of wall
+time), among them the `model_sine` bench at slow (about 600 CPU seconds of
+simulation for its block runs, the tracking run and the 1.8 us sine), the
+ripple bench with its 15 mismatch samples and the start-up bench with the
+sequencer through d_cosim. The earlier run of 20:51 took 191 CPU minutes on
+six cores. A run held to two cores was started beside it and stopped at once,
+because the two checkouts' KLayout runs shared the kit's temporary files
+(design notes), so the two-core time of a run with the drawn front end has not
+been measured.
 
 ## Repository
 
