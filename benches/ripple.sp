@@ -8,7 +8,7 @@ furlock supply ripple, 30 mVpp at 1 MHz on avdd against the settled output befor
 * the ripple stays inside 1.08 to 1.32 V at the pins, so its mean sits 16 mV inside a corner at
 * the range's end, which leaves room for the drop across the supply resistance
 .param mean = {min(max(vdd, 1.096), 1.304)}
-vavdd avsource 0 dc {mean} sin({mean} 0.015 1meg 550n)
+vavdd avsource 0 dc {mean} sin({mean} 0.015 1meg 350n)
 ravdd avsource avdd 0.5
 vdvdd dvsource 0 {dvdd}
 rdvdd dvsource dvdd 0.5
@@ -51,14 +51,14 @@ set cmc_level = $&refresh_level
 alterparam cmc_start = $cmc_level
 reset
 save v(voutp) v(voutn) v(avdd)
-tran 50p 1550.5n 0 50p
+tran 50p 1350.5n 0 50p
 let vout = v(voutp) - v(voutn)
 
 * offset from the zero-input sample, reference from three settled samples
 meas tran zero find vout at=150n
-meas tran settled1 find vout at=450n
-meas tran settled2 find vout at=500n
-meas tran settled3 find vout at=550n
+meas tran settled1 find vout at=250n
+meas tran settled2 find vout at=300n
+meas tran settled3 find vout at=350n
 let reference = settled3
 let spread = max(max(abs(settled1 - settled3), abs(settled2 - settled3)), abs(settled1 - settled2))
 
@@ -66,13 +66,13 @@ let spread = max(max(abs(settled1 - settled3), abs(settled2 - settled3)), abs(se
 let held = vector(20)
 let index = 0
 while index < 20
-  let edge = 600n + 50n*index
+  let edge = 400n + 50n*index
   meas tran sample find vout at=$&edge
   let held[index] = sample
   let index = index + 1
 end
-meas tran supply_low min v(avdd) from=550n to=1550n
-meas tran supply_high max v(avdd) from=550n to=1550n
+meas tran supply_low min v(avdd) from=350n to=1350n
+meas tran supply_high max v(avdd) from=350n to=1350n
 
 let offset_mv = 1000*zero
 let reference_spread_uv = 1e6*spread
