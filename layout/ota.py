@@ -41,7 +41,4 @@ def plan(devices, texts=ROWS):
 if __name__ == "__main__":
     ports, devices = read_source(SOURCE)
     drawing = rows.draw(ports, devices, ROWS, CELL, CENTROID)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
-    box = drawing.top.dbbox()
-    print(f"ota.py: {OUTPUT}, {box.width():.1f} x {box.height():.1f} um")
+    rows.write(drawing, OUTPUT, "ota.py")

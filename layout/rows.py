@@ -1,4 +1,5 @@
 import math
+import os
 
 import pya
 
@@ -641,3 +642,8 @@ def terminals_of(part):
     return [(part.s, "up"), (part.d, "up"), (part.g, "down")]
 
 
+def write(drawing, path, script):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    drawing.layout.write(path)
+    box = drawing.top.dbbox()
+    print(f"{script}: {path}, {box.width():.1f} x {box.height():.1f} um")
