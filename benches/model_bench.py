@@ -379,19 +379,58 @@ def comparison(settled, short):
     return worst_settled, worst_short
 
 
+def block_runs(bench, vdd):
+    """Figures of the model's block runs at this corner, but the supply, hold and tracking runs."""
+    blocks = {}
+    blocks["open_loop_gain"], blocks["nondominant_pole"] = open_loop(bench)
+    blocks["tail"], blocks["gm"] = transconductance(bench)
+    blocks["loop"] = loop_gains(bench)
+    blocks["terms"] = noise_terms(bench)
+    blocks["levels"], blocks["resistances"], blocks["top_resistance"], blocks["reset_resistance"] = \
+        switch_sweep(bench)
+    blocks["timing"] = phase_timing(bench)
+    blocks["turn_on"], blocks["onset"] = flip_turn_on(bench, vdd)
+    return blocks
+
+
+def sample_and_hold(blocks, kelvin, delay, figures, coupling=0.0, ripple=0.0):
+    """The model from the block runs' figures and the tracking delay of the tracking run.
+
+    The hold starts at the flip switch's conduction onset. coupling and ripple
+    give the held output's supply term, none by default.
+    """
+    terms = blocks["terms"]
+    loop = blocks["loop"]
+    beta = terms["beta"]
+    doublet = loop["boost_n_crossing_hz"]
+    spacing = doublet_spacing(loop["midband_product"], loop["hold_crossing_hz"], blocks["nondominant_pole"],
+                              doublet)
+    unity = unity_gain_frequency(loop["hold_crossing_hz"], beta, blocks["open_loop_gain"],
+                                 blocks["nondominant_pole"], doublet, spacing)
+    load = blocks["gm"] / (2 * math.pi * unity)
+    hold_loop = hold.HoldLoop(
+        feedback_factor=beta, unity_gain_frequency=unity, open_loop_gain=blocks["open_loop_gain"],
+        nondominant_pole=blocks["nondominant_pole"], doublet_frequency=doublet, doublet_spacing=spacing,
+        slew_rate=slew_rate(blocks["tail"], load), load_capacitance=load,
+        sampling_capacitance=1e-12 * terms["cs_pf"])
+    start = blocks["timing"]["p2_delay"] + blocks["onset"]
+    return SampleAndHold(
+        loop=hold_loop, settling_time=0.5 / SAMPLE_RATE - start, reset_time=blocks["timing"]["reset_time"],
+        reset_resistance=blocks["reset_resistance"], source_resistance=SOURCE_RESISTANCE,
+        top_resistance=blocks["top_resistance"], switch_levels=blocks["levels"],
+        switch_resistances=blocks["resistances"], common_mode=COMMON_MODE, temperature=kelvin,
+        hold_noise=1e-6 * terms["hold_noise_uv"], supply_coupling=coupling, ripple_amplitude=ripple,
+        ripple_frequency=RIPPLE_HZ, sample_rate=SAMPLE_RATE,
+        sources={"corner": os.environ.get("SIGNOFF_CORNER", ""), "figures": figures}, tracking_delay=delay)
+
+
 def main():
     folder, header, netlist_path, temperature, vdd = loops.bench_environment("model", "SIGNOFF_TEMP", "SIGNOFF_VDD")
     vdd = float(vdd)
     kelvin = float(temperature) + 273.15
     bench = Bench(folder, header, netlist_path)
     try:
-        open_loop_gain, nondominant_pole = open_loop(bench)
-        tail, gm = transconductance(bench)
-        loop = loop_gains(bench)
-        terms = noise_terms(bench)
-        levels, resistances, top_resistance, reset_resistance = switch_sweep(bench)
-        timing = phase_timing(bench)
-        turn_on, onset = flip_turn_on(bench, vdd)
+        blocks = block_runs(bench, vdd)
         coupling, common_coupling = supply_coupling(bench)
         transistors = transistor_hold(bench, vdd)
         tracked, delay = tracking.tracking_run(bench)
@@ -399,28 +438,15 @@ def main():
         sys.exit(f"model: {error}")
 
     try:
-        beta = terms["beta"]
-        sampling_capacitance = 1e-12 * terms["cs_pf"]
-        doublet = loop["boost_n_crossing_hz"]
-        spacing = doublet_spacing(loop["midband_product"], loop["hold_crossing_hz"], nondominant_pole,
-                                  doublet)
-        unity = unity_gain_frequency(loop["hold_crossing_hz"], beta, open_loop_gain, nondominant_pole, doublet,
-                                     spacing)
-        load = gm / (2 * math.pi * unity)
-        hold_loop = hold.HoldLoop(
-            feedback_factor=beta, unity_gain_frequency=unity, open_loop_gain=open_loop_gain,
-            nondominant_pole=nondominant_pole, doublet_frequency=doublet, doublet_spacing=spacing,
-            slew_rate=slew_rate(tail, load), load_capacitance=load, sampling_capacitance=sampling_capacitance)
-        start = timing["p2_delay"] + onset
-        system = SampleAndHold(
-            loop=hold_loop, settling_time=0.5 / SAMPLE_RATE - start, reset_time=timing["reset_time"],
-            reset_resistance=reset_resistance, source_resistance=SOURCE_RESISTANCE, top_resistance=top_resistance,
-            switch_levels=levels, switch_resistances=resistances, common_mode=COMMON_MODE, temperature=kelvin,
-            hold_noise=1e-6 * terms["hold_noise_uv"], supply_coupling=coupling, ripple_amplitude=RIPPLE_AMPLITUDE,
-            ripple_frequency=RIPPLE_HZ, sample_rate=SAMPLE_RATE,
-            sources={"corner": os.environ.get("SIGNOFF_CORNER", ""), "figures": "block runs of the model bench"},
-            tracking_delay=delay)
+        system = sample_and_hold(blocks, kelvin, delay, "block runs of the model bench", coupling,
+                                 RIPPLE_AMPLITUDE)
         system.save(os.path.join(folder, "parameters.json"))
+        hold_loop = system.loop
+        beta = hold_loop.feedback_factor
+        terms = blocks["terms"]
+        timing = blocks["timing"]
+        turn_on, onset = blocks["turn_on"], blocks["onset"]
+        load = hold_loop.load_capacitance
 
         # settled and shortened-hold errors, both polarities
         rows = []
@@ -439,13 +465,13 @@ def main():
     # figures
     print(f"beta = {beta:.4f}")
     print(f"cs_pf = {terms['cs_pf']:.4f}")
-    print(f"open_loop_gain_db = {20 * math.log10(open_loop_gain):.2f}")
-    print(f"unity_gain_mhz = {1e-6 * unity:.2f}")
-    print(f"nondominant_pole_mhz = {1e-6 * nondominant_pole:.1f}")
-    print(f"doublet_mhz = {1e-6 * doublet:.1f}")
-    print(f"doublet_spacing = {spacing:.4f}")
+    print(f"open_loop_gain_db = {20 * math.log10(hold_loop.open_loop_gain):.2f}")
+    print(f"unity_gain_mhz = {1e-6 * hold_loop.unity_gain_frequency:.2f}")
+    print(f"nondominant_pole_mhz = {1e-6 * hold_loop.nondominant_pole:.1f}")
+    print(f"doublet_mhz = {1e-6 * hold_loop.doublet_frequency:.1f}")
+    print(f"doublet_spacing = {hold_loop.doublet_spacing:.4f}")
     print(f"load_pf = {1e12 * load:.3f}")
-    print(f"tail_ua = {1e6 * tail:.1f}")
+    print(f"tail_ua = {1e6 * blocks['tail']:.1f}")
     print(f"slew_v_per_us = {1e-6 * hold_loop.slew_rate:.1f}")
     print(f"p2_delay_ns = {1e9 * timing['p2_delay']:.3f}")
     print(f"turn_on_ns = {1e9 * turn_on:.3f}")

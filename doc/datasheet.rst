@@ -215,7 +215,8 @@ The model in ``model/`` follows the gain-boosting analysis of the paper named
 above: the static error 1/(1 + beta A0), two-pole settling with the booster's
 doublet, slewing at I_t/C_L,eff, the sampled noise 2kT/(beta Cs), the hold
 noise, the tracking of the input through 50 ohm and the bootstrapped switch's
-on-resistance against level, and the supply coupling of the held output. The
+on-resistance against level, the top-plate level in track, and the supply
+coupling of the held output. The
 ``model`` bench takes every parameter from block runs at its own corner and
 compares the model with a transistor hold run of the whole circuit. The
 settled error is the held output at the end of the hold less the sampled
@@ -235,10 +236,11 @@ and fast and listed (see below). Figures in this section come from the
 extracted.
 
 At 9.7 MHz the terms compare as below for a coherent full-scale sine at the
-slow corner (``model_sine`` bench, same run, no noise in either). The
+slow corner, no noise in either (``model_sine`` bench, ``signoff sim`` into
+``build/sim/ms1`` of 2026-12-25, ota, bootstrap and sampler extracted). The
 tracking term is fitted to the tracking run (9.6875 MHz, clock stopped in
-track) against level and slope. The transistors' third harmonic arises as the
-top-plate switches open, a term that the model does not have.
+track) against level and slope, and the top-plate term below to the sampling
+run of the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -249,25 +251,76 @@ top-plate switches open, a term that the model does not have.
      - Transistors
      - Unit
    * - HD3 of the tracking alone, 9.6875 MHz
-     - -94.0
-     - -93.0
+     - -94.3
+     - -93.2
      - dBc
    * - HD3 across Cs at the sampling instants, 9.375 MHz
-     -
-     - -76.4
+     - -77.3
+     - -76.8
      - dBc
    * - HD3 of the held output, 9.375 MHz
-     - -94.3
-     - -78.3
+     - -77.3
+     - -78.7
      - dBc
    * - SNDR of the held output, no noise
-     - 94.3
-     - 77.7
+     - 77.3
+     - 77.6
+     - dB
+   * - SNDR of the held output, no noise, without the top-plate term
+     - 94.6
+     -
      - dB
    * - SNDR of the held output with noise, 9.7 MHz (``model`` bench)
      - 66.2
      -
      - dB
+
+Top-plate term
+~~~~~~~~~~~~~~
+
+The held output's third harmonic is set in track, on the top plates. While
+the clock runs, vcmi, and the top plates with it, moves from sample to sample,
+because each track phase starts with a kick that the top plates bring from the
+previous hold and the bottom plates from their step to the input. The
+top-plate switches have little overdrive at slow, so their resistance follows
+that level, and the differential current at the input's slope leaves the
+harmonic in the charge sampled. The tracking run, with the clock stopped,
+does not see it. The model (``model/sampling.py``) takes the top-plate level
+in track at the k-th sampling instant as
+
+    x[k] = c + a x[k-1] + b_s (u[k] - v[k-1])^2 + b_h v[k-1]^2
+
+where v is the differential input at the sampling instants and u the input
+where the track phase starts, and both sides' tracking delay rises by
+k_x (x[k] - mean x). The sampling run (``benches/sampling.sp``) drives a
+full-scale 8.75 MHz sine through the whole circuit with the clock running and
+reads, for 11 cycles, the top-plate common mode 0.5 ns before p1e falls and
+the charge left on Cs 0.5 ns after, against the input at that instant. The
+charge is read as the voltage across Cs less (1/beta - 1) times the top
+plates' differential voltage. The fit at slow (same run) is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Coefficient
+     - Slow
+     - Unit
+   * - a, kept from the previous cycle
+     - 0.648
+     -
+   * - b_s, step at the start of track
+     - 0.78
+     - mV/V^2
+   * - b_h, held sample
+     - -6.68
+     - mV/V^2
+   * - k_x, tracking delay against the top-plate level
+     - 4.09
+     - ps/mV
+   * - Spread of the top-plate level in the sampling run
+     - 0.59
+     - mV rms
 
 Curves
 ------
@@ -451,11 +504,6 @@ Unmet and stretch rows
        share of its current before the step (``cascode_current``, own row)
      - at least 0.25
      - 0.144 (fast), 0.058 typical, 0.003 slow
-     - unmet, listed in ``signoff/pending``
-   * - Model SNDR against the transistors' for the 9.375 MHz sine, slow
-       (``model_sine_sndr``, own row)
-     - within 3 dB
-     - 16.6 dB
      - unmet, listed in ``signoff/pending``
    * - Switch stress against the plan's budget, fast
        (``switch_stress_budget``, own row)

@@ -702,3 +702,23 @@ Tracking term from a static on-resistance sweep
    the difference is the top-plate harmonic of the entry on the held output
    third harmonic, for which the model has no term.
 
+
+Top-plate harmonic missing from the model
+   The model's SNDR without noise was 94.3 dB against the transistors' 77.7 dB
+   for the 32-sample sine at slow (``model_sine``, 2026-12-25). The harmonic
+   was taken to arise as the top-plate switches open, by charge injection or
+   an instant that moves with the input's slope, but the sine run does not
+   bear this out. The voltage across Cs carries -75.6 dBc HD3 5 ns before p1e
+   falls, and the charge left once the top plates float carries -75.7 dBc, so
+   the harmonic is set in track. It sits on the top plates, whose common mode
+   follows vcmi and moves from sample to sample by about 1 mV, while the
+   tracking run, with the clock stopped, leaves vcmi still. The top-plate
+   switches have little overdrive at slow, and their resistance rises by about
+   1 % a millivolt of vcmi. The model now carries vcmi's level in track as a
+   recursion over the cycles, and the tracking delay rises with it (the
+   datasheet's top-plate term). In hand runs of the sampling deck a 9.6875 MHz
+   input could not fit the recursion, because its squared samples change too
+   slowly over 11 cycles to tell vcmi's memory from its kicks, and the fits
+   put the sampled charge's SNDR anywhere between 68 and 78 dB with the kick
+   terms chosen. The deck uses 8.75 MHz (7 cycles in 16 samples), where they
+   agree within 2 dB.

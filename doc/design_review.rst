@@ -347,15 +347,17 @@ its item stands in ``signoff/pending``.
        The held output's HD3 at slow is -78.3 dBc and the tracking's
        -93.0 dBc (``model_sine`` at slow, 2026-12-25, every drawn block
        extracted). The model's tracking delay is fitted to the tracking run
-       against level and slope. The harmonic that is left arises as the
-       top-plate switches open (-76.4 dBc across Cs at the sampling instants),
-       for which the model has no term, so its SNDR without noise stays
-       16.6 dB above the transistors'.
+       against level and slope. The harmonic that is left is set in track,
+       where vcmi moves from sample to sample and the top-plate switches'
+       resistance with it, and the model now carries that level and its
+       effect on the tracking delay, fitted to a clocked sampling run. Its
+       SNDR without noise is 77.31 dB against the transistors' 77.62 dB
+       (``model_sine`` at slow, ``build/sim/ms1``, 2026-12-25).
      - Own rows on ``model_sine`` at slow: ``sine_hd3`` (at most -70 dBc),
        ``tracking_hd3`` (at most -76 dBc) and ``model_sine_sndr`` (within
-       3 dB, missed and listed in ``signoff/pending``). ``python3 tools/sines.py`` records typical and
-       fast in the table of Sine runs. ``tests/test_harmonics.py`` and
-       ``tests/test_tracking_model.py``.
+       3 dB, 0.31 dB). ``python3 tools/sines.py`` records typical and
+       fast in the table of Sine runs. ``tests/test_harmonics.py``,
+       ``tests/test_tracking_model.py`` and ``tests/test_sampling.py``.
    * - R24
      - The whole circuit gives 1.386 V switch stress at fast against the
        plan's budget of 1.35 V, and the drawn switch's wiring will move the
@@ -437,7 +439,8 @@ its item stands in ``signoff/pending``.
        the budget left out the new runs.
      - moderate
      - One command bench, ``model_sine``, makes the model's block runs, the
-       tracking run and the 1.8 us sine at slow alone. The model bench makes
+       tracking run, the 0.58 us sampling run and the 1.8 us sine at slow
+       alone. The model bench makes
        its own tracking run at each corner. ``make sines`` runs the sine bench
        at typical and fast.
      - ``model_sine`` in ``signoff/furlock.toml`` (607 CPU seconds of

@@ -96,12 +96,13 @@ def fit_delay(time, sources, tracked, common_mode):
 
 
 def sampled_input(times, amplitude, frequency, common_mode, levels, resistances,
-                  source_resistance, top_resistance, sampling_capacitance, delay=None):
+                  source_resistance, top_resistance, sampling_capacitance, delay=None, extra=0.0):
     """Differential charge sampled at times for a sine of peak amplitude (differential).
 
     Each side is read one tracking delay before the sampling instant. With delay
     coefficients from a tracking run the delay follows that side's level and slope,
-    otherwise the static sweep at its level.
+    otherwise the static sweep at its level. extra is added to both sides' delay,
+    one value an instant or one for all.
     """
     times = np.asarray(times, dtype=float)
     phase = 2 * np.pi * frequency
@@ -114,7 +115,7 @@ def sampled_input(times, amplitude, frequency, common_mode, levels, resistances,
         else:
             slope = sign * 0.5 * amplitude * phase * np.cos(phase * times)
             late = lagging_delay(offset, slope, delay)
-        total = total + np.sin(phase * (times - late))
+        total = total + np.sin(phase * (times - late - extra))
     return 0.5 * amplitude * total
 
 

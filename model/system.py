@@ -5,7 +5,7 @@ from dataclasses import dataclass, asdict, field
 
 import numpy as np
 
-from model import hold, noise, supply, switch
+from model import hold, noise, sampling, supply, switch
 from model.settling import ModelError, static_error
 
 
@@ -28,6 +28,7 @@ class SampleAndHold:
     sample_rate: float
     sources: dict = field(default_factory=dict)
     tracking_delay: list = None
+    top_plate: sampling.TopPlateTerm = None
 
     def sampled_noise(self):
         return noise.sampled_noise(self.temperature, self.loop.feedback_factor, self.loop.sampling_capacitance)
@@ -45,10 +46,14 @@ class SampleAndHold:
             with open(path) as handle:
                 values = json.load(handle)
             values["loop"] = hold.HoldLoop(**values["loop"])
+            if values.get("top_plate") is not None:
+                values["top_plate"] = sampling.TopPlateTerm(**values["top_plate"])
             system = cls(**values)
         except (OSError, ValueError, TypeError, KeyError) as error:
             raise ModelError(f"{path}: not a saved sample-and-hold: {error}")
         system.loop.check()
+        if system.top_plate is not None:
+            system.top_plate.check()
         return system
 
 
@@ -75,15 +80,19 @@ def held_record(system, amplitude, frequency, count, seed=1, include_noise=True)
     """count held samples of a sine of peak differential amplitude, every error term included.
 
     The samples are taken at the sample rate from t = 0. The tracking delay of the
-    switches, the settling of each hold from the residue of the previous one, the
-    supply ripple and the noise of both phases are added, each from its own model.
+    switches, its change with the top-plate level in track, the settling of each
+    hold from the residue of the previous one, the supply ripple and the noise of
+    both phases are added, each from its own model.
     """
     if count < 2 or amplitude <= 0 or frequency <= 0:
         raise ModelError("a record needs two or more samples of a positive sine")
     times = np.arange(count) / system.sample_rate
+    extra = 0.0
+    if system.top_plate is not None:
+        extra = sampling.extra_delay(system.top_plate, amplitude, frequency, times)
     sampled = switch.sampled_input(times, amplitude, frequency, system.common_mode, system.switch_levels,
                                    system.switch_resistances, system.source_resistance, system.top_resistance,
-                                   system.loop.sampling_capacitance, system.tracking_delay)
+                                   system.loop.sampling_capacitance, system.tracking_delay, extra)
     previous = np.concatenate(([sampled[-1]], sampled[:-1]))
     held = held_output(system, sampled, previous)
     held = held + supply.held_ripple(system.supply_coupling, system.ripple_amplitude, system.ripple_frequency, times)

@@ -382,6 +382,41 @@ def test_comparison_takes_the_worst_in_both_orders():
         model_bench.comparison([], short)
 
 
+# the model from block figures
+
+def block_figures(**changes):
+    blocks = {"open_loop_gain": 1.1e4, "nondominant_pole": 1.14e9, "tail": 2e-4, "gm": 1.9e-3,
+              "loop": {"hold_crossing_hz": 8.04e7, "boost_n_crossing_hz": 8.43e7, "midband_product": 8.15e7},
+              "terms": {"beta": 0.92, "cs_pf": 2.2, "sampled_noise_uv": 56.0, "hold_noise_uv": 126.0},
+              "levels": LEVELS, "resistances": [47, 50, 53, 56, 59], "top_resistance": 68.0,
+              "reset_resistance": 5.5e3, "timing": {"p1e_delay": 0.5e-9, "p2_delay": 1.8e-9, "reset_time": 74e-9},
+              "turn_on": 1.3e-9, "onset": 0.56e-9}
+    blocks.update(changes)
+    return blocks
+
+
+def test_model_from_block_figures():
+    delay = [6.2e-10, 1.3e-11, 3.3e-11, -6e-19]
+    model = model_bench.sample_and_hold(block_figures(), 233.15, delay, "block runs")
+    assert model.settling_time == pytest.approx(25e-9 - 1.8e-9 - 0.56e-9)
+    assert model.loop.sampling_capacitance == pytest.approx(2.2e-12)
+    assert model.loop.load_capacitance == pytest.approx(1.9e-3 / (2 * math.pi * model.loop.unity_gain_frequency))
+    assert model.loop.slew_rate == pytest.approx(2e-4 / model.loop.load_capacitance)
+    assert model.hold_noise == pytest.approx(126e-6)
+    assert (model.supply_coupling, model.ripple_amplitude) == (0.0, 0.0)
+    assert model.tracking_delay == delay and model.top_plate is None
+    rippled = model_bench.sample_and_hold(block_figures(), 233.15, delay, "block runs", 1e-3, 0.015)
+    assert (rippled.supply_coupling, rippled.ripple_amplitude) == (1e-3, 0.015)
+
+
+def test_model_from_garbled_block_figures_fails():
+    with pytest.raises(ModelError):
+        model_bench.sample_and_hold(block_figures(loop={"hold_crossing_hz": 8.04e7, "boost_n_crossing_hz": 8.43e7,
+                                                        "midband_product": 6e7}), 233.15, None, "block runs")
+    with pytest.raises(KeyError):
+        model_bench.sample_and_hold(block_figures(terms={"beta": 0.92}), 233.15, None, "block runs")
+
+
 # the whole model
 
 def system(**changes):

@@ -66,7 +66,7 @@ row at each corner.
 | model SNDR, 9.7 MHz full scale, slow (stretch) | at least 59 dB | 66.2 dB | slow | model | met |
 | held-output HD3, 9.375 MHz full scale, no noise (own row) | at most -70 dBc | -78.3 dBc | slow | extracted blocks | met |
 | tracking HD3, 9.6875 MHz, clock stopped in track (own row) | at most -76 dBc | -93.0 dBc | slow | extracted blocks | met |
-| model SNDR against the transistors' for that sine (own row) | within 3 dB | 16.6 dB | slow | model and extracted blocks | unmet |
+| model SNDR against the transistors' for that sine (own row) | within 3 dB | 0.31 dB | slow | model and extracted blocks | met |
 | switch stress against the plan's budget (own row) | at most 1.35 V | 1.371 V (1.385 V in the last run) | fast | extracted blocks | unmet |
 | folding-node excursion in full-scale holds (own row) | at most 50 mV | 116.0 mV | typical | extracted blocks | unmet |
 | NMOS-cascode current in the slew, share (own row) | at least 0.25 | 0.003 | slow | extracted blocks | unmet |
@@ -188,16 +188,21 @@ switch's conduction onset and meets the shortened-hold row at slow (12.0 %)
 but not at typical (53.1 %) or fast (44.6 %), because the transistors slew
 faster than I_t/C_L,eff in the first nanosecond (same run, and
 `doc/attempts/`). The SNDR with noise (66.2 dB at slow) is set by the noise.
-The model's tracking term follows the tracking run within 1 dB of HD3, but it
-has no term for the harmonic that the top-plate switches leave at the
-sampling instant, so for the 9.375 MHz sine its SNDR without noise is 94.3 dB
-against the transistors' 77.7 dB at slow.
+The model's tracking term follows the tracking run within 1.1 dB of HD3, and
+its top-plate term, fitted to a clocked sampling run, carries the harmonic
+that the top-plate switches leave while vcmi moves from sample to sample. For
+the 9.375 MHz sine its SNDR without noise is 77.31 dB against the
+transistors' 77.62 dB at slow (`signoff sim` of `model_sine` into
+`build/sim/ms1`, 2026-12-25).
 
 The `model_sine` bench runs at slow in CI. It builds the model from the same
-block runs and the tracking deck, then runs a coherent full-scale 9.375 MHz
-sine (15 cycles in 32 samples at 20 MS/s) through the whole circuit and
-prints the held output's HD3, SFDR and SNDR, the tracking run's HD3, and the
-model's SNDR for the same record, all without noise. The tracking deck costs
+block runs, the tracking deck and the sampling deck (a full-scale 8.75 MHz
+sine with the clock running for 0.58 us), then runs a coherent full-scale
+9.375 MHz sine (15 cycles in 32 samples at 20 MS/s) through the whole circuit
+and prints the held output's HD3, SFDR and SNDR, the tracking run's HD3, and
+the model's SNDR for the same record, all without noise. The sampling deck
+adds about 130 CPU seconds at slow (776 s in all for that run, on a shared
+machine). The tracking deck costs
 the model bench about a minute of CPU at slow. `python3 tools/sines.py` runs
 the bench at typical and fast and writes `doc/sines.rst`.
 
