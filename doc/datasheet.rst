@@ -297,7 +297,9 @@ full-scale 8.75 MHz sine through the whole circuit with the clock running and
 reads, for 11 cycles, the top-plate common mode 0.5 ns before p1e falls and
 the charge left on Cs 0.5 ns after, against the input at that instant. The
 charge is read as the voltage across Cs less (1/beta - 1) times the top
-plates' differential voltage. The fit at slow (same run) is given below.
+plates' differential voltage. The fit at slow (same run) is given below. At
+typical and fast the model comes within 1.54 and 1.99 dB of the transistors'
+SNDR for the same sine (table of Sine runs).
 
 .. list-table::
    :header-rows: 1

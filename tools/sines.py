@@ -55,9 +55,9 @@ def document(values, corners, command, day):
              "A coherent full-scale sine of 9.375 MHz (15 cycles in 32 samples at 20 MS/s) runs through the",
              "whole circuit after four settling cycles, and a 9.6875 MHz sine is tracked with the clock",
              "stopped in track. The transient is noiseless. The model is built from the block runs at the same",
-             "corner and its tracking delay is fitted to the tracking run. CI runs the bench at the slow corner,",
-             "and these corners are recorded here. The drawn amplifier is simulated from its extracted netlist",
-             "and every other block from its schematic.", "",
+             "corner, its tracking delay is fitted to the tracking run and its top-plate term to the sampling run.",
+             "CI runs the bench at the slow corner, and these corners are recorded here. The drawn amplifier is",
+             "simulated from its extracted netlist and every other block from its schematic.", "",
              f"Run of {day}, by ``{command}``.", ""]
     header = ("Figure",) + tuple(corners) + ("Unit",)
     rows = [(about,) + tuple(f"{values[corner][name]:.2f}" for corner in corners) + (unit,)
