@@ -216,9 +216,9 @@ above: the static error 1/(1 + beta A0), two-pole settling with the booster's
 doublet, slewing at I_t/C_L,eff, the sampled noise 2kT/(beta Cs), the hold
 noise, the tracking of the input through 50 ohm and the bootstrapped switch's
 on-resistance against level, the top-plate level in track, and the supply
-coupling of the held output. The
-``model`` bench takes every parameter from block runs at its own corner and
-compares the model with a transistor hold run of the whole circuit. The
+coupling of the held output. The ``model`` bench takes every parameter from
+block runs at its own corner and compares the model with a transistor hold
+run of the whole circuit. The
 settled error is the held output at the end of the hold less the sampled
 input.
 
