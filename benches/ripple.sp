@@ -1,8 +1,9 @@
 furlock supply ripple, 30 mVpp at 1 MHz on avdd against the settled output before it
 
 .include $ROOT/spice/sha.spice
-* The operating point does not converge at reltol=1e-5, so the 50 ps step limit carries the
-* accuracy. rshunt gives the bootstrap nodes, which leak only femtoamperes at -40 C, a dc level.
+* The operating point does not converge at reltol=1e-5, so the step limit carries the accuracy.
+* Held samples at slow moved by less than 1 uV between 50 ps and 100 ps limits, so 100 ps is used.
+* rshunt gives the bootstrap nodes, which leak only femtoamperes at -40 C, a dc level.
 .options method=gear reltol=1e-4 maxord=2 rshunt=1e12
 
 * the ripple stays inside 1.08 to 1.32 V at the pins, so its mean sits 16 mV inside a corner at
@@ -51,7 +52,7 @@ set cmc_level = $&refresh_level
 alterparam cmc_start = $cmc_level
 reset
 save v(voutp) v(voutn) v(avdd)
-tran 50p 1350.5n 0 50p
+tran 50p 1350.5n 0 100p
 let vout = v(voutp) - v(voutn)
 
 * offset from the zero-input sample, reference from three settled samples
