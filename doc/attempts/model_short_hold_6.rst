@@ -42,8 +42,8 @@ against a tail of 199 uA in the open-loop configuration, so the side that
 takes the tail cuts off, which the cascode row confirms (share 0.000), and
 the limit slows the model, while the transistors are faster than the model
 at every corner. The 8 ns difference amounts to the transistors leading the
-model's linear settling by about 0.75 ns at typical, and no term measured in
-a block run accounts for it. The terms were taken out of the model again.
+model's linear settling by about 0.75 ns at typical, and none of the terms tried in
+attempts 4 to 6 accounts for it. The terms were taken out of the model again.
 
 Attempts 4, 5 and 6 were made on the repaired amplifier, so the row stands
 in ``signoff/pending`` as out of reach with the best figures of the model
