@@ -457,11 +457,6 @@ Unmet and stretch rows
      - within 3 dB
      - 16.6 dB
      - unmet, listed in ``signoff/pending``
-   * - Switch stress against the plan's budget, fast
-       (``switch_stress_budget``, own row)
-     - at most 1.35 V
-     - 1.385 V
-     - unmet, listed in ``signoff/pending``
    * - LU.b distance (``ota``, ``sampler``, ``bootstrap``: ``spec:lub``)
      - at most 20 um
      - 13.81, 3.85, 7.14 um

@@ -343,6 +343,47 @@ Gate drive of 0.968 V at slow with the drawn switch
    stress at fast in the bootstrap bench (``signoff sim`` at fast,
    2026-12-25).
 
+Strong tracking device at 1.385 V on falling input steps
+   With the 1.88 pF boost capacitor a 0.4 V input step falling in 0.1 ns put
+   1.385 V gate-source on ``Mtrack_strong`` at fast when it arrived as the
+   switch opened, and 1.368 V in mid-track. The bottom plate lagged the input
+   by up to 0.14 V, because the 2 um device could not carry the bottom plate's
+   charge in that time, and ``drive`` fell by only three quarters of the top
+   plate's step, because 10 fF of its wiring returns to nets that stay put
+   (``delayed`` and vss). ``Mtrack_strong`` is 6 um and ``Cdrive`` 60 fF now,
+   which leave 1.31 V for the step in mid-track and 1.32 V as the switch
+   opens.
+
+   The wider device couples input steps in hold into ``drive`` and, through
+   ``Mdrive_release``, into the middle node, and the gate, ``drive`` and the
+   bottom plate then fell 33 mV below vss, which put 1.353 V on ``Mprotect``
+   and ``Mdrive_release`` (gate at avdd). ``Mdischarge`` went from 1.08 to
+   1.5 um, which holds the middle node, and ``Mground`` from 2.5 to 3 um,
+   which holds the bottom plate, so the dips are 30 mV at most. The new loads
+   on the boosted node cost gate drive, so ``Cboost`` is 1.97 pF. The
+   bootstrap bench gives 1.3493 V at fast, with 1.1999 V of gate drive, and
+   0.9879 V of gate drive at slow (``signoff sim`` at fast and slow,
+   2026-12-26, runs ``build/sim/boot_fast_r6`` and
+   ``build/sim/boot_slow_r6``), and the start-up bench gives 0.909 avdd in the
+   init cycles at fast (``build/sim/startup_fast_r6``). The worst devices at
+   fast are now ``Mdrive_release`` and ``Mprotect`` under steps in hold, and
+   ``Mground`` under the p1b overshoot (1.345 V).
+
+   Three variants were dropped. ``Cfollow`` at 20 fF halved the bottom
+   plate's dip in hold, but in the supply-ramp bench the input step at the
+   start then lifted the top plate less than the switch gate, and the
+   transfer PMOS was forward-biased by 0.113 V at fast. A 3 um
+   ``Mdrive_release`` held ``drive`` better, but in track its source, the
+   middle node, sits a threshold below avdd, and at fast it leaked enough
+   charge from ``drive`` and the gate to cost 10 mV of gate drive. A 1.5 um
+   ``Mdrive_release`` gave 1.348 V, but the hold bench's operating point at
+   slow then failed in every fallback, so it is 1 um.
+
+   At slow, where no stress row is judged, the flip switch's
+   ``Mdrive_release`` now sees 1.364 V drain-source as the switch opens
+   (1.329 V before). ``drive`` falls with the top plate while the wider
+   ``Mdischarge`` takes the middle node down sooner.
+
 Clock generator
 ---------------
 
@@ -384,9 +425,30 @@ Complement phases 40 mV above dvdd at fast
    overshoot set the switch stress budget row while the boosted devices stayed
    below it. Halving the complement
    pre-drivers (``sg13g2_inv_8`` in place of ``sg13g2_inv_16``) in a hand run
-   of the bootstrap bench at fast moved it only from 1.363 to 1.359 V, so the
-   kick is not mainly the output stage's own gate-drain coupling, and the
-   change was not kept. The budget row stays open.
+   of the bootstrap bench at fast moved it only from 1.363 to 1.359 V, and
+   the change was not kept.
+
+Complement overshoot from the output PMOS channel
+   The overshoot of p1b and p2b is the channel charge of the output stage's
+   PMOS. The pre-driver turns the PMOS off before the NMOS conducts, and half
+   of the channel charge goes to the rail. The overshoot peaks while p1 is
+   still below 0.2 V and the switches' boosted nodes have not moved, and dvdd
+   sags by 7 mV at that moment, so neither the switches' clkb loads nor the
+   0.5 ohm supply resistance cause it. A weaker pre-driver leaves the charge
+   as it is, which is why halving it changed little.
+
+   The second ``inv_16`` of each complement rail is now driven by four
+   ``sg13g2_nor2_2`` with tied inputs, which fall as fast as the ``inv_16``
+   pre-driver and rise four times slower. Its PMOS stays on while the first
+   half turns off and takes up that half's charge, and both halves still pull
+   the rail up together. p1b reaches 1.3454 V at fast in the bootstrap bench
+   (1.3619 V before), and the slowest edge is 0.146 ns at slow. A second half
+   delayed by two inverters gave 18 mV of overshoot, but it also delayed the
+   rising edge by 25 ps, and a step arriving as the switch opened then put
+   20 mV more on ``Mtrack_strong``. A first half of one ``inv_8`` gave 13 mV
+   and slowed the falling edge, which put 1.356 V gate-drain on
+   ``Mpulse_delay`` for a step arriving just after the switch closed. Both
+   were hand runs of the bootstrap deck at fast.
 
 Sequencer
 ---------

@@ -363,14 +363,23 @@ its item stands in ``signoff/pending``.
      - moderate
      - The strong tracking path carries input steps in track, ``Cfollow``
        went from 110 to 40 fF, and the strong path is discharged with the gate
-       when the hold starts. Once drawn, the switch needed a 1.88 pF boost
-       capacitor for 0.9 avdd of gate drive at fast with bcs capacitors, and
-       at fast the strong tracking device then sees 1.385 V gate-source. The complement phases
-       p1b and p2b overshoot dvdd by 40 to 43 mV at fast, which alone puts
-       1.36 V on ``Mground`` and ``Mdischarge``. The budget is not met.
+       when the hold starts. Once drawn, the switch put 1.385 V gate-source on
+       ``Mtrack_strong`` for falling input steps, and the complement phases
+       p1b and p2b overshot dvdd by 42 mV. ``Mtrack_strong`` is 6 um and
+       ``Cdrive`` 60 fF, so that the bottom plate and ``drive`` follow the
+       steps, ``Mdischarge`` (1.5 um) and ``Mground`` (3 um) hold the gate,
+       ``drive`` and the bottom plate near vss under steps in hold, and
+       ``Cboost`` is 1.97 pF for the gate drive. The overshoot was the output
+       PMOS's channel charge, and the second half of each complement driver
+       now turns off later than the first, which leaves 25 mV.
      - Own row ``switch_stress_budget`` (at most 1.35 V at fast on
-       ``bootstrap.max_stress_v``, drawn switch), missed at 1.385 V and
-       listed in ``signoff/pending``; locked row ``switch_stress`` met.
+       ``bootstrap.max_stress_v``, drawn switch) met at 1.3493 V, and
+       the locked row ``switch_stress`` with it (``signoff sim`` of
+       ``bootstrap`` at fast, 2026-12-26, run
+       ``build/sim/boot_fast_r6``). The gate drive is 0.9879 V at slow
+       (run ``build/sim/boot_slow_r6``) and 0.909 avdd in the init
+       cycles at fast (``startup`` at fast, run
+       ``build/sim/startup_fast_r6``).
    * - R25
      - The supply-ramp bench ``bootstrap_ramp`` started from an operating
        point that converged at slow only by ngspice's transient fallback

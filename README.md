@@ -44,8 +44,9 @@ Every figure comes from the `.ci/run` of 2026-12-25 at 20:51 in a fresh clone
 in every bench, with `bias` and `clkgen` on their schematics, which signoff's
 own table labels "on the schematic". That run was followed by one change, a
 1.88 pF boost capacitor for the gate drive at fast (see the design notes), and
-the last `.ci/run`, named under Simulation cost, was run after it. The datasheet gives every
-row at each corner.
+the last `.ci/run`, named under Simulation cost, was run after it. The stress
+repair of review finding R24 (design notes, `signoff sim` runs of 2026-12-26)
+came after both runs. The datasheet gives every row at each corner.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -60,18 +61,18 @@ row at each corner.
 | ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.066 mV | slow, sample 4 | extracted blocks | met |
 | offset, untrimmed, 5 mismatch samples (stretch) | none | -11.0 to 3.2 mV | slow, sample 4 | extracted blocks | measured |
 | output noise, .noise plus kT/C with Cs measured | at most 200 uV | 181.8 uV | fast | extracted blocks | met |
-| bootstrapped-switch device stress | at most 1.4 V | 1.371 V (1.385 V in the last run) | fast | extracted blocks | met |
+| bootstrapped-switch device stress | at most 1.4 V | 1.371 V (1.385 V in the last run, 1.349 V after the stress repair) | fast | extracted blocks | met |
 | PMOS well forward bias | at most 0.1 V | 0.063 V | fast | extracted blocks | met |
 | model against the transistors, settled error | at most 0.1 mV | 0.027 mV | typical | model and extracted blocks | met |
 | model SNDR, 9.7 MHz full scale, slow (stretch) | at least 59 dB | 66.2 dB | slow | model | met |
 | held-output HD3, 9.375 MHz full scale, no noise (own row) | at most -70 dBc | -78.3 dBc | slow | extracted blocks | met |
 | tracking HD3, 9.6875 MHz, clock stopped in track (own row) | at most -76 dBc | -93.0 dBc | slow | extracted blocks | met |
 | model SNDR against the transistors' for that sine (own row) | within 3 dB | 16.6 dB | slow | model and extracted blocks | unmet |
-| switch stress against the plan's budget (own row) | at most 1.35 V | 1.371 V (1.385 V in the last run) | fast | extracted blocks | unmet |
+| switch stress against the plan's budget (own row) | at most 1.35 V | 1.371 V (1.385 V in the last run, 1.349 V after the stress repair) | fast | extracted blocks | met after the stress repair |
 | folding-node excursion in full-scale holds (own row) | at most 50 mV | 116.0 mV | typical | extracted blocks | unmet |
 | NMOS-cascode current in the slew, share (own row) | at least 0.25 | 0.003 | slow | extracted blocks | unmet |
 | model against the transistors 8 ns after turn-on (own row) | at most 20 % | 53.1 % | typical | model and extracted blocks | unmet |
-| input switch gate drive in the init cycles (own row) | at least 0.9 avdd | 0.896 avdd (0.907 in the last run) | fast | extracted blocks | met in the last run |
+| input switch gate drive in the init cycles (own row) | at least 0.9 avdd | 0.896 avdd (0.907 in the last run, 0.909 after the stress repair) | fast | extracted blocks | met in the last run |
 | sequencer self-checking bench, failures | 0 | 0 | | Icarus | met |
 | sequencer outputs unknown after reset | 0 | 0 | | Icarus | met |
 | flow slack, slow / fast corner, 5 % derate | at least 0 ns | 0.385 / 0.097 ns | | routed sequencer | met |
