@@ -361,7 +361,7 @@ stacked, so the gate and top-plate wires each cross one channel.
      - Bootstrap
    * - Size
      - 93.0 um by 200.5 um
-     - 76.2 um by 79.0 um
+     - 76.2 um by 80.2 um
    * - DRC, the kit's KLayout deck
      - no errors
      - no errors
@@ -376,7 +376,7 @@ stacked, so the gate and top-plate wires each cross one channel.
      - 61.5 ohm, at most 100 ohm
    * - LU.b (``tools/rule_lub.py``), at most 20 um
      - 3.85 um
-     - 7.14 um
+     - 8.26 um
    * - Wide-line spacing margin (``tools/rule_widespace.py``), at least 0
      - +0.905 um
      - +0.905 um
@@ -459,7 +459,7 @@ Unmet and stretch rows
      - unmet, listed in ``signoff/pending``
    * - LU.b distance (``ota``, ``sampler``, ``bootstrap``: ``spec:lub``)
      - at most 20 um
-     - 13.81, 3.85, 7.14 um
+     - 13.81, 3.85, 8.26 um
      - met by ``tests/test_ota_rules.py``, listed because signoff voids the
        bench
    * - Wide-line spacing margin (the three blocks' ``spec:widespace``)

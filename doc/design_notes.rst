@@ -346,13 +346,14 @@ Gate drive of 0.968 V at slow with the drawn switch
 Strong tracking device at 1.385 V on falling input steps
    With the 1.88 pF boost capacitor a 0.4 V input step falling in 0.1 ns put
    1.385 V gate-source on ``Mtrack_strong`` at fast when it arrived as the
-   switch opened, and 1.368 V in mid-track. The bottom plate lagged the input
-   by up to 0.14 V, because the 2 um device could not carry the bottom plate's
-   charge in that time, and ``drive`` fell by only three quarters of the top
-   plate's step, because 10 fF of its wiring returns to nets that stay put
-   (``delayed`` and vss). ``Mtrack_strong`` is 6 um and ``Cdrive`` 60 fF now,
-   which leave 1.31 V for the step in mid-track and 1.32 V as the switch
-   opens.
+   switch opened, and 1.368 V in mid-track (``build/sim/boot_fast_base``). The
+   bottom plate lagged the input by up to 0.14 V, because the 2 um device
+   could not carry the bottom plate's charge in that time, and ``drive`` fell
+   by only three quarters of the top plate's step, because 10 fF of its wiring
+   returns to nets that stay put (``delayed`` and vss). ``Mtrack_strong`` is
+   6 um and ``Cdrive`` 60 fF now, which leave 1.31 V for the step in mid-track
+   and 1.32 V as the switch opens. The same step 25 ps earlier or later gives
+   1.342 V and 1.293 V (hand runs of the bench's deck at fast).
 
    The wider device couples input steps in hold into ``drive`` and, through
    ``Mdrive_release``, into the middle node, and the gate, ``drive`` and the
@@ -441,14 +442,15 @@ Complement overshoot from the output PMOS channel
    ``sg13g2_nor2_2`` with tied inputs, which fall as fast as the ``inv_16``
    pre-driver and rise four times slower. Its PMOS stays on while the first
    half turns off and takes up that half's charge, and both halves still pull
-   the rail up together. p1b reaches 1.3454 V at fast in the bootstrap bench
-   (1.3619 V before), and the slowest edge is 0.146 ns at slow. A second half
-   delayed by two inverters gave 18 mV of overshoot, but it also delayed the
-   rising edge by 25 ps, and a step arriving as the switch opened then put
-   20 mV more on ``Mtrack_strong``. A first half of one ``inv_8`` gave 13 mV
-   and slowed the falling edge, which put 1.356 V gate-drain on
-   ``Mpulse_delay`` for a step arriving just after the switch closed. Both
-   were hand runs of the bootstrap deck at fast.
+   the rail up together. p1b reaches 1.3453 V at fast in the bootstrap bench
+   (``build/sim/boot_fast_r6``, 1.3619 V before), and the slowest edge is
+   0.146 ns at slow (``build/sim/clkgen_slow_r4``). A second half delayed by
+   two inverters gave 18 mV of overshoot, but it also delayed the rising edge
+   by 25 ps, and a step arriving as the switch opened then put 20 mV more on
+   ``Mtrack_strong``. A first half of one ``inv_8`` gave 13 mV and slowed the
+   falling edge, which put 1.356 V gate-drain on ``Mpulse_delay`` for a step
+   arriving just after the switch closed. Both were hand runs of the bootstrap
+   deck at fast.
 
 Sequencer
 ---------

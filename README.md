@@ -146,12 +146,12 @@ row are stacked, so the gate and top-plate wires each cross one channel.
 
 | check (`signoff run` of the block's configuration, `.ci/run` of 2026-12-25 at 20:51) | sampler | bootstrap |
 |---|---|---|
-| size | 93.0 um by 200.5 um | 76.2 um by 77.0 um (79.0 um with the 1.88 pF boost capacitor) |
+| size | 93.0 um by 200.5 um | 76.2 um by 77.0 um (79.0 um with the 1.88 pF boost capacitor, 80.2 um after the stress repair) |
 | DRC, the kit's KLayout deck | no errors | no errors |
 | LVS, Magic and netgen | match | match |
 | extracted wiring | 354 fF, of it about 90 fF on each summing node | 179 fF, of it 11 fF on the gate and 15 fF on the top plate |
 | on-resistance, extracted, worst corner | top-plate switch 68 ohm, at most 300 | 61.5 ohm, at most 100 |
-| LU.b, `tools/rule_lub.py` | 3.85 um | 7.14 um |
+| LU.b, `tools/rule_lub.py` | 3.85 um | 7.14 um (8.26 um after the stress repair) |
 | wide-line spacing margin, `tools/rule_widespace.py` | +0.905 um | +0.905 um |
 
 ![sampler layout](doc/plots/sampler_layout.png)
