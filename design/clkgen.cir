@@ -52,7 +52,7 @@ Xp1bslow1 p1bslow p1bmid p1bmid dvdd vss sg13g2_nor2_2 $ tied inputs, so it fall
 Xp1bslow2 p1bslow p1bmid p1bmid dvdd vss sg13g2_nor2_2
 Xp1bslow3 p1bslow p1bmid p1bmid dvdd vss sg13g2_nor2_2
 Xp1bslow4 p1bslow p1bmid p1bmid dvdd vss sg13g2_nor2_2
-Xp1bout2 p1b p1bslow dvdd vss sg13g2_inv_16 $ turns on after the first half has fallen
+Xp1bout2 p1b p1bslow dvdd vss sg13g2_inv_16 $ pulls up until the first half has fallen and takes up that half's PMOS channel charge, which lifted the rail 40 mV above dvdd
 Xp1align p1bpre p1pre dvdd vss sg13g2_inv_4
 Xp1balign p1pre p1bpre dvdd vss sg13g2_inv_4
 
@@ -67,7 +67,7 @@ Xp2bslow1 p2bslow p2bmid p2bmid dvdd vss sg13g2_nor2_2 $ tied inputs, so it fall
 Xp2bslow2 p2bslow p2bmid p2bmid dvdd vss sg13g2_nor2_2
 Xp2bslow3 p2bslow p2bmid p2bmid dvdd vss sg13g2_nor2_2
 Xp2bslow4 p2bslow p2bmid p2bmid dvdd vss sg13g2_nor2_2
-Xp2bout2 p2b p2bslow dvdd vss sg13g2_inv_16 $ turns on after the first half has fallen
+Xp2bout2 p2b p2bslow dvdd vss sg13g2_inv_16 $ pulls up until the first half has fallen and takes up that half's PMOS channel charge, which lifted the rail 40 mV above dvdd
 Xp2align p2bpre p2pre dvdd vss sg13g2_inv_4
 Xp2balign p2pre p2bpre dvdd vss sg13g2_inv_4
 

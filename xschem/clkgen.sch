@@ -162,7 +162,7 @@ C {lab_pin.sym} 940 1520 0 0 {name=lXp1bslow4_2 sig_type=std_logic lab=p1bmid}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 1400 1500 0 0 {name=Xp1bout2 VDD=dvdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1440 1500 0 1 {name=lXp1bout2_0 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 1360 1500 0 0 {name=lXp1bout2_1 sig_type=std_logic lab=p1bslow}
-T {turns on after the first half has fallen} 1340 1550 0 0 0.2 0.2 {}
+T {pulls up until the first half has fallen and takes up that half's PMOS channel charge, which lifted the rail 40 mV above dvdd} 1340 1550 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1800 1500 0 0 {name=Xp1align VDD=dvdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1840 1500 0 1 {name=lXp1align_0 sig_type=std_logic lab=p1bpre}
 C {lab_pin.sym} 1760 1500 0 0 {name=lXp1align_1 sig_type=std_logic lab=p1pre}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 1340 2020 0 0 {name=lXp2bslow4_2 sig_type=std_logic lab=p2bmid}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 1800 2000 0 0 {name=Xp2bout2 VDD=dvdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1840 2000 0 1 {name=lXp2bout2_0 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 1760 2000 0 0 {name=lXp2bout2_1 sig_type=std_logic lab=p2bslow}
-T {turns on after the first half has fallen} 1740 2050 0 0 0.2 0.2 {}
+T {pulls up until the first half has fallen and takes up that half's PMOS channel charge, which lifted the rail 40 mV above dvdd} 1740 2050 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 2200 2000 0 0 {name=Xp2align VDD=dvdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2240 2000 0 1 {name=lXp2align_0 sig_type=std_logic lab=p2bpre}
 C {lab_pin.sym} 2160 2000 0 0 {name=lXp2align_1 sig_type=std_logic lab=p2pre}
