@@ -147,6 +147,109 @@ Hold loop with positive feedback in a mismatch sample at slow
    hold loop above 85 deg at slow (``signoff sim`` of the loop bench at slow,
    2026-12-25, extracted OTA).
 
+Folding node still lifted by 110 mV after the cascode repair
+   ``tools/fold_probe.py`` reruns the first full-scale hold of a hold-bench run
+   folder with 0 V probes in the tail, the input pair, the sinks, the CMFB
+   devices and both cascodes of the extracted amplifier. On the present sizes
+   (``build/sim/base_hold_typ`` and ``base_hold_slow``, 2026-12-25) it reads a
+   folding-node excursion of 116.4 mV at typical and 108.0 mV at slow and a
+   smallest cascode share of 0.057 and 0.002, which matches the hold and model
+   benches. The cascode loses its current in three steps.
+
+   The p1 edge pulls the summing nodes' common mode down by 115 mV before p2
+   rises, and the tail node follows by 90 mV, so the pair already delivers 30
+   to 40 uA more than the tail and both folding nodes sit 12 mV high when the
+   excursion is first read. When the flip switch turns on, the tail node falls
+   another 80 mV with the input that takes the tail, and the pair delivers up to
+   336 uA at typical against a quiescent tail of 249 uA. About 60 uA of that
+   excess comes out of the tail device's own terminal, whose drain and
+   gate-drain capacitance acts as 170 to 200 fF, and the rest from the pair and
+   the wiring. The cascode falls from 173 to 10 uA at typical and to 0.2 uA at
+   slow (tail 199 uA, cascode 134 uA). For the next 1.5 ns the output common
+   mode stands 30 to 39 mV low, after the flip switches have connected the
+   outputs to the bottom plates. The switched-capacitor CMFB answers as it
+   must, and its devices then carry 20 to 36 uA less, which holds
+   the cascode near 20 uA at typical and 9 uA at slow. Throughout the event the
+   boosted gate follows the folding node through the cascode's gate-source
+   capacitance by about 0.3 of its rise, so the folding node rises by about 1.4
+   times the fall of the gate-source voltage.
+
+   No sizing was found that meets both rows together with the noise, gain and
+   common-mode rows. The trials below kept the 260 uA tail. The probe figures
+   are of the first hold, and the hold-bench figures of both polarities.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 12 12 12 12 40
+
+      * - Trial
+        - Excursion, typical
+        - Excursion, slow
+        - Share, typical
+        - Share, slow
+        - Cost
+      * - 150 fF from each summing node to its folding node (probe)
+        - 86.3 mV
+        - 72.3 mV
+        - 0.111
+        - 0.067
+        - loads the input
+      * - 200 fF there, and 20 kohm between ``cmc`` and the CMFB gates (probe)
+        - 68.2 mV
+        - 57.1 mV
+        - 0.202
+        - 0.114
+        - loads the input, less CM margin
+      * - 230 uA tops and cascodes, 360 uA sinks, 200 fF as above (drawn)
+        - 63.9 mV
+        - 49.9 mV
+        - 0.279
+        - 0.246
+        - gain 74.65 dB at ss, 1.08 V, 85 C
+      * - the same with the 20 kohm filter drawn (rppd)
+        - 54.0 mV
+        - 42.7 mV
+        - 0.369
+        - not read
+        - fast corner 64.4 mV, noise 211.7 uV at fast, CM loop 52.3 deg
+      * - the 230 uA trial with 200 fF from each boosted gate to vss and half-size
+          CMFB devices (drawn)
+        - 55.7 mV
+        - 47.7 mV
+        - 0.321
+        - not read
+        - settling 0.366 mV at slow
+      * - the 20 kohm trial with the NMOS-cascode booster doubled (probe)
+        - 47.3 mV
+        - not read
+        - 0.354
+        - not read
+        - fast corner not run
+      * - present sizes, sink gates kicked by 8 fF from p2 and top gates by
+          25 fF from p2b, each behind a resistor from its bias (probe)
+        - 72.9 mV
+        - 68.9 mV
+        - 0.197
+        - 0.076
+        - the kick reaches ``vbp`` and raises the tail
+
+   The capacitor from each summing node to its folding node cancels the charge
+   of the tail node, because the input that drops with the tail node drives it,
+   but it lowers the feedback factor from 0.909 to 0.831, and the noise of the
+   folding node, mostly from the NMOS-cascode booster, then reaches the input
+   through it. With 230 uA in the tops the noise at fast is 211.7 uV against
+   200 uV. The filter on the CMFB gates delays the CMFB's answer but leaves
+   52.3 deg of common-mode margin at 1.32 V and -40 C. The resized half also
+   moved the held common mode 15 to 30 mV from vcm, with a corner spread that
+   one ``Mrcmfb`` trim could not centre. 1.35 pF on ``vbp`` changed nothing, and
+   a tail device at l = 0.25 um needs 192 um for the same current, so its
+   capacitance falls by a quarter only. The sizes stay as they were. The
+   trials are in ``build/sim`` and ``build/probe`` of the runs of 2026-12-25
+   and 2026-12-26 (``a_hold_*``, ``a2_hold_*``, ``a3_hold_*``,
+   ``a4_hold_fast``, ``a4_noise_fast``, ``a_ac_slow``, ``a3_loops_typ``, and
+   the probe folders ``cn_*``, ``e1_*``, ``a_*``, ``a3_typ``, ``p1_typ`` to
+   ``p3_typ``, ``k2_*``).
+
 Start of the CMFB control node chosen by the supply
    The hold, ripple and start-up benches started ``cmc`` from a value picked by
    vdd alone (vbn at the three corners), so a crossing at 1.08 V on ff started

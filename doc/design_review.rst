@@ -325,12 +325,23 @@ its item stands in ``signoff/pending``.
        and the cascode's gate-source voltage drops with its current before the
        booster responds. Meeting 50 mV needs I_b near I_t, which the gain at
        1.08 V and 85 C does not allow with the present sinks and boosters.
+       A probe run of the first hold (``tools/fold_probe.py``) places the lost
+       current in the tail node, which falls about 80 mV as the flip switch
+       turns on and gives up to 87 uA at typical through the pair, and in the
+       CMFB devices, which carry 20 to 36 uA less while the output common mode
+       stands low. Neutralizing capacitors, a filter on the CMFB gates and
+       230 uA tops brought the excursion to 54.0 mV at typical and 42.7 mV at
+       slow, but raised the noise at fast to 211.7 uV and left 64.4 mV at fast,
+       so the sizes were kept (design notes, "Folding node still lifted by
+       110 mV after the cascode repair").
      - Own rows ``fold_excursion`` (hold bench, at most 50 mV) and
        ``cascode_current`` (model bench, at least 0.25), both missed and listed
        in ``signoff/pending`` with their figures; ``model_short_hold`` judged
        again without ``out_of_reach``, met at slow only (attempts 4 and 5 in
        ``doc/attempts``); gain, margin, noise and headroom rows in
-       ``signoff sim`` at the three corners and in ``make crossings``.
+       ``signoff sim`` at the three corners and in ``make crossings``; the
+       probe run on ``build/sim/base_hold_typ`` and ``base_hold_slow``
+       (2026-12-25), 116.4 and 108.0 mV.
    * - R23
      - A coherent full-scale sine near 9.7 MHz gives a held-output HD3 of
        -64.0 dBc at slow (64 samples), growing with frequency, and the model,
