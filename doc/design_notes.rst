@@ -232,6 +232,12 @@ Folding node still lifted by 110 mV after the cascode repair
         - 0.197
         - 0.076
         - the kick reaches ``vbp`` and raises the tail
+      * - kicks of 16 fF and 50 fF, the tail gate behind 20 kohm (probe)
+        - 80.8 mV
+        - 58.4 mV
+        - 0.377
+        - 0.229
+        - the other folding node falls 80.8 mV
 
    The capacitor from each summing node to its folding node cancels the charge
    of the tail node, because the input that drops with the tail node drives it,
@@ -243,12 +249,22 @@ Folding node still lifted by 110 mV after the cascode repair
    moved the held common mode 15 to 30 mV from vcm, with a corner spread that
    one ``Mrcmfb`` trim could not centre. 1.35 pF on ``vbp`` changed nothing, and
    a tail device at l = 0.25 um needs 192 um for the same current, so its
-   capacitance falls by a quarter only. The sizes stay as they were. The
+   capacitance falls by a quarter only.
+
+   The other side bounds the excursion as well. Its cascode takes the whole
+   tail on top of I_b, up to 278 uA against 173 uA at typical, and its folding
+   node falls 39.8 mV on the present sizes and 49.5 mV in the best drawn trial,
+   where the cascode reached 334 uA. Every trial that gave the starved side
+   more current pushed the other side down, so 50 mV on both sides needs the
+   cascode current to stay within about 40 % of its quiescent value on both,
+   that is I_b of about 1.25 I_t. With the 260 uA tail that the noise row asks
+   for, this is well beyond what the gain at 1.08 V and 85 C allows (74.65 dB
+   at 230 uA). The sizes stay as they were. The
    trials are in ``build/sim`` and ``build/probe`` of the runs of 2026-12-25
    and 2026-12-26 (``a_hold_*``, ``a2_hold_*``, ``a3_hold_*``,
    ``a4_hold_fast``, ``a4_noise_fast``, ``a_ac_slow``, ``a3_loops_typ``, and
    the probe folders ``cn_*``, ``e1_*``, ``a_*``, ``a3_typ``, ``p1_typ`` to
-   ``p3_typ``, ``k2_*``).
+   ``p3_typ``, ``k2_*``, ``k3_*``).
 
 Start of the CMFB control node chosen by the supply
    The hold, ripple and start-up benches started ``cmc`` from a value picked by

@@ -332,8 +332,10 @@ its item stands in ``signoff/pending``.
        stands low. Neutralizing capacitors, a filter on the CMFB gates and
        230 uA tops brought the excursion to 54.0 mV at typical and 42.7 mV at
        slow, but raised the noise at fast to 211.7 uV and left 64.4 mV at fast,
-       so the sizes were kept (design notes, "Folding node still lifted by
-       110 mV after the cascode repair").
+       so the sizes were kept. The other folding node falls 40 to 50 mV as its
+       cascode takes the whole tail, so 50 mV on both sides needs I_b of about
+       1.25 I_t (design notes, "Folding node still lifted by 110 mV after the
+       cascode repair").
      - Own rows ``fold_excursion`` (hold bench, at most 50 mV) and
        ``cascode_current`` (model bench, at least 0.25), both missed and listed
        in ``signoff/pending`` with their figures; ``model_short_hold`` judged
