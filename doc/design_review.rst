@@ -466,7 +466,9 @@ its item stands in ``signoff/pending``.
        after extraction. The model bench's transistor run finds the NMOS
        cascodes by model, gate net and channel net, as it finds the tail, puts
        a 0 V source between them and their folding node, and prints the
-       smallest current in the first 8 ns after turn-on.
+       smallest current in the first 8 ns after turn-on. For diagnosis,
+       ``tools/fold_probe.py`` puts the same sources in a hold-bench run folder
+       and adds the tail, the pair, the sinks and the CMFB devices.
      - Row ``fold_excursion`` at every corner; ``model.cascode_min_share`` and
        ``model.cascode_min_ua`` at every corner (row ``cascode_current``);
        ``tests/test_model.py`` (cascode probe, probed netlist, smallest share).
