@@ -266,6 +266,92 @@ Folding node still lifted by 110 mV after the cascode repair
    the probe folders ``cn_*``, ``e1_*``, ``a_*``, ``a3_typ``, ``p1_typ`` to
    ``p3_typ``, ``k2_*``, ``k3_*``).
 
+CMFB steering moved to the PMOS tops, trials
+   The CMFB devices on the NMOS sinks take their current out of the slewing
+   side's cascode while the output common mode stands low. In the trials below
+   the sinks were fixed at 91 um (364 uA on the vbn mirror, 314 uA read by the
+   probe at typical), and each top was split into a fixed part on ``vbp`` and a
+   PMOS part on ``cmc``. The cascodes carried 230 uA, the summing-node
+   capacitors were left out, and the replica had its PMOS steering device
+   diode-connected through the two cascodes. The NMOS cascodes went from 60 to
+   80 um, because at 230 uA the 60 um devices put the folding node at 0.145 V
+   at 1.08 V and -40 C and the open-loop gain there fell to 51 dB. The
+   refresh and share switches on ``cmref`` and ``cmc`` became PMOS or
+   transmission gates, as both nodes sit near ``vbp``, and the open-loop,
+   loop and switch benches centred their CM servo on ``vbp``.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 11 11 11 11 22
+
+      * - Steered part of each top
+        - Excursion, typical
+        - Excursion, slow
+        - Held CM, typical
+        - Held CM, slow
+        - Cost
+      * - 100 uA in 100 um, 130 um fixed (``r3_hold_typ``, ``r4_hold_slow``)
+        - 94.4 mV
+        - 70.0 mV
+        - 5.1 mV
+        - 27.7 mV
+        - share 0.123 at typical (``r4_model_typ``)
+      * - 150 uA in 150 um, 80 um fixed (``r5_hold_typ``, ``r5_hold_slow``)
+        - 93.6 mV
+        - 63.2 mV
+        - 3.9 mV
+        - 20.1 mV
+        - held CM at slow
+      * - 150 uA in 40 um, 80 um fixed (``r6_hold_typ``, ``r6_hold_slow``)
+        - 95.3 mV
+        - 62.6 mV
+        - 9.9 mV
+        - 4.4 mV
+        - gain 71.0 dB at ss, 1.08 V, 85 C (``r2_ac_slow``)
+      * - the 40 um trial with 200 fF from each summing node to its folding
+          node (``r8_hold_typ``, ``r8_hold_slow``)
+        - 61.1 mV
+        - 43.1 mV
+        - 10.1 mV
+        - 4.5 mV
+        - gain as above, loads the input
+      * - 60 uA in 30 um, 170 um fixed (``r7_ac_*``)
+        - not run
+        - not run
+        - not run
+        - not run
+        - replica off by 0 to 47 mV over the corners (operating points in
+          ``build/trim``)
+
+   Without the summing-node capacitors the folding node of the slewing side
+   still rose by 63 to 95 mV, against 108 to 116 mV with the steering on the
+   sinks. With them it met 50 mV at slow only, and the other folding node fell
+   50.7 mV at typical, as in the earlier trials. The probe of the first hold
+   of ``r3_hold_typ`` (``build/probe/r3_typ``) reads 63.6 mV and a cascode
+   share of 0.538, so the CMFB no longer starves the cascode in that hold.
+   The pair still delivers 90 uA above its quiescent current. In that hold the
+   folding node peaks 57 mV above the bench's end value, so the bench's
+   94.4 mV comes later in its window, past the 215 ns that the probe covers.
+
+   The gate capacitance of the steering devices is the cost. At 150 um on each
+   side it is several times the 300 fF of the two sense capacitors, so the
+   share of an output CM step that reaches ``cmc`` falls, the CM loop slows,
+   and the held CM at slow was 20 to 28 mV off. A narrow device at 150 uA needs
+   so much gate drive that it leaves the top near its saturation edge, and the
+   low-supply gain fell below 74 dB. With a small steered share the replica
+   cannot follow the corners, because a fixed top and a fixed sink on two
+   mirrors differ by more than the steered part can absorb at a fixed gate
+   voltage. The sizes stay as they were. The runs are in ``build/sim`` of
+   2026-12-26.
+
+   Two failures came up on the way. A tie placed inside the row of the tops was
+   extracted with two ``pnpMPA`` devices between ``vss``, ``avdd`` and ``up``,
+   and the operating point of the open-loop bench at slow did not converge. The
+   steering devices were then given a row of their own, with ties at its ends
+   only in the trial layout. With ``cmc`` on PMOS gates the hold bench's
+   operating point at slow did not converge with rshunt at 1e12 and needed
+   1e10.
+
 Start of the CMFB control node chosen by the supply
    The hold, ripple and start-up benches started ``cmc`` from a value picked by
    vdd alone (vbn at the three corners), so a crossing at 1.08 V on ff started

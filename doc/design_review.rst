@@ -335,7 +335,15 @@ its item stands in ``signoff/pending``.
        so the sizes were kept. The other folding node falls 40 to 50 mV as its
        cascode takes the whole tail, so 50 mV on both sides needs I_b of about
        1.25 I_t (design notes, "Folding node still lifted by 110 mV after the
-       cascode repair").
+       cascode repair"). Moving the CMFB steering from the sinks to a PMOS part
+       of each top, with fixed sinks and 230 uA cascodes, lowered the excursion
+       to 93.6 to 95.3 mV at typical and 62.6 to 70.0 mV at slow (61.1 and 43.1
+       mV with 200 fF from each summing node to its folding node), but the
+       steering devices' gate capacitance slowed the CM loop (held CM 20 to 28
+       mV off at slow), a narrow steering device cost the gain at 1.08 V and 85
+       C (71.0 dB), and a small steered share left the replica up to 47 mV off
+       over the corners, so the sizes were kept (design notes, "CMFB steering
+       moved to the PMOS tops, trials").
      - Own rows ``fold_excursion`` (hold bench, at most 50 mV) and
        ``cascode_current`` (model bench, at least 0.25), both missed and listed
        in ``signoff/pending`` with their figures; ``model_short_hold`` judged
@@ -343,7 +351,9 @@ its item stands in ``signoff/pending``.
        ``doc/attempts``); gain, margin, noise and headroom rows in
        ``signoff sim`` at the three corners and in ``make crossings``; the
        probe run on ``build/sim/base_hold_typ`` and ``base_hold_slow``
-       (2026-12-25), 116.4 and 108.0 mV.
+       (2026-12-25), 116.4 and 108.0 mV; the PMOS-steering trials
+       ``r3_hold_typ`` to ``r8_hold_slow`` and ``r4_model_typ`` in
+       ``build/sim`` (2026-12-26).
    * - R23
      - A coherent full-scale sine near 9.7 MHz gives a held-output HD3 of
        -64.0 dBc at slow (64 samples), growing with frequency, and the model,
@@ -468,7 +478,10 @@ its item stands in ``signoff/pending``.
        a 0 V source between them and their folding node, and prints the
        smallest current in the first 8 ns after turn-on. For diagnosis,
        ``tools/fold_probe.py`` puts the same sources in a hold-bench run folder
-       and adds the tail, the pair, the sinks and the CMFB devices.
+       and adds the tail, the pair, the sinks and the CMFB devices. Its window
+       is the first hold. With the CMFB on the PMOS tops (trial) the bench's
+       largest excursion fell after that window, 94.4 mV against 63.6 mV in the
+       probe (``r3_hold_typ``, ``build/probe/r3_typ``).
      - Row ``fold_excursion`` at every corner; ``model.cascode_min_share`` and
        ``model.cascode_min_ua`` at every corner (row ``cascode_current``);
        ``tests/test_model.py`` (cascode probe, probed netlist, smallest share).
