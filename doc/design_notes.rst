@@ -314,7 +314,8 @@ CMFB steering moved to the PMOS tops, trials
         - 43.1 mV
         - 10.1 mV
         - 4.5 mV
-        - gain as above, loads the input
+        - 74.6 mV and held CM 17.7 mV at fast (``r8_hold_fast``), gain as
+          above, loads the input
       * - 60 uA in 30 um, 170 um fixed (``r7_ac_*``)
         - not run
         - not run
@@ -326,12 +327,15 @@ CMFB steering moved to the PMOS tops, trials
    Without the summing-node capacitors the folding node of the slewing side
    still rose by 63 to 95 mV, against 108 to 116 mV with the steering on the
    sinks. With them it met 50 mV at slow only, and the other folding node fell
-   50.7 mV at typical, as in the earlier trials. The probe of the first hold
-   of ``r3_hold_typ`` (``build/probe/r3_typ``) reads 63.6 mV and a cascode
-   share of 0.538, so the CMFB no longer starves the cascode in that hold.
-   The pair still delivers 90 uA above its quiescent current. In that hold the
-   folding node peaks 57 mV above the bench's end value, so the bench's
-   94.4 mV comes later in its window, past the 215 ns that the probe covers.
+   50.7 mV at typical, as in the earlier trials. That trial met the cascode
+   share in the model bench at typical (0.275, ``r8_model_typ``) and fast
+   (0.278, ``r8_model_fast``), while its open-loop operating point at slow did
+   not converge (``r8_model_slow``). The probe of the first hold of
+   ``r3_hold_typ`` (``build/probe/r3_typ``) reads 63.6 mV and a cascode share
+   of 0.538, so the CMFB no longer starves the cascode in that hold. The pair
+   still delivers 90 uA above its quiescent current. In that hold the folding
+   node peaks 57 mV above the bench's end value, so the bench's 94.4 mV comes
+   later in its window, past the 215 ns that the probe covers.
 
    The gate capacitance of the steering devices is the cost. At 150 um on each
    side it is several times the 300 fF of the two sense capacitors, so the

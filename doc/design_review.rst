@@ -343,7 +343,8 @@ its item stands in ``signoff/pending``.
        mV off at slow), a narrow steering device cost the gain at 1.08 V and 85
        C (71.0 dB), and a small steered share left the replica up to 47 mV off
        over the corners, so the sizes were kept (design notes, "CMFB steering
-       moved to the PMOS tops, trials").
+       moved to the PMOS tops, trials"). The trial with the capacitors read a
+       cascode share of 0.275 at typical and 0.278 at fast.
      - Own rows ``fold_excursion`` (hold bench, at most 50 mV) and
        ``cascode_current`` (model bench, at least 0.25), both missed and listed
        in ``signoff/pending`` with their figures; ``model_short_hold`` judged
