@@ -147,6 +147,215 @@ Hold loop with positive feedback in a mismatch sample at slow
    hold loop above 85 deg at slow (``signoff sim`` of the loop bench at slow,
    2026-12-25, extracted OTA).
 
+Folding node still lifted by 110 mV after the cascode repair
+   ``tools/fold_probe.py`` reruns the first full-scale hold of a hold-bench run
+   folder with 0 V probes in the tail, the input pair, the sinks, the CMFB
+   devices and both cascodes of the extracted amplifier. On the present sizes
+   (``build/sim/base_hold_typ`` and ``base_hold_slow``, 2026-12-25) it reads a
+   folding-node excursion of 116.4 mV at typical and 108.0 mV at slow and a
+   smallest cascode share of 0.057 and 0.002, which matches the hold and model
+   benches. The cascode loses its current in three steps.
+
+   The p1 edge pulls the summing nodes' common mode down by 115 mV before p2
+   rises, and the tail node follows by 90 mV, so the pair already delivers 30
+   to 40 uA more than the tail and both folding nodes sit 12 mV high when the
+   excursion is first read. When the flip switch turns on, the tail node falls
+   another 80 mV with the input that takes the tail, and the pair delivers up to
+   336 uA at typical against a quiescent tail of 249 uA. About 60 uA of that
+   excess comes out of the tail device's own terminal, whose drain and
+   gate-drain capacitance acts as 170 to 200 fF, and the rest from the pair and
+   the wiring. The cascode falls from 173 to 10 uA at typical and to 0.2 uA at
+   slow (tail 199 uA, cascode 134 uA). For the next 1.5 ns the output common
+   mode stands 30 to 39 mV low, after the flip switches have connected the
+   outputs to the bottom plates. The switched-capacitor CMFB answers as it
+   must, and its devices then carry 20 to 36 uA less, which holds
+   the cascode near 20 uA at typical and 9 uA at slow. Throughout the event the
+   boosted gate follows the folding node through the cascode's gate-source
+   capacitance by about 0.3 of its rise, so the folding node rises by about 1.4
+   times the fall of the gate-source voltage.
+
+   No sizing was found that meets both rows together with the noise, gain and
+   common-mode rows. The trials below kept the 260 uA tail. The probe figures
+   are of the first hold, and the hold-bench figures of both polarities.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 12 12 12 12 40
+
+      * - Trial
+        - Excursion, typical
+        - Excursion, slow
+        - Share, typical
+        - Share, slow
+        - Cost
+      * - 150 fF from each summing node to its folding node (probe)
+        - 86.3 mV
+        - 72.3 mV
+        - 0.111
+        - 0.067
+        - loads the input
+      * - 200 fF there, and 20 kohm between ``cmc`` and the CMFB gates (probe)
+        - 68.2 mV
+        - 57.1 mV
+        - 0.202
+        - 0.114
+        - loads the input, less CM margin
+      * - 230 uA tops and cascodes, 360 uA sinks, 200 fF as above (drawn)
+        - 63.9 mV
+        - 49.9 mV
+        - 0.279
+        - 0.246
+        - gain 74.65 dB at ss, 1.08 V, 85 C
+      * - the same with the 20 kohm filter drawn (rppd)
+        - 54.0 mV
+        - 42.7 mV
+        - 0.369
+        - not read
+        - fast corner 64.4 mV, noise 211.7 uV at fast, CM loop 52.3 deg
+      * - the 230 uA trial with 200 fF from each boosted gate to vss and half-size
+          CMFB devices (drawn)
+        - 55.7 mV
+        - 47.7 mV
+        - 0.321
+        - not read
+        - settling 0.366 mV at slow
+      * - the 20 kohm trial with the NMOS-cascode booster doubled (probe)
+        - 47.3 mV
+        - not read
+        - 0.354
+        - not read
+        - fast corner not run
+      * - present sizes, sink gates kicked by 8 fF from p2 and top gates by
+          25 fF from p2b, each behind a resistor from its bias (probe)
+        - 72.9 mV
+        - 68.9 mV
+        - 0.197
+        - 0.076
+        - the kick reaches ``vbp`` and raises the tail
+      * - kicks of 16 fF and 50 fF, the tail gate behind 20 kohm (probe)
+        - 80.8 mV
+        - 58.4 mV
+        - 0.377
+        - 0.229
+        - the other folding node falls 80.8 mV
+
+   The capacitor from each summing node to its folding node cancels the charge
+   of the tail node, because the input that drops with the tail node drives it,
+   but it lowers the feedback factor from 0.909 to 0.831, and the noise of the
+   folding node, mostly from the NMOS-cascode booster, then reaches the input
+   through it. With 230 uA in the tops the noise at fast is 211.7 uV against
+   200 uV. The filter on the CMFB gates delays the CMFB's answer but leaves
+   52.3 deg of common-mode margin at 1.32 V and -40 C. The resized half also
+   moved the held common mode 15 to 30 mV from vcm, with a corner spread that
+   one ``Mrcmfb`` trim could not centre. 1.35 pF on ``vbp`` changed nothing, and
+   a tail device at l = 0.25 um needs 192 um for the same current, so its
+   capacitance falls by a quarter only.
+
+   The other side bounds the excursion as well. Its cascode takes the whole
+   tail on top of I_b, up to 278 uA against 173 uA at typical, and its folding
+   node falls 39.8 mV on the present sizes and 49.5 mV in the best drawn trial,
+   where the cascode reached 334 uA. Every trial that gave the starved side
+   more current pushed the other side down, so 50 mV on both sides needs the
+   cascode current to stay within about 40 % of its quiescent value on both,
+   that is I_b of about 1.25 I_t. With the 260 uA tail that the noise row asks
+   for, this is well beyond what the gain at 1.08 V and 85 C allows (74.65 dB
+   at 230 uA). The sizes stay as they were. The
+   trials are in ``build/sim`` and ``build/probe`` of the runs of 2026-12-25
+   and 2026-12-26 (``a_hold_*``, ``a2_hold_*``, ``a3_hold_*``,
+   ``a4_hold_fast``, ``a4_noise_fast``, ``a_ac_slow``, ``a3_loops_typ``, and
+   the probe folders ``cn_*``, ``e1_*``, ``a_*``, ``a3_typ``, ``p1_typ`` to
+   ``p3_typ``, ``k2_*``, ``k3_*``).
+
+CMFB steering moved to the PMOS tops, trials
+   The CMFB devices on the NMOS sinks take their current out of the slewing
+   side's cascode while the output common mode stands low. In the trials below
+   the sinks were fixed at 91 um (364 uA on the vbn mirror, 314 uA read by the
+   probe at typical), and each top was split into a fixed part on ``vbp`` and a
+   PMOS part on ``cmc``. The cascodes carried 230 uA, the summing-node
+   capacitors were left out, and the replica had its PMOS steering device
+   diode-connected through the two cascodes. The NMOS cascodes went from 60 to
+   80 um, because at 230 uA the 60 um devices put the folding node at 0.145 V
+   at 1.08 V and -40 C and the open-loop gain there fell to 51 dB. The
+   refresh and share switches on ``cmref`` and ``cmc`` became PMOS or
+   transmission gates, as both nodes sit near ``vbp``, and the open-loop,
+   loop and switch benches centred their CM servo on ``vbp``.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 11 11 11 11 22
+
+      * - Steered part of each top
+        - Excursion, typical
+        - Excursion, slow
+        - Held CM, typical
+        - Held CM, slow
+        - Cost
+      * - 100 uA in 100 um, 130 um fixed (``r3_hold_typ``, ``r4_hold_slow``)
+        - 94.4 mV
+        - 70.0 mV
+        - 5.1 mV
+        - 27.7 mV
+        - share 0.123 at typical (``r4_model_typ``)
+      * - 150 uA in 150 um, 80 um fixed (``r5_hold_typ``, ``r5_hold_slow``)
+        - 93.6 mV
+        - 63.2 mV
+        - 3.9 mV
+        - 20.1 mV
+        - held CM at slow
+      * - 150 uA in 40 um, 80 um fixed (``r6_hold_typ``, ``r6_hold_slow``)
+        - 95.3 mV
+        - 62.6 mV
+        - 9.9 mV
+        - 4.4 mV
+        - gain 71.0 dB at ss, 1.08 V, 85 C (``r2_ac_slow``)
+      * - the 40 um trial with 200 fF from each summing node to its folding
+          node (``r8_hold_typ``, ``r8_hold_slow``)
+        - 61.1 mV
+        - 43.1 mV
+        - 10.1 mV
+        - 4.5 mV
+        - 74.6 mV and held CM 17.7 mV at fast (``r8_hold_fast``), gain as
+          above, loads the input
+      * - 60 uA in 30 um, 170 um fixed (``r7_ac_*``)
+        - not run
+        - not run
+        - not run
+        - not run
+        - replica off by 0 to 47 mV over the corners (operating points in
+          ``build/trim``)
+
+   Without the summing-node capacitors the folding node of the slewing side
+   still rose by 63 to 95 mV, against 108 to 116 mV with the steering on the
+   sinks. With them it met 50 mV at slow only, and the other folding node fell
+   50.7 mV at typical, as in the earlier trials. That trial met the cascode
+   share in the model bench at typical (0.275, ``r8_model_typ``) and fast
+   (0.278, ``r8_model_fast``), while its open-loop operating point at slow did
+   not converge (``r8_model_slow``). The probe of the first hold of
+   ``r3_hold_typ`` (``build/probe/r3_typ``) reads 63.6 mV and a cascode share
+   of 0.538, so the CMFB no longer starves the cascode in that hold. The pair
+   still delivers 90 uA above its quiescent current. In that hold the folding
+   node peaks 57 mV above the bench's end value, so the bench's 94.4 mV comes
+   later in its window, past the 215 ns that the probe covers.
+
+   The gate capacitance of the steering devices is the cost. At 150 um on each
+   side it is several times the 300 fF of the two sense capacitors, so the
+   share of an output CM step that reaches ``cmc`` falls, the CM loop slows,
+   and the held CM at slow was 20 to 28 mV off. A narrow device at 150 uA needs
+   so much gate drive that it leaves the top near its saturation edge, and the
+   low-supply gain fell below 74 dB. With a small steered share the replica
+   cannot follow the corners, because a fixed top and a fixed sink on two
+   mirrors differ by more than the steered part can absorb at a fixed gate
+   voltage. The sizes stay as they were. The runs are in ``build/sim`` of
+   2026-12-26.
+
+   Two failures came up on the way. A tie placed inside the row of the tops was
+   extracted with two ``pnpMPA`` devices between ``vss``, ``avdd`` and ``up``,
+   and the operating point of the open-loop bench at slow did not converge. The
+   steering devices were then given a row of their own, with ties at its ends
+   only in the trial layout. With ``cmc`` on PMOS gates the hold bench's
+   operating point at slow did not converge with rshunt at 1e12 and needed
+   1e10.
+
 Start of the CMFB control node chosen by the supply
    The hold, ripple and start-up benches started ``cmc`` from a value picked by
    vdd alone (vbn at the three corners), so a crossing at 1.08 V on ff started
