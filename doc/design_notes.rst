@@ -831,6 +831,16 @@ Operating points that depend on small size changes
    and with 32 um in 2 fingers reported a false point with the outputs at
    0.15 V. A size change is therefore checked at all nine points.
 
+Clean-clone CI over its CPU budget
+   With the bootstrap and sampler drawn, the clean-clone run took 161.5 CPU
+   minutes on 8 cores against a budget of 160. Half of it was the ripple
+   bench, whose 15 mismatch runs each simulated 1.55 us at a 50 ps step limit.
+   The ripple now starts 200 ns earlier, right after the three settled
+   reference samples, and the deck steps at up to 100 ps. At slow the five
+   samples gave the same offsets and a deviation of 0.0659 mV against
+   0.0660 mV, and each run took about a third less time (``signoff sim``
+   of ``ripple`` at slow, 2026-12-26).
+
 Per-device noise of the compiled models
    The per-device integrated line that ngspice prints for the kit's PSP and
    resistor models is not the device total (values near 2e4). The bench sums
