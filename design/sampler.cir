@@ -34,5 +34,5 @@ Cband_n outn vss cap_cmim w=25.8u l=25.8u $ matched
 
 * reference decoupling
 Cdecouple_cm vcm vss cap_cmim w=44.7u l=44.7u $ 3 pF
-Cdecouple_cmi vcmi vss cap_cmim w=44.7u l=44.7u $ 3 pF
+Cdecouple_cmi vcmi vss cap_cmim w=63.2u l=63.2u $ 6 pF halves the kick that the sampling capacitors bring to vcmi as track starts
 .ends

@@ -117,7 +117,7 @@ C {sg13g2_pr/cap_cmim.sym} 1800 750 0 0 {name=Cdecouple_cm model=cap_cmim w=44.7
 C {lab_pin.sym} 1800 720 0 0 {name=lCdecouple_cm_0 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1800 780 0 0 {name=lCdecouple_cm_1 sig_type=std_logic lab=vss}
 T {3 pF} 1740 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 750 0 0 {name=Cdecouple_cmi model=cap_cmim w=44.7u l=44.7u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 2200 750 0 0 {name=Cdecouple_cmi model=cap_cmim w=63.2u l=63.2u spiceprefix=X m=1}
 C {lab_pin.sym} 2200 720 0 0 {name=lCdecouple_cmi_0 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2200 780 0 0 {name=lCdecouple_cmi_1 sig_type=std_logic lab=vss}
-T {3 pF} 2140 800 0 0 0.2 0.2 {}
+T {6 pF halves the kick that the sampling capacitors bring to vcmi as track starts} 2140 800 0 0 0.2 0.2 {}
