@@ -237,7 +237,8 @@ extracted.
 
 At 9.7 MHz the terms compare as below for a coherent full-scale sine at the
 slow corner, no noise in either (``model_sine`` bench, ``signoff sim`` into
-``build/sim/ms1`` of 2026-12-25, ota, bootstrap and sampler extracted). The
+``build/sim/model_sine_slow_cd6`` of 2026-12-26, ota, bootstrap and sampler
+extracted). The
 tracking term is fitted to the tracking run (9.6875 MHz, clock stopped in
 track) against level and slope, and the top-plate term below to the sampling
 run of the same bench.
@@ -251,23 +252,23 @@ run of the same bench.
      - Transistors
      - Unit
    * - HD3 of the tracking alone, 9.6875 MHz
-     - -94.3
-     - -93.2
+     - -102.4
+     - -100.7
      - dBc
    * - HD3 across Cs at the sampling instants, 9.375 MHz
-     - -77.3
-     - -76.8
+     - -82.4
+     - -81.7
      - dBc
    * - HD3 of the held output, 9.375 MHz
-     - -77.3
-     - -78.7
+     - -82.4
+     - -86.6
      - dBc
    * - SNDR of the held output, no noise
-     - 77.3
-     - 77.6
+     - 82.4
+     - 82.9
      - dB
    * - SNDR of the held output, no noise, without the top-plate term
-     - 94.6
+     - 102.7
      -
      - dB
    * - SNDR of the held output with noise, 9.7 MHz (``model`` bench)
@@ -284,8 +285,11 @@ because each track phase starts with a kick that the top plates bring from the
 previous hold and the bottom plates from their step to the input. The
 top-plate switches have little overdrive at slow, so their resistance follows
 that level, and the differential current at the input's slope leaves the
-harmonic in the charge sampled. The tracking run, with the clock stopped,
-does not see it. The model (``model/sampling.py``) takes the top-plate level
+harmonic in the charge sampled. The bottom plates' kick reaches vcmi through
+the sampling capacitors (4 pF on both sides) and is shared with the 6 pF of
+``Cdecouple_cmi``, which keeps it small enough that the replica diode
+recovers alike from kicks up and down. The tracking run, with the clock
+stopped, does not see it. The model (``model/sampling.py``) takes the top-plate level
 in track at the k-th sampling instant as
 
     x[k] = c + a x[k-1] + b_s (u[k] - v[k-1])^2 + b_h v[k-1]^2
@@ -298,8 +302,8 @@ reads, for 11 cycles, the top-plate common mode 0.5 ns before p1e falls and
 the charge left on Cs 0.5 ns after, against the input at that instant. The
 charge is read as the voltage across Cs less (1/beta - 1) times the top
 plates' differential voltage. The fit at slow (same run) is given below. At
-typical and fast the model comes within 1.54 and 1.99 dB of the transistors'
-SNDR for the same sine (table of Sine runs).
+typical and fast the model came within 1.54 and 1.99 dB of the transistors'
+SNDR for the same sine with the former 3 pF on vcmi (table of Sine runs).
 
 .. list-table::
    :header-rows: 1
@@ -309,19 +313,19 @@ SNDR for the same sine (table of Sine runs).
      - Slow
      - Unit
    * - a, kept from the previous cycle
-     - 0.648
+     - 0.712
      -
    * - b_s, step at the start of track
-     - 0.78
+     - 0.33
      - mV/V^2
    * - b_h, held sample
-     - -6.68
+     - -3.46
      - mV/V^2
    * - k_x, tracking delay against the top-plate level
-     - 4.09
+     - 4.02
      - ps/mV
    * - Spread of the top-plate level in the sampling run
-     - 0.59
+     - 0.35
      - mV rms
 
 Curves
@@ -411,11 +415,12 @@ stacked, so the gate and top-plate wires each cross one channel.
    :widths: 40 30 30
 
    * - Check (``signoff run`` of ``signoff/sampler.toml`` and
-       ``signoff/bootstrap.toml``, ``.ci/run`` of 2026-12-25 at 20:51)
+       ``signoff/bootstrap.toml``, ``.ci/run`` of 2026-12-25 at 20:51, the
+       sampler with 6 pF on vcmi run by hand on 2026-12-26)
      - Sampler
      - Bootstrap
    * - Size
-     - 93.0 um by 200.5 um
+     - 111.5 um by 219.0 um
      - 76.2 um by 79.0 um
    * - DRC, the kit's KLayout deck
      - no errors
@@ -424,13 +429,13 @@ stacked, so the gate and top-plate wires each cross one channel.
      - match
      - match
    * - Extracted wiring
-     - 354 fF, about 90 fF of it on each summing node
+     - 360 fF, about 85 fF of it on each summing node
      - 179 fF, 11 fF of it on the gate and 15 fF on the top plate
    * - On-resistance, extracted, worst corner
      - 68 ohm (top-plate switch), at most 300 ohm
      - 61.5 ohm, at most 100 ohm
    * - LU.b (``tools/rule_lub.py``), at most 20 um
-     - 3.85 um
+     - 4.64 um
      - 7.14 um
    * - Wide-line spacing margin (``tools/rule_widespace.py``), at least 0
      - +0.905 um

@@ -431,7 +431,11 @@ its item stands in ``signoff/pending``.
        were, and at 30 um the held output meets -70 dBc at slow (-78.3 dBc).
        With 130 uV of noise and -78.3 dBc of distortion (34 uV rms) a 10-bit
        quantiser (225.5 uV rms) loses 1.32 dB of SNDR, 1.25 dB of it to the
-       noise.
+       noise. That harmonic came from the kick vcmi takes as track starts.
+       With 6 pF of ``Cdecouple_cmi`` in place of 3 pF the held output reads
+       -86.6 dBc (13 uV rms, 1.26 dB of SNDR lost in all) and the tracking
+       -100.7 dBc at slow (``model_sine`` into
+       ``build/sim/model_sine_slow_cd6``, 2026-12-26, design notes).
      - ``tracking_hd3`` at slow in ``model_sine``, and the tracking row of
        ``make crossings`` at ss, 1.08 V, 85 C, in the Crossings table.
    * - R30

@@ -44,7 +44,10 @@ Every figure comes from the `.ci/run` of 2026-12-25 at 20:51 in a fresh clone
 in every bench, with `bias` and `clkgen` on their schematics, which signoff's
 own table labels "on the schematic". That run was followed by one change, a
 1.88 pF boost capacitor for the gate drive at fast (see the design notes), and
-the last `.ci/run`, named under Simulation cost, was run after it. The datasheet gives every
+the last `.ci/run`, named under Simulation cost, was run after it. The three
+rows of the 9.7 MHz sine come from a later run, made after the vcmi decoupling
+went from 3 to 6 pF (`signoff sim` of `model_sine` at slow into
+`build/sim/model_sine_slow_cd6`, 2026-12-26). The datasheet gives every
 row at each corner.
 
 | row | limit | worst | where | source | status |
@@ -64,9 +67,9 @@ row at each corner.
 | PMOS well forward bias | at most 0.1 V | 0.063 V | fast | extracted blocks | met |
 | model against the transistors, settled error | at most 0.1 mV | 0.027 mV | typical | model and extracted blocks | met |
 | model SNDR, 9.7 MHz full scale, slow (stretch) | at least 59 dB | 66.2 dB | slow | model | met |
-| held-output HD3, 9.375 MHz full scale, no noise (own row) | at most -70 dBc | -78.3 dBc | slow | extracted blocks | met |
-| tracking HD3, 9.6875 MHz, clock stopped in track (own row) | at most -76 dBc | -93.0 dBc | slow | extracted blocks | met |
-| model SNDR against the transistors' for that sine (own row) | within 3 dB | 0.31 dB | slow | model and extracted blocks | met |
+| held-output HD3, 9.375 MHz full scale, no noise (own row) | at most -70 dBc | -86.6 dBc | slow | extracted blocks | met |
+| tracking HD3, 9.6875 MHz, clock stopped in track (own row) | at most -76 dBc | -100.7 dBc | slow | extracted blocks | met |
+| model SNDR against the transistors' for that sine (own row) | within 3 dB | 0.47 dB | slow | model and extracted blocks | met |
 | switch stress against the plan's budget (own row) | at most 1.35 V | 1.371 V (1.385 V in the last run) | fast | extracted blocks | unmet |
 | folding-node excursion in full-scale holds (own row) | at most 50 mV | 116.0 mV | typical | extracted blocks | unmet |
 | NMOS-cascode current in the slew, share (own row) | at least 0.25 | 0.003 | slow | extracted blocks | unmet |
@@ -143,14 +146,14 @@ below them. The bootstrap is drawn once and placed four times; the boost
 capacitor, the gate-transfer PMOS in its own well tied to `top`, and the switch
 row are stacked, so the gate and top-plate wires each cross one channel.
 
-| check (`signoff run` of the block's configuration, `.ci/run` of 2026-12-25 at 20:51) | sampler | bootstrap |
+| check (`signoff run` of the block's configuration, `.ci/run` of 2026-12-25 at 20:51, the sampler with 6 pF on vcmi by hand on 2026-12-26) | sampler | bootstrap |
 |---|---|---|
-| size | 93.0 um by 200.5 um | 76.2 um by 77.0 um (79.0 um with the 1.88 pF boost capacitor) |
+| size | 111.5 um by 219.0 um | 76.2 um by 77.0 um (79.0 um with the 1.88 pF boost capacitor) |
 | DRC, the kit's KLayout deck | no errors | no errors |
 | LVS, Magic and netgen | match | match |
-| extracted wiring | 354 fF, of it about 90 fF on each summing node | 179 fF, of it 11 fF on the gate and 15 fF on the top plate |
+| extracted wiring | 360 fF, of it about 85 fF on each summing node | 179 fF, of it 11 fF on the gate and 15 fF on the top plate |
 | on-resistance, extracted, worst corner | top-plate switch 68 ohm, at most 300 | 61.5 ohm, at most 100 |
-| LU.b, `tools/rule_lub.py` | 3.85 um | 7.14 um |
+| LU.b, `tools/rule_lub.py` | 4.64 um | 7.14 um |
 | wide-line spacing margin, `tools/rule_widespace.py` | +0.905 um | +0.905 um |
 
 ![sampler layout](doc/plots/sampler_layout.png)
@@ -191,9 +194,9 @@ faster than I_t/C_L,eff in the first nanosecond (same run, and
 The model's tracking term follows the tracking run within 1.1 dB of HD3, and
 its top-plate term, fitted to a clocked sampling run, carries the harmonic
 that the top-plate switches leave while vcmi moves from sample to sample. For
-the 9.375 MHz sine its SNDR without noise is 77.31 dB against the
-transistors' 77.62 dB at slow (`signoff sim` of `model_sine` into
-`build/sim/ms1`, 2026-12-25).
+the 9.375 MHz sine its SNDR without noise is 82.42 dB against the
+transistors' 82.89 dB at slow (`signoff sim` of `model_sine` into
+`build/sim/model_sine_slow_cd6`, 2026-12-26).
 
 The `model_sine` bench runs at slow in CI. It builds the model from the same
 block runs, the tracking deck and the sampling deck (a full-scale 8.75 MHz
