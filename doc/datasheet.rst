@@ -288,7 +288,7 @@ that level, and the differential current at the input's slope leaves the
 harmonic in the charge sampled. The bottom plates' kick reaches vcmi through
 the sampling capacitors (4 pF on both sides) and is shared with the 6 pF of
 ``Cdecouple_cmi``, which keeps it small enough that the replica diode
-recovers alike from kicks up and down. The tracking run, with the clock
+responds nearly linearly. The tracking run, with the clock
 stopped, does not see it. The model (``model/sampling.py``) takes the top-plate level
 in track at the k-th sampling instant as
 

@@ -732,21 +732,22 @@ Top-plate reference kicked at the start of track
    after a large held sample and downward after a small one, and the sampling
    capacitors (4 pF on both sides) pass the swing to vcmi through the top-plate
    switches. Against 3 pF of decoupling vcmi took 4/7 of it, from -40 to +46
-   mV. The diode-connected ``Mcmi`` recovers faster from a downward kick than
-   from an upward one, so the level left at the sampling instant depends on the
-   kick (+8.2 mV after -40 mV, +6.9 mV after +46 mV). Its spread from sample to
+   mV. The diode-connected ``Mcmi`` adds more current while vcmi is pulled down
+   than it withdraws while vcmi is pushed up, so each kick leaves a charge that
+   depends on its sign and size, and the level at the sampling instant follows
+   (+8.2 mV after -40 mV, +6.9 mV after +46 mV). Its spread from sample to
    sample was 0.59 mV rms, and 65 % of it stayed into the next cycle.
 
    Five times the replica current (``Mncmi``, ``Mcmi`` and ``Rhead`` each
    repeated five times, 80 uA more) cut the memory to 24 % but raised the
-   spread to 0.94 mV rms, because the stronger diode recovers still more
-   unevenly, and the model fitted to that run gave -75.9 dBc. More decoupling
-   works instead, since the spread falls about as the square of the kick: 0.35
-   mV rms at 6 pF and 0.19 mV rms at 12 pF. ``Cdecouple_cmi`` is now 6 pF (63.2
-   um square), and ``bias`` is unchanged, so vcmi keeps following the tail
-   node. The held output reads -86.6 dBc, the voltage across Cs -81.7 dBc and
-   the tracking run -100.7 dBc at slow, and the model's SNDR is within 0.47 dB
-   of the transistors' 82.89 dB (``signoff sim`` of ``model_sine`` into
+   spread to 0.94 mV rms, because the stronger diode rectifies the kick more,
+   and the model fitted to that run gave -75.9 dBc. More decoupling works
+   instead, since the spread falls about as the square of the kick: 0.35 mV rms
+   at 6 pF and 0.19 mV rms at 12 pF. ``Cdecouple_cmi`` is now 6 pF (63.2 um
+   square), and ``bias`` is unchanged, so vcmi keeps following the tail node.
+   The held output reads -86.6 dBc, the voltage across Cs -81.7 dBc and the
+   tracking run -100.7 dBc at slow, and the model's SNDR is within 0.47 dB of
+   the transistors' 82.89 dB (``signoff sim`` of ``model_sine`` into
    ``build/sim/model_sine_slow_cd6``, 2026-12-26). The tracking run gains as
    well (-93.2 dBc before), which suggests that with the clock stopped vcmi
    still follows the bottom plates' common mode at twice the input frequency
@@ -756,7 +757,7 @@ Top-plate reference kicked at the start of track
    MIM device) the held output read -111.6 dBc, the voltage across Cs -87.8 dBc
    and the tracking run -110.2 dBc, but the transistors' SNDR stopped at 84.25
    dB. It is then set by spurs the model does not carry (the Nyquist bin at
-   -89.0 dBc and the fifth harmonic at -90.6 dBc, present at 3 pF as well), so the
-   model's 89.6 dB missed the 3 dB row ``model_sine_sndr`` by 2.35 dB
+   -89.0 dBc and the fifth harmonic at -90.6 dBc, present at 3 pF as well), so
+   the model's 89.6 dB missed the 3 dB row ``model_sine_sndr`` by 2.35 dB
    (``build/sim/model_sine_slow_cd12``, 2026-12-26). The larger capacitor needs
    a model term for those spurs first.
