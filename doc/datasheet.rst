@@ -302,8 +302,11 @@ reads, for 11 cycles, the top-plate common mode 0.5 ns before p1e falls and
 the charge left on Cs 0.5 ns after, against the input at that instant. The
 charge is read as the voltage across Cs less (1/beta - 1) times the top
 plates' differential voltage. The fit at slow (same run) is given below. At
-typical and fast the model came within 1.54 and 1.99 dB of the transistors'
-SNDR for the same sine with the former 3 pF on vcmi (table of Sine runs).
+typical and fast the model's SNDR for the same sine is 4.66 and 5.18 dB
+above the transistors' (table of Sine runs, 2026-12-26), because there the
+transistors' SNDR is set by spurs other than the third harmonic, which the
+model does not carry. With the former 3 pF on vcmi the differences were
+1.54 and 1.99 dB.
 
 .. list-table::
    :header-rows: 1

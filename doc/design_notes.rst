@@ -761,3 +761,9 @@ Top-plate reference kicked at the start of track
    the model's 89.6 dB missed the 3 dB row ``model_sine_sndr`` by 2.35 dB
    (``build/sim/model_sine_slow_cd12``, 2026-12-26). The larger capacitor needs
    a model term for those spurs first.
+
+   The same spurs set the transistors' SNDR at typical and fast with 6 pF
+   (89.83 and 91.19 dB, held-output HD3 -95.75 and -94.70 dBc), so the model's
+   SNDR is 4.66 and 5.18 dB above it there (``python3 tools/sines.py``,
+   ``doc/sines.rst``, 2026-12-26). Those corners are recorded and not judged, but
+   they also wait for that term.

@@ -8,17 +8,17 @@ corner, its tracking delay is fitted to the tracking run and its top-plate term 
 CI runs the bench at the slow corner, and these corners are recorded here. The drawn amplifier is
 simulated from its extracted netlist and every other block from its schematic.
 
-Run of 2026-12-25, by ``python3 tools/sines.py --jobs 2``.
+Run of 2026-12-26, by ``python3 tools/sines.py --jobs 1``.
 
 =============================================================  =======  ======  ====
 Figure                                                         typical  fast    Unit
 =============================================================  =======  ======  ====
-HD3 of the held output                                         -89.92   -92.49  dBc
-SFDR of the held output                                        89.92    92.49   dB
-SNDR of the held output, no noise                              87.42    90.07   dB
-HD3 across the sampling capacitors where the top plates float  -88.84   -94.09  dBc
-HD3 of the tracking run                                        -91.90   -91.46  dBc
-HD3 of the model's tracking                                    -90.97   -88.46  dBc
-SNDR of the model, no noise                                    88.96    88.08   dB
-Difference of the model's SNDR from the transistors'           1.54     1.99    dB
+HD3 of the held output                                         -95.75   -94.70  dBc
+SFDR of the held output                                        95.75    94.70   dB
+SNDR of the held output, no noise                              89.83    91.19   dB
+HD3 across the sampling capacitors where the top plates float  -93.10   -96.46  dBc
+HD3 of the tracking run                                        -98.69   -98.11  dBc
+HD3 of the model's tracking                                    -99.89   -98.22  dBc
+SNDR of the model, no noise                                    94.49    96.37   dB
+Difference of the model's SNDR from the transistors'           4.66     5.18    dB
 =============================================================  =======  ======  ====
