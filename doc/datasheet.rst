@@ -517,7 +517,7 @@ Unmet and stretch rows
      - unmet, listed in ``signoff/pending``
    * - LU.b distance (``ota``, ``sampler``, ``bootstrap``: ``spec:lub``)
      - at most 20 um
-     - 13.81, 3.85, 8.26 um
+     - 13.81, 4.64, 8.26 um
      - met by ``tests/test_ota_rules.py``, listed because signoff voids the
        bench
    * - Wide-line spacing margin (the three blocks' ``spec:widespace``)
