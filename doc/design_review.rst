@@ -348,8 +348,8 @@ its item stands in ``signoff/pending``.
      - Own rows ``fold_excursion`` (hold bench, at most 50 mV) and
        ``cascode_current`` (model bench, at least 0.25), both missed and listed
        in ``signoff/pending`` with their figures; ``model_short_hold`` judged
-       again without ``out_of_reach``, met at slow only (attempts 4 and 5 in
-       ``doc/attempts``); gain, margin, noise and headroom rows in
+       again, met at slow only, and out of reach after attempts 4, 5 and 6 on
+       the repaired amplifier (``doc/attempts``); gain, margin, noise and headroom rows in
        ``signoff sim`` at the three corners and in ``make crossings``; the
        probe run on ``build/sim/base_hold_typ`` and ``base_hold_slow``
        (2026-12-25), 116.4 and 108.0 mV; the PMOS-steering trials

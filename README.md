@@ -234,17 +234,16 @@ alone and is kept as a design aid.
 ## Open items
 
 `signoff/pending` lists what is open, each row with its best figure and its
-cause: the model's shortened-hold row at typical and fast, the folding-node
-excursion and the cascode current in a full-scale slew, the model's SNDR
-against the transistors' for the 9.375 MHz sine, the switch stress against the
-plan's 1.35 V budget, and the six layout rule rows that signoff cannot judge,
-which `tests/test_ota_rules.py` holds to their limits on all three drawn
-blocks. None of these rows is marked out of reach.
+cause:
 
-`doc/sines.rst` (typical and fast sines, `make sines`) and
-`doc/crossings.rst` (`make crossings`) were written before the top-plate
-switches went to 30 um and before the bootstrap was drawn, so they describe
-the earlier front end; neither was rerun on the final design.
+- the folding-node excursion in the full-scale holds and the NMOS-cascode
+  current in a full-scale slew, which two rounds of amplifier trials did not
+  bring within their limits without losing the gain at 1.08 V, the noise or
+  the held common mode (design notes);
+- the model's shortened-hold row at typical and fast, out of reach after
+  attempts 4, 5 and 6 on the repaired amplifier (`doc/attempts/`);
+- the six layout rule rows that signoff cannot judge, which
+  `tests/test_ota_rules.py` holds to their limits on all three drawn blocks.
 
 ## Commands
 
