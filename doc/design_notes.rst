@@ -806,7 +806,11 @@ Operating point at slow
    At -40 C the leakage on those plates is a few femtoamperes and every
    stepping method failed. ``rshunt=1e12`` gives each node a defined level. It
    is 1e5 times the amplifier's output resistance and droops a held sample by
-   well under 1 uV over the tenfold hold.
+   well under 1 uV over the tenfold hold. The hold bench uses 1e11, because at
+   1e12 its operating point at slow failed in every fallback once the
+   clock generator's complement rails were split in two (``.ci/run`` of
+   2026-12-26 at 01:26). With 1e11 the slow hold gave 0.0167 mV settling
+   (``signoff sim`` of ``hold`` at slow, 2026-12-26).
 
 Small-signal benches without a dc level for the bootstraps
    The loop and noise benches failed their operating point on the boost and
