@@ -11,14 +11,14 @@ Cdouble2 n2 clkb cap_cmim w=5.5u l=5.5u $ 45 fF, n2 near 1.8 avdd while open, so
 * boost capacitor
 Mcharge avdd n2 top vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gate near 1.8 avdd charges top fully
 Mfloor a a top vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds top near the input while the supply is down, off once top is charged
-Cboost top bottom cap_cmim w=35.9u l=35.9u $ 1.97 pF, k near 0.9 against the drawn gate and top wiring with bcs capacitors at fast, Mprotect and the strong tracking path
-Mground bottom clkb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ bottom plate falls with the gate, keeping the transfer drain below its well also when the input steps up as the switch opens, and holds it within 30 mV of vss under steps in hold
+Cboost top bottom cap_cmim w=35u l=35u $ 1.88 pF, k near 0.9 against the drawn gate and top wiring with bcs capacitors at fast, Mprotect and the strong tracking path
+Mground bottom clkb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ bottom plate falls with the gate, keeping the transfer drain below its well also when the input steps up as the switch opens
 Cbottom bottom avdd cap_cmim w=11.4u l=11.4u $ 200 fF, with Cfollow limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp
 Cfollow bottom a cap_cmim w=5.1u l=5.1u $ 40 fF, the bottom plate follows input steps in track at once, and more lifts it off vss under steps in hold
 Mtrack bottom gate a vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ weak, the gate rises over about 1 ns at fast, past three bottom-plate time constants
-Mtrack_strong bottom drive a vss sg13_lv_nmos w=6u l=0.13u ng=3 $ bottom plate within 0.1 V of a 0.4 V step in 0.1 ns at fast
+Mtrack_strong bottom drive a vss sg13_lv_nmos w=2u l=0.13u ng=1 $ bottom follows the input in track once drive is up, gate lag near 0.15 ns at slow
 Rdrive drive gate vss rppd w=0.5u l=75u $ 40 kohm, with Cdrive delays the strong path past the gate's rise
-Cdrive drive top cap_cmim w=6.4u l=6.4u $ 60 fF, to the top plate, which it follows in track against 10 fF of wiring, so it draws nothing from the boost capacitor
+Cdrive drive top cap_cmim w=4.5u l=4.5u $ 30 fF, to the top plate, which it follows in track, so it draws nothing from the boost capacitor
 
 * gate transfer
 Mtransfer gate control top top sg13_lv_pmos w=6u l=0.13u ng=3 $ keeps the gate on the top plate
@@ -36,8 +36,8 @@ Mswitch a gate b vss sg13_lv_nmos w=24u l=0.13u ng=12 $ Ron below 100 ohm at ss,
 
 * gate discharge
 Mprotect gate avdd middle vss sg13_lv_nmos w=9u l=0.13u ng=3 $ keeps the boosted gate off the discharge device, wide enough that middle stays up at ff, -40 C
-Mdrive_release drive avdd middle vss sg13_lv_nmos w=1u l=0.13u ng=1 $ takes the strong path off with the gate as the hold starts, narrow because it leaks drive away in track at fast
-Mdischarge middle clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ gate falls no faster than the bottom plate, and holds the gate and drive within 30 mV of vss under input steps in hold
+Mdrive_release drive avdd middle vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ takes the strong path off with the gate as the hold starts
+Mdischarge middle clkb vss vss sg13_lv_nmos w=1.08u l=0.13u ng=1 $ gate falls no faster than the bottom plate
 Cmiddle middle vss cap_cmim w=3.65u l=3.65u $ 20 fF, holds middle above vss as clkb falls
 
 .ends

@@ -45,14 +45,10 @@ Xp1ebalign p1epre p1ebpre dvdd vss sg13g2_inv_4
 Xp1pre p1pre late dvdd vss sg13g2_inv_8
 Xp1out1 p1 p1pre dvdd vss sg13g2_inv_16 $ 0.3 pF of input bootstraps and cmfb refresh
 Xp1out2 p1 p1pre dvdd vss sg13g2_inv_16
-Xp1bmid p1bmid late dvdd vss sg13g2_inv_8 $ drives both halves of the rail
+Xp1bmid p1bmid late dvdd vss sg13g2_inv_4
 Xp1bpre p1bpre p1bmid dvdd vss sg13g2_inv_16
 Xp1bout1 p1b p1bpre dvdd vss sg13g2_inv_16
-Xp1bslow1 p1bslow p1bmid p1bmid dvdd vss sg13g2_nor2_2 $ tied inputs, so it falls as fast as the inv_16 and rises four times slower
-Xp1bslow2 p1bslow p1bmid p1bmid dvdd vss sg13g2_nor2_2
-Xp1bslow3 p1bslow p1bmid p1bmid dvdd vss sg13g2_nor2_2
-Xp1bslow4 p1bslow p1bmid p1bmid dvdd vss sg13g2_nor2_2
-Xp1bout2 p1b p1bslow dvdd vss sg13g2_inv_16 $ pulls up until the first half has fallen and takes up that half's PMOS channel charge, which lifted the rail 40 mV above dvdd
+Xp1bout2 p1b p1bpre dvdd vss sg13g2_inv_16
 Xp1align p1bpre p1pre dvdd vss sg13g2_inv_4
 Xp1balign p1pre p1bpre dvdd vss sg13g2_inv_4
 
@@ -60,14 +56,10 @@ Xp1balign p1pre p1bpre dvdd vss sg13g2_inv_4
 Xp2pre p2pre hold dvdd vss sg13g2_inv_8
 Xp2out1 p2 p2pre dvdd vss sg13g2_inv_16 $ 0.3 pF of flip bootstraps and cmfb share
 Xp2out2 p2 p2pre dvdd vss sg13g2_inv_16
-Xp2bmid p2bmid hold dvdd vss sg13g2_inv_8 $ drives both halves of the rail
+Xp2bmid p2bmid hold dvdd vss sg13g2_inv_4
 Xp2bpre p2bpre p2bmid dvdd vss sg13g2_inv_16
 Xp2bout1 p2b p2bpre dvdd vss sg13g2_inv_16
-Xp2bslow1 p2bslow p2bmid p2bmid dvdd vss sg13g2_nor2_2 $ tied inputs, so it falls as fast as the inv_16 and rises four times slower
-Xp2bslow2 p2bslow p2bmid p2bmid dvdd vss sg13g2_nor2_2
-Xp2bslow3 p2bslow p2bmid p2bmid dvdd vss sg13g2_nor2_2
-Xp2bslow4 p2bslow p2bmid p2bmid dvdd vss sg13g2_nor2_2
-Xp2bout2 p2b p2bslow dvdd vss sg13g2_inv_16 $ pulls up until the first half has fallen and takes up that half's PMOS channel charge, which lifted the rail 40 mV above dvdd
+Xp2bout2 p2b p2bpre dvdd vss sg13g2_inv_16
 Xp2align p2bpre p2pre dvdd vss sg13g2_inv_4
 Xp2balign p2pre p2bpre dvdd vss sg13g2_inv_4
 

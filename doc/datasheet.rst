@@ -424,7 +424,7 @@ stacked, so the gate and top-plate wires each cross one channel.
      - Bootstrap
    * - Size
      - 111.5 um by 219.0 um
-     - 76.2 um by 80.2 um
+     - 76.2 um by 79.0 um
    * - DRC, the kit's KLayout deck
      - no errors
      - no errors
@@ -439,7 +439,7 @@ stacked, so the gate and top-plate wires each cross one channel.
      - 61.5 ohm, at most 100 ohm
    * - LU.b (``tools/rule_lub.py``), at most 20 um
      - 4.64 um
-     - 8.26 um
+     - 7.14 um
    * - Wide-line spacing margin (``tools/rule_widespace.py``), at least 0
      - +0.905 um
      - +0.905 um
@@ -515,9 +515,14 @@ Unmet and stretch rows
      - at least 0.25
      - 0.144 (fast), 0.058 typical, 0.003 slow
      - unmet, listed in ``signoff/pending``
+   * - Switch stress against the plan's budget, fast
+       (``switch_stress_budget``, own row)
+     - at most 1.35 V
+     - 1.385 V
+     - unmet, listed in ``signoff/pending``
    * - LU.b distance (``ota``, ``sampler``, ``bootstrap``: ``spec:lub``)
      - at most 20 um
-     - 13.81, 4.64, 8.26 um
+     - 13.81, 4.64, 7.14 um
      - met by ``tests/test_ota_rules.py``, listed because signoff voids the
        bench
    * - Wide-line spacing margin (the three blocks' ``spec:widespace``)

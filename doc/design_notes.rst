@@ -594,6 +594,24 @@ Strong tracking device at 1.385 V on falling input steps
    (1.329 V before). ``drive`` falls with the top plate while the wider
    ``Mdischarge`` takes the middle node down sooner.
 
+Stress repair taken back out after the clean-clone run
+   The clean-clone ``.ci/run`` of 2026-12-26 at 01:26, with the stress repair
+   above and the split complement rails, failed on two rows that were met
+   before. The hold bench found no operating point at slow with rshunt at
+   1e12 (1e11 converged and gave 0.0167 mV), and the ripple bench gave
+   0.636 mV at slow in mismatch sample 1 against 0.2 mV. The new devices change
+   the order of the mismatch draws, so every sample was a new draw. With 3 pF
+   in place of 6 pF on vcmi the same sample gave 0.636 mV again, and with the
+   earlier bootstrap and clock generator all five samples at slow met the row
+   (0.0678 mV at most, ``signoff sim`` of ``ripple`` at slow, 2026-12-26). In
+   the failing sample, the amplifier on a ripple-free supply while the rest of
+   the circuit kept the ripple gave 0.087 mV (a hand run of the sample's
+   deck), so the supply path is in the amplifier, which under that draw has
+   little rejection at slow. That weakness is not mended yet, and the
+   bootstrap and the clock generator are back at the 1.88 pF switch with the
+   single complement rails, which give 1.3849 V of stress at fast. The sizes
+   above are kept here for the next attempt.
+
 Clock generator
 ---------------
 
@@ -660,6 +678,9 @@ Complement overshoot from the output PMOS channel
    falling edge, which put 1.356 V gate-drain on ``Mpulse_delay`` for a step
    arriving just after the switch closed. Both were hand runs of the bootstrap
    deck at fast.
+
+   The split rails were taken back out with the stress repair (entry "Stress
+   repair taken back out after the clean-clone run").
 
 Sequencer
 ---------
@@ -806,11 +827,7 @@ Operating point at slow
    At -40 C the leakage on those plates is a few femtoamperes and every
    stepping method failed. ``rshunt=1e12`` gives each node a defined level. It
    is 1e5 times the amplifier's output resistance and droops a held sample by
-   well under 1 uV over the tenfold hold. The hold bench uses 1e11, because at
-   1e12 its operating point at slow failed in every fallback once the
-   clock generator's complement rails were split in two (``.ci/run`` of
-   2026-12-26 at 01:26). With 1e11 the slow hold gave 0.0167 mV settling
-   (``signoff sim`` of ``hold`` at slow, 2026-12-26).
+   well under 1 uV over the tenfold hold.
 
 Small-signal benches without a dc level for the bootstraps
    The loop and noise benches failed their operating point on the boost and

@@ -391,21 +391,18 @@ its item stands in ``signoff/pending``.
        went from 110 to 40 fF, and the strong path is discharged with the gate
        when the hold starts. Once drawn, the switch put 1.385 V gate-source on
        ``Mtrack_strong`` for falling input steps, and the complement phases
-       p1b and p2b overshot dvdd by 42 mV. ``Mtrack_strong`` is 6 um and
-       ``Cdrive`` 60 fF, so that the bottom plate and ``drive`` follow the
-       steps, ``Mdischarge`` (1.5 um) and ``Mground`` (3 um) hold the gate,
-       ``drive`` and the bottom plate near vss under steps in hold, and
-       ``Cboost`` is 1.97 pF for the gate drive. The overshoot was the output
-       PMOS's channel charge, and the second half of each complement driver
-       now turns off later than the first, which leaves 25 mV.
+       p1b and p2b overshot dvdd by 42 mV. A repair (6 um ``Mtrack_strong``,
+       60 fF ``Cdrive``, 1.97 pF ``Cboost`` and split complement rails) gave
+       1.3493 V at fast (``build/sim/boot_fast_r6``, 2026-12-26), but in the
+       clean-clone run its new mismatch draws gave a ripple sample at slow of
+       0.636 mV, traced to the amplifier's supply rejection under that draw,
+       and the hold bench lost its operating point at slow. It was taken back
+       out (design notes, "Stress repair taken back out after the clean-clone
+       run").
      - Own row ``switch_stress_budget`` (at most 1.35 V at fast on
-       ``bootstrap.max_stress_v``, drawn switch) met at 1.3493 V, and
-       the locked row ``switch_stress`` with it (``signoff sim`` of
-       ``bootstrap`` at fast, 2026-12-26, run
-       ``build/sim/boot_fast_r6``). The gate drive is 0.9879 V at slow
-       (run ``build/sim/boot_slow_r6``) and 0.909 avdd in the init
-       cycles at fast (``startup`` at fast, run
-       ``build/sim/startup_fast_r6``).
+       ``bootstrap.max_stress_v``, drawn switch), missed at 1.3849 V and
+       listed in ``signoff/pending``; the amplifier's supply rejection under
+       that draw is open.
    * - R25
      - The supply-ramp bench ``bootstrap_ramp`` started from an operating
        point that converged at slow only by ngspice's transient fallback

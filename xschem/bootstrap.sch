@@ -43,16 +43,16 @@ C {lab_pin.sym} 2180 0 0 0 {name=lMfloor_1 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2220 30 0 1 {name=lMfloor_2 sig_type=std_logic lab=top}
 C {lab_pin.sym} 2220 0 0 1 {name=lMfloor_3 sig_type=std_logic lab=vss}
 T {holds top near the input while the supply is down, off once top is charged} 2140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 250 0 0 {name=Cboost model=cap_cmim w=35.9u l=35.9u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 250 0 0 {name=Cboost model=cap_cmim w=35u l=35u spiceprefix=X m=1}
 C {lab_pin.sym} 200 220 0 0 {name=lCboost_0 sig_type=std_logic lab=top}
 C {lab_pin.sym} 200 280 0 0 {name=lCboost_1 sig_type=std_logic lab=bottom}
-T {1.97 pF, k near 0.9 against the drawn gate and top wiring with bcs capacitors at fast, Mprotect and the strong tracking path} 140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mground model=sg13_lv_nmos w=3u l=0.13u ng=2 spiceprefix=X m=1}
+T {1.88 pF, k near 0.9 against the drawn gate and top wiring with bcs capacitors at fast, Mprotect and the strong tracking path} 140 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mground model=sg13_lv_nmos w=2.5u l=0.13u ng=2 spiceprefix=X m=1}
 C {lab_pin.sym} 620 220 0 1 {name=lMground_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 580 250 0 0 {name=lMground_1 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 620 280 0 1 {name=lMground_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=lMground_3 sig_type=std_logic lab=vss}
-T {bottom plate falls with the gate, keeping the transfer drain below its well also when the input steps up as the switch opens, and holds it within 30 mV of vss under steps in hold} 540 300 0 0 0.2 0.2 {}
+T {bottom plate falls with the gate, keeping the transfer drain below its well also when the input steps up as the switch opens} 540 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 250 0 0 {name=Cbottom model=cap_cmim w=11.4u l=11.4u spiceprefix=X m=1}
 C {lab_pin.sym} 1000 220 0 0 {name=lCbottom_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 1000 280 0 0 {name=lCbottom_1 sig_type=std_logic lab=avdd}
@@ -67,20 +67,20 @@ C {lab_pin.sym} 1780 250 0 0 {name=lMtrack_1 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1820 280 0 1 {name=lMtrack_2 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1820 250 0 1 {name=lMtrack_3 sig_type=std_logic lab=vss}
 T {weak, the gate rises over about 1 ns at fast, past three bottom-plate time constants} 1740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=Mtrack_strong model=sg13_lv_nmos w=6u l=0.13u ng=3 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=Mtrack_strong model=sg13_lv_nmos w=2u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 2220 220 0 1 {name=lMtrack_strong_0 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 2180 250 0 0 {name=lMtrack_strong_1 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 2220 280 0 1 {name=lMtrack_strong_2 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2220 250 0 1 {name=lMtrack_strong_3 sig_type=std_logic lab=vss}
-T {bottom plate within 0.1 V of a 0.4 V step in 0.1 ns at fast} 2140 300 0 0 0.2 0.2 {}
+T {bottom follows the input in track once drive is up, gate lag near 0.15 ns at slow} 2140 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 500 0 0 {name=Rdrive model=rppd w=0.5u l=75u spiceprefix=X body=vss m=1 b=0}
 C {lab_pin.sym} 200 470 0 0 {name=lRdrive_0 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 200 530 0 0 {name=lRdrive_1 sig_type=std_logic lab=gate}
 T {40 kohm, with Cdrive delays the strong path past the gate's rise} 140 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=Cdrive model=cap_cmim w=6.4u l=6.4u spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=Cdrive model=cap_cmim w=4.5u l=4.5u spiceprefix=X m=1}
 C {lab_pin.sym} 600 470 0 0 {name=lCdrive_0 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 600 530 0 0 {name=lCdrive_1 sig_type=std_logic lab=top}
-T {60 fF, to the top plate, which it follows in track against 10 fF of wiring, so it draws nothing from the boost capacitor} 540 550 0 0 0.2 0.2 {}
+T {30 fF, to the top plate, which it follows in track, so it draws nothing from the boost capacitor} 540 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=Mtransfer model=sg13_lv_pmos w=6u l=0.13u ng=3 spiceprefix=X m=1}
 C {lab_pin.sym} 1020 530 0 1 {name=lMtransfer_0 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 980 500 0 0 {name=lMtransfer_1 sig_type=std_logic lab=control}
@@ -128,18 +128,18 @@ C {lab_pin.sym} 1780 750 0 0 {name=lMprotect_1 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1820 780 0 1 {name=lMprotect_2 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 1820 750 0 1 {name=lMprotect_3 sig_type=std_logic lab=vss}
 T {keeps the boosted gate off the discharge device, wide enough that middle stays up at ff, -40 C} 1740 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 750 0 0 {name=Mdrive_release model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 750 0 0 {name=Mdrive_release model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 2220 720 0 1 {name=lMdrive_release_0 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 2180 750 0 0 {name=lMdrive_release_1 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 2220 780 0 1 {name=lMdrive_release_2 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 2220 750 0 1 {name=lMdrive_release_3 sig_type=std_logic lab=vss}
-T {takes the strong path off with the gate as the hold starts, narrow because it leaks drive away in track at fast} 2140 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=Mdischarge model=sg13_lv_nmos w=1.5u l=0.13u ng=1 spiceprefix=X m=1}
+T {takes the strong path off with the gate as the hold starts} 2140 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=Mdischarge model=sg13_lv_nmos w=1.08u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 220 970 0 1 {name=lMdischarge_0 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 180 1000 0 0 {name=lMdischarge_1 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 220 1030 0 1 {name=lMdischarge_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1000 0 1 {name=lMdischarge_3 sig_type=std_logic lab=vss}
-T {gate falls no faster than the bottom plate, and holds the gate and drive within 30 mV of vss under input steps in hold} 140 1050 0 0 0.2 0.2 {}
+T {gate falls no faster than the bottom plate} 140 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1000 0 0 {name=Cmiddle model=cap_cmim w=3.65u l=3.65u spiceprefix=X m=1}
 C {lab_pin.sym} 600 970 0 0 {name=lCmiddle_0 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 600 1030 0 0 {name=lCmiddle_1 sig_type=std_logic lab=vss}

@@ -132,105 +132,67 @@ T {0.3 pF of input bootstraps and cmfb refresh} 140 1300 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 600 1250 0 0 {name=Xp1out2 VDD=dvdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 640 1250 0 1 {name=lXp1out2_0 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 560 1250 0 0 {name=lXp1out2_1 sig_type=std_logic lab=p1pre}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 1000 1250 0 0 {name=Xp1bmid VDD=dvdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1000 1250 0 0 {name=Xp1bmid VDD=dvdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1040 1250 0 1 {name=lXp1bmid_0 sig_type=std_logic lab=p1bmid}
 C {lab_pin.sym} 960 1250 0 0 {name=lXp1bmid_1 sig_type=std_logic lab=late}
-T {drives both halves of the rail} 940 1300 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 1400 1250 0 0 {name=Xp1bpre VDD=dvdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1440 1250 0 1 {name=lXp1bpre_0 sig_type=std_logic lab=p1bpre}
 C {lab_pin.sym} 1360 1250 0 0 {name=lXp1bpre_1 sig_type=std_logic lab=p1bmid}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 1800 1250 0 0 {name=Xp1bout1 VDD=dvdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1840 1250 0 1 {name=lXp1bout1_0 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 1760 1250 0 0 {name=lXp1bout1_1 sig_type=std_logic lab=p1bpre}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 2200 1250 0 0 {name=Xp1bslow1 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2260 1250 0 1 {name=lXp1bslow1_0 sig_type=std_logic lab=p1bslow}
-C {lab_pin.sym} 2140 1230 0 0 {name=lXp1bslow1_1 sig_type=std_logic lab=p1bmid}
-C {lab_pin.sym} 2140 1270 0 0 {name=lXp1bslow1_2 sig_type=std_logic lab=p1bmid}
-T {tied inputs, so it falls as fast as the inv_16 and rises four times slower} 2140 1300 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 200 1500 0 0 {name=Xp1bslow2 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 260 1500 0 1 {name=lXp1bslow2_0 sig_type=std_logic lab=p1bslow}
-C {lab_pin.sym} 140 1480 0 0 {name=lXp1bslow2_1 sig_type=std_logic lab=p1bmid}
-C {lab_pin.sym} 140 1520 0 0 {name=lXp1bslow2_2 sig_type=std_logic lab=p1bmid}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 600 1500 0 0 {name=Xp1bslow3 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 660 1500 0 1 {name=lXp1bslow3_0 sig_type=std_logic lab=p1bslow}
-C {lab_pin.sym} 540 1480 0 0 {name=lXp1bslow3_1 sig_type=std_logic lab=p1bmid}
-C {lab_pin.sym} 540 1520 0 0 {name=lXp1bslow3_2 sig_type=std_logic lab=p1bmid}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1000 1500 0 0 {name=Xp1bslow4 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1060 1500 0 1 {name=lXp1bslow4_0 sig_type=std_logic lab=p1bslow}
-C {lab_pin.sym} 940 1480 0 0 {name=lXp1bslow4_1 sig_type=std_logic lab=p1bmid}
-C {lab_pin.sym} 940 1520 0 0 {name=lXp1bslow4_2 sig_type=std_logic lab=p1bmid}
-C {sg13g2_stdcells/sg13g2_inv_16.sym} 1400 1500 0 0 {name=Xp1bout2 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1440 1500 0 1 {name=lXp1bout2_0 sig_type=std_logic lab=p1b}
-C {lab_pin.sym} 1360 1500 0 0 {name=lXp1bout2_1 sig_type=std_logic lab=p1bslow}
-T {pulls up until the first half has fallen and takes up that half's PMOS channel charge, which lifted the rail 40 mV above dvdd} 1340 1550 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 1800 1500 0 0 {name=Xp1align VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1840 1500 0 1 {name=lXp1align_0 sig_type=std_logic lab=p1bpre}
-C {lab_pin.sym} 1760 1500 0 0 {name=lXp1align_1 sig_type=std_logic lab=p1pre}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 2200 1500 0 0 {name=Xp1balign VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2240 1500 0 1 {name=lXp1balign_0 sig_type=std_logic lab=p1pre}
-C {lab_pin.sym} 2160 1500 0 0 {name=lXp1balign_1 sig_type=std_logic lab=p1bpre}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 200 1750 0 0 {name=Xp2pre VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 240 1750 0 1 {name=lXp2pre_0 sig_type=std_logic lab=p2pre}
-C {lab_pin.sym} 160 1750 0 0 {name=lXp2pre_1 sig_type=std_logic lab=hold}
-C {sg13g2_stdcells/sg13g2_inv_16.sym} 600 1750 0 0 {name=Xp2out1 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 640 1750 0 1 {name=lXp2out1_0 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 560 1750 0 0 {name=lXp2out1_1 sig_type=std_logic lab=p2pre}
-T {0.3 pF of flip bootstraps and cmfb share} 540 1800 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_16.sym} 1000 1750 0 0 {name=Xp2out2 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1040 1750 0 1 {name=lXp2out2_0 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 960 1750 0 0 {name=lXp2out2_1 sig_type=std_logic lab=p2pre}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 1400 1750 0 0 {name=Xp2bmid VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1440 1750 0 1 {name=lXp2bmid_0 sig_type=std_logic lab=p2bmid}
-C {lab_pin.sym} 1360 1750 0 0 {name=lXp2bmid_1 sig_type=std_logic lab=hold}
-T {drives both halves of the rail} 1340 1800 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_16.sym} 1800 1750 0 0 {name=Xp2bpre VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1840 1750 0 1 {name=lXp2bpre_0 sig_type=std_logic lab=p2bpre}
-C {lab_pin.sym} 1760 1750 0 0 {name=lXp2bpre_1 sig_type=std_logic lab=p2bmid}
-C {sg13g2_stdcells/sg13g2_inv_16.sym} 2200 1750 0 0 {name=Xp2bout1 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2240 1750 0 1 {name=lXp2bout1_0 sig_type=std_logic lab=p2b}
-C {lab_pin.sym} 2160 1750 0 0 {name=lXp2bout1_1 sig_type=std_logic lab=p2bpre}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 200 2000 0 0 {name=Xp2bslow1 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 260 2000 0 1 {name=lXp2bslow1_0 sig_type=std_logic lab=p2bslow}
-C {lab_pin.sym} 140 1980 0 0 {name=lXp2bslow1_1 sig_type=std_logic lab=p2bmid}
-C {lab_pin.sym} 140 2020 0 0 {name=lXp2bslow1_2 sig_type=std_logic lab=p2bmid}
-T {tied inputs, so it falls as fast as the inv_16 and rises four times slower} 140 2050 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 600 2000 0 0 {name=Xp2bslow2 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 660 2000 0 1 {name=lXp2bslow2_0 sig_type=std_logic lab=p2bslow}
-C {lab_pin.sym} 540 1980 0 0 {name=lXp2bslow2_1 sig_type=std_logic lab=p2bmid}
-C {lab_pin.sym} 540 2020 0 0 {name=lXp2bslow2_2 sig_type=std_logic lab=p2bmid}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1000 2000 0 0 {name=Xp2bslow3 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1060 2000 0 1 {name=lXp2bslow3_0 sig_type=std_logic lab=p2bslow}
-C {lab_pin.sym} 940 1980 0 0 {name=lXp2bslow3_1 sig_type=std_logic lab=p2bmid}
-C {lab_pin.sym} 940 2020 0 0 {name=lXp2bslow3_2 sig_type=std_logic lab=p2bmid}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1400 2000 0 0 {name=Xp2bslow4 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1460 2000 0 1 {name=lXp2bslow4_0 sig_type=std_logic lab=p2bslow}
-C {lab_pin.sym} 1340 1980 0 0 {name=lXp2bslow4_1 sig_type=std_logic lab=p2bmid}
-C {lab_pin.sym} 1340 2020 0 0 {name=lXp2bslow4_2 sig_type=std_logic lab=p2bmid}
-C {sg13g2_stdcells/sg13g2_inv_16.sym} 1800 2000 0 0 {name=Xp2bout2 VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1840 2000 0 1 {name=lXp2bout2_0 sig_type=std_logic lab=p2b}
-C {lab_pin.sym} 1760 2000 0 0 {name=lXp2bout2_1 sig_type=std_logic lab=p2bslow}
-T {pulls up until the first half has fallen and takes up that half's PMOS channel charge, which lifted the rail 40 mV above dvdd} 1740 2050 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 2200 2000 0 0 {name=Xp2align VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2240 2000 0 1 {name=lXp2align_0 sig_type=std_logic lab=p2bpre}
-C {lab_pin.sym} 2160 2000 0 0 {name=lXp2align_1 sig_type=std_logic lab=p2pre}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 200 2250 0 0 {name=Xp2balign VDD=dvdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 240 2250 0 1 {name=lXp2balign_0 sig_type=std_logic lab=p2pre}
-C {lab_pin.sym} 160 2250 0 0 {name=lXp2balign_1 sig_type=std_logic lab=p2bpre}
-C {sg13g2_pr/cap_cpara.sym} 600 2250 0 0 {name=Cwp1e model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 2220 0 0 {name=lCwp1e_0 sig_type=std_logic lab=p1e}
-C {lab_pin.sym} 600 2280 0 0 {name=lCwp1e_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2250 0 0 {name=Cwp1eb model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 2220 0 0 {name=lCwp1eb_0 sig_type=std_logic lab=p1eb}
-C {lab_pin.sym} 1000 2280 0 0 {name=lCwp1eb_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 2250 0 0 {name=Cwp1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 2220 0 0 {name=lCwp1_0 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1400 2280 0 0 {name=lCwp1_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 2250 0 0 {name=Cwp1b model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 2220 0 0 {name=lCwp1b_0 sig_type=std_logic lab=p1b}
-C {lab_pin.sym} 1800 2280 0 0 {name=lCwp1b_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 2250 0 0 {name=Cwp2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2200 2220 0 0 {name=lCwp2_0 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 2200 2280 0 0 {name=lCwp2_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2500 0 0 {name=Cwp2b model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 2470 0 0 {name=lCwp2b_0 sig_type=std_logic lab=p2b}
-C {lab_pin.sym} 200 2530 0 0 {name=lCwp2b_1 sig_type=std_logic lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 2200 1250 0 0 {name=Xp1bout2 VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2240 1250 0 1 {name=lXp1bout2_0 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 2160 1250 0 0 {name=lXp1bout2_1 sig_type=std_logic lab=p1bpre}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 200 1500 0 0 {name=Xp1align VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 240 1500 0 1 {name=lXp1align_0 sig_type=std_logic lab=p1bpre}
+C {lab_pin.sym} 160 1500 0 0 {name=lXp1align_1 sig_type=std_logic lab=p1pre}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 1500 0 0 {name=Xp1balign VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 640 1500 0 1 {name=lXp1balign_0 sig_type=std_logic lab=p1pre}
+C {lab_pin.sym} 560 1500 0 0 {name=lXp1balign_1 sig_type=std_logic lab=p1bpre}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 1000 1500 0 0 {name=Xp2pre VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1040 1500 0 1 {name=lXp2pre_0 sig_type=std_logic lab=p2pre}
+C {lab_pin.sym} 960 1500 0 0 {name=lXp2pre_1 sig_type=std_logic lab=hold}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 1400 1500 0 0 {name=Xp2out1 VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1440 1500 0 1 {name=lXp2out1_0 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1360 1500 0 0 {name=lXp2out1_1 sig_type=std_logic lab=p2pre}
+T {0.3 pF of flip bootstraps and cmfb share} 1340 1550 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 1800 1500 0 0 {name=Xp2out2 VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1840 1500 0 1 {name=lXp2out2_0 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1760 1500 0 0 {name=lXp2out2_1 sig_type=std_logic lab=p2pre}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 2200 1500 0 0 {name=Xp2bmid VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2240 1500 0 1 {name=lXp2bmid_0 sig_type=std_logic lab=p2bmid}
+C {lab_pin.sym} 2160 1500 0 0 {name=lXp2bmid_1 sig_type=std_logic lab=hold}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 200 1750 0 0 {name=Xp2bpre VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 240 1750 0 1 {name=lXp2bpre_0 sig_type=std_logic lab=p2bpre}
+C {lab_pin.sym} 160 1750 0 0 {name=lXp2bpre_1 sig_type=std_logic lab=p2bmid}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 600 1750 0 0 {name=Xp2bout1 VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 640 1750 0 1 {name=lXp2bout1_0 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 560 1750 0 0 {name=lXp2bout1_1 sig_type=std_logic lab=p2bpre}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 1000 1750 0 0 {name=Xp2bout2 VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1040 1750 0 1 {name=lXp2bout2_0 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 960 1750 0 0 {name=lXp2bout2_1 sig_type=std_logic lab=p2bpre}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1400 1750 0 0 {name=Xp2align VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1440 1750 0 1 {name=lXp2align_0 sig_type=std_logic lab=p2bpre}
+C {lab_pin.sym} 1360 1750 0 0 {name=lXp2align_1 sig_type=std_logic lab=p2pre}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1800 1750 0 0 {name=Xp2balign VDD=dvdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1840 1750 0 1 {name=lXp2balign_0 sig_type=std_logic lab=p2pre}
+C {lab_pin.sym} 1760 1750 0 0 {name=lXp2balign_1 sig_type=std_logic lab=p2bpre}
+C {sg13g2_pr/cap_cpara.sym} 2200 1750 0 0 {name=Cwp1e model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2200 1720 0 0 {name=lCwp1e_0 sig_type=std_logic lab=p1e}
+C {lab_pin.sym} 2200 1780 0 0 {name=lCwp1e_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 2000 0 0 {name=Cwp1eb model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 1970 0 0 {name=lCwp1eb_0 sig_type=std_logic lab=p1eb}
+C {lab_pin.sym} 200 2030 0 0 {name=lCwp1eb_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 2000 0 0 {name=Cwp1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 1970 0 0 {name=lCwp1_0 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 600 2030 0 0 {name=lCwp1_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 2000 0 0 {name=Cwp1b model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 1970 0 0 {name=lCwp1b_0 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 1000 2030 0 0 {name=lCwp1b_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 2000 0 0 {name=Cwp2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1400 1970 0 0 {name=lCwp2_0 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1400 2030 0 0 {name=lCwp2_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 2000 0 0 {name=Cwp2b model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 1970 0 0 {name=lCwp2b_0 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 1800 2030 0 0 {name=lCwp2b_1 sig_type=std_logic lab=vss}

@@ -147,12 +147,12 @@ row are stacked, so the gate and top-plate wires each cross one channel.
 
 | check (`signoff run` of the block's configuration, `.ci/run` of 2026-12-25 at 20:51, the sampler with 6 pF on vcmi by hand on 2026-12-26) | sampler | bootstrap |
 |---|---|---|
-| size | 111.5 um by 219.0 um | 76.2 um by 80.2 um |
+| size | 111.5 um by 219.0 um | 76.2 um by 79.0 um |
 | DRC, the kit's KLayout deck | no errors | no errors |
 | LVS, Magic and netgen | match | match |
 | extracted wiring | 360 fF, of it about 85 fF on each summing node | 179 fF, of it 11 fF on the gate and 15 fF on the top plate |
 | on-resistance, extracted, worst corner | top-plate switch 68 ohm, at most 300 | 61.5 ohm, at most 100 |
-| LU.b, `tools/rule_lub.py` | 4.64 um | 8.26 um |
+| LU.b, `tools/rule_lub.py` | 4.64 um | 7.14 um |
 | wide-line spacing margin, `tools/rule_widespace.py` | +0.905 um | +0.905 um |
 
 ![sampler layout](doc/plots/sampler_layout.png)
@@ -274,22 +274,19 @@ item stands in `signoff/pending` with its reason.
 
 ## Simulation cost
 
-The last `.ci/run`, in a fresh clone of commit 4bdf43e on 2026-12-25 at 21:56,
-exited 0 after 32 min 3 s of wall time on 8 cores and 161.5 CPU minutes (user
-and system time of the whole run, 9621 s and 68 s), with every configuration
-SIGNOFF OPEN and only the rows of `signoff/pending` open. That is just over
-the architecture's budget of 160 CPU minutes. Its figures differ from the
-table above (run of 20:51) only by the 1.88 pF boost capacitor: switch stress
-1.385 V at fast, init gate drive 0.907 avdd at fast, held-output HD3
--78.7 dBc at slow. The longest parts are the `furlock` rows (1633 s of wall
-time), among them the `model_sine` bench at slow (about 600 CPU seconds of
-simulation for its block runs, the tracking run and the 1.8 us sine), the
-ripple bench with its 15 mismatch samples and the start-up bench with the
-sequencer through d_cosim. The earlier run of 20:51 took 191 CPU minutes on
-six cores. A run held to two cores was started beside it and stopped at once,
-because the two checkouts' KLayout runs shared the kit's temporary files
-(design notes), so the two-core time of a run with the drawn front end has not
-been measured.
+A `.ci/run` held to two cores (`taskset -c 6,7`), in a fresh clone of commit
+b6b3e5e on 2026-12-25 at 23:28, exited 0 after 1 h 28 min of wall time and
+159.6 CPU minutes (user and system time of the whole run, 9508 s and 67 s),
+with every configuration SIGNOFF OPEN. That commit had the ripple deck
+shortened by 200 ns but still at a 50 ps step limit; the 100 ps limit came
+after it (design notes, "Clean-clone CI over its CPU budget").
+
+FINAL_RUN_PLACEHOLDER
+
+The longest parts are the `furlock` rows: the ripple bench with its 15
+mismatch samples, the start-up bench with the sequencer through d_cosim, the
+model bench at each corner and the `model_sine` bench at slow (its block runs,
+the tracking run, the 0.58 us sampling run and the 1.8 us sine).
 
 ## Repository
 
