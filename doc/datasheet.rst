@@ -198,7 +198,7 @@ Performance
 -----------
 
 The table gives the worst value of each row at each corner, from the
-``.ci/run`` of 2026-12-25 at 13:30 in a fresh clone (``signoff run signoff/furlock.toml``).
+``.ci/run`` of 2026-12-26 at 02:26 in a fresh clone (commit 1d800b8, ``signoff run signoff/furlock.toml``).
 Rows with mismatch samples give the worst sample, and rows kept at crossings of
 the ranges (``at``) give the worst crossing. The source says what was
 simulated. "Extracted OTA" means the drawn ``ota`` as extracted by Magic
@@ -224,16 +224,15 @@ input.
 
 .. include:: error_budget.rst
 
-The settled errors of model and transistors agree within 0.027 mV at every
+The settled errors of model and transistors agree within 0.024 mV at every
 corner (row ``model_agreement``, at most 0.1 mV). Read 8 ns after the flip
 switch turns on, both approach the held value from below, and the model,
-which starts at the flip switch's conduction onset, is within 12.0 % of the
-transistors at slow but 53.1 % at typical and 44.6 % at fast. The
-transistors slew faster than I_t/C_L,eff in the first nanosecond, while the
-input pair delivers more than its tail current. That row is unmet at typical
-and fast and listed (see below). Figures in this section come from the
-``.ci/run`` of 2026-12-25 at 20:51 with the drawn ota, bootstrap and sampler
-extracted.
+which starts at the flip switch's conduction onset, is within 13.6 % of the
+transistors at slow but 54.4 % at typical and 46.4 % at fast, where the
+transistors lead the model's settling by about 0.75 ns. That row is out of
+reach after three attempts on the repaired amplifier and listed (see below).
+Figures in this section come from the ``.ci/run`` of 2026-12-26 at 02:26 with the drawn ota,
+bootstrap and sampler extracted.
 
 At 9.7 MHz the terms compare as below for a coherent full-scale sine at the
 slow corner, no noise in either (``model_sine`` bench, ``signoff sim`` into
@@ -337,31 +336,32 @@ Curves
 .. figure:: plots/held_output.png
 
    Held differential output for full-scale steps of both polarities with
-   normal and tenfold holds, typical (``make plots`` of 2026-12-25, hold bench, extracted
-   OTA).
+   normal and tenfold holds, typical (hold bench of the ``.ci/run`` of 2026-12-26 at 02:26, drawn blocks
+   extracted).
 
 .. figure:: plots/ota_open_loop.png
 
    OTA open-loop gain and phase with 1 pF loads at the three corners
-   (``make plots`` of 2026-12-25, ``ota_ac`` bench, extracted OTA).
+   (``ota_ac`` bench of the ``.ci/run`` of 2026-12-26 at 02:26, extracted OTA).
 
 .. figure:: plots/noise_density.png
 
    Differential output noise density in hold at the three corners
-   (``make plots`` of 2026-12-25, noise bench, extracted OTA).
+   (noise bench of the ``.ci/run`` of 2026-12-26 at 02:26, drawn blocks extracted).
 
 .. figure:: plots/sine_spectrum.png
 
    Held output for a coherent full-scale 9.375 MHz sine at the slow corner,
    32 samples without noise, transistors beside the model (``model_sine``
-   bench of the ``.ci/run`` of 2026-12-25 at 20:51, drawn blocks extracted,
+   bench of the ``.ci/run`` of 2026-12-26 at 02:26, drawn blocks extracted,
    drawn by ``tools/plots.py``).
 
 .. figure:: plots/model_spectrum.png
 
    Spectrum of the model's held output for a full-scale 9.70 MHz input at the
    slow corner, 16384 samples, with noise and every error term
-   (``make spectrum`` and ``make plots`` of 2026-12-25, model).
+   (``python3 -m model.spectrum`` on the model bench's parameters at slow
+   from the ``.ci/run`` of 2026-12-26 at 02:26).
 
 The held output of the transistors for a coherent full-scale 9.375 MHz sine
 (32 samples, no noise) is given at slow by the rows of the ``model_sine``
@@ -386,7 +386,7 @@ row has its own substrate or well ties. It measures 40.4 um by 165.6 um
    :header-rows: 1
    :widths: 60 40
 
-   * - Check (``signoff run signoff/ota.toml``, ``.ci/run`` of 2026-12-25 at 20:51)
+   * - Check (``signoff run signoff/ota.toml``, ``.ci/run`` of 2026-12-26 at 02:26)
      - Result
    * - DRC, the kit's KLayout deck
      - no errors
@@ -418,8 +418,7 @@ stacked, so the gate and top-plate wires each cross one channel.
    :widths: 40 30 30
 
    * - Check (``signoff run`` of ``signoff/sampler.toml`` and
-       ``signoff/bootstrap.toml``, ``.ci/run`` of 2026-12-25 at 20:51, the
-       sampler with 6 pF on vcmi run by hand on 2026-12-26)
+       ``signoff/bootstrap.toml``, ``.ci/run`` of 2026-12-26 at 02:26)
      - Sampler
      - Bootstrap
    * - Size
@@ -436,7 +435,7 @@ stacked, so the gate and top-plate wires each cross one channel.
      - 179 fF, 11 fF of it on the gate and 15 fF on the top plate
    * - On-resistance, extracted, worst corner
      - 68 ohm (top-plate switch), at most 300 ohm
-     - 61.5 ohm, at most 100 ohm
+     - 60.0 ohm (slow, 85 C), at most 100 ohm
    * - LU.b (``tools/rule_lub.py``), at most 20 um
      - 4.64 um
      - 7.14 um
@@ -492,6 +491,8 @@ must fail its row.
 Unmet and stretch rows
 ----------------------
 
+The figures are from the ``.ci/run`` of 2026-12-26 at 02:26.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 15 20 35
@@ -503,17 +504,18 @@ Unmet and stretch rows
    * - Model against the transistors 8 ns after the flip switch turns on
        (``model_short_hold``, own row)
      - at most 20 %
-     - 12.0 % (slow), 53.1 % typical, 44.6 % fast
-     - met at slow only, listed in ``signoff/pending``
+     - 13.6 % (slow), 54.4 % typical, 46.4 % fast
+     - met at slow only, out of reach after attempts 4 to 6 (``doc/attempts``),
+       listed in ``signoff/pending``
    * - Folding-node excursion during the full-scale holds
        (``fold_excursion``, own row)
      - at most 50 mV
-     - 106.0 mV (slow), 114.0 mV fast, 116.0 mV typical
+     - 108.0 mV (slow), 113.8 mV fast, 116.2 mV typical
      - unmet, listed in ``signoff/pending``
    * - Smallest NMOS-cascode current in the first 8 ns after turn-on, as a
        share of its current before the step (``cascode_current``, own row)
      - at least 0.25
-     - 0.144 (fast), 0.058 typical, 0.003 slow
+     - 0.145 (fast), 0.057 typical, 0.000 slow
      - unmet, listed in ``signoff/pending``
    * - Switch stress against the plan's budget, fast
        (``switch_stress_budget``, own row)

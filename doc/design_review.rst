@@ -476,9 +476,13 @@ its item stands in ``signoff/pending``.
        tracking run, the 0.58 us sampling run and the 1.8 us sine at slow
        alone. The model bench makes
        its own tracking run at each corner. ``make sines`` runs the sine bench
-       at typical and fast.
-     - ``model_sine`` in ``signoff/furlock.toml`` (607 CPU seconds of
-       simulation at slow in the run above); the CPU time in the README.
+       at typical and fast. The ripple deck starts its ripple right after
+       its settled reference samples and steps at up to 100 ps, which kept
+       its figures within 1 uV at slow.
+     - ``model_sine`` in ``signoff/furlock.toml`` (667 CPU seconds of
+       simulation at slow in the ``.ci/run`` of 2026-12-26 at 02:26); that
+       clean-clone run took 137.4 CPU minutes on 8 cores, and one held to two
+       cores (commit b6b3e5e) took 159.6 CPU minutes (README).
    * - R31
      - The cascode current in slewing has no probe in the hold bench. The
        extracted benches renumber devices, so a plain deck has no instance name

@@ -23,6 +23,7 @@ SOURCES = {
     "bootstrap_ramp": "extracted blocks",
     "cmfb_switches": "extracted OTA",
     "model": "model and extracted blocks",
+    "model_sine": "model and extracted blocks",
     "switches": "extracted bootstrap",
     "sampler_switches": "extracted sampler",
     "clkgen": "schematic",
