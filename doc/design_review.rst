@@ -379,7 +379,8 @@ its item stands in ``signoff/pending``.
        (``model_sine`` at slow, ``build/sim/ms1``, 2026-12-25).
      - Own rows on ``model_sine`` at slow: ``sine_hd3`` (at most -70 dBc),
        ``tracking_hd3`` (at most -76 dBc) and ``model_sine_sndr`` (within
-       3 dB, 0.31 dB). ``python3 tools/sines.py`` records typical and
+       3 dB), at -86.6 dBc, -100.7 dBc and 0.47 dB with 6 pF on vcmi in the
+       ``.ci/run`` of 2026-12-26 at 02:26. ``python3 tools/sines.py`` records typical and
        fast in the table of Sine runs. ``tests/test_harmonics.py``,
        ``tests/test_tracking_model.py`` and ``tests/test_sampling.py``.
    * - R24
