@@ -12,6 +12,8 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 import loops  # noqa: E402
+import model_bench  # noqa: E402
+from model.settling import ModelError  # noqa: E402
 
 # (probe, model, gate net, channel net); each probe's current is the one its devices deliver into the channel net
 PROBES = [
@@ -36,21 +38,13 @@ WINDOW = 10e-9
 
 
 def probed(lines):
-    out = list(lines)
-    sources = []
-    for name, model, gate, channel in PROBES:
-        found = loops.devices_on(out, (model,), gate, (channel,))
-        for other in (gate + "t", "cmg"):
-            # trials move some gates to nets of their own
-            found = found or loops.devices_on(out, (model,), other, (channel,))
-        if not found:
-            sys.exit(f"no {model} with its gate on {gate} and its channel on {channel}")
-        for index, words in found:
-            terminal = loops.DRAIN if words[loops.DRAIN] == channel else loops.SOURCE
-            words[terminal] = f"{channel}_{name}"
-            out[index] = " ".join(words)
-        sources.append(f"v{name} {channel}_{name} {channel} 0")
-    return out[:-1] + sources + [out[-1]]
+    """The amplifier under its own name, with a 0 V probe on each channel net of PROBES."""
+    try:
+        out = model_bench.probed_amplifier(lines, PROBES)
+    except ModelError as error:
+        sys.exit(str(error))
+    out[0] = lines[0]
+    return out
 
 
 def amplifier(cells, args):
