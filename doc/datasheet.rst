@@ -459,8 +459,10 @@ sign-off command, at the corners of the specification with fixed-seed mismatch
 where the rows ask for it (5 samples a corner for gain, the hold-loop margin, the four booster
 margins, ripple and offset). The shortest bench of each block was also run at
 every crossing of 1.08 V and 1.32 V, -40 C and 85 C, ss and ff, with the
-corner's own and the opposite passives, and every row was met at each of them
-(``doc/crossings.rst``, ``make crossings`` of 2026-12-25 with the extracted OTA).
+corner's own and the opposite passives. Every row was met at each of them
+except the folding-node excursion, which is open at 104 to 122 mV
+(``doc/crossings.rst``, ``make crossings`` of 2026-12-26 on commit 3848b3e,
+with the drawn ota, bootstrap and sampler extracted).
 
 Four faults are planted by ``signoff run`` on a copy of the project, and each
 must fail its row.

@@ -92,7 +92,9 @@ is 2kT/(beta Cs), with beta and Cs measured in the same run.
 of ss and ff, 1.08 V and 1.32 V, -40 C and 85 C, and the corner's own and the
 opposite passives, and the tracking deck at ss, 1.08 V, 85 C with wcs
 passives, where the input switch's on-resistance is highest. Its table is
-`doc/crossings.rst`.
+`doc/crossings.rst`, rerun on 2026-12-26 on the final front end: every row
+is met at each crossing except the folding-node excursion (104 to 122 mV),
+and the tracking HD3 there is -101.1 dBc.
 
 ![Held output](doc/plots/held_output.png)
 
