@@ -21,6 +21,7 @@ SOURCES = {
     "ripple": "extracted blocks",
     "bootstrap": "extracted blocks",
     "bootstrap_ramp": "extracted blocks",
+    "clock_start": "extracted blocks",
     "cmfb_switches": "extracted OTA",
     "model": "model and extracted blocks",
     "model_sine": "model and extracted blocks",
