@@ -2,8 +2,9 @@ furlock hold settling, full-scale steps of both polarities with tenfold holds
 
 .include $ROOT/spice/sha.spice
 * The operating point does not converge at reltol=1e-5, so the 50 ps step limit carries the
-* accuracy. rshunt gives the bootstrap nodes, which leak only femtoamperes at -40 C, a dc level.
-.options method=gear reltol=1e-4 maxord=2 rshunt=1e12
+* accuracy. rshunt gives the bootstrap nodes, which leak only femtoamperes at -40 C, a dc level,
+* and at 1e12 ohm the operating point at slow fails.
+.options method=gear reltol=1e-4 maxord=2 rshunt=1e11
 
 * supplies and references
 vavdd avsource 0 {vdd}

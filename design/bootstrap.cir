@@ -3,13 +3,15 @@
 *@ in clk clkb
 
 * clock doubler
-Mdouble1 avdd n2 n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ restores n1 to avdd
-Mdouble2 avdd n1 n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ restores n2 to avdd
-Cdouble1 n1 clk cap_cmim w=5.5u l=5.5u $ 45 fF, pumps n1 near 1.9 avdd against its wiring at slow
-Cdouble2 n2 clkb cap_cmim w=5.5u l=5.5u $ 45 fF, n2 near 1.8 avdd while open, so Mcharge fills top to avdd at slow
+Mdouble1 avdd n2 n1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ restores n1 to avdd
+Mdouble2 avdd n1 n2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ restores n2 to avdd
+Cdouble1 n1 pump1 cap_cmim w=5.5u l=5.5u $ 45 fF, pumps n1 near 1.9 avdd against its wiring at slow
+Cdouble2 n2 pump2 cap_cmim w=5.5u l=5.5u $ 45 fF, n2 near 1.8 avdd while open, so Mcharge fills top to avdd at slow
+Rdouble1 pump1 clk vss rppd w=0.5u l=9.4u $ 5 kohm, plate edges near 0.25 ns, so that from rest, with both plates at avdd, the falling one is held at avdd
+Rdouble2 pump2 clkb vss rppd w=0.5u l=9.4u $ matched
 
 * boost capacitor
-Mcharge avdd n2 top vss sg13_lv_nmos w=1u l=0.13u ng=1 $ gate near 1.8 avdd charges top fully
+Mcharge avdd n2 top vss sg13_lv_nmos w=2u l=0.13u ng=1 $ gate near 1.8 avdd charges top fully, and top follows the slowed n2 where it starts empty
 Mfloor a a top vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds top near the input while the supply is down, off once top is charged
 Cboost top bottom cap_cmim w=35u l=35u $ 1.88 pF, k near 0.9 against the drawn gate and top wiring with bcs capacitors at fast, Mprotect and the strong tracking path
 Mground bottom clkb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ bottom plate falls with the gate, keeping the transfer drain below its well also when the input steps up as the switch opens

@@ -15,6 +15,7 @@ CELL = "bootstrap"
 ROWS = [
     "Rdelay",
     "Rdrive?",
+    "Rdouble2 Rdouble1",
     "Cdelay Cmiddle Cdouble1 Cdouble2 Ccouple Cdrive?",
     "tap Mdouble1 Mdouble2 Mrelease Mpulse_clock Mpulse_delay Mdischarge Mdrive_release? Mground tap",
     "tap Mfloor Mcharge Mtrack Mtrack_strong? Mswitch Mprotect tap",
