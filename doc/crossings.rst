@@ -8,14 +8,14 @@ these benches feed is judged by signoff at each crossing alone, without mismatch
 Benches whose circuit holds the ota ran its extracted netlist, which signoff's status
 still labels "on the schematic". Every other block is simulated from its schematic.
 
-Run of 2026-12-26, by ``make crossings (python3 tools/crossings.py --jobs 7)``.
+Run of 2026-12-26, by ``make crossings (python3 tools/crossings.py --jobs 8)``.
 
 Benches
 -------
 
-================  ==============================================================
+================  =============================================================================================================
 Bench             Block
-================  ==============================================================
+================  =============================================================================================================
 clkgen            clkgen
 cmfb_switches     ota switches
 hold              whole circuit
@@ -25,7 +25,9 @@ ota_ac            ota, bias
 sampler_switches  sampler
 switches          bootstrap
 tracking          whole circuit, clock stopped in track, at ss_wcs_1v08_85 alone
-================  ==============================================================
+bootstrap         bootstrapped switches, whole circuit, full-scale steps in hold and in track, at ff and 1.32 V alone
+clock_start       bootstrapped switches, whole circuit, clock started from rest and a 20 ns supply ramp, at ff and 1.32 V alone
+================  =============================================================================================================
 
 ss, wcs passives, 1.08 V, -40 C
 -------------------------------
@@ -33,26 +35,26 @@ ss, wcs passives, 1.08 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0141 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0141 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.80454 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0105 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0105 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.80789 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    80.787 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.182 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    92.538 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.201 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    92.55 deg    met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    77.279 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    67.474 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    67.473 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    91.048 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    78.222 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    138.1 uV     met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0382 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     6.0348 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     107.96 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    138.06 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0386 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     6.086 mV     met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     109.34 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.325 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    80.598 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.066852 mV  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.06685 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.06685 mV   met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    60.02 ohm    met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    59.627 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    68.124 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  5468 ohm     met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  35191 ohm    met on the schematic
@@ -79,26 +81,26 @@ ss, wcs passives, 1.08 V, 85 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0034 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0034 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.93486 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0067 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0067 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.93818 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    76.325 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.55 deg    met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    96.151 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.566 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    96.164 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    78.468 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    70.452 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    70.451 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    91.438 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    78.004 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    171.1 uV     met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1001 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     2.2175 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     110.9 mV     missed on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    78.005 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    171.06 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1003 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     2.2055 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     111.72 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.325 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    80.598 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.10466 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1047 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1047 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    60.02 ohm    met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    59.627 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    68.124 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  5468 ohm     met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  35191 ohm    met on the schematic
@@ -117,7 +119,7 @@ Run edges that landed inside a p1 to p2 gap, so the gap case was exercised      
 Run edges inside a p1 to p2 gap, ff at 1.08 V                                                                                                                                                     at least 2     5            met on the schematic
 Run edges inside a p1 to p2 gap, ss at 1.32 V                                                                                                                                                     at least 2     3            met on the schematic
 Slowest 10 to 90 % edge of any phase at its load                                                                                                                                                  at most 0.2    0.15733 ns   met on the schematic
-Third harmonic of the tracked input, full-scale 9.6875 MHz sine, clock stopped in track                                                                                                           at most -76    -101.08 dBc  met on the schematic
+Third harmonic of the tracked input, full-scale 9.6875 MHz sine, clock stopped in track                                                                                                           at most -76    -100.72 dBc  met on the schematic
 ================================================================================================================================================================================================  =============  ===========  =======================
 
 ss, wcs passives, 1.32 V, -40 C
@@ -126,26 +128,26 @@ ss, wcs passives, 1.32 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0085 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0085 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.1404 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0092 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0092 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.1458 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    85.63 dB     met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.149 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    93.351 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    75.736 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.164 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    93.364 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    75.737 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    65.422 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    80.598 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    71.061 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    134.22 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0289 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     6.6888 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     112.11 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    134.18 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.029 mV     met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     6.7543 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     112.07 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.325 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    80.598 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.16707 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1671 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1671 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    37.247 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    37.386 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    33.765 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  1287.8 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  6289.3 ohm   met on the schematic
@@ -172,26 +174,26 @@ ss, wcs passives, 1.32 V, 85 C
 ================================================================================================================================================================================================  =============  ==========  =======================
 Row                                                                                                                                                                                               Limit          Value       Status
 ================================================================================================================================================================================================  =============  ==========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0121 mV   met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0121 mV   met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.2915 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.012 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.012 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.2969 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    80.444 dB   met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.192 deg  met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.237 deg  met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.208 deg  met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.25 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    77.467 deg  met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    68.199 deg  met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    68.198 deg  met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    84.625 deg  met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    71.662 deg  met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    167.18 uV   met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0513 mV   met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     2.827 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     114.95 mV   missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    167.14 uV   met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0514 mV   met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     2.8867 mV   met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     115.08 mV   missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.325 dB   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    80.598 deg  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.2226 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.2226 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.2226 mV   met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    37.247 ohm  met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    37.386 ohm  met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    33.765 ohm  met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  1287.8 ohm  met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  6289.3 ohm  met on the schematic
@@ -218,26 +220,26 @@ ss, bcs passives, 1.08 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0139 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0139 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.79643 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0121 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0121 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.79958 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    80.734 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.762 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    94.469 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.42 deg    met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.785 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    94.481 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.421 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    67.546 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    87.14 deg    met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    78.342 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    150.55 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0352 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.2273 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     105.39 mV    missed on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    78.343 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    150.51 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0353 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.2888 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     104.23 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.258 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.187 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.058319 mV  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.05832 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.05832 mV   met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    63.105 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    62.568 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    68.124 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  5468 ohm     met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  35191 ohm    met on the schematic
@@ -264,26 +266,26 @@ ss, bcs passives, 1.08 V, 85 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0038 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0038 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.92548 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0027 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0027 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.92858 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    76.258 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.163 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    100.1 deg    met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.183 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    100.11 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    77.709 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    70.5 deg     met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    87.564 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    77.971 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    186.62 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1016 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.6022 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     110.29 mV    missed on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    77.972 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    186.56 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1019 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.5876 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     110 mV       missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.258 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.187 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.089816 mV  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.08982 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.08982 mV   met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    63.105 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    62.568 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    68.124 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  5468 ohm     met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  35191 ohm    met on the schematic
@@ -310,26 +312,26 @@ ss, bcs passives, 1.32 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0064 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0064 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.129 mW     met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0068 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0068 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.1338 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    85.592 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.655 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.063 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    74.739 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.674 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.077 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    74.74 deg    met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    65.475 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    77.187 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    71.322 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    146.46 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.03 mV      met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.7796 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     109.92 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    146.41 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0302 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.8653 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     109.89 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.258 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.187 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.15935 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1593 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1593 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    38.357 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    38.543 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    33.765 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  1287.8 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  6289.3 ohm   met on the schematic
@@ -356,26 +358,26 @@ ss, bcs passives, 1.32 V, 85 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0121 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0121 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.2791 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0117 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0117 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.2839 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    80.407 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.76 deg    met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    98.138 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.779 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    98.151 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.615 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    68.229 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    81.065 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    71.792 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    182.44 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0573 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     2.9917 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     114.18 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    182.38 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0572 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     2.9586 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     114.47 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.258 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.187 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.21051 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.2105 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.2105 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    38.357 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    38.543 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    33.765 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  1287.8 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  6289.3 ohm   met on the schematic
@@ -402,26 +404,26 @@ ff, bcs passives, 1.08 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.007 mV     met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.007 mV     met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.9355 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0075 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0075 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.93886 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    81.539 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.861 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.928 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.055 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    68.45 deg    met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.88 deg    met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.941 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.056 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    68.449 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    78.674 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    75.207 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    148.76 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0481 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.0575 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     117.06 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    148.72 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0482 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.118 mV     met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     116.75 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.272 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    71.797 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    71.798 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.12643 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1264 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1264 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    49.358 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    49.562 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    46.428 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  877.88 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  5200.1 ohm   met on the schematic
@@ -448,26 +450,26 @@ ff, bcs passives, 1.08 V, 85 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0251 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0251 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.0707 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.025 mV     met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.025 mV     met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.0742 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    77.272 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.914 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    98.789 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.933 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    98.802 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    77.541 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    71.309 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    82.558 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    75.075 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    184.03 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1078 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     6.4372 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     121.39 mV    missed on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    71.308 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    82.559 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    75.076 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    183.97 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1079 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     6.4274 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     121.22 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.272 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    71.797 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    71.798 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.1619 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1619 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1619 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    49.358 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    49.562 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    46.428 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  877.88 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  5200.1 ohm   met on the schematic
@@ -494,30 +496,37 @@ ff, bcs passives, 1.32 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0108 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0108 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.3053 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0105 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0105 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.3111 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    85.707 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.474 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.596 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.492 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.609 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    74.278 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    66.579 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    71.797 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    66.578 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    71.798 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    69.341 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    146.7 uV     met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0316 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.3968 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     104.27 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    146.65 uV    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                         at most 1.4    1.3957 V     met on the schematic
+Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                            at most 0.1    0.0399 V     met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0317 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.4787 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     102.76 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.272 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    71.797 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    71.798 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.21866 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.2187 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.2187 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    34.899 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    35.035 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    29.582 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  441.82 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  2168 ohm     met on the schematic
 CMFB share switch on-resistance in place, from the channel conductance                                                                                                                            at most 50000  2168.7 ohm   met on the schematic
+Smallest gate-source voltage of the input switch while on                                                                                                                                         at least 0.97  1.1945 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                    at most 1.4    1.5862 V     missed on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                   at most 1.4    1.6236 V     missed on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up in 20 ns and the clock running from t = 0                     at most 1.4    1.3751 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              at most 1.35   1.3957 V     missed on the schematic
 Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                                                                                                     at least 0.3   0.34273 ns   met on the schematic
 Largest delay from p1 falling to p2 rising                                                                                                                                                        at most 1      0.34612 ns   met on the schematic
 Smallest delay from p2 falling to p1 rising                                                                                                                                                       at least 0.3   0.4027 ns    met on the schematic
@@ -540,30 +549,37 @@ ff, bcs passives, 1.32 V, 85 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0077 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0077 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.4607 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.007 mV     met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.007 mV     met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.4666 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    80.983 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.713 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    97.254 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.557 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.732 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    97.267 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.558 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    69.144 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    77.688 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    77.689 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    69.696 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    181.74 uV    met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    181.69 uV    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                         at most 1.4    1.3688 V     met on the schematic
+Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                            at most 0.1    0.0442 V     met on the schematic
 Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0592 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.8344 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     113.76 mV    missed on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.8034 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     112.66 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.272 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    71.797 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    71.798 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.27063 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.2706 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.2706 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    34.899 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    35.035 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    29.582 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  441.82 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  2168 ohm     met on the schematic
 CMFB share switch on-resistance in place, from the channel conductance                                                                                                                            at most 50000  2168.7 ohm   met on the schematic
+Smallest gate-source voltage of the input switch while on                                                                                                                                         at least 0.97  1.1932 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                    at most 1.4    1.3626 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                   at most 1.4    1.527 V      missed on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up in 20 ns and the clock running from t = 0                     at most 1.4    1.3602 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              at most 1.35   1.3688 V     missed on the schematic
 Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                                                                                                     at least 0.3   0.3736 ns    met on the schematic
 Largest delay from p1 falling to p2 rising                                                                                                                                                        at most 1      0.37626 ns   met on the schematic
 Smallest delay from p2 falling to p1 rising                                                                                                                                                       at least 0.3   0.43457 ns   met on the schematic
@@ -586,26 +602,26 @@ ff, wcs passives, 1.08 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0097 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0097 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.94394 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0104 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0104 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.94773 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    81.579 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.299 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    94.127 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.936 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.314 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    94.14 deg    met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.937 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    68.39 deg    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    82.129 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    82.13 deg    met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    74.995 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    136.24 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0501 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.0349 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     119.84 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    136.2 uV     met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0502 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.084 mV     met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     119.79 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.308 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    74.974 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    74.981 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.13425 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1342 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1342 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    47.737 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    47.873 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    46.428 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  877.88 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  5200.1 ohm   met on the schematic
@@ -632,26 +648,26 @@ ff, wcs passives, 1.08 V, 85 C
 ================================================================================================================================================================================================  =============  ==========  =======================
 Row                                                                                                                                                                                               Limit          Value       Status
 ================================================================================================================================================================================================  =============  ==========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0301 mV   met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0301 mV   met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.0799 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0304 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0304 mV   met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.0839 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    77.308 dB   met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.298 deg  met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.825 deg  met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.313 deg  met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.837 deg  met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    78.3 deg    met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    71.273 deg  met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    86.114 deg  met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    86.115 deg  met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    74.989 deg  met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    168.46 uV   met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1056 mV   met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.2044 mV   met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     121.95 mV   missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    168.41 uV   met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1058 mV   met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.197 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     121.77 mV   missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.308 dB   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    74.974 deg  met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    74.981 deg  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.17402 mV  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.174 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.174 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    47.737 ohm  met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    47.873 ohm  met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    46.428 ohm  met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  877.88 ohm  met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  5200.1 ohm  met on the schematic
@@ -678,30 +694,37 @@ ff, wcs passives, 1.32 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0126 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0126 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.3175 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0125 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0125 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.3242 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    85.732 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.953 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    93.971 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    75.284 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    66.531 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    74.974 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.968 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    93.982 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    75.285 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    66.533 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    74.981 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    69.054 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    134.21 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0295 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.3193 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     105.68 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    134.18 uV    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                         at most 1.4    1.4051 V     missed on the schematic
+Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                            at most 0.1    0.0385 V     met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0296 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.3821 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     103.19 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.308 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    74.974 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    74.981 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.22603 mV   met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.2261 mV    met on the schematic
-Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.2261 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    34.138 ohm   met
+Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.226 mV     met on the schematic
+Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.226 mV     met on the schematic
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    34.244 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    29.582 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  441.82 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  2168 ohm     met on the schematic
 CMFB share switch on-resistance in place, from the channel conductance                                                                                                                            at most 50000  2168.8 ohm   met on the schematic
+Smallest gate-source voltage of the input switch while on                                                                                                                                         at least 0.97  1.2144 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                    at most 1.4    1.6156 V     missed on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                   at most 1.4    1.6411 V     missed on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up in 20 ns and the clock running from t = 0                     at most 1.4    1.3808 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              at most 1.35   1.4051 V     missed on the schematic
 Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                                                                                                     at least 0.3   0.3495 ns    met on the schematic
 Largest delay from p1 falling to p2 rising                                                                                                                                                        at most 1      0.35231 ns   met on the schematic
 Smallest delay from p2 falling to p1 rising                                                                                                                                                       at least 0.3   0.40896 ns   met on the schematic
@@ -724,30 +747,37 @@ ff, wcs passives, 1.32 V, 85 C
 ================================================================================================================================================================================================  =============  ==========  =======================
 Row                                                                                                                                                                                               Limit          Value       Status
 ================================================================================================================================================================================================  =============  ==========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0069 mV   met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0069 mV   met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.4734 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0063 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0063 mV   met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.4802 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    80.997 dB   met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.14 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    94.953 deg  met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.155 deg  met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    94.966 deg  met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    77.389 deg  met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    69.122 deg  met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    69.121 deg  met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    80.995 deg  met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    69.499 deg  met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    166.17 uV   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    69.5 deg    met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    166.13 uV   met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                         at most 1.4    1.386 V     met on the schematic
+Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                            at most 0.1    0.0435 V    met on the schematic
 Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.052 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.715 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     113.96 mV   missed on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.6816 mV   met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     112.46 mV   missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.308 dB   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    74.974 deg  met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    74.981 deg  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.28107 mV  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.2811 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.2811 mV   met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    34.138 ohm  met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    34.244 ohm  met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    29.582 ohm  met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  441.82 ohm  met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  2168 ohm    met on the schematic
 CMFB share switch on-resistance in place, from the channel conductance                                                                                                                            at most 50000  2168.8 ohm  met on the schematic
+Smallest gate-source voltage of the input switch while on                                                                                                                                         at least 0.97  1.2129 V    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                    at most 1.4    1.362 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                   at most 1.4    1.5559 V    missed on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up in 20 ns and the clock running from t = 0                     at most 1.4    1.3598 V    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              at most 1.35   1.386 V     missed on the schematic
 Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                                                                                                     at least 0.3   0.38084 ns  met on the schematic
 Largest delay from p1 falling to p2 rising                                                                                                                                                        at most 1      0.38234 ns  met on the schematic
 Smallest delay from p2 falling to p1 rising                                                                                                                                                       at least 0.3   0.44023 ns  met on the schematic
@@ -770,20 +800,31 @@ Misses
 ===============================  ================================================================================================================================================================================================  =========  =======================
 Crossing                         Row                                                                                                                                                                                               Value      Status
 ===============================  ================================================================================================================================================================================================  =========  =======================
-ss, wcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  107.96 mV  missed on the schematic
-ss, wcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  110.9 mV   missed on the schematic
-ss, wcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  112.11 mV  missed on the schematic
-ss, wcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  114.95 mV  missed on the schematic
-ss, bcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  105.39 mV  missed on the schematic
-ss, bcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  110.29 mV  missed on the schematic
-ss, bcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  109.92 mV  missed on the schematic
-ss, bcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  114.18 mV  missed on the schematic
-ff, bcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  117.06 mV  missed on the schematic
-ff, bcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  121.39 mV  missed on the schematic
-ff, bcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  104.27 mV  missed on the schematic
-ff, bcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  113.76 mV  missed on the schematic
-ff, wcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  119.84 mV  missed on the schematic
-ff, wcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  121.95 mV  missed on the schematic
-ff, wcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  105.68 mV  missed on the schematic
-ff, wcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  113.96 mV  missed on the schematic
+ss, wcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  109.34 mV  missed on the schematic
+ss, wcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  111.72 mV  missed on the schematic
+ss, wcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  112.07 mV  missed on the schematic
+ss, wcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  115.08 mV  missed on the schematic
+ss, bcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  104.23 mV  missed on the schematic
+ss, bcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  110 mV     missed on the schematic
+ss, bcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  109.89 mV  missed on the schematic
+ss, bcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  114.47 mV  missed on the schematic
+ff, bcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  116.75 mV  missed on the schematic
+ff, bcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  121.22 mV  missed on the schematic
+ff, bcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  102.76 mV  missed on the schematic
+ff, bcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                    1.5862 V   missed on the schematic
+ff, bcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                   1.6236 V   missed on the schematic
+ff, bcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.3957 V   missed on the schematic
+ff, bcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  112.66 mV  missed on the schematic
+ff, bcs passives, 1.32 V, 85 C   Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                   1.527 V    missed on the schematic
+ff, bcs passives, 1.32 V, 85 C   Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.3688 V   missed on the schematic
+ff, wcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  119.79 mV  missed on the schematic
+ff, wcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  121.77 mV  missed on the schematic
+ff, wcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                         1.4051 V   missed on the schematic
+ff, wcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  103.19 mV  missed on the schematic
+ff, wcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                    1.6156 V   missed on the schematic
+ff, wcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                   1.6411 V   missed on the schematic
+ff, wcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.4051 V   missed on the schematic
+ff, wcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  112.46 mV  missed on the schematic
+ff, wcs passives, 1.32 V, 85 C   Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                   1.5559 V   missed on the schematic
+ff, wcs passives, 1.32 V, 85 C   Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.386 V    missed on the schematic
 ===============================  ================================================================================================================================================================================================  =========  =======================

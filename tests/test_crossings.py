@@ -59,3 +59,14 @@ def test_tracking_run_at_the_slow_hot_low_crossing_alone():
     assert text.count('name = "tracking"') == 1
     assert 'corners = ["ss_wcs_1v08_85"]' in text
     assert "max = -76" in text
+
+
+def test_stress_benches_at_the_fast_high_supply_crossings_alone():
+    points = {p[0]: p for p in crossings.crossings()}
+    assert set(crossings.STRESS_POINTS) <= set(points)
+    assert {(points[name][1], points[name][3]) for name in crossings.STRESS_POINTS} == {("ff", 1.32)}
+    assert {(points[name][2], points[name][4]) for name in crossings.STRESS_POINTS} == {
+        (passives, temp) for passives in ("bcs", "wcs") for temp in (-40, 85)}
+    for name in points:
+        chosen = {"bootstrap", "clock_start"} <= set(crossings.benches_at(name))
+        assert chosen == (name in crossings.STRESS_POINTS)

@@ -47,6 +47,14 @@ reason = "the input switch's on-resistance is highest on the slow process, hot, 
 about = "Third harmonic of the tracked input, full-scale 9.6875 MHz sine, clock stopped in track"
 """
 
+# switch stress is judged on the fast process at the high supply, at both temperatures and with both
+# passive corners, because the boost ratio rises with the capacitors
+STRESS = {
+    "bootstrap": "bootstrapped switches, whole circuit, full-scale steps in hold and in track",
+    "clock_start": "bootstrapped switches, whole circuit, clock started from rest and a 20 ns supply ramp",
+}
+STRESS_POINTS = ("ff_bcs_1v32_85", "ff_bcs_1v32_m40", "ff_wcs_1v32_85", "ff_wcs_1v32_m40")
+
 PROCESSES = {"ss": "wcs", "ff": "bcs"}
 SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-40, 85)
@@ -81,7 +89,8 @@ def config_text(points):
 
 
 def benches_at(name):
-    return list(BENCHES) + (["tracking"] if name == TRACKING_POINT else [])
+    return (list(BENCHES) + (["tracking"] if name == TRACKING_POINT else [])
+            + (list(STRESS) if name in STRESS_POINTS else []))
 
 
 def run_point(name, benches):
@@ -136,7 +145,8 @@ def document(points, tables, command, day):
              f"Run of {day}, by ``{command}``.", ""]
     lines += ["Benches", "-------", ""]
     lines += rst_table(("Bench", "Block"), sorted(BENCHES.items()) + [
-        ("tracking", f"whole circuit, clock stopped in track, at {TRACKING_POINT} alone")]) + [""]
+        ("tracking", f"whole circuit, clock stopped in track, at {TRACKING_POINT} alone")] + [
+        (bench, f"{block}, at ff and 1.32 V alone") for bench, block in sorted(STRESS.items())]) + [""]
     misses = []
     for name, process, passives, vdd, temp in points:
         title = f"{process}, {passives} passives, {vdd:.2f} V, {temp} C"
