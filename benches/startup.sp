@@ -64,7 +64,7 @@ xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 save v(voutp) v(voutn) v(avdd) v(avsource) v(dvsource) v(run) v(ready) v(vinp) v(inpsource) v(innsource)
 + v(xdut.xinp.gate) v(xdut.xinp.top) v(xdut.xinn.gate) v(xdut.xinn.top)
 + v(xdut.xflipp.gate) v(xdut.xflipp.top) v(xdut.xflipn.gate) v(xdut.xflipn.top)
-tran 50p 2400.5n 0 50p
+tran 50p 2400.5n 0 100p
 
 * supplies in range, then run and ready from the sequencer
 meas tran in_range when v(avsource)=1.0799 rise=1

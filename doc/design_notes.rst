@@ -612,6 +612,59 @@ Stress repair taken back out after the clean-clone run
    single complement rails, which give 1.3849 V of stress at fast. The sizes
    above are kept here for the next attempt.
 
+Doubler overstressed when the clock starts from rest
+   At rest the doubler plates do not stay at avdd and about 1.8 avdd. Both
+   leak to avdd, after a pause in the clock as well as before its first edge.
+   The first edge then lifts one plate by about 0.8 dvdd while it pulls the
+   other down as far, and the 0.5 um cross-coupled device of the falling plate
+   could not hold it against the phase drivers' edges of about 50 ps. The
+   ``clock_start`` bench, which starts the whole circuit from its operating
+   point with the clock at rest and reads every device from t = 0, gave
+   1.8972 V gate-source on ``Mdouble2`` at fast with the clock started low or
+   high. With the supplies up in 20 ns and the clock running it gave 1.5631 V
+   on ``Mdouble2`` and 1.514 V on ``Mcharge``, whose gate was pumped while the
+   boost capacitor was still nearly empty (``signoff sim`` at fast,
+   2026-12-26, ``build/sim/start_fast_base``). The earlier benches preset the
+   plates or ramped the supplies over 200 ns with the clock running, so the
+   doubler pumped up gradually.
+
+   Wider doubler devices hold the falling plate, but their gates load the
+   plates. With a 5 um ``Mdouble`` and a 3 um ``Mcharge`` the doubler stayed
+   within 1.4 V, while n2 reached only 1.70 V at slow and the input switch's
+   gate drive fell from 0.989 to 0.939 V against 0.97 (``build/sim/boot_slow_r1``).
+   ``Rdouble1`` and ``Rdouble2`` (5 kohm) now feed the doubler capacitors. The
+   plates move over about 0.25 ns whatever the drivers' edges, and a 1 um
+   ``Mdouble`` holds the falling plate at avdd. Where the boost capacitor starts
+   empty, the slowed n2 lets a 2 um ``Mcharge`` charge the top plate as a
+   follower, so its gate stays about a threshold above its source. The
+   wider ``Mcharge`` also charges the top plate more fully at slow. At fast the
+   start from rest low gives 1.3626 V and the 20 ns ramp 1.3602 V, both on
+   ``Mground`` under the p1b overshoot as in steady operation. The bootstrap
+   bench gives 1.3688 V at fast (1.385 V before) and 0.9911 V of gate drive at
+   slow, and the start-up bench 0.904 avdd in the init cycles at fast
+   (``signoff run`` of ``signoff/furlock.toml``, 2026-12-26 at 14:22, working
+   tree of commit 5fe42aa). Each new resistor is a device of its own, so every
+   mismatch sample after the input switches is a new draw. The ripple row
+   held at all three corners with them (0.0932 mV at worst, slow sample 4).
+
+   In that change the hold bench at slow found no operating point with
+   rshunt at 1e12, although a 0.5 um ``Mdouble``, a 1 um ``Mcharge`` or
+   shorted ``Rdouble`` resistors each converged alone. It runs at 1e11, which
+   converges by gmin stepping.
+
+Flip switches overstressed at the first holds after a rest in track
+   The ``clock_start`` bench with the clock started high still gives 1.527 V
+   drain-source on ``Mdrive_release`` and 1.450 V on ``Mprotect`` of the
+   positive flip switch at fast, as the second hold ends. The
+   switched-capacitor CMFB has no dc level, so at rest in track its control
+   node drifts and the output common mode stands at 1.30 V. The first holds
+   then reach 1.10 to 1.17 V per side, beyond full scale. At the flip
+   switch's turn-off its gate stays on the top plate, near 2.3 V, while
+   ``Mdischarge`` takes the middle node to about 0.7 V. The same case read
+   1.509 V before the doubler was mended, under the doubler's 1.8972 V. It
+   needs the output common mode held at rest or a turn-off that bears an
+   output near avdd, and the row stands in ``signoff/pending``.
+
 Clock generator
 ---------------
 
@@ -861,6 +914,15 @@ Clean-clone CI over its CPU budget
    samples gave the same offsets and a deviation of 0.0659 mV against
    0.0660 mV, and each run took about a third less time (``signoff sim``
    of ``ripple`` at slow, 2026-12-26).
+
+Start-up bench at a 100 ps step limit
+   The ``clock_start`` bench adds about 140 CPU seconds at fast. The start-up
+   bench, the longest in CI at about 800 s a corner, now steps at up to
+   100 ps like the ripple deck. Every figure it prints stayed within 0.01 mV
+   (``init_vgs_ratio`` within 3e-6), and each run took 527 to 585 s against
+   768 to 852 s (``signoff sim`` of ``startup`` at the three corners,
+   2026-12-26, three runs at once, against the eight-job ``signoff run`` of
+   14:22 on the same design).
 
 Per-device noise of the compiled models
    The per-device integrated line that ngspice prints for the kit's PSP and
