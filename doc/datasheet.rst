@@ -155,8 +155,9 @@ Operating conditions
      -
 
 Every crossing of 1.08 V and 1.32 V, -40 C and 85 C, ss and ff, with the
-corner's own and the opposite passives was run once by ``make crossings``, and
-every row held at each of them (``doc/crossings.rst``).
+corner's own and the opposite passives was run once by ``make crossings``
+(``doc/crossings.rst``). The rows missed there are listed under
+Verification.
 
 Timing
 ------
@@ -204,7 +205,12 @@ the ranges (``at``) give the worst crossing. The source says what was
 simulated. "Extracted OTA" means the drawn ``ota`` as extracted by Magic
 (capacitance only) with every other block on its schematic, which signoff's own
 table labels "on the schematic". Noise is an estimate from ``.noise`` plus
-kT/C, because ngspice has no periodic noise analysis.
+kT/C, because ngspice has no periodic noise analysis. Switch stress is read
+on every device of the four bootstrapped switches in steady operation with
+full-scale steps, and from t = 0 with no preset charge in three start-up
+cases: from the operating point on settled supplies with the clock at rest low
+and then started, the same with the clock at rest high, and with every node at
+0 V and the supplies up in 20 ns while the clock runs.
 
 .. include:: results.rst
 
@@ -459,10 +465,36 @@ sign-off command, at the corners of the specification with fixed-seed mismatch
 where the rows ask for it (5 samples a corner for gain, the hold-loop margin, the four booster
 margins, ripple and offset). The shortest bench of each block was also run at
 every crossing of 1.08 V and 1.32 V, -40 C and 85 C, ss and ff, with the
-corner's own and the opposite passives. Every row was met at each of them
-except the folding-node excursion, which is open at 104 to 122 mV
-(``doc/crossings.rst``, ``make crossings`` of 2026-12-26 on commit 3848b3e,
-with the drawn ota, bootstrap and sampler extracted).
+corner's own and the opposite passives, and the two switch-stress benches at
+the four crossings of ff and 1.32 V (``doc/crossings.rst``, ``make
+crossings`` of 2026-12-26 on commit dd67a55, with the drawn ota, bootstrap
+and sampler extracted). Every row was met at each of them except the
+following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row
+     - Crossings
+     - Figure
+   * - Folding-node excursion
+     - all sixteen
+     - 102.8 to 121.8 mV
+   * - Switch stress, clock started from rest high
+     - ff, 1.32 V, both temperatures, both passive corners
+     - 1.527 to 1.641 V
+   * - Switch stress, clock started from rest low
+     - ff, 1.32 V, -40 C, both passive corners
+     - 1.586 and 1.616 V
+   * - Switch stress in steady operation
+     - ff, 1.32 V, -40 C, wcs passives
+     - 1.4051 V
+
+Each switch-stress miss is on the turn-off of a flip switch whose output
+stands above full scale: after a rest the switched-capacitor CMFB has lost its
+level, and at -40 C the held common mode sits high. The doubler and the
+charge device stay within 1.4 V at all four crossings.
 
 Four faults are planted by ``signoff run`` on a copy of the project, and each
 must fail its row.
@@ -522,7 +554,12 @@ The figures are from the ``.ci/run`` of 2026-12-26 at 02:26.
    * - Switch stress against the plan's budget, fast
        (``switch_stress_budget``, own row)
      - at most 1.35 V
-     - 1.385 V
+     - 1.369 V
+     - unmet, listed in ``signoff/pending``
+   * - Switch stress from the operating point with the clock at rest high,
+       then started, fast (``start_high_stress``, own row)
+     - at most 1.4 V
+     - 1.527 V
      - unmet, listed in ``signoff/pending``
    * - LU.b distance (``ota``, ``sampler``, ``bootstrap``: ``spec:lub``)
      - at most 20 um

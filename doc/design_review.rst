@@ -517,3 +517,10 @@ its item stands in ``signoff/pending``.
        settling row, and ``make test`` judges every row.
      - ``make`` in a fresh clone with an empty HOME on 2026-12-25 (73 s), and
        in every ``.ci/run``.
+   * - R48
+     - From rest both doubler plates sit at avdd, and the first clock edge
+       put 1.90 V on ``Mdouble2`` at fast.
+     - serious
+     - 5 kohm feeds to the doubler capacitors and a 2 um ``Mcharge``.
+     - Rows ``start_low_stress``, ``start_high_stress`` (open) and
+       ``fast_ramp_stress``.

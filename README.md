@@ -90,11 +90,16 @@ is 2kT/(beta Cs), with beta and Cs measured in the same run.
 
 `make crossings` runs the shortest bench of each block at the sixteen crossings
 of ss and ff, 1.08 V and 1.32 V, -40 C and 85 C, and the corner's own and the
-opposite passives, and the tracking deck at ss, 1.08 V, 85 C with wcs
-passives, where the input switch's on-resistance is highest. Its table is
-`doc/crossings.rst`, rerun on 2026-12-26 on the final front end: every row
-is met at each crossing except the folding-node excursion (104 to 122 mV),
-and the tracking HD3 there is -101.1 dBc.
+opposite passives, the tracking deck at ss, 1.08 V, 85 C with wcs passives,
+where the input switch's on-resistance is highest, and the two switch-stress
+benches at the four crossings of ff and 1.32 V. Its table is
+`doc/crossings.rst`, rerun on 2026-12-26 on commit dd67a55. Every row is met
+at each crossing except the folding-node excursion (102.8 to 121.8 mV) and
+switch stress on the flip switches' turn-off with their outputs above full
+scale: the start from rest high at all four stress crossings (1.527 to
+1.641 V), the start from rest low at -40 C (1.586 and 1.616 V) and the
+steady bench at -40 C with wcs passives (1.4051 V). The tracking HD3 there is
+-100.7 dBc.
 
 ![Held output](doc/plots/held_output.png)
 
@@ -244,8 +249,11 @@ cause:
   current in a full-scale slew, which two rounds of amplifier trials did not
   bring within their limits without losing the gain at 1.08 V, the noise or
   the held common mode (design notes);
-- the switch stress against the plan's 1.35 V budget (1.385 V at fast),
+- the switch stress against the plan's 1.35 V budget (1.369 V at fast),
   whose repair was taken back out after the clean-clone run (design notes);
+- the switch stress after a rest in track (1.527 V at fast), where the
+  switched-capacitor CMFB has lost its level and the first holds drive the
+  flip switches beyond full scale (design notes);
 - the model's shortened-hold row at typical and fast, out of reach after
   attempts 4, 5 and 6 on the repaired amplifier (`doc/attempts/`);
 - the six layout rule rows that signoff cannot judge, which
