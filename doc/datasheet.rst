@@ -199,7 +199,7 @@ Performance
 -----------
 
 The table gives the worst value of each row at each corner, from the
-``.ci/run`` of 2026-12-26 at 02:26 in a fresh clone (commit 1d800b8, ``signoff run signoff/furlock.toml``).
+``.ci/run`` of 2026-12-26 at 15:43 in a fresh clone (commit fb2c8e3, ``signoff run signoff/furlock.toml``).
 Rows with mismatch samples give the worst sample, and rows kept at crossings of
 the ranges (``at``) give the worst crossing. The source says what was
 simulated. "Extracted OTA" means the drawn ``ota`` as extracted by Magic
@@ -233,11 +233,11 @@ input.
 The settled errors of model and transistors agree within 0.024 mV at every
 corner (row ``model_agreement``, at most 0.1 mV). Read 8 ns after the flip
 switch turns on, both approach the held value from below, and the model,
-which starts at the flip switch's conduction onset, is within 13.6 % of the
-transistors at slow but 54.4 % at typical and 46.4 % at fast, where the
+which starts at the flip switch's conduction onset, is within 16.0 % of the
+transistors at slow but 51.7 % at typical and 43.6 % at fast, where the
 transistors lead the model's settling by about 0.75 ns. That row is out of
 reach after three attempts on the repaired amplifier and listed (see below).
-Figures in this section come from the ``.ci/run`` of 2026-12-26 at 02:26 with the drawn ota,
+Figures in this section come from the ``.ci/run`` of 2026-12-26 at 15:43 with the drawn ota,
 bootstrap and sampler extracted.
 
 At 9.7 MHz the terms compare as below for a coherent full-scale sine at the
@@ -392,7 +392,7 @@ row has its own substrate or well ties. It measures 40.4 um by 165.6 um
    :header-rows: 1
    :widths: 60 40
 
-   * - Check (``signoff run signoff/ota.toml``, ``.ci/run`` of 2026-12-26 at 02:26)
+   * - Check (``signoff run signoff/ota.toml``, ``.ci/run`` of 2026-12-26 at 15:43)
      - Result
    * - DRC, the kit's KLayout deck
      - no errors
@@ -424,12 +424,12 @@ stacked, so the gate and top-plate wires each cross one channel.
    :widths: 40 30 30
 
    * - Check (``signoff run`` of ``signoff/sampler.toml`` and
-       ``signoff/bootstrap.toml``, ``.ci/run`` of 2026-12-26 at 02:26)
+       ``signoff/bootstrap.toml``, ``.ci/run`` of 2026-12-26 at 15:43)
      - Sampler
      - Bootstrap
    * - Size
      - 111.5 um by 219.0 um
-     - 76.2 um by 79.0 um
+     - 76.2 um by 82.6 um
    * - DRC, the kit's KLayout deck
      - no errors
      - no errors
@@ -438,13 +438,14 @@ stacked, so the gate and top-plate wires each cross one channel.
      - match
    * - Extracted wiring
      - 360 fF, about 85 fF of it on each summing node
-     - 179 fF, 11 fF of it on the gate and 15 fF on the top plate
+     - 189 fF, 19.5 fF of it on the gate and 26.2 fF on the top plate, every
+       coupling counted
    * - On-resistance, extracted, worst corner
      - 68 ohm (top-plate switch), at most 300 ohm
-     - 60.0 ohm (slow, 85 C), at most 100 ohm
+     - 59.6 ohm (slow, 85 C), at most 100 ohm
    * - LU.b (``tools/rule_lub.py``), at most 20 um
      - 4.64 um
-     - 7.14 um
+     - 7.75 um
    * - Wide-line spacing margin (``tools/rule_widespace.py``), at least 0
      - +0.905 um
      - +0.905 um
@@ -525,7 +526,7 @@ must fail its row.
 Unmet and stretch rows
 ----------------------
 
-The figures are from the ``.ci/run`` of 2026-12-26 at 02:26.
+The figures are from the ``.ci/run`` of 2026-12-26 at 15:43.
 
 .. list-table::
    :header-rows: 1
@@ -538,18 +539,18 @@ The figures are from the ``.ci/run`` of 2026-12-26 at 02:26.
    * - Model against the transistors 8 ns after the flip switch turns on
        (``model_short_hold``, own row)
      - at most 20 %
-     - 13.6 % (slow), 54.4 % typical, 46.4 % fast
+     - 16.0 % (slow), 51.7 % typical, 43.6 % fast
      - met at slow only, out of reach after attempts 4 to 6 (``doc/attempts``),
        listed in ``signoff/pending``
    * - Folding-node excursion during the full-scale holds
        (``fold_excursion``, own row)
      - at most 50 mV
-     - 108.0 mV (slow), 113.8 mV fast, 116.2 mV typical
+     - 109.3 mV (slow), 112.7 mV fast, 116.4 mV typical
      - unmet, listed in ``signoff/pending``
    * - Smallest NMOS-cascode current in the first 8 ns after turn-on, as a
        share of its current before the step (``cascode_current``, own row)
      - at least 0.25
-     - 0.145 (fast), 0.057 typical, 0.000 slow
+     - 0.152 (fast), 0.057 typical, -0.001 slow
      - unmet, listed in ``signoff/pending``
    * - Switch stress against the plan's budget, fast
        (``switch_stress_budget``, own row)
@@ -563,7 +564,7 @@ The figures are from the ``.ci/run`` of 2026-12-26 at 02:26.
      - unmet, listed in ``signoff/pending``
    * - LU.b distance (``ota``, ``sampler``, ``bootstrap``: ``spec:lub``)
      - at most 20 um
-     - 13.81, 4.64, 7.14 um
+     - 13.81, 4.64, 7.75 um
      - met by ``tests/test_ota_rules.py``, listed because signoff voids the
        bench
    * - Wide-line spacing margin (the three blocks' ``spec:widespace``)
@@ -573,9 +574,9 @@ The figures are from the ``.ci/run`` of 2026-12-26 at 02:26.
        bench
    * - Model SNDR at 9.7 MHz, slow (stretch)
      - at least 59 dB
-     - 66.18 dB
+     - 66.19 dB
      - met
    * - Offset, untrimmed (stretch)
      - none
-     - -10.98 to 3.21 mV
+     - -7.50 to 3.63 mV
      - measured

@@ -642,8 +642,7 @@ Doubler overstressed when the clock starts from rest
    ``Mground`` under the p1b overshoot as in steady operation. The bootstrap
    bench gives 1.3688 V at fast (1.385 V before) and 0.9911 V of gate drive at
    slow, and the start-up bench 0.904 avdd in the init cycles at fast
-   (``signoff run`` of ``signoff/furlock.toml``, 2026-12-26 at 14:22, working
-   tree of commit 5fe42aa). Each new resistor is a device of its own, so every
+   (``.ci/run`` of 2026-12-26 at 15:43, commit fb2c8e3). Each new resistor is a device of its own, so every
    mismatch sample after the input switches is a new draw. The ripple row
    held at all three corners with them (0.0932 mV at worst, slow sample 4).
 
@@ -922,7 +921,7 @@ Start-up bench at a 100 ps step limit
    (``init_vgs_ratio`` within 3e-6), and each run took 527 to 585 s against
    768 to 852 s (``signoff sim`` of ``startup`` at the three corners,
    2026-12-26, three runs at once, against the eight-job ``signoff run`` of
-   14:22 on the same design).
+   ``signoff/furlock.toml`` at 14:22 on the design of commit 5fe42aa).
 
 Per-device noise of the compiled models
    The per-device integrated line that ngspice prints for the kit's PSP and

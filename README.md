@@ -38,8 +38,8 @@ transistors side by side, the curves and the layout.
 
 Figures at the corners of the specification: typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
-Every figure comes from the `.ci/run` of 2026-12-26 at 02:26 in a fresh clone
-(commit 1d800b8, `signoff run` of each configuration in `signoff/`). The drawn
+Every figure comes from the `.ci/run` of 2026-12-26 at 15:43 in a fresh clone
+(commit fb2c8e3, `signoff run` of each configuration in `signoff/`). The drawn
 `ota`, `bootstrap` and `sampler` ran as extracted by Magic (capacitance only)
 in every bench, with `bias` and `clkgen` on their schematics, which signoff's
 own table labels "on the schematic". The datasheet gives every row at each
@@ -48,29 +48,32 @@ corner.
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | settling, full-scale step against a tenfold hold, typical | at most 0.39 mV | 0.014 mV | typical | extracted blocks | met |
-| settling, every corner | at most 0.39 mV | 0.014 mV | slow | extracted blocks | met |
-| power at 20 MS/s | at most 2.5 mW | 1.116 mW | typical | extracted blocks | met |
+| settling, every corner | at most 0.39 mV | 0.014 mV | typical | extracted blocks | met |
+| power at 20 MS/s | at most 2.5 mW | 1.120 mW | typical | extracted blocks | met |
 | OTA DC gain at mid-swing | at least 74 dB | 80.8 dB | slow | extracted OTA | met |
 | OTA gain at 1.08 V, -40 C and 85 C | at least 74 dB | 76.3 dB | slow, 1.08 V, 85 C | extracted OTA | met |
 | hold-loop phase margin | at least 60 deg | 84.7 deg | fast | extracted blocks | met |
-| OTA common-mode loop margin | at least 45 deg | 92.5 deg | slow | extracted blocks | met |
-| booster margins, nominal and 5 mismatch samples | at least 45 deg | 64.3 deg | slow, PMOS booster, sample 1 | extracted blocks | met |
+| OTA common-mode loop margin | at least 45 deg | 92.6 deg | slow | extracted blocks | met |
+| booster margins, nominal and 5 mismatch samples | at least 45 deg | 65.5 deg | slow, PMOS booster, sample 3 | extracted blocks | met |
 | held output 40 cycles after the supplies are in range | at most 0.39 mV | 0.0003 mV | fast | extracted blocks, sequencer in Icarus | met |
-| ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.068 mV | slow, sample 4 | extracted blocks | met |
-| offset, untrimmed, 5 mismatch samples (stretch) | none | -11.0 to 3.2 mV | slow, sample 4 | extracted blocks | measured |
+| ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.093 mV | slow, sample 4 | extracted blocks | met |
+| offset, untrimmed, 5 mismatch samples (stretch) | none | -7.5 to 3.6 mV | slow, sample 5 | extracted blocks | measured |
 | output noise, .noise plus kT/C with Cs measured | at most 200 uV | 181.7 uV | fast | extracted blocks | met |
-| bootstrapped-switch device stress | at most 1.4 V | 1.385 V | fast | extracted blocks | met |
-| PMOS well forward bias | at most 0.1 V | 0.062 V | fast | extracted blocks | met |
+| bootstrapped-switch device stress | at most 1.4 V | 1.369 V | fast | extracted blocks | met |
+| PMOS well forward bias | at most 0.1 V | 0.044 V | fast | extracted blocks | met |
+| switch stress, clock started from rest low on settled supplies (own row) | at most 1.4 V | 1.363 V | fast | extracted blocks | met |
+| switch stress, clock started from rest high on settled supplies (own row) | at most 1.4 V | 1.527 V | fast | extracted blocks | unmet |
+| switch stress, supplies up in 20 ns with the clock running (own row) | at most 1.4 V | 1.360 V | fast | extracted blocks | met |
 | model against the transistors, settled error | at most 0.1 mV | 0.024 mV | typical | model and extracted blocks | met |
 | model SNDR, 9.7 MHz full scale, slow (stretch) | at least 59 dB | 66.2 dB | slow | model | met |
-| held-output HD3, 9.375 MHz full scale, no noise (own row) | at most -70 dBc | -86.6 dBc | slow | extracted blocks | met |
-| tracking HD3, 9.6875 MHz, clock stopped in track (own row) | at most -76 dBc | -100.7 dBc | slow | extracted blocks | met |
-| model SNDR against the transistors' for that sine (own row) | within 3 dB | 0.47 dB | slow | model and extracted blocks | met |
-| switch stress against the plan's budget (own row) | at most 1.35 V | 1.385 V | fast | extracted blocks | unmet |
-| folding-node excursion in full-scale holds (own row) | at most 50 mV | 116.2 mV | typical | extracted blocks | unmet |
-| NMOS-cascode current in the slew, share (own row) | at least 0.25 | 0.000 | slow | extracted blocks | unmet |
-| model against the transistors 8 ns after turn-on (own row) | at most 20 % | 54.4 % | typical | model and extracted blocks | out of reach |
-| input switch gate drive in the init cycles (own row) | at least 0.9 avdd | 0.907 avdd | fast | extracted blocks | met |
+| held-output HD3, 9.375 MHz full scale, no noise (own row) | at most -70 dBc | -87.2 dBc | slow | extracted blocks | met |
+| tracking HD3, 9.6875 MHz, clock stopped in track (own row) | at most -76 dBc | -100.3 dBc | slow | extracted blocks | met |
+| model SNDR against the transistors' for that sine (own row) | within 3 dB | 0.33 dB | slow | model and extracted blocks | met |
+| switch stress against the plan's budget (own row) | at most 1.35 V | 1.369 V | fast | extracted blocks | unmet |
+| folding-node excursion in full-scale holds (own row) | at most 50 mV | 116.4 mV | typical | extracted blocks | unmet |
+| NMOS-cascode current in the slew, share (own row) | at least 0.25 | -0.001 | slow | extracted blocks | unmet |
+| model against the transistors 8 ns after turn-on (own row) | at most 20 % | 51.7 % | typical | model and extracted blocks | out of reach |
+| input switch gate drive in the init cycles (own row) | at least 0.9 avdd | 0.904 avdd | fast | extracted blocks | met |
 | sequencer self-checking bench, failures | 0 | 0 | | Icarus | met |
 | sequencer outputs unknown after reset | 0 | 0 | | Icarus | met |
 | flow slack, slow / fast corner, 5 % derate | at least 0 ns | 0.385 / 0.097 ns | | routed sequencer | met |
@@ -124,7 +127,7 @@ in each channel, with Metal2 risers and Metal4 between channels. The block is
 40.4 um by 165.6 um (6691 um2) with 714 fF of extracted wiring. `make layout`
 writes `build/layout/ota.gds`.
 
-| check (`signoff run signoff/ota.toml`, `.ci/run` of 2026-12-26 at 02:26) | result |
+| check (`signoff run signoff/ota.toml`, `.ci/run` of 2026-12-26 at 15:43) | result |
 |---|---|
 | DRC, the kit's KLayout deck | no errors |
 | LVS, Magic and netgen | match |
@@ -151,14 +154,14 @@ below them. The bootstrap is drawn once and placed four times; the boost
 capacitor, the gate-transfer PMOS in its own well tied to `top`, and the switch
 row are stacked, so the gate and top-plate wires each cross one channel.
 
-| check (`signoff run` of the block's configuration, `.ci/run` of 2026-12-26 at 02:26) | sampler | bootstrap |
+| check (`signoff run` of the block's configuration, `.ci/run` of 2026-12-26 at 15:43) | sampler | bootstrap |
 |---|---|---|
-| size | 111.5 um by 219.0 um | 76.2 um by 79.0 um |
+| size | 111.5 um by 219.0 um | 76.2 um by 82.6 um |
 | DRC, the kit's KLayout deck | no errors | no errors |
 | LVS, Magic and netgen | match | match |
-| extracted wiring | 360 fF, of it about 85 fF on each summing node | 179 fF, of it 11 fF on the gate and 15 fF on the top plate |
-| on-resistance, extracted, worst corner | top-plate switch 68 ohm, at most 300 | 60.0 ohm (slow, 85 C), at most 100 |
-| LU.b, `tools/rule_lub.py` | 4.64 um | 7.14 um |
+| extracted wiring | 360 fF, of it about 85 fF on each summing node | 189 fF, of it 19.5 fF on the gate and 26.2 fF on the top plate, every coupling counted |
+| on-resistance, extracted, worst corner | top-plate switch 68 ohm, at most 300 | 59.6 ohm (slow, 85 C), at most 100 |
+| LU.b, `tools/rule_lub.py` | 4.64 um | 7.75 um |
 | wide-line spacing margin, `tools/rule_widespace.py` | +0.905 um | +0.905 um |
 
 ![sampler layout](doc/plots/sampler_layout.png)
@@ -189,11 +192,11 @@ clock falls.
 | supply coupling at 1 MHz | the hold configuration of `loops` with ac on avdd |
 
 The settled errors agree within 0.024 mV at every corner (`.ci/run` of
-2026-12-26 at 02:26). Read 8 ns after the flip switch turns on, model and
+2026-12-26 at 15:43). Read 8 ns after the flip switch turns on, model and
 transistors both approach from below, since the cascodes carry 180 uA and no
 longer overshoot after the amplifier slews. The model starts at the flip
-switch's conduction onset and meets the shortened-hold row at slow (13.6 %)
-but not at typical (54.4 %) or fast (46.4 %), because the transistors lead
+switch's conduction onset and meets the shortened-hold row at slow (16.0 %)
+but not at typical (51.7 %) or fast (43.6 %), because the transistors lead
 the model's settling by about 0.75 ns at typical. Three attempts on the
 repaired amplifier are recorded in `doc/attempts/` (the last gave the input
 stage the tail node's charge and the cascode's current limit from block runs,
@@ -203,16 +206,16 @@ SNDR with noise (66.2 dB at slow) is set by the noise.
 The model's tracking term follows the tracking run within 1.1 dB of HD3, and
 its top-plate term, fitted to a clocked sampling run, carries the harmonic
 that the top-plate switches leave while vcmi moves from sample to sample. For
-the 9.375 MHz sine its SNDR without noise is 82.42 dB against the
-transistors' 82.89 dB at slow (same `.ci/run`).
+the 9.375 MHz sine its SNDR without noise is 82.28 dB against the
+transistors' 82.61 dB at slow (same `.ci/run`).
 
 The `model_sine` bench runs at slow in CI. It builds the model from the same
 block runs, the tracking deck and the sampling deck (a full-scale 8.75 MHz
 sine with the clock running for 0.58 us), then runs a coherent full-scale
 9.375 MHz sine (15 cycles in 32 samples at 20 MS/s) through the whole circuit
 and prints the held output's HD3, SFDR and SNDR, the tracking run's HD3, and
-the model's SNDR for the same record, all without noise. It took 667 CPU
-seconds of simulation at slow in the `.ci/run` of 2026-12-26 at 02:26, of
+the model's SNDR for the same record, all without noise. It took 692 CPU
+seconds of simulation at slow in the `.ci/run` of 2026-12-26 at 15:43, of
 which the sampling deck is about 130 s. The tracking deck costs the model
 bench about a minute of CPU at slow. `python3 tools/sines.py` runs
 the bench at typical and fast and writes `doc/sines.rst`.
@@ -295,14 +298,18 @@ with every configuration SIGNOFF OPEN. That commit had the ripple deck
 shortened by 200 ns but still at a 50 ps step limit; the 100 ps limit came
 after it (design notes, "Clean-clone CI over its CPU budget").
 
-The last `.ci/run`, in a fresh clone of commit 1d800b8 on 2026-12-26 at
-02:26 on 8 cores, exited 0 after 30 min 21 s of wall time and 137.4 CPU
-minutes (8185 s user and 60 s system time), within the architecture's budget
+The last `.ci/run`, in a fresh clone of commit fb2c8e3 on 2026-12-26 at
+15:43 on 8 cores, exited 0 after 31 min 9 s of wall time and 138.7 CPU
+minutes (8259 s user and 65 s system time), within the architecture's budget
 of 160 CPU minutes, with every configuration SIGNOFF OPEN and only the rows of
-`signoff/pending` open. The run before it, on commit 46729e3 with the stress
-repair of the bootstrapped switch, failed on the hold bench at slow and on one
-ripple sample at slow (design notes, "Stress repair taken back out after the
-clean-clone run"), and took 159.6 CPU minutes.
+`signoff/pending` open. It added the `clock_start` bench (about 140 s at
+fast) and ran the start-up bench at a 100 ps step limit, which saves about
+250 s a corner (design notes). The `.ci/run` of commit 1d800b8 on 2026-12-26
+at 02:26 took 30 min 21 s and 137.4 CPU minutes. The run before that, on
+commit 46729e3 with the stress repair of the bootstrapped switch, failed on
+the hold bench at slow and on one ripple sample at slow (design notes,
+"Stress repair taken back out after the clean-clone run"), and took 159.6 CPU
+minutes.
 
 The longest parts are the `furlock` rows: the ripple bench with its 15
 mismatch samples, the start-up bench with the sequencer through d_cosim, the
