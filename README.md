@@ -298,18 +298,21 @@ with every configuration SIGNOFF OPEN. That commit had the ripple deck
 shortened by 200 ns but still at a 50 ps step limit; the 100 ps limit came
 after it (design notes, "Clean-clone CI over its CPU budget").
 
-The last `.ci/run`, in a fresh clone of commit fb2c8e3 on 2026-12-26 at
-15:43 on 8 cores, exited 0 after 31 min 9 s of wall time and 138.7 CPU
-minutes (8259 s user and 65 s system time), within the architecture's budget
-of 160 CPU minutes, with every configuration SIGNOFF OPEN and only the rows of
-`signoff/pending` open. It added the `clock_start` bench (about 140 s at
-fast) and ran the start-up bench at a 100 ps step limit, which saves about
-250 s a corner (design notes). The `.ci/run` of commit 1d800b8 on 2026-12-26
-at 02:26 took 30 min 21 s and 137.4 CPU minutes. The run before that, on
-commit 46729e3 with the stress repair of the bootstrapped switch, failed on
-the hold bench at slow and on one ripple sample at slow (design notes,
-"Stress repair taken back out after the clean-clone run"), and took 159.6 CPU
-minutes.
+The `.ci/run` whose figures this README gives, in a fresh clone of commit
+fb2c8e3 on 2026-12-26 at 15:43 on 8 cores, exited 0 after 31 min 9 s of wall
+time and 138.7 CPU minutes (8259 s user and 65 s system time), within the
+architecture's budget of 160 CPU minutes, with every configuration SIGNOFF
+OPEN and only the rows of `signoff/pending` open. It added the `clock_start`
+bench (about 140 s at fast) and ran the start-up bench at a 100 ps step limit,
+which saves about 250 s a corner (design notes). A confirming `.ci/run` of
+commit d729edb, which changed documents alone, started at 16:19 and gave the
+same figures, but every bench ran 10 to 25 % slower on the same machine, so it
+took 36 min 14 s and 165.9 CPU minutes (9875 s user and 76 s system), over the
+budget. The `.ci/run` of commit 1d800b8 on 2026-12-26 at 02:26 took 30 min
+21 s and 137.4 CPU minutes. The run before that, on commit 46729e3 with the
+stress repair of the bootstrapped switch, failed on the hold bench at slow and
+on one ripple sample at slow (design notes, "Stress repair taken back out
+after the clean-clone run"), and took 159.6 CPU minutes.
 
 The longest parts are the `furlock` rows: the ripple bench with its 15
 mismatch samples, the start-up bench with the sequencer through d_cosim, the
