@@ -624,15 +624,17 @@ Doubler overstressed when the clock starts from rest
    high. With the supplies up in 20 ns and the clock running it gave 1.5631 V
    on ``Mdouble2`` and 1.514 V on ``Mcharge``, whose gate was pumped while the
    boost capacitor was still nearly empty (``signoff sim`` at fast,
-   2026-12-26, ``build/sim/start_fast_base``). The earlier benches preset the
-   plates or ramped the supplies over 200 ns with the clock running, so the
-   doubler pumped up gradually.
+   2026-12-26, ``build/sim/start_fast_base``, drawn blocks extracted). The
+   earlier benches preset the plates or ramped the supplies over 200 ns with
+   the clock running, so the doubler pumped up gradually.
 
    Wider doubler devices hold the falling plate, but their gates load the
    plates. With a 5 um ``Mdouble`` and a 3 um ``Mcharge`` the doubler stayed
    within 1.4 V, while n2 reached only 1.70 V at slow and the input switch's
-   gate drive fell from 0.989 to 0.939 V against 0.97 (``build/sim/boot_slow_r1``).
-   ``Rdouble1`` and ``Rdouble2`` (5 kohm) now feed the doubler capacitors. The
+   gate drive fell from 0.989 to 0.939 V against 0.97 (``signoff sim`` of the
+   bootstrap bench at slow, ``build/sim/boot_slow_r1``, drawn blocks
+   extracted). ``Rdouble1`` and ``Rdouble2`` (5 kohm) now feed the doubler
+   capacitors. The
    plates move over about 0.25 ns whatever the drivers' edges, and a 1 um
    ``Mdouble`` holds the falling plate at avdd. Where the boost capacitor starts
    empty, the slowed n2 lets a 2 um ``Mcharge`` charge the top plate as a
@@ -642,8 +644,9 @@ Doubler overstressed when the clock starts from rest
    ``Mground`` under the p1b overshoot as in steady operation. The bootstrap
    bench gives 1.3688 V at fast (1.385 V before) and 0.9911 V of gate drive at
    slow, and the start-up bench 0.904 avdd in the init cycles at fast
-   (``.ci/run`` of 2026-12-26 at 15:43, commit fb2c8e3). Each new resistor is a device of its own, so every
-   mismatch sample after the input switches is a new draw. The ripple row
+   (``.ci/run`` of 2026-12-26 at 15:43, commit fb2c8e3, drawn blocks
+   extracted). Each new resistor is a device of its own, so every mismatch
+   sample after the input switches is a new draw. The ripple row
    held at all three corners with them (0.0932 mV at worst, slow sample 4).
 
    In that change the hold bench at slow found no operating point with
