@@ -199,18 +199,19 @@ Performance
 -----------
 
 The table gives the worst value of each row at each corner, from the
-``.ci/run`` of 2026-12-26 at 15:43 in a fresh clone (commit fb2c8e3, ``signoff run signoff/furlock.toml``).
-Rows with mismatch samples give the worst sample, and rows kept at crossings of
-the ranges (``at``) give the worst crossing. The source says what was
-simulated. "Extracted OTA" means the drawn ``ota`` as extracted by Magic
-(capacitance only) with every other block on its schematic, which signoff's own
-table labels "on the schematic". Noise is an estimate from ``.noise`` plus
-kT/C, because ngspice has no periodic noise analysis. Switch stress is read
-on every device of the four bootstrapped switches in steady operation with
-full-scale steps, and from t = 0 with no preset charge in three start-up
-cases: from the operating point on settled supplies with the clock at rest low
-and then started, the same with the clock at rest high, and with every node at
-0 V and the supplies up in 20 ns while the clock runs.
+``.ci/run`` of 2026-12-26 at 15:43 in a fresh clone (commit fb2c8e3,
+``signoff run signoff/furlock.toml``). Rows with mismatch samples give the worst
+sample, and rows kept at crossings of the ranges (``at``) give the worst crossing. The
+source says what was simulated. "Extracted OTA" means the drawn ``ota`` as
+extracted by Magic (capacitance only) with every other block on its schematic,
+which signoff's own table labels "on the schematic". Noise is an estimate from
+``.noise`` plus kT/C, with the hold term integrated from 1 kHz to 100 GHz,
+because ngspice has no periodic noise analysis. Switch stress is read on every
+device of the four bootstrapped switches in steady operation with full-scale
+steps, and from t = 0 with no preset charge in three start-up cases: from the
+operating point on settled supplies with the clock at rest low and then
+started, the same with the clock at rest high, and with every node at 0 V and
+the supplies up in 20 ns while the clock runs.
 
 .. include:: results.rst
 

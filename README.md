@@ -85,11 +85,12 @@ with its well on avdd, the sampling capacitors at a quarter of their area
 one cycle early, and the OTA's input-pair dummies with their sources on the
 tail node.
 
-The own rows (crossings kept with `at`, mismatch samples of every loop,
-switch on-resistances, clock phases, start-up reference) are in the
-datasheet. The noise figure is an estimate, because ngspice has no periodic
-noise analysis: the hold term is integrated from `.noise` and the sampled term
-is 2kT/(beta Cs), with beta and Cs measured in the same run.
+The own rows (crossings kept with `at`, mismatch samples of every loop, switch
+on-resistances, clock phases, start-up reference) are in the datasheet. The
+noise figure is an estimate, because ngspice has no periodic noise analysis:
+the hold term is integrated from `.noise` of the hold configuration from 1 kHz
+to 100 GHz, and the sampled term is 2kT/(beta Cs), with beta and Cs measured in
+the same run.
 
 `make crossings` runs the shortest bench of each block at the sixteen crossings
 of ss and ff, 1.08 V and 1.32 V, -40 C and 85 C, and the corner's own and the
