@@ -30,11 +30,19 @@ rinp inpsource vinp 50
 rinn innsource vinn 50
 
 xdut vinp vinn voutp voutn clk run iref vcm avdd dvdd 0 sha
+
+* the start from rest low with the amplifier's CMFB node held, until t = 0, at the level
+* that the operating point at rest high gives it
+.param hold_cmc = 0
+.param cmc_rest = 0
+.if (hold_cmc == 1)
+.ic v(xdut.cmc)={cmc_rest}
+.endif
 xloadp voutp 0 cap_cmim w=25.8u l=25.8u
 xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 
 .control
-set nodes = ( v(vinp) v(vinn) v(voutp) v(voutn) v(avdd) v(xdut.bp) v(xdut.bn)
+set nodes = ( v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(avdd) v(xdut.cmc) v(xdut.bp) v(xdut.bn)
 + v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b) )
 foreach switch xinp xinn xflipp xflipn
   foreach net n1 n2 top bottom gate control middle delayed pulse drive
@@ -45,13 +53,25 @@ save $nodes
 set wr_singlescale
 set wr_vecnames
 
-* from the operating point with the clock at rest, low and then high
+* from the operating point with the clock at rest, low and then high; after the rest
+* high the run holds six samples, so that the first can be read against the last
 tran 50p 220n 0 50p
 wrdata start_low.txt $nodes
 alterparam idle = 1
 reset
-tran 50p 220n 0 50p
+tran 50p 320n 0 50p
 wrdata start_high.txt $nodes
+let cmc_high = v(xdut.cmc)[0]
+echo "cmc at rest high: $&cmc_high V"
+
+* from rest low with the CMFB node at its rest-high level
+alterparam idle = 0
+alterparam hold_cmc = 1
+alterparam cmc_rest = $&cmc_high
+reset
+tran 50p 220n 0 50p
+wrdata start_low_cm.txt $nodes
+alterparam hold_cmc = 0
 
 * every node from 0 V, the supplies up in 20 ns, the clock running from t = 0
 alterparam idle = 1
