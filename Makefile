@@ -32,7 +32,7 @@ netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py design/%.cir
+build/layout/%.gds: layout/%.py layout/rows.py design/%.cir
 	$(KLAYOUT) -r $<
 
 sequencer: build/sequencer.spice build/logic/sequencer_cosim.vvp
