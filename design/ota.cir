@@ -87,21 +87,4 @@ Msb1n crb1 p2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ share with cmc
 Msa2n cra2 p2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as Msa1n
 Msa2p cra2 p2b outn avdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as Msa1p
 Msb2n crb2 p2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as Msb1n
-
-* cmc keeper: a continuous-time cm loop that gives cmc a dc level while the clock rests.
-* Each output is compared with vcm in its own pair, so a differential output moves the two
-* pairs' currents oppositely and cancels. Its output is an eighth of the pairs' current,
-* 0.4 to 0.7 uS into cmc against the refresh's 2.2 uS, which still sets the held cm
-Mkas ks outp ta vss sg13_lv_nmos w=0.5u l=5u ng=1 $ outp against vcm; long for matching, as the pairs cancel a difference even where each saturates
-Mkar kr vcm ta vss sg13_lv_nmos w=0.5u l=5u ng=1 $ vcm side of the outp pair
-Mkbs ks outn tb vss sg13_lv_nmos w=0.5u l=5u ng=1 $ outn against vcm, matched to Mkas
-Mkbr kr vcm tb vss sg13_lv_nmos w=0.5u l=5u ng=1 $ vcm side of the outn pair
-Mkta ta vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 $ tail of the outp pair, about 0.4 uA from vbn; long for matching and output resistance
-Mktb tb vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 $ tail of the outn pair, matched to Mkta
-Mkds ks ks avdd avdd sg13_lv_pmos w=8u l=1u ng=8 $ sense diode, eight fingers of the output's width so the ratio holds at every corner
-Mkm cmc ks avdd avdd sg13_lv_pmos w=1u l=1u ng=1 $ an eighth of the sense current into cmc
-Mkdr kr kr avdd avdd sg13_lv_pmos w=8u l=1u ng=8 $ reference diode, as Mkds
-Mkc kd kr avdd avdd sg13_lv_pmos w=7u l=1u ng=7 $ copies the reference current; a finger short, for the extra vds of Mkc and Mkn over their diodes
-Mknd kd kd vss vss sg13_lv_nmos w=4u l=1u ng=8 $ turns it round, eight fingers as Mkds
-Mkn cmc kd vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ sinks an eighth of it from cmc
 .ends

@@ -12,8 +12,7 @@ folded-cascode OTA by a second bootstrapped switch, so the feedback factor is
 close to one (0.94 measured) and no capacitor ratio sets the gain. The OTA has
 a PMOS input pair, an NMOS-cascode and a PMOS-cascode booster, each with its
 own common-mode loop, and a switched-capacitor CMFB that is refreshed in track
-against a replica of its reference, with a weak continuous-time keeper that
-holds its level while the clock rests. A cascode bias network fed by a 20 uA
+against a replica of its reference. A cascode bias network fed by a 20 uA
 reference current, a non-overlapping clock generator of sg13g2 standard cells
 and a start-up sequencer built by the kit's OpenROAD flow complete the block.
 Every analog device is an sg13_lv MOS, a cap_cmim or an rppd resistor on
@@ -38,7 +37,7 @@ Blocks
      - top level, instances only
    * - ``ota``
      - xschem, drawn
-     - folded cascode, two boosters, switched-capacitor CMFB and its keeper
+     - folded cascode, two boosters, switched-capacitor CMFB
    * - ``bootstrap``
      - xschem
      - constant-Vgs NMOS switch after Abo and Gray, placed four times (input
@@ -118,9 +117,9 @@ its own beside it, whose ``run`` drives the port of the same name and whose
    * - ready
      - out
      - held outputs are valid from the first rising clock edge after ready;
-       after a rest of the clock in track, from the second rising edge after
-       it starts again (17.59 mV off at the first and 0.0013 mV at the
-       second, ``restart_error`` at fast)
+       after a rest of the clock in track, from the fourth rising edge after
+       it starts again (262.8 mV off at the first, within 0.39 mV from the
+       fourth, ``restart_error`` at fast, ``signoff sim`` of 2026-12-26)
 
 Operating conditions
 --------------------
@@ -474,7 +473,7 @@ margins, ripple and offset). The shortest bench of each block was also run at
 every crossing of 1.08 V and 1.32 V, -40 C and 85 C, ss and ff, with the
 corner's own and the opposite passives, and the two switch-stress benches at
 the four crossings of ff and 1.32 V (``doc/crossings.rst``, ``make
-crossings`` of 2026-12-26 on commit 23fcef6, with the drawn ota, bootstrap
+crossings`` of 2026-12-26 on commit dd67a55, with the drawn ota, bootstrap
 and sampler extracted). Every row was met at each of them except the
 following.
 
@@ -487,18 +486,21 @@ following.
      - Figure
    * - Folding-node excursion
      - all sixteen
-     - 99.99 to 119.38 mV
-   * - First held output after a rest in track
+     - 102.8 to 121.8 mV
+   * - Switch stress, clock started from rest high
      - ff, 1.32 V, both temperatures, both passive corners
-     - 17.58 mV at 85 C, 467.3 and 476.7 mV at -40 C, within 0.0026 mV from
-       the second hold at all four
-   * - Switch stress against the plan's 1.35 V budget
-     - ff, 1.32 V, both temperatures, both passive corners
-     - 1.3692 to 1.385 V
+     - 1.527 to 1.641 V
+   * - Switch stress, clock started from rest low
+     - ff, 1.32 V, -40 C, both passive corners
+     - 1.586 and 1.616 V
+   * - Switch stress in steady operation
+     - ff, 1.32 V, -40 C, wcs passives
+     - 1.4051 V
 
-Every switch-stress row within 1.4 V is met at all four stress crossings; the
-largest figure is 1.3911 V, on the 20 ns supply ramp at -40 C with wcs
-passives.
+Each switch-stress miss is on the turn-off of a flip switch whose output
+stands above full scale: after a rest the switched-capacitor CMFB has lost its
+level, and at -40 C the held common mode sits high. The doubler and the
+charge device stay within 1.4 V at all four crossings.
 
 Four faults are planted by ``signoff run`` on a copy of the project, and each
 must fail its row.

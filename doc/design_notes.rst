@@ -655,53 +655,46 @@ Doubler overstressed when the clock starts from rest
    converges by gmin stepping.
 
 Flip switches overstressed at the first holds after a rest in track
-   The switched-capacitor CMFB holds no dc level while the clock rests, so the
-   operating point at rest put ``cmc`` where the deck's sources and leakage
-   left it: 0.178 V at rest high, where the output common mode stood at
-   1.30 V, and a common mode of 0.24 V at rest low. At fast the first holds
-   after a rest high reached 1.10 to 1.17 V per side, and at the flip switch's
-   turn-off its gate stayed on the top plate near 2.3 V while ``Mdischarge``
-   took the middle node to about 0.7 V: 1.527 V drain-source on
-   ``Mdrive_release`` of ``xflipp``. Started from rest low with ``cmc`` held
-   until t = 0 at its rest-high level, the same device read 1.5966 V, and the
-   first held output after a rest high read 0.137 V for 0.400 V (``signoff sim``
-   of ``clock_start`` at fast into ``build/sim/cs_before``, 2026-12-26).
+   The ``clock_start`` bench with the clock started high still gives 1.527 V
+   drain-source on ``Mdrive_release`` and 1.450 V on ``Mprotect`` of the
+   positive flip switch at fast, as the second hold ends. The
+   switched-capacitor CMFB has no dc level, so at rest in track its control
+   node drifts and the output common mode stands at 1.30 V. The first holds
+   then reach 1.10 to 1.17 V per side, beyond full scale. At the flip
+   switch's turn-off its gate stays on the top plate, near 2.3 V, while
+   ``Mdischarge`` takes the middle node to about 0.7 V. The same case read
+   1.509 V before the doubler was mended, under the doubler's 1.8972 V. It
+   needs the output common mode held at rest or a turn-off that bears an
+   output near avdd, and the row stands in ``signoff/pending``.
 
-   The OTA now has a ``cmc`` keeper: two NMOS pairs compare ``outp`` and
-   ``outn`` each with vcm, so a differential output moves the two pairs
-   oppositely, and an eighth of the difference of their currents goes into
-   ``cmc`` (``Mkm`` sources, ``Mkn`` sinks). In hand runs of the keeper alone,
-   its nodes held at each corner's levels, its conductance into ``cmc`` is
-   0.43 to 0.70 uS, against the refresh's 2.2 uS, and it balances within -0.3
-   to +10.4 mV of vcm with the outputs at zero difference, so the
-   switched-capacitor loop still sets the held common mode, and at rest the
-   keeper alone sets it. At fast the outputs then rest at 0.606 V, and the
-   start rows read 1.3602 V (rest high), 1.3626 V (rest low, both cases) and
-   1.3599 V (20 ns ramp); the held common mode reads 3.28, 4.79 and 2.94 mV
-   at typical, slow and fast, against 3.22, 6.09 and 5.80 mV before (runs
-   ``build/sim/cs_k4`` and ``build/sim/hold_k4_*``, 2026-12-26).
+   The rest-high operating point puts the CMFB node at 0.178 V. Started from
+   rest low with that node held there until t = 0, the same device reads
+   1.5966 V, and after a rest high the first held outputs read 0.137, 0.360,
+   0.398 and 0.3999 V for 0.400 V (``signoff sim`` of ``clock_start`` at fast
+   into ``build/sim/cs_before``, 2026-12-26). Both rows stand in
+   ``signoff/pending``.
 
-   Two keepers were dropped on the way, in the same hand runs. A single pair with ``outp`` and
-   ``outn`` on two gates of one side, at about 15 nA, reads their exponential
-   mean, which a full-scale difference pulls 170 mV below the common mode, and
-   its reference drain on ``cmc`` fell below the pair's source at fast. An NMOS
-   of 0.5 um width also passes 2 to 4 nA at zero gate voltage at ff, 85 C,
-   whatever its length, so no mirror there can work at a few nanoamperes. The
-   two-pair keeper with its eighth taken from diodes of two 2 um fingers put
-   its balance 21 mV below vcm at slow, because the 0.5 um output fingers carry
-   more current for their width, and the hold bench's held common mode at slow
-   read 11.18 mV (``build/sim/hold_k2_slow``). With diodes of eight fingers of
-   the output's width, and the reference copy ``Mkc`` a finger short for the
-   larger drain-source voltages of ``Mkc`` and ``Mkn`` over their diodes, the
-   balance is the one given above.
-
-   The first hold after a rest in track still reads 17.59 mV low, for another
-   cause. At rest in track the input switches' boost capacitors get no charge
-   phase, and the operating point leaves the gate of ``xinp`` at 0.675 V with
-   its input at 0.8 V, so the sample on ``bp`` is 0.782 V. From the second
-   hold the output is within 0.0013 mV of the sixth, and the datasheet's
-   ``ready`` row gives the second rising edge after a restart. The row
-   ``restart_error`` stands in ``signoff/pending``.
+   A keeper that was left out: two NMOS pairs in the OTA compared ``outp`` and
+   ``outn`` each with vcm, and an eighth of the difference of their currents
+   (0.43 to 0.70 uS, against the refresh's 2.2 uS) went into ``cmc`` through
+   mirrors of eight 0.5 um and 1 um fingers. At fast the outputs then rested at
+   0.606 V, the start rows read 1.3602 V from rest high and 1.3626 V from rest
+   low, the held common mode 3.28, 4.79 and 2.94 mV at typical, slow and fast,
+   and the stress misses at the ff, 1.32 V crossings were gone. The first hold
+   after a rest high still read 17.59 mV low, because the input switches'
+   boost capacitors get no charge phase at rest (gate of ``xinp`` at 0.675 V
+   for a 0.8 V input). The keeper's nets fit only with a fix of
+   ``layout/rows.py``, whose ``place_row`` returns the x of a row's last part
+   as the row's width and so holds the Metal4 spines within half the row. The
+   fix alone moves every spine of the OTA, and the model's shortened-hold row
+   at slow went from 16.0 to 20.0 % with it and to 21.3 % with the keeper
+   (``signoff sim`` of ``model`` at slow into ``build/sim/model_slow_rows``
+   and ``build/sim/model_slow_r11``), so the keeper was left out. With the
+   pairs' output mirrors taken from diodes of 2 um fingers against 0.5 um
+   outputs the keeper had balanced 21 mV low at slow, and a single pair with
+   ``outp`` and ``outn`` on one side at 15 nA reads a full-scale difference as
+   170 mV of common mode; an NMOS of 0.5 um width passes 2 to 4 nA at zero
+   gate voltage at ff, 85 C, so no mirror there works at a few nanoamperes.
 
 Clock generator
 ---------------

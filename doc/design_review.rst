@@ -522,12 +522,12 @@ its item stands in ``signoff/pending``.
        put 1.90 V on ``Mdouble2`` at fast.
      - serious
      - 5 kohm feeds to the doubler capacitors and a 2 um ``Mcharge``.
-     - Rows ``start_low_stress``, ``start_high_stress`` and
+     - Rows ``start_low_stress``, ``start_high_stress`` (open) and
        ``fast_ramp_stress``.
    * - R49
-     - The switched-capacitor CMFB held no level at rest, so the outputs rested
+     - The switched-capacitor CMFB holds no level at rest, so the outputs rest
        at 1.30 V and the first holds put 1.53 V on the flip switches at fast.
      - serious
-     - A continuous-time ``cmc`` keeper of two NMOS pairs in the OTA.
-     - Rows ``start_high_stress``, ``start_low_cm_stress``, ``held_cm`` and
+     - Open: a keeper met the rows but was left out (design notes).
+     - Rows ``start_high_stress``, ``start_low_cm_stress`` and
        ``restart_error`` (open).

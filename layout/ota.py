@@ -24,11 +24,7 @@ ROWS = [
     "tap Mcasp1 Mbncmd Mcasp2 tap",
     "tap Mtop1 Mtop2 tap",
     "tap Mra1p Msa1p Msa2p Mra2p tap",
-    "tap Mkds/2 Mkm Mkds/2 tap",
-    "tap Mkdr/2 Mkc Mkdr/2 tap",
     "tap Mrb1n Msb1n Mra1n Msa1n Msa2n Mra2n Msb2n Mrb2n tap",
-    "tap Mkas Mkar Mknd/2 Mkn Mknd/2 Mkbr Mkbs tap",
-    "tap Mkta Mktb tap",
     "Crefresh1 Csense1 Csense2 Crefresh2",
 ]
 CENTROID = ("M1", "M2")

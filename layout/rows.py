@@ -365,11 +365,10 @@ def place_row(parts):
     placement = [(part, snap(start + shift)) for part, start in zip(parts, spans)]
 
     # latch-up: every transistor within 20 um of a tie in its own row (LU.a, LU.b)
-    ties = [start + part.width / 2 for part, start in placement if isinstance(part, Tap)]
-    for part, start in placement:
+    ties = [x + part.width / 2 for part, x in placement if isinstance(part, Tap)]
+    for part, x in placement:
         if isinstance(part, Mos):
-            far = max(min((abs(edge - tie) for tie in ties), default=math.inf)
-                      for edge in (start, start + part.width))
+            far = max(min((abs(edge - tie) for tie in ties), default=math.inf) for edge in (x, x + part.width))
             if far > 20:
                 raise LayoutError(f"{part.name} lies {far:.1f} um from the nearest tie of its row")
     return placement, snap(x)

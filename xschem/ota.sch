@@ -439,75 +439,3 @@ C {lab_pin.sym} 2180 2750 0 0 {name=lMsb2n_1 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2220 2780 0 1 {name=lMsb2n_2 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2220 2750 0 1 {name=lMsb2n_3 sig_type=std_logic lab=vss}
 T {as Msb1n} 2140 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3000 0 0 {name=Mkas model=sg13_lv_nmos w=0.5u l=5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 220 2970 0 1 {name=lMkas_0 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 180 3000 0 0 {name=lMkas_1 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 220 3030 0 1 {name=lMkas_2 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 220 3000 0 1 {name=lMkas_3 sig_type=std_logic lab=vss}
-T {outp against vcm; long for matching, as the pairs cancel a difference even where each saturates} 140 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3000 0 0 {name=Mkar model=sg13_lv_nmos w=0.5u l=5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 620 2970 0 1 {name=lMkar_0 sig_type=std_logic lab=kr}
-C {lab_pin.sym} 580 3000 0 0 {name=lMkar_1 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 620 3030 0 1 {name=lMkar_2 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 620 3000 0 1 {name=lMkar_3 sig_type=std_logic lab=vss}
-T {vcm side of the outp pair} 540 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3000 0 0 {name=Mkbs model=sg13_lv_nmos w=0.5u l=5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1020 2970 0 1 {name=lMkbs_0 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 980 3000 0 0 {name=lMkbs_1 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1020 3030 0 1 {name=lMkbs_2 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 1020 3000 0 1 {name=lMkbs_3 sig_type=std_logic lab=vss}
-T {outn against vcm, matched to Mkas} 940 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3000 0 0 {name=Mkbr model=sg13_lv_nmos w=0.5u l=5u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 2970 0 1 {name=lMkbr_0 sig_type=std_logic lab=kr}
-C {lab_pin.sym} 1380 3000 0 0 {name=lMkbr_1 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1420 3030 0 1 {name=lMkbr_2 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 1420 3000 0 1 {name=lMkbr_3 sig_type=std_logic lab=vss}
-T {vcm side of the outn pair} 1340 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3000 0 0 {name=Mkta model=sg13_lv_nmos w=0.5u l=8u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1820 2970 0 1 {name=lMkta_0 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 1780 3000 0 0 {name=lMkta_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1820 3030 0 1 {name=lMkta_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 3000 0 1 {name=lMkta_3 sig_type=std_logic lab=vss}
-T {tail of the outp pair, about 0.4 uA from vbn; long for matching and output resistance} 1740 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3000 0 0 {name=Mktb model=sg13_lv_nmos w=0.5u l=8u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2220 2970 0 1 {name=lMktb_0 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 2180 3000 0 0 {name=lMktb_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2220 3030 0 1 {name=lMktb_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2220 3000 0 1 {name=lMktb_3 sig_type=std_logic lab=vss}
-T {tail of the outn pair, matched to Mkta} 2140 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3250 0 0 {name=Mkds model=sg13_lv_pmos w=8u l=1u ng=8 spiceprefix=X m=1}
-C {lab_pin.sym} 220 3280 0 1 {name=lMkds_0 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 180 3250 0 0 {name=lMkds_1 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 220 3220 0 1 {name=lMkds_2 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 220 3250 0 1 {name=lMkds_3 sig_type=std_logic lab=avdd}
-T {sense diode, eight fingers of the output's width so the ratio holds at every corner} 140 3300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3250 0 0 {name=Mkm model=sg13_lv_pmos w=1u l=1u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 620 3280 0 1 {name=lMkm_0 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 580 3250 0 0 {name=lMkm_1 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 620 3220 0 1 {name=lMkm_2 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 620 3250 0 1 {name=lMkm_3 sig_type=std_logic lab=avdd}
-T {an eighth of the sense current into cmc} 540 3300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3250 0 0 {name=Mkdr model=sg13_lv_pmos w=8u l=1u ng=8 spiceprefix=X m=1}
-C {lab_pin.sym} 1020 3280 0 1 {name=lMkdr_0 sig_type=std_logic lab=kr}
-C {lab_pin.sym} 980 3250 0 0 {name=lMkdr_1 sig_type=std_logic lab=kr}
-C {lab_pin.sym} 1020 3220 0 1 {name=lMkdr_2 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1020 3250 0 1 {name=lMkdr_3 sig_type=std_logic lab=avdd}
-T {reference diode, as Mkds} 940 3300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3250 0 0 {name=Mkc model=sg13_lv_pmos w=7u l=1u ng=7 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 3280 0 1 {name=lMkc_0 sig_type=std_logic lab=kd}
-C {lab_pin.sym} 1380 3250 0 0 {name=lMkc_1 sig_type=std_logic lab=kr}
-C {lab_pin.sym} 1420 3220 0 1 {name=lMkc_2 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1420 3250 0 1 {name=lMkc_3 sig_type=std_logic lab=avdd}
-T {copies the reference current; a finger short, for the extra vds of Mkc and Mkn over their diodes} 1340 3300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3250 0 0 {name=Mknd model=sg13_lv_nmos w=4u l=1u ng=8 spiceprefix=X m=1}
-C {lab_pin.sym} 1820 3220 0 1 {name=lMknd_0 sig_type=std_logic lab=kd}
-C {lab_pin.sym} 1780 3250 0 0 {name=lMknd_1 sig_type=std_logic lab=kd}
-C {lab_pin.sym} 1820 3280 0 1 {name=lMknd_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 3250 0 1 {name=lMknd_3 sig_type=std_logic lab=vss}
-T {turns it round, eight fingers as Mkds} 1740 3300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3250 0 0 {name=Mkn model=sg13_lv_nmos w=0.5u l=1u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2220 3220 0 1 {name=lMkn_0 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 2180 3250 0 0 {name=lMkn_1 sig_type=std_logic lab=kd}
-C {lab_pin.sym} 2220 3280 0 1 {name=lMkn_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2220 3250 0 1 {name=lMkn_3 sig_type=std_logic lab=vss}
-T {sinks an eighth of it from cmc} 2140 3300 0 0 0.2 0.2 {}

@@ -7,8 +7,7 @@ switching serializer core. Bootstrapped NMOS switches sample the input onto
 flipped across a gain-boosted folded-cascode OTA, so the feedback factor stays
 near one and no capacitor ratio sets the gain. The OTA has an NMOS-cascode and
 a PMOS-cascode booster, each with its own common-mode loop, and a
-switched-capacitor CMFB with a weak continuous-time keeper that holds its level
-while the clock rests. A cascode bias network fed by a reference current and a
+switched-capacitor CMFB. A cascode bias network fed by a reference current and a
 non-overlapping clock generator of sg13g2 standard cells and a start-up
 sequencer built by the kit's OpenROAD flow complete the block.
 Every device is an sg13_lv MOS, a cap_cmim, an rppd resistor or a kit cell, on
@@ -98,13 +97,13 @@ of ss and ff, 1.08 V and 1.32 V, -40 C and 85 C, and the corner's own and the
 opposite passives, the tracking deck at ss, 1.08 V, 85 C with wcs passives,
 where the input switch's on-resistance is highest, and the two switch-stress
 benches at the four crossings of ff and 1.32 V. Its table is
-`doc/crossings.rst`, rerun on 2026-12-26 on commit 23fcef6 (40 min 50 s with
-six jobs). Every row is met at each crossing except the folding-node excursion
-(99.99 to 119.38 mV), the switch stress against the plan's 1.35 V budget at
-the four stress crossings (1.3692 to 1.385 V, every stress row within 1.4 V is
-met there) and the first held output after a rest in track (17.58 mV at 85 C,
-up to 476.7 mV at -40 C, within 0.0026 mV from the second hold). The tracking
-HD3 there is -101.2 dBc.
+`doc/crossings.rst`, rerun on 2026-12-26 on commit dd67a55. Every row is met
+at each crossing except the folding-node excursion (102.8 to 121.8 mV) and
+switch stress on the flip switches' turn-off with their outputs above full
+scale: the start from rest high at all four stress crossings (1.527 to
+1.641 V), the start from rest low at -40 C (1.586 and 1.616 V) and the
+steady bench at -40 C with wcs passives (1.4051 V). The tracking HD3 there is
+-100.7 dBc.
 
 ![Held output](doc/plots/held_output.png)
 
@@ -256,9 +255,15 @@ cause:
   the held common mode (design notes);
 - the switch stress against the plan's 1.35 V budget (1.369 V at fast),
   whose repair was taken back out after the clean-clone run (design notes);
-- the first held output after a rest of the clock in track (17.59 mV off at
-  fast), because the input switches' boost capacitors get no charge phase at
-  rest; from the second hold the output is within 0.0013 mV (design notes);
+- the switch stress after a rest in track (1.527 V at fast) and after a rest
+  low with the CMFB node at its rest-high level (1.5966 V), where the
+  switched-capacitor CMFB has lost its level and the first holds drive the
+  flip switches beyond full scale, and the first held outputs after a rest in
+  track (262.8 mV off, within 0.39 mV from the fourth hold), both from
+  `signoff sim` of `clock_start` at fast on 2026-12-26; a keeper of the CMFB
+  node met the stress rows but was left out, because with the layout fix its
+  nets need it moved the model's shortened-hold row at slow from 16.0 to
+  21.3 % (design notes);
 - the model's shortened-hold row at typical and fast, out of reach after
   attempts 4, 5 and 6 on the repaired amplifier (`doc/attempts/`);
 - the six layout rule rows that signoff cannot judge, which
