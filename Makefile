@@ -1,8 +1,8 @@
-BLOCKS := ota bootstrap sampler bias clkgen
+BLOCKS := ota bootstrap sampler bias clkgen cmkeep
 CONFIG := signoff/furlock.toml
 SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
 NETLISTS := $(BLOCKS:%=build/%.spice)
-LAYOUTS := build/layout/ota.gds build/layout/sampler.gds build/layout/bootstrap.gds
+LAYOUTS := build/layout/ota.gds build/layout/sampler.gds build/layout/bootstrap.gds build/layout/cmkeep.gds
 # the kit's PCell library writes fixed names into the temporary folder, so each checkout gets its own
 KLAYOUT := mkdir -p $(CURDIR)/build/klayout && TMPDIR=$(CURDIR)/build/klayout \
     KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -70,6 +70,7 @@ xsampler bp bn topp topn outp outn vcmi vcm p1e p1eb avdd 0 sampler
 xota xp xn outp outn p1 p1b p2 p2b vcm cmc vbp vbn vcp vcn avdd 0 ota_probe
 xflipp outp bp p2 p2b avdd 0 bootstrap
 xflipn outn bn p2 p2b avdd 0 bootstrap
+xkeep outp outn vcm cmc vbn avdd 0 cmkeep
 xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u
 

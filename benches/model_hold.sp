@@ -39,6 +39,9 @@ xloadn voutn 0 cap_cmim w=25.8u l=25.8u
 .ic v(xdut.xflipp.top)={vdd} v(xdut.xflipp.n1)={vdd} v(xdut.xflipp.n2)={1.8*vdd}
 .ic v(xdut.xflipn.top)={vdd} v(xdut.xflipn.n1)={vdd} v(xdut.xflipn.n2)={1.8*vdd}
 .nodeset v(xdut.xclock.track)={dvdd} v(xdut.xclock.hold)=0 v(xdut.xclock.runl)={dvdd} v(xdut.p1)={dvdd} v(xdut.p2)=0
+* the keeper's mirror and tail nodes start near their levels: without them Newton finds no
+* operating point at slow, where the keeper closes a loop of very high gain on cmc
+.nodeset v(xdut.xkeep.ks)={vdd-0.4} v(xdut.xkeep.kr)={vdd-0.4} v(xdut.xkeep.kd)=0.3 v(xdut.xkeep.ta)=0.2 v(xdut.xkeep.tb)=0.2
 
 .control
 op

@@ -12,7 +12,8 @@ folded-cascode OTA by a second bootstrapped switch, so the feedback factor is
 close to one (0.94 measured) and no capacitor ratio sets the gain. The OTA has
 a PMOS input pair, an NMOS-cascode and a PMOS-cascode booster, each with its
 own common-mode loop, and a switched-capacitor CMFB that is refreshed in track
-against a replica of its reference. A cascode bias network fed by a 20 uA
+against a replica of its reference, with a small continuous-time keeper that
+holds its control node while the clock rests. A cascode bias network fed by a 20 uA
 reference current, a non-overlapping clock generator of sg13g2 standard cells
 and a start-up sequencer built by the kit's OpenROAD flow complete the block.
 Every analog device is an sg13_lv MOS, a cap_cmim or an rppd resistor on
@@ -39,13 +40,18 @@ Blocks
      - xschem, drawn
      - folded cascode, two boosters, switched-capacitor CMFB
    * - ``bootstrap``
-     - xschem
+     - xschem, drawn
      - constant-Vgs NMOS switch after Abo and Gray, placed four times (input
        switches on p1, flip switches on p2)
    * - ``sampler``
-     - xschem
+     - xschem, drawn
      - sampling capacitors, top-plate and output reset switches, noise-bandwidth
        capacitors, vcm and vcmi decoupling
+   * - ``cmkeep``
+     - xschem, drawn
+     - keeper of the CMFB node ``cmc``: two NMOS pairs compare each output with
+       vcm, and an eighth of the difference of their currents goes into
+       ``cmc``, so the output common mode has a dc level while the clock rests
    * - ``bias``
      - xschem
      - cascode bias from iref, vcmi replica, decoupling
@@ -117,9 +123,9 @@ its own beside it, whose ``run`` drives the port of the same name and whose
    * - ready
      - out
      - held outputs are valid from the first rising clock edge after ready;
-       after a rest of the clock in track, from the fourth rising edge after
-       it starts again (262.8 mV off at the first, within 0.39 mV from the
-       fourth, ``restart_error`` at fast, ``signoff sim`` of 2026-12-26)
+       after a rest of the clock in track, from the second rising edge after
+       it starts again (17.59 mV off at the first, within 0.39 mV from the
+       second, ``restart_error`` at fast, ``signoff sim`` of 2026-12-27)
 
 Operating conditions
 --------------------
@@ -462,6 +468,16 @@ stacked, so the gate and top-plate wires each cross one channel.
 .. figure:: plots/bootstrap_layout.png
 
    The drawn bootstrapped switch (``make layout``, ``tools/layout_png.py``).
+
+The CMFB keeper is drawn by ``layout/cmkeep.py`` with the same placer in five
+rows, each mirror's output device between the halves of its diode. It is
+27.0 um by 17.0 um with 56 fF of extracted wiring, and ``signoff run
+signoff/cmkeep.toml`` of 2026-12-27 passes DRC and LVS (LU.b 10.00 um,
+wide-line margin +10.0 um, by the project's scripts).
+
+.. figure:: plots/cmkeep_layout.png
+
+   The drawn CMFB keeper (``make layout``, ``tools/layout_png.py``).
 
 Verification
 ------------

@@ -655,46 +655,57 @@ Doubler overstressed when the clock starts from rest
    converges by gmin stepping.
 
 Flip switches overstressed at the first holds after a rest in track
-   The ``clock_start`` bench with the clock started high still gives 1.527 V
-   drain-source on ``Mdrive_release`` and 1.450 V on ``Mprotect`` of the
-   positive flip switch at fast, as the second hold ends. The
-   switched-capacitor CMFB has no dc level, so at rest in track its control
-   node drifts and the output common mode stands at 1.30 V. The first holds
-   then reach 1.10 to 1.17 V per side, beyond full scale. At the flip
-   switch's turn-off its gate stays on the top plate, near 2.3 V, while
-   ``Mdischarge`` takes the middle node to about 0.7 V. The same case read
-   1.509 V before the doubler was mended, under the doubler's 1.8972 V. It
-   needs the output common mode held at rest or a turn-off that bears an
-   output near avdd, and the row stands in ``signoff/pending``.
+   The switched-capacitor CMFB held no dc level while the clock rested, so the
+   operating point put ``cmc`` where sources and leakage left it: 0.178 V at
+   rest high, with the output common mode at 1.30 V. The first holds then
+   drove the positive output to 1.10 to 1.17 V, beyond the full scale that the
+   flip switch's turn-off is sized for; its gate stayed on the top plate near
+   2.3 V while ``Mdischarge`` took the middle node to about 0.7 V. At fast
+   ``Mdrive_release`` read 1.527 V from rest high and 1.5966 V from rest low
+   with ``cmc`` held at its rest-high level, and after a rest high the first
+   held outputs read 0.137, 0.360, 0.398 and 0.3999 V for 0.400 V
+   (``signoff sim`` of ``clock_start`` at fast into ``build/sim/cs_before``,
+   2026-12-26).
 
-   The rest-high operating point puts the CMFB node at 0.178 V. Started from
-   rest low with that node held there until t = 0, the same device reads
-   1.5966 V, and after a rest high the first held outputs read 0.137, 0.360,
-   0.398 and 0.3999 V for 0.400 V (``signoff sim`` of ``clock_start`` at fast
-   into ``build/sim/cs_before``, 2026-12-26). Both rows stand in
-   ``signoff/pending``.
+   ``cmkeep``, a block of its own beside the OTA, now gives ``cmc`` a dc
+   level. Two NMOS pairs compare ``outp`` and ``outn`` each with vcm, so a
+   differential output moves the pairs oppositely and cancels, and an eighth
+   of the difference of their currents goes into ``cmc`` through mirrors of
+   eight 1 um or 0.5 um fingers against one. At fast the start rows read
+   1.3602 V from rest high, 1.3625 V from rest low, both on ``Mground`` under
+   the p1b overshoot as in steady operation, and the first held outputs after
+   a rest high are within 0.39 mV from the second hold (``signoff sim`` of
+   ``clock_start`` at fast into ``build/k5/clock_start_fast``, 2026-12-27).
+   The held common mode reads 4.23, 4.43 and 4.18 mV at typical, slow and
+   fast (3.22, 6.09 and 5.80 mV before; ``signoff sim`` of ``hold`` into
+   ``build/k5``, 2026-12-27).
 
-   A keeper that was left out: two NMOS pairs in the OTA compared ``outp`` and
-   ``outn`` each with vcm, and an eighth of the difference of their currents
-   (0.43 to 0.70 uS, against the refresh's 2.2 uS) went into ``cmc`` through
-   mirrors of eight 0.5 um and 1 um fingers. At fast the outputs then rested at
-   0.606 V, the start rows read 1.3602 V from rest high and 1.3626 V from rest
-   low, the held common mode 3.28, 4.79 and 2.94 mV at typical, slow and fast,
-   and the stress misses at the ff, 1.32 V crossings were gone. The first hold
-   after a rest high still read 17.59 mV low, because the input switches'
-   boost capacitors get no charge phase at rest (gate of ``xinp`` at 0.675 V
-   for a 0.8 V input). The keeper's nets fit only with a fix of
-   ``layout/rows.py``, whose ``place_row`` returns the x of a row's last part
-   as the row's width and so holds the Metal4 spines within half the row. The
-   fix alone moves every spine of the OTA, and the model's shortened-hold row
-   at slow went from 16.0 to 20.0 % with it and to 21.3 % with the keeper
-   (``signoff sim`` of ``model`` at slow into ``build/sim/model_slow_rows``
-   and ``build/sim/model_slow_r11``), so the keeper was left out. With the
-   pairs' output mirrors taken from diodes of 2 um fingers against 0.5 um
-   outputs the keeper had balanced 21 mV low at slow, and a single pair with
-   ``outp`` and ``outn`` on one side at 15 nA reads a full-scale difference as
-   170 mV of common mode; an NMOS of 0.5 um width passes 2 to 4 nA at zero
-   gate voltage at ff, 85 C, so no mirror there works at a few nanoamperes.
+   The first hold after a rest high still reads 17.59 mV low at fast. At rest
+   the input switches' boost capacitors get no charge phase, and the operating
+   point leaves the gate of ``xinp`` at 0.675 V with 0.8 V on its input, so the
+   first track samples through a switch that is barely on. That needs a
+   bootstrap that keeps its charge at rest, and ``restart_error`` stands in
+   ``signoff/pending``; the datasheet's ``ready`` row gives the second rising
+   edge after a restart.
+
+   The model's hold deck found no operating point at slow with the keeper,
+   because the keeper closes a loop of very high gain on ``cmc``. Nodesets of
+   the keeper's mirror and tail nodes near their levels let Newton converge at
+   rshunt 1e12.
+
+   Left out on the way: the same keeper inside the OTA. Its nets fitted only
+   with a fix of ``layout/rows.py``, whose ``place_row`` returns the x of a
+   row's last part as the row's width and so holds the Metal4 spines within
+   half the row. That fix alone moves every spine of the OTA, and the model's
+   shortened-hold row at slow went from 16.0 to 20.0 % with it and to 21.3 %
+   with the keeper (``signoff sim`` of ``model`` at slow into
+   ``build/sim/model_slow_rows`` and ``build/sim/model_slow_r11``), over a
+   tenth on a listed miss. With the pairs' output mirrors taken from diodes of
+   2 um fingers against 0.5 um outputs the keeper had balanced 21 mV low at
+   slow, and a single pair with ``outp`` and ``outn`` on one side at 15 nA reads
+   a full-scale difference as 170 mV of common mode; an NMOS of 0.5 um width
+   passes 2 to 4 nA at zero gate voltage at ff, 85 C, so no mirror there works
+   at a few nanoamperes.
 
 Clock generator
 ---------------
@@ -817,6 +828,16 @@ nBuLay notch beside a well tie
    1 um inside its edge. Wells drawn row by row left steps, and the derived
    layer came within 1.07 um of the 1 um ntap1's own nBuLay (NBL.b wants 1.5 um).
    Each run of PMOS rows now has one rectangular well.
+
+nBuLay width under the keeper's mirror rows
+   ``cmkeep``'s two PMOS mirror rows, of 15 and 9 fingers, first lay one above
+   the other on avdd, so the one well over both ran past the narrower row's
+   ties, and the deck found four nBuLay pieces under 1 um beside them (NBL.a).
+   One row of both mirrors with a tie in its middle gave LVS a pnpmpa device
+   on avdd and vss that the schematic lacks, and DRC a P+ region more than
+   20 um from an n-well tie it counted (LU.a); the cause was not traced. The NMOS mirror row now lies between the two PMOS
+   rows, so each has a well of its own (``signoff run signoff/cmkeep.toml``,
+   2026-12-27: DRC and LVS clean, 27.0 by 17.0 um).
 
 Open-loop gain at slow down by 1.6 dB after a half-width split
    ``Mbptail`` (one finger of 5 um) was drawn as two 2.5 um devices to keep its

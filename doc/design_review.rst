@@ -528,6 +528,7 @@ its item stands in ``signoff/pending``.
      - The switched-capacitor CMFB holds no level at rest, so the outputs rest
        at 1.30 V and the first holds put 1.53 V on the flip switches at fast.
      - serious
-     - Open: a keeper met the rows but was left out (design notes).
+     - ``cmkeep`` gives ``cmc`` a dc level; the first hold after a rest still
+       reads low while the input boost capacitors are uncharged (design notes).
      - Rows ``start_high_stress``, ``start_low_cm_stress`` and
        ``restart_error`` (open).

@@ -17,6 +17,7 @@ def script(name):
 
 sampler = script("sampler")
 bootstrap = script("bootstrap")
+cmkeep = script("cmkeep")
 rows = bootstrap.rows
 
 
@@ -68,6 +69,30 @@ def placed_names(planned):
 def test_bootstrap_places_every_device():
     devices = bootstrap.read_source(os.path.join(ROOT, bootstrap.SOURCE))[1]
     assert sorted(placed_names(bootstrap.plan(devices))) == sorted(devices)
+
+
+def test_cmkeep_places_every_device():
+    devices = cmkeep.read_source(os.path.join(ROOT, cmkeep.SOURCE))[1]
+    # each diode is drawn as two halves, and the planner refuses shares that do not add up to one
+    assert set(placed_names(cmkeep.plan(devices))) == set(devices)
+
+
+def test_cmkeep_rows_mirror_about_the_centre():
+    # the pairs and each mirror's eighth match only where every row is symmetric
+    devices = cmkeep.read_source(os.path.join(ROOT, cmkeep.SOURCE))[1]
+    for kind, height, placement, width in cmkeep.plan(devices):
+        spans = {(round(x, 3), round(part.width, 3), part.kind) for part, x in placement}
+        for left, size, part_kind in spans:
+            assert (round(-left - size, 3), size, part_kind) in spans
+
+
+def test_cmkeep_mirror_outputs_between_their_diode_halves():
+    devices = cmkeep.read_source(os.path.join(ROOT, cmkeep.SOURCE))[1]
+    names = [[part.name for part, x in placement if not isinstance(part, rows.Tap)]
+             for kind, height, placement, width in cmkeep.plan(devices)]
+    for output in ("Mkm", "Mkc", "Mkn"):
+        row = next(row for row in names if output in row)
+        assert len(row) == 3 and row[1] == output and row[0] == row[2]
 
 
 def test_tracking_path_placed_where_the_source_has_it(tmp_path):

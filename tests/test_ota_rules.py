@@ -6,7 +6,7 @@ import sys
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-BLOCKS = ["ota", "bootstrap", "sampler"]
+BLOCKS = ["ota", "bootstrap", "sampler", "cmkeep"]
 
 # stands in for the rows lub and widespace of each drawn block's configuration, which
 # signoff voids because a layout measurement reads no netlist

@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "tools", "phasecheck.py")
 CASES = os.path.join(ROOT, "tests", "cases", "phasecheck")
 TOP = os.path.join(ROOT, "spice", "sha.spice")
-BLOCKS = ["ota", "bootstrap", "sampler", "bias", "clkgen"]
+BLOCKS = ["ota", "bootstrap", "sampler", "bias", "clkgen", "cmkeep"]
 
 
 @pytest.fixture(scope="module")

@@ -140,8 +140,9 @@ def document(points, tables, command, day):
              "ranges: ss and ff, each at 1.08 V and 1.32 V, each at -40 C and 85 C, with the corner's own",
              "passives and with the opposite ones, dvdd equal to avdd. Every row of the configuration that",
              "these benches feed is judged by signoff at each crossing alone, without mismatch samples.",
-             "Benches whose circuit holds the ota ran its extracted netlist, which signoff's status",
-             "still labels \"on the schematic\". Every other block is simulated from its schematic.", "",
+             "The drawn blocks (ota, bootstrap, sampler and cmkeep) ran as extracted wherever a bench's",
+             "circuit holds them, which signoff's status still labels \"on the schematic\"; bias and",
+             "clkgen are simulated from their schematics.", "",
              f"Run of {day}, by ``{command}``.", ""]
     lines += ["Benches", "-------", ""]
     lines += rst_table(("Bench", "Block"), sorted(BENCHES.items()) + [

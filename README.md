@@ -7,7 +7,8 @@ switching serializer core. Bootstrapped NMOS switches sample the input onto
 flipped across a gain-boosted folded-cascode OTA, so the feedback factor stays
 near one and no capacitor ratio sets the gain. The OTA has an NMOS-cascode and
 a PMOS-cascode booster, each with its own common-mode loop, and a
-switched-capacitor CMFB. A cascode bias network fed by a reference current and a
+switched-capacitor CMFB, beside which a small continuous-time keeper holds the
+output common mode while the clock rests. A cascode bias network fed by a reference current and a
 non-overlapping clock generator of sg13g2 standard cells and a start-up
 sequencer built by the kit's OpenROAD flow complete the block.
 Every device is an sg13_lv MOS, a cap_cmim, an rppd resistor or a kit cell, on
@@ -26,6 +27,7 @@ of Operational Transconductance Amplifier Design for a 16-bit Pipelined ADC
                               |       |  two boosters       |
                         [sampler]-- xp, xn   SC CMFB        +-- voutn
                         Cs, top-plate and reset switches        1 pF each
+ voutp, voutn, vcm --[cmkeep]-- cmc of the ota, its level at rest
  clk, run --[clkgen]-- p1e p1 p2 and complements, on dvdd
  clk, rst_n --[sequencer]-- run, ready
 ```
@@ -168,6 +170,17 @@ row are stacked, so the gate and top-plate wires each cross one channel.
 ![sampler layout](doc/plots/sampler_layout.png)
 ![bootstrap layout](doc/plots/bootstrap_layout.png)
 
+The keeper is drawn by `layout/cmkeep.py` in five rows: the two tails, the
+two pairs side by side with their vcm devices inside, and the three mirrors,
+each output device between the halves of its diode. The NMOS mirror lies
+between the two PMOS rows, so each has a well of its own. The block is
+27.0 um by 17.0 um with 56 fF of extracted wiring; `signoff run
+signoff/cmkeep.toml` of 2026-12-27 passes DRC and LVS, and
+`tools/rule_lub.py` reads LU.b at 10.00 um and `tools/rule_widespace.py` a margin of
++10.0 um.
+
+![keeper layout](doc/plots/cmkeep_layout.png)
+
 ## Model
 
 `model/` holds a Python model of the held output. It combines the static
@@ -255,19 +268,14 @@ cause:
   the held common mode (design notes);
 - the switch stress against the plan's 1.35 V budget (1.369 V at fast),
   whose repair was taken back out after the clean-clone run (design notes);
-- the switch stress after a rest in track (1.527 V at fast) and after a rest
-  low with the CMFB node at its rest-high level (1.5966 V), where the
-  switched-capacitor CMFB has lost its level and the first holds drive the
-  flip switches beyond full scale, and the first held outputs after a rest in
-  track (262.8 mV off, within 0.39 mV from the fourth hold), both from
-  `signoff sim` of `clock_start` at fast on 2026-12-26; a keeper of the CMFB
-  node met the stress rows but was left out, because with the layout fix its
-  nets need it moved the model's shortened-hold row at slow from 16.0 to
-  21.3 % (design notes);
+- the first held output after a rest in track (17.59 mV off at fast, within
+  0.39 mV from the second hold, `signoff sim` of `clock_start` at fast on
+  2026-12-27), because the input switches' boost capacitors get no charge
+  phase at rest;
 - the model's shortened-hold row at typical and fast, out of reach after
   attempts 4, 5 and 6 on the repaired amplifier (`doc/attempts/`);
-- the six layout rule rows that signoff cannot judge, which
-  `tests/test_ota_rules.py` holds to their limits on all three drawn blocks.
+- the eight layout rule rows that signoff cannot judge, which
+  `tests/test_ota_rules.py` holds to their limits on all four drawn blocks.
 
 ## Commands
 
@@ -275,7 +283,7 @@ On a fresh machine with the kit tools, from the project folder, `make` runs the 
 
 | command | what it does |
 |---|---|
-| `make` | netlists every schematic, draws the OTA, the sampler and the bootstrap into `build/layout/` and runs the hold bench at typical, printing the held-output figures |
+| `make` | netlists every schematic, draws the OTA, the sampler, the bootstrap and the keeper into `build/layout/` and runs the hold bench at typical, printing the held-output figures |
 | `.ci/run` | checks the tools, installs the Python packages in `requirements.txt` and runs `make test` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `python3 tools/rule_lub.py GDS --top CELL` | prints `lub_distance_um`, the largest distance from N+ active outside NWell to a substrate tie (LU.b, at most 20 um) |
@@ -333,7 +341,7 @@ the tracking run, the 0.58 us sampling run and the 1.8 us sine).
 | `design/` | hand-written SPICE source of each block, with the reason for each size |
 | `xschem/` | schematics and symbols typed out from `design/` by `tools/spice2sch.py` |
 | `spice/sha.spice` | hand-written top level, instances only |
-| `layout/` | the scripts that draw the OTA, the sampler and the bootstrap from the kit's PCells, with their shared row placer `rows.py` |
+| `layout/` | the scripts that draw the OTA, the sampler, the bootstrap and the keeper from the kit's PCells, with their shared row placer `rows.py` |
 | `logic/` | the start-up sequencer in SystemVerilog, its testbench and reset test, and its OpenROAD flow configuration in `logic/flow/` |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `model/` | the Python model of errors and noise |
