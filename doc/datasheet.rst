@@ -217,11 +217,13 @@ which signoff's own table labels "on the schematic". Noise is an estimate from
 ``.noise`` plus kT/C, with the hold term integrated from 1 kHz to 100 GHz,
 because ngspice has no periodic noise analysis. Switch stress is read on every
 device of the four bootstrapped switches in steady operation with full-scale
-steps, and from t = 0 with no preset charge in four start-up cases: from the
+steps, and from t = 0 with no preset charge in six start-up cases: from the
 operating point on settled supplies with the clock at rest low and then
 started, the same with the clock at rest high, the rest low again with the
-CMFB node held until t = 0 at its level of the rest-high operating point, and
-with every node at 0 V and the supplies up in 20 ns while the clock runs.
+CMFB node held until t = 0 at its level of the rest-high operating point,
+with every node at 0 V and the supplies up in 20 ns while the clock runs, and
+with every node at 0 V, the supplies up over 1 us with the clock at rest low
+or high and the clock started 3 us later.
 
 .. include:: results.rst
 
@@ -489,9 +491,9 @@ margins, ripple and offset). The shortest bench of each block was also run at
 every crossing of 1.08 V and 1.32 V, -40 C and 85 C, ss and ff, with the
 corner's own and the opposite passives, and the two switch-stress benches at
 the four crossings of ff and 1.32 V (``doc/crossings.rst``, ``make
-crossings`` of 2026-12-26 on commit dd67a55, with the drawn ota, bootstrap
-and sampler extracted). Every row was met at each of them except the
-following.
+crossings`` of 2026-12-27 on commit 97e41e0, with the drawn ota, bootstrap,
+sampler and cmkeep extracted). Every row was met at each of them except the
+listed misses of ``signoff/pending`` and the following.
 
 .. list-table::
    :header-rows: 1
@@ -502,21 +504,21 @@ following.
      - Figure
    * - Folding-node excursion
      - all sixteen
-     - 102.8 to 121.8 mV
-   * - Switch stress, clock started from rest high
+     - 102.6 to 120.8 mV
+   * - First held output after a rest in track
      - ff, 1.32 V, both temperatures, both passive corners
-     - 1.527 to 1.641 V
-   * - Switch stress, clock started from rest low
-     - ff, 1.32 V, -40 C, both passive corners
-     - 1.586 and 1.616 V
+     - 17.58 to 17.59 mV at 85 C, 469.95 and 480.12 mV at -40 C, within
+       0.39 mV from the second hold at each
    * - Switch stress in steady operation
      - ff, 1.32 V, -40 C, wcs passives
-     - 1.4051 V
+     - 1.4011 V
 
-Each switch-stress miss is on the turn-off of a flip switch whose output
-stands above full scale: after a rest the switched-capacitor CMFB has lost its
-level, and at -40 C the held common mode sits high. The doubler and the
-charge device stay within 1.4 V at all four crossings.
+The steady-operation miss is on the turn-off of the negative flip switch
+(``Mdrive_release``), whose output stands above full scale because at -40 C
+the held common mode sits high. The four clock-start cases read 1.3598 to
+1.3807 V at the four crossings. In those starts the doubler and the charge
+device stay within 1.4 V; when the clock starts 3 us after a 1 us supply ramp
+they do not (``late_low_stress`` and ``late_high_stress``, listed).
 
 Four faults are planted by ``signoff run`` on a copy of the project, and each
 must fail its row.
@@ -547,7 +549,7 @@ must fail its row.
 Unmet and stretch rows
 ----------------------
 
-The figures are from the ``.ci/run`` of 2026-12-26 at 15:43.
+The figures are from the ``.ci/run`` of 2026-12-26 at 15:43 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -578,19 +580,27 @@ The figures are from the ``.ci/run`` of 2026-12-26 at 15:43.
      - at most 1.35 V
      - 1.369 V
      - unmet, listed in ``signoff/pending``
-   * - Switch stress from the operating point with the clock at rest high,
-       then started, fast (``start_high_stress``, own row)
+   * - Held differential output of the first hold after a rest in track,
+       fast (``restart_error``, own row)
+     - at most 0.39 mV
+     - 17.588 mV (``signoff sim`` of ``clock_start``, 2026-12-27)
+     - unmet, listed in ``signoff/pending``; within 0.39 mV from the second
+       hold
+   * - Switch stress with the clock started 3 us after a 1 us supply ramp,
+       at rest low and at rest high, fast (``late_low_stress``,
+       ``late_high_stress``, own rows)
      - at most 1.4 V
-     - 1.527 V
+     - 1.4235 and 1.4099 V (``signoff sim`` of ``clock_late``, 2026-12-27)
      - unmet, listed in ``signoff/pending``
-   * - LU.b distance (``ota``, ``sampler``, ``bootstrap``: ``spec:lub``)
+   * - LU.b distance (``ota``, ``sampler``, ``bootstrap``, ``cmkeep``:
+       ``spec:lub``)
      - at most 20 um
-     - 13.81, 4.64, 7.75 um
+     - 13.81, 4.64, 7.75, 10.00 um
      - met by ``tests/test_ota_rules.py``, listed because signoff voids the
        bench
-   * - Wide-line spacing margin (the three blocks' ``spec:widespace``)
+   * - Wide-line spacing margin (the four blocks' ``spec:widespace``)
      - at least 0
-     - +0.905 um
+     - +0.905 um (+10.0 um on ``cmkeep``)
      - met by ``tests/test_ota_rules.py``, listed because signoff voids the
        bench
    * - Model SNDR at 9.7 MHz, slow (stretch)

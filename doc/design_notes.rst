@@ -707,6 +707,21 @@ Flip switches overstressed at the first holds after a rest in track
    passes 2 to 4 nA at zero gate voltage at ff, 85 C, so no mirror there works
    at a few nanoamperes.
 
+Charge device over 1.4 V when the clock starts microseconds after the supplies
+   With every node from 0 V, the supplies up over 1 us with the clock at rest
+   and the first clock edge 3 us after the ramp, ``Mcharge`` of the positive
+   flip switch reads 1.4235 V gate-source at fast with the clock at rest low,
+   and that of the positive input switch 1.4099 V at rest high (``signoff
+   sim`` of ``clock_late`` at fast into ``build/k5/clock_late_fast``,
+   2026-12-27). The switch resting in its boost phase has had no charge phase,
+   so its boost capacitor is empty and both plates drift up together during
+   the wait. At the first edge ``Mground`` pulls the bottom plate to vss and
+   drags the top plate down while the doubler pumps n2, so ``Mcharge`` sees
+   over 1.4 V before it has charged the top plate. The other start-up runs
+   start from the operating point or start the clock with the supplies, and
+   neither leaves the plates where a wait does. Both rows stand in
+   ``signoff/pending`` until the bootstrap is mended.
+
 Clock generator
 ---------------
 
@@ -927,6 +942,18 @@ Operating point of the whole circuit at reltol=1e-5
    whole-circuit benches run at reltol=1e-4 with a 50 ps step limit. At
    typical the hold bench gave the same figures to four digits at reltol=1e-3
    and 1e-4, so the step limit, not reltol, sets the accuracy there.
+
+Clock started 3 us after the supplies at a 50 ps step
+   The late-start run at fast cost 1158 CPU seconds a case with the 50 ps step
+   limit of the other start-up runs, nearly all of it in the ramp and the
+   wait, where nothing switches. ``clock_late`` takes steps of up to 2 ns
+   there and a source with a breakpoint every 50 ps from 10 ns before the
+   first clock edge. With the clock at rest low it reads 1.4235 V
+   (``signoff sim`` of ``clock_late`` at fast, 2026-12-27, 168 s and 131 s of
+   wall time for its two cases on a machine loaded twice over) against
+   1.4236 V from a hand run of the same deck at 50 ps throughout
+   (``build/exp/late26``). A hand run of the deck with 0.7 and 0.5 V inputs
+   took 82 CPU seconds.
 
 Operating point at slow
    At -40 C the leakage on those plates is a few femtoamperes and every

@@ -99,13 +99,14 @@ of ss and ff, 1.08 V and 1.32 V, -40 C and 85 C, and the corner's own and the
 opposite passives, the tracking deck at ss, 1.08 V, 85 C with wcs passives,
 where the input switch's on-resistance is highest, and the two switch-stress
 benches at the four crossings of ff and 1.32 V. Its table is
-`doc/crossings.rst`, rerun on 2026-12-26 on commit dd67a55. Every row is met
-at each crossing except the folding-node excursion (102.8 to 121.8 mV) and
-switch stress on the flip switches' turn-off with their outputs above full
-scale: the start from rest high at all four stress crossings (1.527 to
-1.641 V), the start from rest low at -40 C (1.586 and 1.616 V) and the
-steady bench at -40 C with wcs passives (1.4051 V). The tracking HD3 there is
--100.7 dBc.
+`doc/crossings.rst`, rerun on 2026-12-27 on commit 97e41e0. Every row is met
+at each crossing except the listed misses of `signoff/pending` (the folding
+node, 102.6 to 120.8 mV; the stress budget; the first held output after a rest
+in track, 17.6 mV at 85 C and up to 480.1 mV at -40 C, within 0.39 mV from the
+second hold) and the steady bootstrap bench at ff, 1.32 V, -40 C with wcs
+passives (1.4011 V, on the negative flip switch's turn-off with its output
+above full scale). The four clock-start cases read 1.3598 to 1.3807 V at the four stress
+crossings, and the tracking HD3 at its crossing -100.7 dBc.
 
 ![Held output](doc/plots/held_output.png)
 
