@@ -124,8 +124,9 @@ its own beside it, whose ``run`` drives the port of the same name and whose
      - out
      - held outputs are valid from the first rising clock edge after ready;
        after a rest of the clock in track, from the second rising edge after
-       it starts again (17.59 mV off at the first, within 0.39 mV from the
-       second, ``restart_error`` at fast, ``signoff sim`` of 2026-12-27)
+       it starts again (17.58 mV off at the first, within 0.39 mV from the
+       second, ``restart_error`` at fast, ``.ci/run`` of 2026-12-27 at 05:03;
+       the same edge at the four ff, 1.32 V crossings)
 
 Operating conditions
 --------------------
@@ -208,7 +209,7 @@ Performance
 -----------
 
 The table gives the worst value of each row at each corner, from the
-``.ci/run`` of 2026-12-26 at 15:43 in a fresh clone (commit fb2c8e3,
+``.ci/run`` of 2026-12-27 at 05:03 in a fresh clone (commit 3a1ca5e,
 ``signoff run signoff/furlock.toml``). Rows with mismatch samples give the worst
 sample, and rows kept at crossings of the ranges (``at``) give the worst crossing. The
 source says what was simulated. "Extracted OTA" means the drawn ``ota`` as
@@ -243,20 +244,19 @@ input.
 
 .. include:: error_budget.rst
 
-The settled errors of model and transistors agree within 0.024 mV at every
+The settled errors of model and transistors agree within 0.023 mV at every
 corner (row ``model_agreement``, at most 0.1 mV). Read 8 ns after the flip
 switch turns on, both approach the held value from below, and the model,
-which starts at the flip switch's conduction onset, is within 16.0 % of the
-transistors at slow but 51.7 % at typical and 43.6 % at fast, where the
+which starts at the flip switch's conduction onset, is within 16.2 % of the
+transistors at slow but 52.3 % at typical and 45.0 % at fast, where the
 transistors lead the model's settling by about 0.75 ns. That row is out of
 reach after three attempts on the repaired amplifier and listed (see below).
-Figures in this section come from the ``.ci/run`` of 2026-12-26 at 15:43 with the drawn ota,
-bootstrap and sampler extracted.
+Figures in this section come from the ``.ci/run`` of 2026-12-27 at 05:03 with the drawn ota,
+bootstrap, sampler and cmkeep extracted.
 
 At 9.7 MHz the terms compare as below for a coherent full-scale sine at the
-slow corner, no noise in either (``model_sine`` bench, ``signoff sim`` into
-``build/sim/model_sine_slow_cd6`` of 2026-12-26, ota, bootstrap and sampler
-extracted). The
+slow corner, no noise in either (``model_sine`` bench in the ``.ci/run`` of
+2026-12-27 at 05:03, ota, bootstrap, sampler and cmkeep extracted). The
 tracking term is fitted to the tracking run (9.6875 MHz, clock stopped in
 track) against level and slope, and the top-plate term below to the sampling
 run of the same bench.
@@ -270,23 +270,23 @@ run of the same bench.
      - Transistors
      - Unit
    * - HD3 of the tracking alone, 9.6875 MHz
-     - -102.4
-     - -100.7
+     - -102.1
+     - -100.2
      - dBc
    * - HD3 across Cs at the sampling instants, 9.375 MHz
-     - -82.4
-     - -81.7
+     - -82.3
+     - -82.1
      - dBc
    * - HD3 of the held output, 9.375 MHz
-     - -82.4
-     - -86.6
+     - -82.3
+     - -87.2
      - dBc
    * - SNDR of the held output, no noise
-     - 82.4
-     - 82.9
+     - 82.3
+     - 83.2
      - dB
    * - SNDR of the held output, no noise, without the top-plate term
-     - 102.7
+     - 102.4
      -
      - dB
    * - SNDR of the held output with noise, 9.7 MHz (``model`` bench)
@@ -549,7 +549,7 @@ must fail its row.
 Unmet and stretch rows
 ----------------------
 
-The figures are from the ``.ci/run`` of 2026-12-26 at 15:43 unless a row names another run.
+The figures are from the ``.ci/run`` of 2026-12-27 at 05:03 (commit 3a1ca5e).
 
 .. list-table::
    :header-rows: 1
@@ -562,18 +562,18 @@ The figures are from the ``.ci/run`` of 2026-12-26 at 15:43 unless a row names a
    * - Model against the transistors 8 ns after the flip switch turns on
        (``model_short_hold``, own row)
      - at most 20 %
-     - 16.0 % (slow), 51.7 % typical, 43.6 % fast
+     - 16.2 % (slow), 52.3 % typical, 45.0 % fast
      - met at slow only, out of reach after attempts 4 to 6 (``doc/attempts``),
        listed in ``signoff/pending``
    * - Folding-node excursion during the full-scale holds
        (``fold_excursion``, own row)
      - at most 50 mV
-     - 109.3 mV (slow), 112.7 mV fast, 116.4 mV typical
+     - 110.2 mV (slow), 111.2 mV fast, 116.1 mV typical
      - unmet, listed in ``signoff/pending``
    * - Smallest NMOS-cascode current in the first 8 ns after turn-on, as a
        share of its current before the step (``cascode_current``, own row)
      - at least 0.25
-     - 0.152 (fast), 0.057 typical, -0.001 slow
+     - 0.154 (fast), 0.058 typical, -0.002 slow
      - unmet, listed in ``signoff/pending``
    * - Switch stress against the plan's budget, fast
        (``switch_stress_budget``, own row)
@@ -583,14 +583,14 @@ The figures are from the ``.ci/run`` of 2026-12-26 at 15:43 unless a row names a
    * - Held differential output of the first hold after a rest in track,
        fast (``restart_error``, own row)
      - at most 0.39 mV
-     - 17.588 mV (``signoff sim`` of ``clock_start``, 2026-12-27)
+     - 17.58 mV
      - unmet, listed in ``signoff/pending``; within 0.39 mV from the second
        hold
    * - Switch stress with the clock started 3 us after a 1 us supply ramp,
        at rest low and at rest high, fast (``late_low_stress``,
        ``late_high_stress``, own rows)
      - at most 1.4 V
-     - 1.4235 and 1.4099 V (``signoff sim`` of ``clock_late``, 2026-12-27)
+     - 1.4235 and 1.4099 V
      - unmet, listed in ``signoff/pending``
    * - LU.b distance (``ota``, ``sampler``, ``bootstrap``, ``cmkeep``:
        ``spec:lub``)
@@ -605,7 +605,7 @@ The figures are from the ``.ci/run`` of 2026-12-26 at 15:43 unless a row names a
        bench
    * - Model SNDR at 9.7 MHz, slow (stretch)
      - at least 59 dB
-     - 66.19 dB
+     - 66.2 dB
      - met
    * - Offset, untrimmed (stretch)
      - none

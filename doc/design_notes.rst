@@ -674,13 +674,12 @@ Flip switches overstressed at the first holds after a rest in track
    eight 1 um or 0.5 um fingers against one. At fast the start rows read
    1.3602 V from rest high, 1.3625 V from rest low, both on ``Mground`` under
    the p1b overshoot as in steady operation, and the first held outputs after
-   a rest high are within 0.39 mV from the second hold (``signoff sim`` of
-   ``clock_start`` at fast into ``build/k5/clock_start_fast``, 2026-12-27).
-   The held common mode reads 4.23, 4.43 and 4.18 mV at typical, slow and
-   fast (3.22, 6.09 and 5.80 mV before; ``signoff sim`` of ``hold`` into
-   ``build/k5``, 2026-12-27).
+   a rest high are within 0.39 mV from the second hold. The held common mode
+   reads 3.93, 4.26 and 4.18 mV at typical, slow and fast (3.22, 6.09 and
+   5.80 mV before). Figures from the ``.ci/run`` of 2026-12-27 at 05:03 with
+   the drawn keeper extracted.
 
-   The first hold after a rest high still reads 17.59 mV low at fast. At rest
+   The first hold after a rest high still reads 17.58 mV low at fast. At rest
    the input switches' boost capacitors get no charge phase, and the operating
    point leaves the gate of ``xinp`` at 0.675 V with 0.8 V on its input, so the
    first track samples through a switch that is barely on. That needs a

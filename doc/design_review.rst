@@ -532,3 +532,10 @@ its item stands in ``signoff/pending``.
        reads low while the input boost capacitors are uncharged (design notes).
      - Rows ``start_high_stress``, ``start_low_cm_stress`` and
        ``restart_error`` (open).
+   * - R50
+     - The clock starting 3 us after a 1 us supply ramp puts 1.42 V on
+       ``Mcharge`` at fast: the resting switch's boost capacitor is empty and
+       its plates have drifted up.
+     - serious
+     - Open.
+     - Rows ``late_low_stress`` and ``late_high_stress`` (open).

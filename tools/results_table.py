@@ -22,6 +22,7 @@ SOURCES = {
     "bootstrap": "extracted blocks",
     "bootstrap_ramp": "extracted blocks",
     "clock_start": "extracted blocks",
+    "clock_late": "extracted blocks",
     "cmfb_switches": "extracted OTA",
     "model": "model and extracted blocks",
     "model_sine": "model and extracted blocks",
