@@ -13,6 +13,7 @@ Rdouble2 pump2 clkb vss rppd w=0.5u l=9.4u $ matched
 * boost capacitor
 Mcharge avdd n2 top vss sg13_lv_nmos w=2u l=0.13u ng=1 $ gate near 1.8 avdd charges top fully, and top follows the slowed n2 where it starts empty
 Mfloor a a top vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds top near the input while the supply is down, off once top is charged
+Mprecharge avdd avdd top vss sg13_lv_nmos w=2u l=0.13u ng=1 $ holds top within a threshold of avdd while the boost capacitor is empty, so that the first charge phase after a rest starts with top near avdd and the gate on at rest in track; off in operation, where top is at avdd or above
 Cboost top bottom cap_cmim w=35u l=35u $ 1.88 pF, k near 0.9 against the drawn gate and top wiring with bcs capacitors at fast, Mprotect and the strong tracking path
 Mground bottom clkb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ bottom plate falls with the gate, keeping the transfer drain below its well also when the input steps up as the switch opens
 Cbottom bottom avdd cap_cmim w=11.4u l=11.4u $ 200 fF, with Cfollow limits the bottom-plate dip as the gate charges, lifts both plates with the supply ramp

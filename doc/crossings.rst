@@ -9,14 +9,14 @@ The drawn blocks (ota, bootstrap, sampler and cmkeep) ran as extracted wherever 
 circuit holds them, which signoff's status still labels "on the schematic"; bias and
 clkgen are simulated from their schematics.
 
-Run of 2026-12-27, by ``make crossings (python3 tools/crossings.py --jobs 6)``.
+Run of 2026-12-27, by ``make crossings (python3 tools/crossings.py --jobs 5)``.
 
 Benches
 -------
 
-================  =============================================================================================================
+================  ========================================================================================================================
 Bench             Block
-================  =============================================================================================================
+================  ========================================================================================================================
 clkgen            clkgen
 cmfb_switches     ota switches
 hold              whole circuit
@@ -27,8 +27,9 @@ sampler_switches  sampler
 switches          bootstrap
 tracking          whole circuit, clock stopped in track, at ss_wcs_1v08_85 alone
 bootstrap         bootstrapped switches, whole circuit, full-scale steps in hold and in track, at ff and 1.32 V alone
+clock_late        bootstrapped switches, whole circuit, every node from 0 V, clock started 3 us after the supplies, at ff and 1.32 V alone
 clock_start       bootstrapped switches, whole circuit, clock started from rest and a 20 ns supply ramp, at ff and 1.32 V alone
-================  =============================================================================================================
+================  ========================================================================================================================
 
 ss, wcs passives, 1.08 V, -40 C
 -------------------------------
@@ -36,26 +37,26 @@ ss, wcs passives, 1.08 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0118 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0118 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.80885 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0127 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0127 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.80923 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    80.787 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.201 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    92.62 deg    met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.214 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    92.627 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    77.279 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    67.472 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    91.16 deg    met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    78.236 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    137.94 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0362 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.2623 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     110.16 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    137.91 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0365 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.2594 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     109.59 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.325 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    80.707 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.066852 mV  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.06685 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.06685 mV   met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    59.627 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    60.295 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    68.124 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  5468 ohm     met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  35191 ohm    met on the schematic
@@ -82,26 +83,26 @@ ss, wcs passives, 1.08 V, 85 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0028 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0028 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.9389 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0071 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0071 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.93935 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    76.325 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.563 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    96.265 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.58 deg    met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    96.273 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    78.468 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    70.45 deg    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    91.576 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    91.577 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    78.016 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    170.92 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1026 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.0295 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     111.25 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    170.88 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1031 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.0395 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     111.07 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.325 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    80.707 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.10466 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1047 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1047 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    59.627 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    60.295 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    68.124 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  5468 ohm     met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  35191 ohm    met on the schematic
@@ -120,7 +121,7 @@ Run edges that landed inside a p1 to p2 gap, so the gap case was exercised      
 Run edges inside a p1 to p2 gap, ff at 1.08 V                                                                                                                                                     at least 2     5            met on the schematic
 Run edges inside a p1 to p2 gap, ss at 1.32 V                                                                                                                                                     at least 2     3            met on the schematic
 Slowest 10 to 90 % edge of any phase at its load                                                                                                                                                  at most 0.2    0.15733 ns   met on the schematic
-Third harmonic of the tracked input, full-scale 9.6875 MHz sine, clock stopped in track                                                                                                           at most -76    -100.72 dBc  met on the schematic
+Third harmonic of the tracked input, full-scale 9.6875 MHz sine, clock stopped in track                                                                                                           at most -76    -100.64 dBc  met on the schematic
 ================================================================================================================================================================================================  =============  ===========  =======================
 
 ss, wcs passives, 1.32 V, -40 C
@@ -129,26 +130,26 @@ ss, wcs passives, 1.32 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0093 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0093 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.147 mW     met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0134 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0134 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.1477 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    85.63 dB     met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.164 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    93.456 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    75.736 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.173 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    93.461 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    75.737 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    65.421 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    80.707 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    71.072 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    134.06 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0277 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.2109 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     112.39 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    134.03 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0282 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     5.2168 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     113.35 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.325 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    80.707 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.16707 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1671 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1671 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    37.386 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    37.607 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    33.765 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  1287.8 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  6289.3 ohm   met on the schematic
@@ -175,26 +176,26 @@ ss, wcs passives, 1.32 V, 85 C
 ================================================================================================================================================================================================  =============  ==========  =======================
 Row                                                                                                                                                                                               Limit          Value       Status
 ================================================================================================================================================================================================  =============  ==========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0096 mV   met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0096 mV   met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.2978 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0148 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0148 mV   met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.2985 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    80.444 dB   met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.208 deg  met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.341 deg  met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    77.466 deg  met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.217 deg  met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.345 deg  met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    77.467 deg  met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    68.198 deg  met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    84.757 deg  met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    84.758 deg  met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    71.67 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    167 uV      met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0515 mV   met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.421 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     115.08 mV   missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    166.96 uV   met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0523 mV   met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.436 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     115.66 mV   missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.325 dB   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    80.707 deg  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.2226 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.2226 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.2226 mV   met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    37.386 ohm  met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    37.607 ohm  met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    33.765 ohm  met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  1287.8 ohm  met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  6289.3 ohm  met on the schematic
@@ -221,26 +222,26 @@ ss, bcs passives, 1.08 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0134 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0134 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.80055 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0149 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0149 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.80079 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    80.734 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.786 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    94.577 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.801 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    94.584 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.42 deg    met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    67.545 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    67.544 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    87.261 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    78.362 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    150.35 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0362 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.4262 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     105.15 mV    missed on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    78.363 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    150.31 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0364 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.4197 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     104.54 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.258 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.305 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.306 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.058319 mV  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.05832 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.05832 mV   met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    62.568 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    63.549 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    68.124 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  5468 ohm     met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  35191 ohm    met on the schematic
@@ -267,26 +268,26 @@ ss, bcs passives, 1.08 V, 85 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0031 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0031 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.92927 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0021 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0021 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.92965 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    76.258 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.181 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    100.24 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    77.708 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    70.5 deg     met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.2 deg     met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    100.25 deg   met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    77.709 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    70.499 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    87.718 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    77.987 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    186.38 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1017 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.4539 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     109.57 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    186.33 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1021 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.459 mV     met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     109.13 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.258 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.305 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.306 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.089816 mV  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.08982 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.08982 mV   met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    62.568 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    63.549 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    68.124 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  5468 ohm     met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  35191 ohm    met on the schematic
@@ -313,26 +314,26 @@ ss, bcs passives, 1.32 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0074 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0074 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.135 mW     met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0109 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0109 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.1356 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    85.592 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.675 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.183 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.686 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.187 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    74.739 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    65.474 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    77.305 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    71.336 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    146.26 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0314 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.2806 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     110.05 mV    missed on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    77.306 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    71.337 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    146.22 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0318 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.291 mV     met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     111.42 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.258 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.305 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.306 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.15935 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1593 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1593 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    38.543 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    38.823 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    33.765 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  1287.8 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  6289.3 ohm   met on the schematic
@@ -359,26 +360,26 @@ ss, bcs passives, 1.32 V, 85 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0096 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0096 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.2848 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0146 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0146 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.2854 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    80.407 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.781 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    98.26 deg    met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.791 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    98.264 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.614 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    68.229 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    81.214 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    71.804 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    182.2 uV     met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0556 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.2745 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     114.08 mV    missed on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    71.805 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    182.15 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0563 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.2884 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     115.02 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    76.258 dB    met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.305 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    77.306 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.21051 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.2105 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.2105 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    38.543 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    38.823 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    33.765 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  1287.8 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  6289.3 ohm   met on the schematic
@@ -405,26 +406,26 @@ ff, bcs passives, 1.08 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0076 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0076 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.93984 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0111 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0111 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.94029 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    81.539 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.88 deg    met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    96.051 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.895 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    96.055 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.055 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    68.448 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    78.771 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    75.222 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    148.55 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0485 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.4098 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     116.81 mV    missed on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    78.772 deg   met on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    75.223 deg   met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    148.51 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.049 mV     met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.4155 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     117.81 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.272 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    71.887 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.12643 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1264 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1264 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    49.562 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    50 ohm       met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    46.428 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  877.88 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  5200.1 ohm   met on the schematic
@@ -451,26 +452,26 @@ ff, bcs passives, 1.08 V, 85 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0212 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0212 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.0749 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0258 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0258 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.0754 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    77.272 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.934 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    98.912 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    84.945 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    98.916 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    77.54 deg    met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    71.308 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    82.695 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    82.696 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    75.089 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    183.78 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1117 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.465 mV     met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     120.36 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    183.73 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1125 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.4609 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     121.05 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.272 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    71.887 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.1619 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1619 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1619 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    49.562 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    50 ohm       met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    46.428 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  877.88 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  5200.1 ohm   met on the schematic
@@ -497,39 +498,41 @@ ff, bcs passives, 1.32 V, -40 C
 =================================================================================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                                                                                                Limit          Value        Status
 =================================================================================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                                                                                        at most 0.39   0.0107 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                                                                                 at most 0.39   0.0107 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                                                                                       at most 2.5    1.3123 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                                                                                        at most 0.39   0.0145 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                                                                                 at most 0.39   0.0145 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                                                                                       at most 2.5    1.313 mW     met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                                                                                              at least 74    85.707 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                                                                                         at least 60    84.495 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                                                                                   at least 45    95.698 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                                                                                         at least 60    84.506 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                                                                                   at least 45    95.701 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                                                                                  at least 45    74.277 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                                                                                  at least 45    66.578 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                                                                                   at least 45    71.887 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                                                                                   at least 45    69.353 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                                                                                  at most 200    146.49 uV    met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                                                                                          at most 1.4    1.3916 V     met on the schematic
-Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                                                                                             at most 0.1    0.0399 V     met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                                                                                       at most 0.39   0.0318 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                                                                                               at most 10     3.9042 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)                                                                   at most 50     102.62 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                                                                                  at most 200    146.45 uV    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                                                                                          at most 1.4    1.3849 V     met on the schematic
+Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                                                                                             at most 0.1    0.041 V      met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                                                                                       at most 0.39   0.0324 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                                                                                               at most 10     3.9189 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)                                                                   at most 50     104.12 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                                                                                            at least 74    77.272 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                                                                                             at least 45    71.887 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                                                                                  at most 10     0.21866 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                                                                                       at most 10     0.2187 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                                                                                      at most 10     0.2187 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                                                                                         at most 100    35.035 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                                                                                         at most 100    35.23 ohm    met
 Top-plate switch on-resistance at vcmi                                                                                                                                                                                                                             at most 300    29.582 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                                                                                              at most 10000  441.82 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                                                                                           at most 50000  2168 ohm     met on the schematic
 CMFB share switch on-resistance in place, from the channel conductance                                                                                                                                                                                             at most 50000  2168.7 ohm   met on the schematic
-Smallest gate-source voltage of the input switch while on                                                                                                                                                                                                          at least 0.97  1.1946 V     met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                                                                                     at most 1.4    1.3765 V     met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                                                                                    at most 1.4    1.375 V      met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low with the CMFB node held until t = 0 at its level of the rest-high operating point, and then started  at most 1.4    1.375 V      met on the schematic
-Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                                                                                              at most 0.39   480.12 mV    missed on the schematic
+Smallest gate-source voltage of the input switch while on                                                                                                                                                                                                          at least 0.97  1.1902 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                                                                                     at most 1.4    1.3764 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                                                                                    at most 1.4    1.3749 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low with the CMFB node held until t = 0 at its level of the rest-high operating point, and then started  at most 1.4    1.3764 V     met on the schematic
+Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                                                                                              at most 0.39   0.0125 mV    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up over 1 us with the clock at rest low, and the clock started 3 us after the ramp                                                at most 1.4    1.3751 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up over 1 us with the clock at rest high, and the clock started 3 us after the ramp                                               at most 1.4    1.375 V      met on the schematic
 Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up in 20 ns and the clock running from t = 0                                                                                      at most 1.4    1.375 V      met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                                                                                               at most 1.35   1.3916 V     missed on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                                                                                               at most 1.35   1.3849 V     missed on the schematic
 Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                                                                                                                                                                      at least 0.3   0.34273 ns   met on the schematic
 Largest delay from p1 falling to p2 rising                                                                                                                                                                                                                         at most 1      0.34612 ns   met on the schematic
 Smallest delay from p2 falling to p1 rising                                                                                                                                                                                                                        at least 0.3   0.4027 ns    met on the schematic
@@ -552,39 +555,41 @@ ff, bcs passives, 1.32 V, 85 C
 =================================================================================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                                                                                                Limit          Value        Status
 =================================================================================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                                                                                        at most 0.39   0.005 mV     met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                                                                                 at most 0.39   0.005 mV     met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                                                                                       at most 2.5    1.4675 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                                                                                        at most 0.39   0.0096 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                                                                                 at most 0.39   0.0096 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                                                                                       at most 2.5    1.4681 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                                                                                              at least 74    80.983 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                                                                                         at least 60    84.734 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                                                                                   at least 45    97.362 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                                                                                         at least 60    84.745 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                                                                                   at least 45    97.365 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                                                                                  at least 45    76.556 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                                                                                  at least 45    69.144 deg   met on the schematic
-Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                                                                                   at least 45    77.815 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                                                                                  at least 45    69.143 deg   met on the schematic
+Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                                                                                   at least 45    77.816 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                                                                                   at least 45    69.707 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                                                                                  at most 200    181.51 uV    met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                                                                                          at most 1.4    1.3688 V     met on the schematic
-Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                                                                                             at most 0.1    0.0442 V     met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                                                                                       at most 0.39   0.0545 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                                                                                               at most 10     4.1834 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)                                                                   at most 50     111.2 mV     missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                                                                                  at most 200    181.46 uV    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                                                                                          at most 1.4    1.3744 V     met on the schematic
+Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                                                                                             at most 0.1    0.0459 V     met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                                                                                       at most 0.39   0.055 mV     met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                                                                                               at most 10     4.2003 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)                                                                   at most 50     112.72 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                                                                                            at least 74    77.272 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                                                                                             at least 45    71.887 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                                                                                  at most 10     0.27063 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                                                                                       at most 10     0.2706 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                                                                                      at most 10     0.2706 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                                                                                         at most 100    35.035 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                                                                                         at most 100    35.23 ohm    met
 Top-plate switch on-resistance at vcmi                                                                                                                                                                                                                             at most 300    29.582 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                                                                                              at most 10000  441.82 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                                                                                           at most 50000  2168 ohm     met on the schematic
 CMFB share switch on-resistance in place, from the channel conductance                                                                                                                                                                                             at most 50000  2168.7 ohm   met on the schematic
-Smallest gate-source voltage of the input switch while on                                                                                                                                                                                                          at least 0.97  1.1932 V     met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                                                                                     at most 1.4    1.3625 V     met on the schematic
+Smallest gate-source voltage of the input switch while on                                                                                                                                                                                                          at least 0.97  1.1886 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                                                                                     at most 1.4    1.3627 V     met on the schematic
 Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                                                                                    at most 1.4    1.3602 V     met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low with the CMFB node held until t = 0 at its level of the rest-high operating point, and then started  at most 1.4    1.3625 V     met on the schematic
-Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                                                                                              at most 0.39   17.582 mV    missed on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up in 20 ns and the clock running from t = 0                                                                                      at most 1.4    1.3602 V     met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                                                                                               at most 1.35   1.3688 V     missed on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low with the CMFB node held until t = 0 at its level of the rest-high operating point, and then started  at most 1.4    1.3627 V     met on the schematic
+Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                                                                                              at most 0.39   0.0076 mV    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up over 1 us with the clock at rest low, and the clock started 3 us after the ramp                                                at most 1.4    1.3603 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up over 1 us with the clock at rest high, and the clock started 3 us after the ramp                                               at most 1.4    1.3601 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up in 20 ns and the clock running from t = 0                                                                                      at most 1.4    1.3622 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                                                                                               at most 1.35   1.3744 V     missed on the schematic
 Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                                                                                                                                                                      at least 0.3   0.3736 ns    met on the schematic
 Largest delay from p1 falling to p2 rising                                                                                                                                                                                                                         at most 1      0.37626 ns   met on the schematic
 Smallest delay from p2 falling to p1 rising                                                                                                                                                                                                                        at least 0.3   0.43457 ns   met on the schematic
@@ -607,26 +612,26 @@ ff, wcs passives, 1.08 V, -40 C
 ================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                               Limit          Value        Status
 ================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0102 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0102 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.94871 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0142 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0142 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    0.9492 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    81.579 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.313 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    94.236 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.326 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    94.241 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    76.937 deg   met on the schematic
-Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    68.389 deg   met on the schematic
+Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    68.388 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    82.22 deg    met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    75.006 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    136.08 uV    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0496 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.3348 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     119.88 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    136.05 uV    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.0501 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     4.3467 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     120.56 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.308 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    75.063 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.13425 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.1342 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.1342 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    47.873 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    48.215 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    46.428 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  877.88 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  5200.1 ohm   met on the schematic
@@ -653,26 +658,26 @@ ff, wcs passives, 1.08 V, 85 C
 ================================================================================================================================================================================================  =============  ==========  =======================
 Row                                                                                                                                                                                               Limit          Value       Status
 ================================================================================================================================================================================================  =============  ==========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0274 mV   met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0274 mV   met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.0846 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                       at most 0.39   0.0323 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                at most 0.39   0.0323 mV   met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                      at most 2.5    1.0851 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                             at least 74    77.308 dB   met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.312 deg  met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.93 deg   met on the schematic
-Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    78.299 deg  met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                        at least 60    85.322 deg  met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                  at least 45    95.935 deg  met on the schematic
+Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                 at least 45    78.3 deg    met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                 at least 45    71.272 deg  met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                  at least 45    86.239 deg  met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                  at least 45    74.999 deg  met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    168.27 uV   met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1139 mV   met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.9446 mV   met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     120.8 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                 at most 200    168.23 uV   met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                      at most 0.39   0.1147 mV   met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                              at most 10     3.9598 mV   met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  at most 50     121.79 mV   missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                           at least 74    77.308 dB   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                            at least 45    75.063 deg  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                 at most 10     0.17402 mV  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                      at most 10     0.174 mV    met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                     at most 10     0.174 mV    met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    47.873 ohm  met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                        at most 100    48.215 ohm  met
 Top-plate switch on-resistance at vcmi                                                                                                                                                            at most 300    46.428 ohm  met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                             at most 10000  877.88 ohm  met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                          at most 50000  5200.1 ohm  met on the schematic
@@ -699,39 +704,41 @@ ff, wcs passives, 1.32 V, -40 C
 =================================================================================================================================================================================================================================================================  =============  ===========  =======================
 Row                                                                                                                                                                                                                                                                Limit          Value        Status
 =================================================================================================================================================================================================================================================================  =============  ===========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                                                                                        at most 0.39   0.0124 mV    met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                                                                                 at most 0.39   0.0124 mV    met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                                                                                       at most 2.5    1.3255 mW    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                                                                                        at most 0.39   0.0164 mV    met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                                                                                 at most 0.39   0.0164 mV    met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                                                                                       at most 2.5    1.3262 mW    met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                                                                                              at least 74    85.732 dB    met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                                                                                         at least 60    84.969 deg   met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                                                                                   at least 45    94.064 deg   met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                                                                                         at least 60    84.978 deg   met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                                                                                   at least 45    94.068 deg   met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                                                                                  at least 45    75.285 deg   met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                                                                                  at least 45    66.532 deg   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                                                                                   at least 45    75.063 deg   met on the schematic
 Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                                                                                   at least 45    69.063 deg   met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                                                                                  at most 200    134.06 uV    met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                                                                                          at most 1.4    1.4011 V     missed on the schematic
-Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                                                                                             at most 0.1    0.0385 V     met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                                                                                       at most 0.39   0.0292 mV    met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                                                                                               at most 10     4.8112 mV    met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)                                                                   at most 50     103.31 mV    missed on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                                                                                  at most 200    134.03 uV    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                                                                                          at most 1.4    1.3938 V     met on the schematic
+Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                                                                                             at most 0.1    0.0389 V     met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                                                                                       at most 0.39   0.0298 mV    met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                                                                                               at most 10     4.8271 mV    met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)                                                                   at most 50     104.66 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                                                                                            at least 74    77.308 dB    met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                                                                                             at least 45    75.063 deg   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                                                                                  at most 10     0.22603 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                                                                                       at most 10     0.226 mV     met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                                                                                      at most 10     0.226 mV     met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                                                                                         at most 100    34.244 ohm   met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                                                                                         at most 100    34.399 ohm   met
 Top-plate switch on-resistance at vcmi                                                                                                                                                                                                                             at most 300    29.582 ohm   met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                                                                                              at most 10000  441.82 ohm   met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                                                                                           at most 50000  2168 ohm     met on the schematic
 CMFB share switch on-resistance in place, from the channel conductance                                                                                                                                                                                             at most 50000  2168.8 ohm   met on the schematic
-Smallest gate-source voltage of the input switch while on                                                                                                                                                                                                          at least 0.97  1.2145 V     met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                                                                                     at most 1.4    1.3752 V     met on the schematic
+Smallest gate-source voltage of the input switch while on                                                                                                                                                                                                          at least 0.97  1.2106 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                                                                                     at most 1.4    1.3751 V     met on the schematic
 Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                                                                                    at most 1.4    1.3744 V     met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low with the CMFB node held until t = 0 at its level of the rest-high operating point, and then started  at most 1.4    1.3752 V     met on the schematic
-Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                                                                                              at most 0.39   469.95 mV    missed on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up in 20 ns and the clock running from t = 0                                                                                      at most 1.4    1.3807 V     met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                                                                                               at most 1.35   1.4011 V     missed on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low with the CMFB node held until t = 0 at its level of the rest-high operating point, and then started  at most 1.4    1.3751 V     met on the schematic
+Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                                                                                              at most 0.39   0.0026 mV    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up over 1 us with the clock at rest low, and the clock started 3 us after the ramp                                                at most 1.4    1.3746 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up over 1 us with the clock at rest high, and the clock started 3 us after the ramp                                               at most 1.4    1.3743 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up in 20 ns and the clock running from t = 0                                                                                      at most 1.4    1.3743 V     met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                                                                                               at most 1.35   1.3938 V     missed on the schematic
 Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                                                                                                                                                                      at least 0.3   0.3495 ns    met on the schematic
 Largest delay from p1 falling to p2 rising                                                                                                                                                                                                                         at most 1      0.35231 ns   met on the schematic
 Smallest delay from p2 falling to p1 rising                                                                                                                                                                                                                        at least 0.3   0.40896 ns   met on the schematic
@@ -754,39 +761,41 @@ ff, wcs passives, 1.32 V, 85 C
 =================================================================================================================================================================================================================================================================  =============  ==========  =======================
 Row                                                                                                                                                                                                                                                                Limit          Value       Status
 =================================================================================================================================================================================================================================================================  =============  ==========  =======================
-Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                                                                                        at most 0.39   0.0046 mV   met on the schematic
-Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                                                                                 at most 0.39   0.0046 mV   met on the schematic
-Total supply power while sampling at 20 MS/s                                                                                                                                                                                                                       at most 2.5    1.4811 mW   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold, typical                                                                                                                                                                                        at most 0.39   0.0094 mV   met on the schematic
+Full-scale step, held output at end of hold against a tenfold hold                                                                                                                                                                                                 at most 0.39   0.0094 mV   met on the schematic
+Total supply power while sampling at 20 MS/s                                                                                                                                                                                                                       at most 2.5    1.4818 mW   met on the schematic
 OTA differential DC gain at mid-swing                                                                                                                                                                                                                              at least 74    80.997 dB   met on the schematic
-Phase margin of the differential hold loop                                                                                                                                                                                                                         at least 60    85.156 deg  met on the schematic
-Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                                                                                   at least 45    95.049 deg  met on the schematic
+Phase margin of the differential hold loop                                                                                                                                                                                                                         at least 60    85.165 deg  met on the schematic
+Phase margin of the OTA common-mode loop through the switched-capacitor feedback                                                                                                                                                                                   at least 45    95.053 deg  met on the schematic
 Phase margin of the differential loop of the NMOS-cascode booster                                                                                                                                                                                                  at least 45    77.388 deg  met on the schematic
 Phase margin of the differential loop of the PMOS-cascode booster                                                                                                                                                                                                  at least 45    69.121 deg  met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster                                                                                                                                                                                                   at least 45    81.11 deg   met on the schematic
-Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                                                                                   at least 45    69.506 deg  met on the schematic
-Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                                                                                  at most 200    165.99 uV   met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                                                                                          at most 1.4    1.3861 V    met on the schematic
-Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                                                                                             at most 0.1    0.0435 V    met on the schematic
-Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                                                                                       at most 0.39   0.0518 mV   met on the schematic
-Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                                                                                               at most 10     4.6786 mV   met on the schematic
-Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)                                                                   at most 50     111.58 mV   missed on the schematic
+Phase margin of the common-mode loop of the PMOS-cascode booster                                                                                                                                                                                                   at least 45    69.507 deg  met on the schematic
+Output-referred integrated noise, estimated from .noise plus kT/C                                                                                                                                                                                                  at most 200    165.95 uV   met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                                                                                          at most 1.4    1.3804 V    met on the schematic
+Largest forward bias of any bootstrapped-switch PMOS junction to its well, 0 when none                                                                                                                                                                             at most 0.1    0.0446 V    met on the schematic
+Held differential output after a tenfold hold against the sampled input, full-scale steps of both polarities                                                                                                                                                       at most 0.39   0.0523 mV   met on the schematic
+Largest offset of the held output common mode from vcm, full-scale steps of both polarities, normal and tenfold hold                                                                                                                                               at most 10     4.6924 mV   met on the schematic
+Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)                                                                   at most 50     112.4 mV    missed on the schematic
 OTA differential DC gain at mid-swing, low supply at both ends of the temperature range                                                                                                                                                                            at least 74    77.308 dB   met on the schematic
 Phase margin of the common-mode loop of the NMOS-cascode booster, high supply at -40 C                                                                                                                                                                             at least 45    75.063 deg  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the open-loop bench                                                                                                                                                                  at most 10     0.28107 mV  met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the loop bench                                                                                                                                                                       at most 10     0.2811 mV   met on the schematic
 Largest offset of the amplifier input or output common mode from its level in the noise bench                                                                                                                                                                      at most 10     0.2811 mV   met on the schematic
-Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                                                                                         at most 100    34.244 ohm  met
+Bootstrapped switch on-resistance, worst over 0.4 to 0.8 V                                                                                                                                                                                                         at most 100    34.399 ohm  met
 Top-plate switch on-resistance at vcmi                                                                                                                                                                                                                             at most 300    29.582 ohm  met
 Output reset transmission gate on-resistance at 0.6 V                                                                                                                                                                                                              at most 10000  441.82 ohm  met
 CMFB refresh switch on-resistance in place, from the channel conductance                                                                                                                                                                                           at most 50000  2168 ohm    met on the schematic
 CMFB share switch on-resistance in place, from the channel conductance                                                                                                                                                                                             at most 50000  2168.8 ohm  met on the schematic
-Smallest gate-source voltage of the input switch while on                                                                                                                                                                                                          at least 0.97  1.2129 V    met on the schematic
+Smallest gate-source voltage of the input switch while on                                                                                                                                                                                                          at least 0.97  1.2088 V    met on the schematic
 Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low and then started                                                                                     at most 1.4    1.3623 V    met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                                                                                    at most 1.4    1.3598 V    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest high and then started                                                                                    at most 1.4    1.3827 V    met on the schematic
 Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device from the operating point on settled supplies, the clock at rest low with the CMFB node held until t = 0 at its level of the rest-high operating point, and then started  at most 1.4    1.3623 V    met on the schematic
-Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                                                                                              at most 0.39   17.589 mV   missed on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up in 20 ns and the clock running from t = 0                                                                                      at most 1.4    1.3598 V    met on the schematic
-Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                                                                                               at most 1.35   1.3861 V    missed on the schematic
+Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                                                                                              at most 0.39   0.0128 mV   met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up over 1 us with the clock at rest low, and the clock started 3 us after the ramp                                                at most 1.4    1.36 V      met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up over 1 us with the clock at rest high, and the clock started 3 us after the ramp                                               at most 1.4    1.3669 V    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device with every node from 0 V, the supplies up in 20 ns and the clock running from t = 0                                                                                      at most 1.4    1.3599 V    met on the schematic
+Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                                                                                               at most 1.35   1.3804 V    missed on the schematic
 Smallest delay from p1 falling to p2 rising over every cycle, with run toggled asynchronously                                                                                                                                                                      at least 0.3   0.38084 ns  met on the schematic
 Largest delay from p1 falling to p2 rising                                                                                                                                                                                                                         at most 1      0.38234 ns  met on the schematic
 Smallest delay from p2 falling to p1 rising                                                                                                                                                                                                                        at least 0.3   0.44023 ns  met on the schematic
@@ -809,29 +818,24 @@ Misses
 ===============================  ================================================================================================================================================================================================  =========  =======================
 Crossing                         Row                                                                                                                                                                                               Value      Status
 ===============================  ================================================================================================================================================================================================  =========  =======================
-ss, wcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  110.16 mV  missed on the schematic
-ss, wcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  111.25 mV  missed on the schematic
-ss, wcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  112.39 mV  missed on the schematic
-ss, wcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  115.08 mV  missed on the schematic
-ss, bcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  105.15 mV  missed on the schematic
-ss, bcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  109.57 mV  missed on the schematic
-ss, bcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  110.05 mV  missed on the schematic
-ss, bcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  114.08 mV  missed on the schematic
-ff, bcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  116.81 mV  missed on the schematic
-ff, bcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  120.36 mV  missed on the schematic
-ff, bcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  102.62 mV  missed on the schematic
-ff, bcs passives, 1.32 V, -40 C  Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                             480.12 mV  missed on the schematic
-ff, bcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.3916 V   missed on the schematic
-ff, bcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  111.2 mV   missed on the schematic
-ff, bcs passives, 1.32 V, 85 C   Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                             17.582 mV  missed on the schematic
-ff, bcs passives, 1.32 V, 85 C   Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.3688 V   missed on the schematic
-ff, wcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  119.88 mV  missed on the schematic
-ff, wcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  120.8 mV   missed on the schematic
-ff, wcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device                                                                                                         1.4011 V   missed on the schematic
-ff, wcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  103.31 mV  missed on the schematic
-ff, wcs passives, 1.32 V, -40 C  Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                             469.95 mV  missed on the schematic
-ff, wcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.4011 V   missed on the schematic
-ff, wcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  111.58 mV  missed on the schematic
-ff, wcs passives, 1.32 V, 85 C   Held differential output of the first hold after a rest in track, against the sixth, full-scale input                                                                                             17.589 mV  missed on the schematic
-ff, wcs passives, 1.32 V, 85 C   Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.3861 V   missed on the schematic
+ss, wcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  109.59 mV  missed on the schematic
+ss, wcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  111.07 mV  missed on the schematic
+ss, wcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  113.35 mV  missed on the schematic
+ss, wcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  115.66 mV  missed on the schematic
+ss, bcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  104.54 mV  missed on the schematic
+ss, bcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  109.13 mV  missed on the schematic
+ss, bcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  111.42 mV  missed on the schematic
+ss, bcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  115.02 mV  missed on the schematic
+ff, bcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  117.81 mV  missed on the schematic
+ff, bcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  121.05 mV  missed on the schematic
+ff, bcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  104.12 mV  missed on the schematic
+ff, bcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.3849 V   missed on the schematic
+ff, bcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  112.72 mV  missed on the schematic
+ff, bcs passives, 1.32 V, 85 C   Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.3744 V   missed on the schematic
+ff, wcs passives, 1.08 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  120.56 mV  missed on the schematic
+ff, wcs passives, 1.08 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  121.79 mV  missed on the schematic
+ff, wcs passives, 1.32 V, -40 C  Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  104.66 mV  missed on the schematic
+ff, wcs passives, 1.32 V, -40 C  Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.3938 V   missed on the schematic
+ff, wcs passives, 1.32 V, 85 C   Largest deviation of either folding node from its own level at the end of the tenfold hold, from the p2 rise to the end of that hold, full-scale steps of both polarities (normal hold included)  112.4 mV   missed on the schematic
+ff, wcs passives, 1.32 V, 85 C   Largest gate-source, gate-drain or drain-source voltage of any bootstrapped-switch device, against the stress budget                                                                              1.3804 V   missed on the schematic
 ===============================  ================================================================================================================================================================================================  =========  =======================

@@ -122,11 +122,12 @@ its own beside it, whose ``run`` drives the port of the same name and whose
      - to ``sha``
    * - ready
      - out
-     - held outputs are valid from the first rising clock edge after ready;
-       after a rest of the clock in track, from the second rising edge after
-       it starts again (17.58 mV off at the first, within 0.39 mV from the
-       second, ``restart_error`` at fast, ``.ci/run`` of 2026-12-27 at 05:03;
-       the same edge at the four ff, 1.32 V crossings)
+     - held outputs are valid from the first rising clock edge after ready,
+       and after a rest of the clock in track from the first rising edge after
+       it starts again (0.0076 mV off at the
+       first hold, ``restart_error`` at fast, ``signoff sim`` of
+       ``clock_start`` on 2026-12-27; 0.0026 to 0.0128 mV at the four ff,
+       1.32 V crossings)
 
 Operating conditions
 --------------------
@@ -451,7 +452,7 @@ stacked, so the gate and top-plate wires each cross one channel.
      - match
    * - Extracted wiring
      - 360 fF, about 85 fF of it on each summing node
-     - 189 fF, 19.5 fF of it on the gate and 26.2 fF on the top plate, every
+     - 191.6 fF, 20.6 fF of it on the gate and 27.4 fF on the top plate, every
        coupling counted
    * - On-resistance, extracted, worst corner
      - 68 ohm (top-plate switch), at most 300 ohm
@@ -489,36 +490,23 @@ sign-off command, at the corners of the specification with fixed-seed mismatch
 where the rows ask for it (5 samples a corner for gain, the hold-loop margin, the four booster
 margins, ripple and offset). The shortest bench of each block was also run at
 every crossing of 1.08 V and 1.32 V, -40 C and 85 C, ss and ff, with the
-corner's own and the opposite passives, and the two switch-stress benches at
-the four crossings of ff and 1.32 V (``doc/crossings.rst``, ``make
-crossings`` of 2026-12-27 on commit 97e41e0, with the drawn ota, bootstrap,
-sampler and cmkeep extracted). Every row was met at each of them except the
-listed misses of ``signoff/pending`` and the following.
+corner's own and the opposite passives, and the three switch-stress benches
+at the four crossings of ff and 1.32 V (``doc/crossings.rst``, ``make
+crossings`` of 2026-12-27 with ``Mprecharge`` in the bootstrap, and the
+drawn ota, bootstrap, sampler and cmkeep extracted). Every row was met at each of
+them except two listed misses of ``signoff/pending``: the folding-node
+excursion, 104.1 to 121.8 mV over all sixteen, and the switch stress against
+the plan's 1.35 V budget, 1.3744 to 1.3938 V at the four stress crossings.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Row
-     - Crossings
-     - Figure
-   * - Folding-node excursion
-     - all sixteen
-     - 102.6 to 120.8 mV
-   * - First held output after a rest in track
-     - ff, 1.32 V, both temperatures, both passive corners
-     - 17.58 to 17.59 mV at 85 C, 469.95 and 480.12 mV at -40 C, within
-       0.39 mV from the second hold at each
-   * - Switch stress in steady operation
-     - ff, 1.32 V, -40 C, wcs passives
-     - 1.4011 V
-
-The steady-operation miss is on the turn-off of the negative flip switch
-(``Mdrive_release``), whose output stands above full scale because at -40 C
-the held common mode sits high. The four clock-start cases read 1.3598 to
-1.3807 V at the four crossings. In those starts the doubler and the charge
-device stay within 1.4 V; when the clock starts 3 us after a 1 us supply ramp
-they do not (``late_low_stress`` and ``late_high_stress``, listed).
+The switch stress in steady operation reads 1.3744 to 1.3938 V at the four
+stress crossings, the highest at -40 C with wcs passives. The six start-up
+cases (clock started from rest low, from rest high and from rest low with the
+CMFB node at its rest-high level, supplies up in 20 ns with the clock running,
+and the clock started 3 us after a 1 us supply ramp from rest low and from
+rest high) read 1.3599 to 1.3827 V. In every one of these starts the doubler
+and the charge device stay within 1.4 V. The first hold after a rest in track
+is within 0.0128 mV of the settled one at each of the four, and the tracking
+HD3 reads -100.6 dBc at its crossing.
 
 Four faults are planted by ``signoff run`` on a copy of the project, and each
 must fail its row.
@@ -578,19 +566,7 @@ The figures are from the ``.ci/run`` of 2026-12-27 at 05:03 (commit 3a1ca5e).
    * - Switch stress against the plan's budget, fast
        (``switch_stress_budget``, own row)
      - at most 1.35 V
-     - 1.369 V
-     - unmet, listed in ``signoff/pending``
-   * - Held differential output of the first hold after a rest in track,
-       fast (``restart_error``, own row)
-     - at most 0.39 mV
-     - 17.58 mV
-     - unmet, listed in ``signoff/pending``; within 0.39 mV from the second
-       hold
-   * - Switch stress with the clock started 3 us after a 1 us supply ramp,
-       at rest low and at rest high, fast (``late_low_stress``,
-       ``late_high_stress``, own rows)
-     - at most 1.4 V
-     - 1.4235 and 1.4099 V
+     - 1.3744 V
      - unmet, listed in ``signoff/pending``
    * - LU.b distance (``ota``, ``sampler``, ``bootstrap``, ``cmkeep``:
        ``spec:lub``)

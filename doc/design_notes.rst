@@ -679,13 +679,12 @@ Flip switches overstressed at the first holds after a rest in track
    5.80 mV before). Figures from the ``.ci/run`` of 2026-12-27 at 05:03 with
    the drawn keeper extracted.
 
-   The first hold after a rest high still reads 17.58 mV low at fast. At rest
-   the input switches' boost capacitors get no charge phase, and the operating
-   point leaves the gate of ``xinp`` at 0.675 V with 0.8 V on its input, so the
-   first track samples through a switch that is barely on. That needs a
-   bootstrap that keeps its charge at rest, and ``restart_error`` stands in
-   ``signoff/pending``; the datasheet's ``ready`` row gives the second rising
-   edge after a restart.
+   With the keeper alone the first hold after a rest high still read 17.58 mV
+   low at fast (``.ci/run`` of 2026-12-27 at 05:03). At rest the input
+   switches' boost capacitors get no charge phase, and the operating point left
+   the gate of ``xinp`` at 0.675 V with 0.8 V on its input, so the first track
+   sampled through a switch that was barely on. The precharge device of the
+   next entry mends it.
 
    The model's hold deck found no operating point at slow with the keeper,
    because the keeper closes a loop of very high gain on ``cmc``. Nodesets of
@@ -718,8 +717,34 @@ Charge device over 1.4 V when the clock starts microseconds after the supplies
    drags the top plate down while the doubler pumps n2, so ``Mcharge`` sees
    over 1.4 V before it has charged the top plate. The other start-up runs
    start from the operating point or start the clock with the supplies, and
-   neither leaves the plates where a wait does. Both rows stand in
-   ``signoff/pending`` until the bootstrap is mended.
+   neither leaves the plates where a wait does.
+
+   Fix: ``Mprecharge``, a 2 um NMOS from avdd to ``top`` with its gate on
+   avdd, holds the top plate within a threshold of avdd while the boost
+   capacitor is empty. The first edge finds ``top`` at 1.05 to 1.12 V with
+   avdd at 1.32 V, and the largest gate-source voltage of ``Mcharge`` over the
+   two late starts is 1.327 V, on the input switch at the first edge from rest
+   high, read from the waveforms of the run below. In operation ``top`` is
+   at avdd or above and the device is off. It sits between ``Mfloor`` and
+   ``Mcharge`` in the drawn row, and the bootstrap keeps its 76.2 x 82.6 um.
+   At fast the late starts read 1.3603 V from rest low and 1.3601 V from rest
+   high (``signoff sim`` of ``clock_late`` at fast into
+   ``build/s26/clock_late_fast``, 2026-12-27). The resting input switch's gate
+   now also stands near avdd above its input, and the first hold after a rest
+   in track is within 0.0076 mV of the sixth at fast (``clock_start`` into
+   ``build/s26/clock_start_fast2``). At 1 um the late starts held as well
+   but the first hold after a rest read 0.568 mV off, so the device is 2 um.
+
+   Costs, all at fast unless named, from ``signoff sim`` runs into
+   ``build/s26`` on 2026-12-27: the steady switch stress rose from 1.3688 to
+   1.3744 V (``Mpulse_delay`` of the negative input switch, gate-drain), 0.4 % on
+   the listed ``switch_stress_budget``; the gate drive fell from 1.1932 to
+   1.1886 V, and reads 0.9877 V at slow against 0.97 V; ``init_gate_drive``
+   fell from 0.9041 to 0.9006 against its limit of 0.9, the thinnest margin of
+   the rows the device moved (0.9095 at typical and 0.9145 at slow, from
+   0.9126 and 0.9188); ``fold_excursion`` read 112.7 mV against 111.2 mV, and
+   ``model_short_hold`` 51.8 % at typical and 44.1 % at fast against 52.3 and
+   45.0 %.
 
 Clock generator
 ---------------

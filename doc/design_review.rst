@@ -522,20 +522,19 @@ its item stands in ``signoff/pending``.
        put 1.90 V on ``Mdouble2`` at fast.
      - serious
      - 5 kohm feeds to the doubler capacitors and a 2 um ``Mcharge``.
-     - Rows ``start_low_stress``, ``start_high_stress`` (open) and
+     - Rows ``start_low_stress``, ``start_high_stress`` and
        ``fast_ramp_stress``.
    * - R49
      - The switched-capacitor CMFB holds no level at rest, so the outputs rest
        at 1.30 V and the first holds put 1.53 V on the flip switches at fast.
      - serious
-     - ``cmkeep`` gives ``cmc`` a dc level; the first hold after a rest still
-       reads low while the input boost capacitors are uncharged (design notes).
+     - ``cmkeep`` gives ``cmc`` a dc level; ``Mprecharge`` (R50) gives the
+       resting input switch its gate drive for the first hold.
      - Rows ``start_high_stress``, ``start_low_cm_stress`` and
-       ``restart_error`` (open).
+       ``restart_error``.
    * - R50
-     - The clock starting 3 us after a 1 us supply ramp puts 1.42 V on
-       ``Mcharge`` at fast: the resting switch's boost capacitor is empty and
-       its plates have drifted up.
+     - A clock starting 3 us after the supplies put 1.42 V on ``Mcharge`` at
+       fast: the empty boost capacitor's plates had drifted up.
      - serious
-     - Open.
-     - Rows ``late_low_stress`` and ``late_high_stress`` (open).
+     - ``Mprecharge``, an NMOS diode from avdd, holds the top plate near avdd.
+     - Rows ``late_low_stress``, ``late_high_stress``.

@@ -18,7 +18,7 @@ ROWS = [
     "Rdouble2 Rdouble1",
     "Cdelay Cmiddle Cdouble1 Cdouble2 Ccouple Cdrive?",
     "tap Mdouble1 Mdouble2 Mrelease Mpulse_clock Mpulse_delay Mdischarge Mdrive_release? Mground tap",
-    "tap Mfloor Mcharge Mtrack Mtrack_strong? Mswitch Mprotect tap",
+    "tap Mfloor Mcharge Mprecharge Mtrack Mtrack_strong? Mswitch Mprotect tap",
     "tap Mtransfer tap",
     "Cfollow Cboost Cbottom",
 ]

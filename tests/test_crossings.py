@@ -68,5 +68,5 @@ def test_stress_benches_at_the_fast_high_supply_crossings_alone():
     assert {(points[name][2], points[name][4]) for name in crossings.STRESS_POINTS} == {
         (passives, temp) for passives in ("bcs", "wcs") for temp in (-40, 85)}
     for name in points:
-        chosen = {"bootstrap", "clock_start"} <= set(crossings.benches_at(name))
+        chosen = {"bootstrap", "clock_start", "clock_late"} <= set(crossings.benches_at(name))
         assert chosen == (name in crossings.STRESS_POINTS)

@@ -52,6 +52,7 @@ about = "Third harmonic of the tracked input, full-scale 9.6875 MHz sine, clock 
 STRESS = {
     "bootstrap": "bootstrapped switches, whole circuit, full-scale steps in hold and in track",
     "clock_start": "bootstrapped switches, whole circuit, clock started from rest and a 20 ns supply ramp",
+    "clock_late": "bootstrapped switches, whole circuit, every node from 0 V, clock started 3 us after the supplies",
 }
 STRESS_POINTS = ("ff_bcs_1v32_85", "ff_bcs_1v32_m40", "ff_wcs_1v32_85", "ff_wcs_1v32_m40")
 

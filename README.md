@@ -102,14 +102,13 @@ of ss and ff, 1.08 V and 1.32 V, -40 C and 85 C, and the corner's own and the
 opposite passives, the tracking deck at ss, 1.08 V, 85 C with wcs passives,
 where the input switch's on-resistance is highest, and the two switch-stress
 benches at the four crossings of ff and 1.32 V. Its table is
-`doc/crossings.rst`, rerun on 2026-12-27 on commit 97e41e0. Every row is met
-at each crossing except the listed misses of `signoff/pending` (the folding
-node, 102.6 to 120.8 mV; the stress budget; the first held output after a rest
-in track, 17.6 mV at 85 C and up to 480.1 mV at -40 C, within 0.39 mV from the
-second hold) and the steady bootstrap bench at ff, 1.32 V, -40 C with wcs
-passives (1.4011 V, on the negative flip switch's turn-off with its output
-above full scale). The four clock-start cases read 1.3598 to 1.3807 V at the four stress
-crossings, and the tracking HD3 at its crossing -100.7 dBc.
+`doc/crossings.rst`, rerun on 2026-12-27 with `Mprecharge` in the bootstrap.
+Every row is met at each crossing except two listed misses of
+`signoff/pending`: the folding node (104.1 to 121.8 mV) and the stress budget
+(1.3744 to 1.3938 V against 1.35 V). The steady switch stress reads at most
+1.3938 V and the six start-up cases 1.3599 to 1.3827 V at the four stress
+crossings, the first hold after a rest in track is within 0.0128 mV, and the
+tracking HD3 reads -100.6 dBc at its crossing.
 
 ![Held output](doc/plots/held_output.png)
 
@@ -272,15 +271,8 @@ cause:
   current in a full-scale slew, which two rounds of amplifier trials did not
   bring within their limits without losing the gain at 1.08 V, the noise or
   the held common mode (design notes);
-- the switch stress against the plan's 1.35 V budget (1.369 V at fast),
+- the switch stress against the plan's 1.35 V budget (1.3744 V at fast),
   whose repair was taken back out after the clean-clone run (design notes);
-- the first held output after a rest in track (17.58 mV off at fast, within
-  0.39 mV from the second hold), because the input switches' boost capacitors
-  get no charge phase at rest;
-- the switch stress when the clock starts 3 us after a 1 us supply ramp
-  (1.4235 V from rest low and 1.4099 V from rest high, on the charge device
-  of the switch that rested in its boost phase with an empty boost
-  capacitor);
 - the model's shortened-hold row at typical and fast, out of reach after
   attempts 4, 5 and 6 on the repaired amplifier (`doc/attempts/`);
 - the eight layout rule rows that signoff cannot judge, which
