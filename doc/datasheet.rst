@@ -124,10 +124,9 @@ its own beside it, whose ``run`` drives the port of the same name and whose
      - out
      - held outputs are valid from the first rising clock edge after ready,
        and after a rest of the clock in track from the first rising edge after
-       it starts again (0.0076 mV off at the
-       first hold, ``restart_error`` at fast, ``signoff sim`` of
-       ``clock_start`` on 2026-12-27; 0.0026 to 0.0128 mV at the four ff,
-       1.32 V crossings)
+       it starts again (0.0076 mV off at the first hold, ``restart_error`` at
+       fast, ``.ci/run`` of 2026-12-27 at 10:07; 0.0026 to 0.0128 mV at the
+       four ff, 1.32 V crossings)
 
 Operating conditions
 --------------------
@@ -210,7 +209,7 @@ Performance
 -----------
 
 The table gives the worst value of each row at each corner, from the
-``.ci/run`` of 2026-12-27 at 05:03 in a fresh clone (commit 3a1ca5e,
+``.ci/run`` of 2026-12-27 at 10:07 in a fresh clone (commit 6ad5334,
 ``signoff run signoff/furlock.toml``). Rows with mismatch samples give the worst
 sample, and rows kept at crossings of the ranges (``at``) give the worst crossing. The
 source says what was simulated. "Extracted OTA" means the drawn ``ota`` as
@@ -245,19 +244,19 @@ input.
 
 .. include:: error_budget.rst
 
-The settled errors of model and transistors agree within 0.023 mV at every
+The settled errors of model and transistors agree within 0.028 mV at every
 corner (row ``model_agreement``, at most 0.1 mV). Read 8 ns after the flip
 switch turns on, both approach the held value from below, and the model,
-which starts at the flip switch's conduction onset, is within 16.2 % of the
-transistors at slow but 52.3 % at typical and 45.0 % at fast, where the
+which starts at the flip switch's conduction onset, is within 13.9 % of the
+transistors at slow but 51.8 % at typical and 44.1 % at fast, where the
 transistors lead the model's settling by about 0.75 ns. That row is out of
 reach after three attempts on the repaired amplifier and listed (see below).
-Figures in this section come from the ``.ci/run`` of 2026-12-27 at 05:03 with the drawn ota,
+Figures in this section come from the ``.ci/run`` of 2026-12-27 at 10:07 with the drawn ota,
 bootstrap, sampler and cmkeep extracted.
 
 At 9.7 MHz the terms compare as below for a coherent full-scale sine at the
 slow corner, no noise in either (``model_sine`` bench in the ``.ci/run`` of
-2026-12-27 at 05:03, ota, bootstrap, sampler and cmkeep extracted). The
+2026-12-27 at 10:07, ota, bootstrap, sampler and cmkeep extracted). The
 tracking term is fitted to the tracking run (9.6875 MHz, clock stopped in
 track) against level and slope, and the top-plate term below to the sampling
 run of the same bench.
@@ -271,23 +270,23 @@ run of the same bench.
      - Transistors
      - Unit
    * - HD3 of the tracking alone, 9.6875 MHz
-     - -102.1
+     - -101.8
      - -100.2
      - dBc
    * - HD3 across Cs at the sampling instants, 9.375 MHz
-     - -82.3
-     - -82.1
+     - -82.0
+     - -81.1
      - dBc
    * - HD3 of the held output, 9.375 MHz
-     - -82.3
-     - -87.2
+     - -82.0
+     - -85.7
      - dBc
    * - SNDR of the held output, no noise
-     - 82.3
-     - 83.2
+     - 82.0
+     - 82.2
      - dB
    * - SNDR of the held output, no noise, without the top-plate term
-     - 102.4
+     - 102.1
      -
      - dB
    * - SNDR of the held output with noise, 9.7 MHz (``model`` bench)
@@ -338,16 +337,16 @@ model does not carry. With the former 3 pF on vcmi the differences were
      - 0.712
      -
    * - b_s, step at the start of track
-     - 0.33
+     - 0.38
      - mV/V^2
    * - b_h, held sample
-     - -3.46
+     - -3.51
      - mV/V^2
    * - k_x, tracking delay against the top-plate level
-     - 4.02
+     - 4.10
      - ps/mV
    * - Spread of the top-plate level in the sampling run
-     - 0.35
+     - 0.36
      - mV rms
 
 Curves
@@ -438,7 +437,7 @@ stacked, so the gate and top-plate wires each cross one channel.
    :widths: 40 30 30
 
    * - Check (``signoff run`` of ``signoff/sampler.toml`` and
-       ``signoff/bootstrap.toml``, ``.ci/run`` of 2026-12-26 at 15:43)
+       ``signoff/bootstrap.toml``, ``.ci/run`` of 2026-12-27 at 10:07)
      - Sampler
      - Bootstrap
    * - Size
@@ -456,10 +455,10 @@ stacked, so the gate and top-plate wires each cross one channel.
        coupling counted
    * - On-resistance, extracted, worst corner
      - 68 ohm (top-plate switch), at most 300 ohm
-     - 59.6 ohm (slow, 85 C), at most 100 ohm
+     - 60.3 ohm (slow, 85 C), at most 100 ohm
    * - LU.b (``tools/rule_lub.py``), at most 20 um
      - 4.64 um
-     - 7.75 um
+     - 8.35 um
    * - Wide-line spacing margin (``tools/rule_widespace.py``), at least 0
      - +0.905 um
      - +0.905 um
@@ -537,7 +536,7 @@ must fail its row.
 Unmet and stretch rows
 ----------------------
 
-The figures are from the ``.ci/run`` of 2026-12-27 at 05:03 (commit 3a1ca5e).
+The figures are from the ``.ci/run`` of 2026-12-27 at 10:07 (commit 6ad5334).
 
 .. list-table::
    :header-rows: 1
@@ -550,18 +549,18 @@ The figures are from the ``.ci/run`` of 2026-12-27 at 05:03 (commit 3a1ca5e).
    * - Model against the transistors 8 ns after the flip switch turns on
        (``model_short_hold``, own row)
      - at most 20 %
-     - 16.2 % (slow), 52.3 % typical, 45.0 % fast
+     - 13.9 % (slow), 51.8 % typical, 44.1 % fast
      - met at slow only, out of reach after attempts 4 to 6 (``doc/attempts``),
        listed in ``signoff/pending``
    * - Folding-node excursion during the full-scale holds
        (``fold_excursion``, own row)
      - at most 50 mV
-     - 110.2 mV (slow), 111.2 mV fast, 116.1 mV typical
+     - 109.6 mV (slow), 112.7 mV fast, 116.6 mV typical
      - unmet, listed in ``signoff/pending``
    * - Smallest NMOS-cascode current in the first 8 ns after turn-on, as a
        share of its current before the step (``cascode_current``, own row)
      - at least 0.25
-     - 0.154 (fast), 0.058 typical, -0.002 slow
+     - 0.150 (fast), 0.057 typical, -0.001 slow
      - unmet, listed in ``signoff/pending``
    * - Switch stress against the plan's budget, fast
        (``switch_stress_budget``, own row)
@@ -571,7 +570,7 @@ The figures are from the ``.ci/run`` of 2026-12-27 at 05:03 (commit 3a1ca5e).
    * - LU.b distance (``ota``, ``sampler``, ``bootstrap``, ``cmkeep``:
        ``spec:lub``)
      - at most 20 um
-     - 13.81, 4.64, 7.75, 10.00 um
+     - 13.81, 4.64, 8.35, 10.00 um
      - met by ``tests/test_ota_rules.py``, listed because signoff voids the
        bench
    * - Wide-line spacing margin (the four blocks' ``spec:widespace``)
@@ -585,5 +584,5 @@ The figures are from the ``.ci/run`` of 2026-12-27 at 05:03 (commit 3a1ca5e).
      - met
    * - Offset, untrimmed (stretch)
      - none
-     - -7.50 to 3.63 mV
+     - -1.08 to 4.53 mV
      - measured

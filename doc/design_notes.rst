@@ -744,7 +744,18 @@ Charge device over 1.4 V when the clock starts microseconds after the supplies
    the rows the device moved (0.9095 at typical and 0.9145 at slow, from
    0.9126 and 0.9188); ``fold_excursion`` read 112.7 mV against 111.2 mV, and
    ``model_short_hold`` 51.8 % at typical and 44.1 % at fast against 52.3 and
-   45.0 %.
+   45.0 %. The ``.ci/run`` of 2026-12-27 at 10:07 gave the same figures and
+   further the well bias over the supply ramp at 0.0814 V at fast (0.0748 V
+   before, limit 0.1 V) and the held-output HD3 at slow at -85.68 dBc
+   (-87.18 dBc, limit -70 dBc). Its mismatch samples differ from the earlier
+   run's, since the netlist holds one more device in each switch: the
+   untrimmed offset spans -1.1 to 4.5 mV against -7.5 to 3.6 mV, and the
+   ripple row reads at most 0.029 mV against 0.094 mV.
+
+   At the four ff, 1.32 V crossings (``make crossings`` of 2026-12-27) every
+   stress row is within 1.4 V. The steady bootstrap bench at -40 C with wcs
+   passives, which read 1.4011 V before, reads 1.3938 V, and the first hold
+   after a rest is within 0.0128 mV at each.
 
 Clock generator
 ---------------

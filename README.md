@@ -40,8 +40,8 @@ transistors side by side, the curves and the layout.
 
 Figures at the corners of the specification: typical (tt, 1.2 V, 27 C), slow
 (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
-Every figure comes from the `.ci/run` of 2026-12-27 at 05:03 in a fresh clone
-(commit 3a1ca5e, `signoff run` of each configuration in `signoff/`). The drawn
+Every figure comes from the `.ci/run` of 2026-12-27 at 10:07 in a fresh clone
+(commit 6ad5334, `signoff run` of each configuration in `signoff/`). The drawn
 `ota`, `bootstrap`, `sampler` and `cmkeep` ran as extracted by Magic
 (capacitance only) in every bench, with `bias` and `clkgen` on their schematics, which signoff's
 own table labels "on the schematic". The datasheet gives every row at each
@@ -49,36 +49,36 @@ corner.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| settling, full-scale step against a tenfold hold, typical | at most 0.39 mV | 0.013 mV | typical | extracted blocks | met |
-| settling, every corner | at most 0.39 mV | 0.013 mV | typical | extracted blocks | met |
-| power at 20 MS/s | at most 2.5 mW | 1.121 mW | typical | extracted blocks | met |
+| settling, full-scale step against a tenfold hold, typical | at most 0.39 mV | 0.017 mV | typical | extracted blocks | met |
+| settling, every corner | at most 0.39 mV | 0.017 mV | typical | extracted blocks | met |
+| power at 20 MS/s | at most 2.5 mW | 1.122 mW | typical | extracted blocks | met |
 | OTA DC gain at mid-swing | at least 74 dB | 80.8 dB | slow | extracted OTA | met |
 | OTA gain at 1.08 V, -40 C and 85 C | at least 74 dB | 76.3 dB | slow, 1.08 V, 85 C | extracted OTA | met |
 | hold-loop phase margin | at least 60 deg | 84.7 deg | fast | extracted blocks | met |
 | OTA common-mode loop margin | at least 45 deg | 92.6 deg | slow | extracted blocks | met |
-| booster margins, nominal and 5 mismatch samples | at least 45 deg | 65.5 deg | slow, PMOS booster, sample 3 | extracted blocks | met |
+| booster margins, nominal and 5 mismatch samples | at least 45 deg | 66.7 deg | slow, PMOS booster, sample 5 | extracted blocks | met |
 | held output 40 cycles after the supplies are in range | at most 0.39 mV | 0.0001 mV | typical | extracted blocks, sequencer in Icarus | met |
-| ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.094 mV | slow, sample 4 | extracted blocks | met |
-| offset, untrimmed, 5 mismatch samples (stretch) | none | -7.5 to 3.6 mV | slow, sample 5 | extracted blocks | measured |
+| ripple, 30 mVpp at 1 MHz, 5 mismatch samples | at most 0.2 mV | 0.029 mV | slow, sample 2 | extracted blocks | met |
+| offset, untrimmed, 5 mismatch samples (stretch) | none | -1.1 to 4.5 mV | fast, sample 1 | extracted blocks | measured |
 | output noise, .noise plus kT/C with Cs measured | at most 200 uV | 181.5 uV | fast | extracted blocks | met |
-| bootstrapped-switch device stress | at most 1.4 V | 1.369 V | fast | extracted blocks | met |
-| PMOS well forward bias | at most 0.1 V | 0.044 V | fast | extracted blocks | met |
+| bootstrapped-switch device stress | at most 1.4 V | 1.374 V | fast | extracted blocks | met |
+| PMOS well forward bias | at most 0.1 V | 0.046 V | fast | extracted blocks | met |
 | switch stress, clock started from rest low on settled supplies (own row) | at most 1.4 V | 1.363 V | fast | extracted blocks | met |
 | switch stress, clock started from rest high on settled supplies (own row) | at most 1.4 V | 1.360 V | fast | extracted blocks | met |
 | switch stress, rest low with the CMFB node at its rest-high level (own row) | at most 1.4 V | 1.363 V | fast | extracted blocks | met |
-| first held output after a rest in track, against the settled one (own row) | at most 0.39 mV | 17.6 mV | fast | extracted blocks | unmet |
-| switch stress, clock started 3 us after a 1 us supply ramp, rest low / high (own rows) | at most 1.4 V | 1.424 / 1.410 V | fast | extracted blocks | unmet |
-| switch stress, supplies up in 20 ns with the clock running (own row) | at most 1.4 V | 1.360 V | fast | extracted blocks | met |
-| model against the transistors, settled error | at most 0.1 mV | 0.023 mV | typical | model and extracted blocks | met |
+| first held output after a rest in track, against the settled one (own row) | at most 0.39 mV | 0.0076 mV | fast | extracted blocks | met |
+| switch stress, clock started 3 us after a 1 us supply ramp, rest low / high (own rows) | at most 1.4 V | 1.360 / 1.360 V | fast | extracted blocks | met |
+| switch stress, supplies up in 20 ns with the clock running (own row) | at most 1.4 V | 1.362 V | fast | extracted blocks | met |
+| model against the transistors, settled error | at most 0.1 mV | 0.028 mV | typical | model and extracted blocks | met |
 | model SNDR, 9.7 MHz full scale, slow (stretch) | at least 59 dB | 66.2 dB | slow | model | met |
-| held-output HD3, 9.375 MHz full scale, no noise (own row) | at most -70 dBc | -87.2 dBc | slow | extracted blocks | met |
+| held-output HD3, 9.375 MHz full scale, no noise (own row) | at most -70 dBc | -85.7 dBc | slow | extracted blocks | met |
 | tracking HD3, 9.6875 MHz, clock stopped in track (own row) | at most -76 dBc | -100.2 dBc | slow | extracted blocks | met |
-| model SNDR against the transistors' for that sine (own row) | within 3 dB | 0.91 dB | slow | model and extracted blocks | met |
-| switch stress against the plan's budget (own row) | at most 1.35 V | 1.369 V | fast | extracted blocks | unmet |
-| folding-node excursion in full-scale holds (own row) | at most 50 mV | 116.1 mV | typical | extracted blocks | unmet |
-| NMOS-cascode current in the slew, share (own row) | at least 0.25 | -0.002 | slow | extracted blocks | unmet |
-| model against the transistors 8 ns after turn-on (own row) | at most 20 % | 52.3 % | typical | model and extracted blocks | out of reach |
-| input switch gate drive in the init cycles (own row) | at least 0.9 avdd | 0.904 avdd | fast | extracted blocks | met |
+| model SNDR against the transistors' for that sine (own row) | within 3 dB | 0.19 dB | slow | model and extracted blocks | met |
+| switch stress against the plan's budget (own row) | at most 1.35 V | 1.374 V | fast | extracted blocks | unmet |
+| folding-node excursion in full-scale holds (own row) | at most 50 mV | 116.6 mV | typical | extracted blocks | unmet |
+| NMOS-cascode current in the slew, share (own row) | at least 0.25 | -0.001 | slow | extracted blocks | unmet |
+| model against the transistors 8 ns after turn-on (own row) | at most 20 % | 51.8 % | typical | model and extracted blocks | out of reach |
+| input switch gate drive in the init cycles (own row) | at least 0.9 avdd | 0.9006 avdd | fast | extracted blocks | met |
 | sequencer self-checking bench, failures | 0 | 0 | | Icarus | met |
 | sequencer outputs unknown after reset | 0 | 0 | | Icarus | met |
 | flow slack, slow / fast corner, 5 % derate | at least 0 ns | 0.385 / 0.097 ns | | routed sequencer | met |
@@ -100,7 +100,7 @@ the same run.
 `make crossings` runs the shortest bench of each block at the sixteen crossings
 of ss and ff, 1.08 V and 1.32 V, -40 C and 85 C, and the corner's own and the
 opposite passives, the tracking deck at ss, 1.08 V, 85 C with wcs passives,
-where the input switch's on-resistance is highest, and the two switch-stress
+where the input switch's on-resistance is highest, and the three switch-stress
 benches at the four crossings of ff and 1.32 V. Its table is
 `doc/crossings.rst`, rerun on 2026-12-27 with `Mprecharge` in the bootstrap.
 Every row is met at each crossing except two listed misses of
@@ -160,14 +160,14 @@ below them. The bootstrap is drawn once and placed four times; the boost
 capacitor, the gate-transfer PMOS in its own well tied to `top`, and the switch
 row are stacked, so the gate and top-plate wires each cross one channel.
 
-| check (`signoff run` of the block's configuration, `.ci/run` of 2026-12-26 at 15:43) | sampler | bootstrap |
+| check (`signoff run` of the block's configuration, `.ci/run` of 2026-12-27 at 10:07) | sampler | bootstrap |
 |---|---|---|
 | size | 111.5 um by 219.0 um | 76.2 um by 82.6 um |
 | DRC, the kit's KLayout deck | no errors | no errors |
 | LVS, Magic and netgen | match | match |
-| extracted wiring | 360 fF, of it about 85 fF on each summing node | 189 fF, of it 19.5 fF on the gate and 26.2 fF on the top plate, every coupling counted |
-| on-resistance, extracted, worst corner | top-plate switch 68 ohm, at most 300 | 59.6 ohm (slow, 85 C), at most 100 |
-| LU.b, `tools/rule_lub.py` | 4.64 um | 7.75 um |
+| extracted wiring | 360 fF, of it about 85 fF on each summing node | 191.6 fF, of it 20.6 fF on the gate and 27.4 fF on the top plate, every coupling counted |
+| on-resistance, extracted, worst corner | top-plate switch 68 ohm, at most 300 | 60.3 ohm (slow, 85 C), at most 100 |
+| LU.b, `tools/rule_lub.py` | 4.64 um | 8.35 um |
 | wide-line spacing margin, `tools/rule_widespace.py` | +0.905 um | +0.905 um |
 
 ![sampler layout](doc/plots/sampler_layout.png)
@@ -208,31 +208,31 @@ clock falls.
 | flip-switch turn-on after p2 | `bootstrap_block` |
 | supply coupling at 1 MHz | the hold configuration of `loops` with ac on avdd |
 
-The settled errors agree within 0.023 mV at every corner (`.ci/run` of
-2026-12-27 at 05:03). Read 8 ns after the flip switch turns on, model and
+The settled errors agree within 0.028 mV at every corner (`.ci/run` of
+2026-12-27 at 10:07). Read 8 ns after the flip switch turns on, model and
 transistors both approach from below, since the cascodes carry 180 uA and no
 longer overshoot after the amplifier slews. The model starts at the flip
-switch's conduction onset and meets the shortened-hold row at slow (16.2 %)
-but not at typical (52.3 %) or fast (45.0 %), because the transistors lead
+switch's conduction onset and meets the shortened-hold row at slow (13.9 %)
+but not at typical (51.8 %) or fast (44.1 %), because the transistors lead
 the model's settling by about 0.75 ns at typical. Three attempts on the
 repaired amplifier are recorded in `doc/attempts/` (the last gave the input
 stage the tail node's charge and the cascode's current limit from block runs,
 which moved the model further away), and the row stands as out of reach. The
 SNDR with noise (66.2 dB at slow) is set by the noise.
 
-The model's tracking term follows the tracking run within 1.8 dB of HD3, and
+The model's tracking term follows the tracking run within 1.6 dB of HD3, and
 its top-plate term, fitted to a clocked sampling run, carries the harmonic
 that the top-plate switches leave while vcmi moves from sample to sample. For
-the 9.375 MHz sine its SNDR without noise is 82.27 dB against the
-transistors' 83.18 dB at slow (same `.ci/run`).
+the 9.375 MHz sine its SNDR without noise is 82.03 dB against the
+transistors' 82.23 dB at slow (same `.ci/run`).
 
 The `model_sine` bench runs at slow in CI. It builds the model from the same
 block runs, the tracking deck and the sampling deck (a full-scale 8.75 MHz
 sine with the clock running for 0.58 us), then runs a coherent full-scale
 9.375 MHz sine (15 cycles in 32 samples at 20 MS/s) through the whole circuit
 and prints the held output's HD3, SFDR and SNDR, the tracking run's HD3, and
-the model's SNDR for the same record, all without noise. It took 1633 CPU
-seconds of simulation at slow in the `.ci/run` of 2026-12-27 at 05:03 (692 s
+the model's SNDR for the same record, all without noise. It took 1649 CPU
+seconds of simulation at slow in the `.ci/run` of 2026-12-27 at 10:07 (692 s
 in the `.ci/run` of 2026-12-26 at 15:43; benches have taken about twice as
 long on this machine since the evening of 2026-12-26), of which the sampling
 deck was about 130 s in that earlier run. The tracking deck costs the model
@@ -315,12 +315,13 @@ shortened by 200 ns but still at a 50 ps step limit; the 100 ps limit came
 after it (design notes, "Clean-clone CI over its CPU budget").
 
 The `.ci/run` whose figures this README gives, in a fresh clone of commit
-3a1ca5e on 2026-12-27 at 05:03 on 8 cores, exited 0 after 82 min 31 s of wall
+6ad5334 on 2026-12-27 at 10:07 on 8 cores, exited 0 after 79 min 42 s of wall
 time, with every configuration SIGNOFF OPEN and only the rows of
 `signoff/pending` open; its CPU time was not taken. That is well over the
-30-minute aim. Benches have taken about twice as long on this machine since
-the evening of 2026-12-26 (the `model_sine` simulation at slow 1633 CPU
-seconds in this run against 692 s at 15:43 that day), and the run adds the
+30-minute aim. The `.ci/run` of 3a1ca5e at 05:03 the same day took 82 min
+31 s. Benches have taken about twice as long on this machine since the
+evening of 2026-12-26 (the `model_sine` simulation at slow 1633 CPU seconds
+in the run of 05:03 against 692 s at 15:43 that day), and the runs add the
 drawn `cmkeep` and the `clock_late` bench, whose two cases took 168 s and
 131 s of wall time in a `signoff sim` at fast. The `.ci/run` of 97e41e0,
 started at 03:12 the same day while `make crossings` ran six jobs on the same
