@@ -323,7 +323,12 @@ time, with every configuration SIGNOFF OPEN and only the rows of
 evening of 2026-12-26 (the `model_sine` simulation at slow 1633 CPU seconds
 in the run of 05:03 against 692 s at 15:43 that day), and the runs add the
 drawn `cmkeep` and the `clock_late` bench, whose two cases took 168 s and
-131 s of wall time in a `signoff sim` at fast. The `.ci/run` of 97e41e0,
+131 s of wall time in a `signoff sim` at fast. A `.ci/run` of 8079ca2, which
+changed documents alone after 6ad5334, started at 11:35 and failed when the
+`model_sine` bench at slow passed its 30-minute time-out (its sine deck
+started 16.5 minutes after the bench, while the other benches shared the
+cores); `signoff/furlock.toml` sets `patience = 2` since, which doubles every
+tool's time-out, and no whole `.ci/run` has been made with it. The `.ci/run` of 97e41e0,
 started at 03:12 the same day while `make crossings` ran six jobs on the same
 8 cores, failed on time-outs of the start-up bench at typical, the model
 bench at typical and the `model_sine` bench at slow.
